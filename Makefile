@@ -1,0 +1,57 @@
+# ------------------------------------------------------------------------------
+# Makefile   Simulation, trim and sign-off targets of garlowpass
+# ------------------------------------------------------------------------------
+
+CONFIG   := signoff/garlowpass.toml
+PYTHON   ?= python3
+CORNER   ?= tt
+CORNERS  := tt slow_cold fast_hot
+BLOCKS   := ddcc cf midrail bias trimarray
+FILTER   := tran thd stb power noise trim
+BENCHES  := $(BLOCKS) $(FILTER)
+
+.PHONY: typ corners trim check test signoff netlist mc layout pex model datasheet
+
+# ------------------------------------------------------------------------------
+# Simulation
+# ------------------------------------------------------------------------------
+
+typ: netlist
+	@for bench in $(BENCHES); do \
+	  signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
+	done
+
+corners: netlist
+	@for corner in $(CORNERS); do \
+	  for bench in $(BENCHES); do \
+	    signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; \
+	  done; \
+	done
+
+trim: netlist
+	$(PYTHON) -m trim.tester --corner $(CORNER)
+
+netlist/trimarray.spice: netlist/trimarray.py
+	$(PYTHON) netlist/trimarray.py > $@
+
+netlist: netlist/trimarray.spice
+
+# ------------------------------------------------------------------------------
+# Checks
+# ------------------------------------------------------------------------------
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlist
+	signoff run $(CONFIG)
+
+check: test signoff
+
+# ------------------------------------------------------------------------------
+# Parts not built yet
+# ------------------------------------------------------------------------------
+
+mc layout pex model datasheet:
+	@echo "make $@: not built yet; signoff/pending lists it" >&2
+	@exit 1

@@ -1,0 +1,167 @@
+cf block bench
+* ------------------------------------------------------------------------------
+* cf.sp   Current-follower bench, gain, impedances, copy distortion, margin
+* ------------------------------------------------------------------------------
+
+* ------------------------------------------------------------------------------
+* Supplies, bias and reference
+* ------------------------------------------------------------------------------
+
+Vdd      vdd   0     dc {vdd}   pwl(0 0 1u {vdd})
+Vhalf    half  0     dc {vdd/2} pwl(0 0 1u {vdd/2})
+Ibias    ib    0     dc 10u pwl(0 0 1u 10u)
+
+* ------------------------------------------------------------------------------
+* Device under test
+* ------------------------------------------------------------------------------
+
+* Zero-volt sources read the pin currents. xs is joined to x through the probe
+* source, so the loop can be broken there for the margin run.
+Xdut     x     xs    half  z   ib  vdd 0 cf
+Vx_pin   n3    x     dc 0
+Vprobe   x     xs    dc 0 ac 0
+Vz_pin   z     nout  dc 0 ac 0
+
+* ------------------------------------------------------------------------------
+* In-circuit source at x
+* ------------------------------------------------------------------------------
+
+* zn output of the second DDCC
+Rzn      n3    half  1meg
+* R1b to the DDCC x node
+Rr1b     n3    half  1.7k
+* C2 through R2b
+Cc2      n3    m2    13p
+Rr2b     m2    half  2.97k
+* node parasitics, upper estimate
+Cnode    n3    0     2p
+
+* test current into n3
+Isig     half  n3    dc 0 ac 0 sin(0 17.5u 1meg 0 0)
+
+* ------------------------------------------------------------------------------
+* Load at z
+* ------------------------------------------------------------------------------
+
+Rload    nout  half  1k
+Cload    nout  half  2p
+
+.control
+set num_threads=1
+
+* ------------------------------------------------------------------------------
+* Idle current
+* ------------------------------------------------------------------------------
+
+alter @Isig[sin] = [ 0 0 1meg 0 0 ]
+tran 10n 20u
+let idd_all = -i(vdd)
+meas tran idd_avg avg idd_all from=15u to=20u
+meas tran vx_avg avg v(x) from=15u to=20u
+meas tran vh_avg avg v(half) from=15u to=20u
+let idd_ua = idd_avg*1e6
+let x_offset_mv = (vx_avg - vh_avg)*1e3
+print idd_ua x_offset_mv
+
+* ------------------------------------------------------------------------------
+* Gain and input impedance
+* ------------------------------------------------------------------------------
+
+alter @Isig[acmag] = 1
+ac dec 40 10k 100meg
+let gain = i(Vz_pin)/i(Vx_pin)
+let gmag = abs(gain)
+let zin = abs(v(x)/i(Vx_pin))
+let cf_gain = -1
+let g4m = -1
+let cf_zin_ohm = -1
+let cf_zin_16m_ohm = -1
+let zin_max = -1
+meas ac cf_gain find gmag at=10k
+meas ac g4m find gmag at=4meg
+meas ac cf_zin_ohm find zin at=100k
+meas ac cf_zin_16m_ohm find zin at=16meg
+meas ac zin_max max zin from=10k to=16meg
+let cf_gain_4m_err_pct = (g4m - 1)*100
+if cf_gain < 0 or g4m < 0 or cf_zin_ohm < 0 or cf_zin_16m_ohm < 0 or zin_max < 0
+  echo "cf bench: gain or impedance measurement failed"
+else
+  print cf_gain cf_gain_4m_err_pct cf_zin_ohm cf_zin_16m_ohm zin_max
+end
+
+* ------------------------------------------------------------------------------
+* Output impedance at z
+* ------------------------------------------------------------------------------
+
+alter @Isig[acmag] = 0
+alter @Vz_pin[acmag] = 1
+ac dec 40 100k 10meg
+let zout = abs(v(z)/i(Vz_pin))
+let zout_1m = -1
+meas ac zout_1m find zout at=1meg
+let cf_zout_mohm = zout_1m/1e6
+if zout_1m < 0
+  echo "cf bench: output impedance measurement failed"
+else
+  print cf_zout_mohm
+end
+
+* ------------------------------------------------------------------------------
+* Loop gain at xs
+* ------------------------------------------------------------------------------
+
+* xs is a bare gate, so a series voltage injection there reads the loop gain
+* without loading error.
+alter @Vz_pin[acmag] = 0
+alter @Vprobe[acmag] = 1
+ac dec 40 10k 3g
+let loop = -v(x)/v(xs)
+let loop_db = db(loop)
+let loop_deg = 180/pi*cph(loop)
+let ugf_hz = -1
+let ph_ugf = -1000
+meas ac ugf_hz when loop_db=0 fall=1
+meas ac ph_ugf find loop_deg when loop_db=0 fall=1
+let pm_cf_deg = 180 + ph_ugf
+let ugf_mhz = ugf_hz/1e6
+if ugf_hz < 0 or ph_ugf < -900
+  echo "cf bench: loop-gain measurement failed"
+else
+  print ugf_mhz pm_cf_deg
+end
+
+* ------------------------------------------------------------------------------
+* Copy distortion
+* ------------------------------------------------------------------------------
+
+* The source is set so that about 16 uA peak enters x. Harmonics come from a
+* direct Fourier sum over the last four periods.
+alter @Vprobe[acmag] = 0
+alter @Isig[sin] = [ 0 17.5u 1meg 0 0 ]
+tran 1n 10u 0 1n
+linearize i(Vz_pin) i(Vx_pin)
+let t = time
+let window = (t ge 6e-6) and (t lt 10e-6)
+let iz = i(Vz_pin)*window
+let ix = i(Vx_pin)*window
+let n_win = mean(window)
+let w0 = 2*pi*1e6
+let c1 = 2*mean(iz*cos(w0*t))/n_win
+let s1 = 2*mean(iz*sin(w0*t))/n_win
+let fund = sqrt(c1^2 + s1^2)
+let harm2 = 0
+let h = 2
+while h <= 7
+  let ch = 2*mean(iz*cos(h*w0*t))/n_win
+  let sh = 2*mean(iz*sin(h*w0*t))/n_win
+  let harm2 = harm2 + ch^2 + sh^2
+  let h = h + 1
+end
+let cx = 2*mean(ix*cos(w0*t))/n_win
+let sx = 2*mean(ix*sin(w0*t))/n_win
+let ix_peak_ua = sqrt(cx^2 + sx^2)*1e6
+let iz_peak_ua = fund*1e6
+let copy_thd_dbc = 10*log10(harm2/fund^2)
+print ix_peak_ua iz_peak_ua copy_thd_dbc
+.endc
+.end

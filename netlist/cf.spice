@@ -1,0 +1,99 @@
+* ------------------------------------------------------------------------------
+* cf.spice   Current follower with class-AB input and cascoded copy
+* ------------------------------------------------------------------------------
+
+.subckt cf x xs ref z ib vdd vss
+
+* ------------------------------------------------------------------------------
+* Bias
+* ------------------------------------------------------------------------------
+
+* bias diode, 10 uA from the bias block
+Xbias_diode  ib    ib    vdd   vdd sky130_fd_pr__pfet_01v8_lvt     w=10  l=1   ad=2.9   as=2.9   pd=20.58  ps=20.58
+
+* tail source, 40 uA
+Xtail        tail  ib    vdd   vdd sky130_fd_pr__pfet_01v8_lvt     w=40  l=1   ad=11.6  as=11.6  pd=80.58  ps=80.58
+
+* ------------------------------------------------------------------------------
+* Input pair
+* ------------------------------------------------------------------------------
+
+* low-Vt PMOS pair, wide for gm at 20 uA a side
+Xpair_ref    a     ref   tail  vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 ad=29    as=29    pd=200.58 ps=200.58
+Xpair_sense  b     xs    tail  vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 ad=29    as=29    pd=200.58 ps=200.58
+
+* ------------------------------------------------------------------------------
+* Gain nodes
+* ------------------------------------------------------------------------------
+
+* Each load is a current source gated from the midpoint of a resistor pair
+* between the two nodes. The nodes are then diode-like for common mode, which
+* sets the output quiescent current by ratio, and see about 65 kOhm
+* differentially. The strips are kept this short for loop margin, because a
+* longer strip lowers the input impedance but costs margin at fast_hot.
+Xload_a      a     cm    vss   vss sky130_fd_pr__nfet_01v8     w=12  l=0.5 ad=3.48  as=3.48  pd=24.58  ps=24.58
+Xload_b      b     cm    vss   vss sky130_fd_pr__nfet_01v8     w=12  l=0.5 ad=3.48  as=3.48  pd=24.58  ps=24.58
+Xsense_a     a     cm    vss   sky130_fd_pr__res_high_po w=0.35 l=70
+Xsense_b     b     cm    vss   sky130_fd_pr__res_high_po w=0.35 l=70
+
+* ------------------------------------------------------------------------------
+* Push-pull output at x
+* ------------------------------------------------------------------------------
+
+* sink device and cascode, low-Vt so the cascode gate can sit at ref
+Xout_n       xn    a     vss   vss sky130_fd_pr__nfet_01v8     w=20  l=0.5 ad=5.8  as=5.8  pd=40.58  ps=40.58
+Xcas_n       x     ref   xn    vss sky130_fd_pr__nfet_01v8_lvt     w=20  l=0.15 ad=5.8  as=5.8  pd=40.58  ps=40.58
+
+* source device, driven through a PMOS mirror from node b
+Xdrive_n     pgate b     vss   vss sky130_fd_pr__nfet_01v8     w=2   l=0.5 ad=0.58  as=0.58  pd=4.58   ps=4.58
+Xdrive_p     pgate pgate vdd   vdd sky130_fd_pr__pfet_01v8     w=3   l=0.3 ad=0.87  as=0.87  pd=6.58   ps=6.58
+Xout_p       xp    pgate vdd   vdd sky130_fd_pr__pfet_01v8     w=30  l=0.3 ad=8.7  as=8.7  pd=60.58  ps=60.58
+* low-Vt cascode, since a regular PMOS gated at ref leaves the source device
+* in triode at slow_cold
+Xcas_p       x     ref   xp    vdd sky130_fd_pr__pfet_01v8_lvt     w=40  l=0.35 ad=11.6  as=11.6  pd=80.58  ps=80.58
+
+* ------------------------------------------------------------------------------
+* Replica devices
+* ------------------------------------------------------------------------------
+
+* Same sizes, gates and cascodes as the output devices. The cascodes of both
+* take their gate from ref, so each replica sees the drain voltage of its
+* output device and the copy does not depend on the mirror diode voltages.
+Xcopy_n      pmc   a     vss   vss sky130_fd_pr__nfet_01v8     w=20  l=0.5 ad=5.8  as=5.8  pd=40.58  ps=40.58
+Xcopy_cas_n  pm    ref   pmc   vss sky130_fd_pr__nfet_01v8_lvt     w=20  l=0.15 ad=5.8  as=5.8  pd=40.58  ps=40.58
+Xcopy_p      nmc   pgate vdd   vdd sky130_fd_pr__pfet_01v8     w=30  l=0.3 ad=8.7  as=8.7  pd=60.58  ps=60.58
+Xcopy_cas_p  nm    ref   nmc   vdd sky130_fd_pr__pfet_01v8_lvt     w=40  l=0.35 ad=11.6  as=11.6  pd=80.58  ps=80.58
+
+* ------------------------------------------------------------------------------
+* Cascoded mirrors to z
+* ------------------------------------------------------------------------------
+
+* Each mirror side is a self-cascode pair on one gate. The device at the rail
+* is narrow and runs in triode, so it biases the wide upper device as a
+* cascode without a separate bias branch.
+Xpmir_in_lo  pmi   pm    vdd   vdd sky130_fd_pr__pfet_01v8_lvt     w=8  l=1 ad=2.32  as=2.32  pd=16.58  ps=16.58
+Xpmir_in_hi  pm    pm    pmi   vdd sky130_fd_pr__pfet_01v8_lvt     w=64  l=1 ad=18.56  as=18.56  pd=128.58  ps=128.58
+Xpmir_out_lo pmo   pm    vdd   vdd sky130_fd_pr__pfet_01v8_lvt     w=8  l=1 ad=2.32  as=2.32  pd=16.58  ps=16.58
+Xpmir_out_hi z     pm    pmo   vdd sky130_fd_pr__pfet_01v8_lvt     w=64  l=1 ad=18.56  as=18.56  pd=128.58  ps=128.58
+
+Xnmir_in_hi  nm    nm    nmi   vss sky130_fd_pr__nfet_01v8     w=20  l=0.5 ad=5.8  as=5.8  pd=40.58  ps=40.58
+Xnmir_in_lo  nmi   nm    vss   vss sky130_fd_pr__nfet_01v8     w=5  l=1 ad=1.45  as=1.45  pd=10.58  ps=10.58
+Xnmir_out_hi z     nm    nmo   vss sky130_fd_pr__nfet_01v8     w=20  l=0.5 ad=5.8  as=5.8  pd=40.58  ps=40.58
+Xnmir_out_lo nmo   nm    vss   vss sky130_fd_pr__nfet_01v8     w=5  l=1 ad=1.45  as=1.45  pd=10.58  ps=10.58
+
+* ------------------------------------------------------------------------------
+* Wire loads
+* ------------------------------------------------------------------------------
+
+* wire-load estimates
+Cwire_a      a     vss   5f
+Cwire_b      b     vss   5f
+Cwire_cm     cm    vss   3f
+Cwire_pgate  pgate vss   5f
+Cwire_tail   tail  vss   5f
+Cwire_x      x     vss   10f
+Cwire_pm     pm    vss   5f
+Cwire_nm     nm    vss   5f
+Cwire_z      z     vss   10f
+
+.ends cf

@@ -1,0 +1,137 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# ladder_fit.py   Re-synthesis of the ladder capacitors on transistors
+# ------------------------------------------------------------------------------
+"""Fits C_A, C_B, C1 and C2 of netlist/garlowpass.spice so that the whole filter
+on transistors, at tt and code 13, follows a fourth-order Butterworth response
+with its corner at 4.0 MHz. Prints the capacitor values and MIM sizes; the
+designer copies them into the top cell.
+
+Run from the project root: python3 netlist/ladder_fit.py [--corner tt]
+"""
+
+import argparse
+import os
+import re
+import sys
+import tempfile
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from trim import spice                                   # noqa: E402
+
+# ------------------------------------------------------------------------------
+# Target
+# ------------------------------------------------------------------------------
+
+F0             = 4.0e6
+REFERENCE_HZ   = 200e3
+FIT_HZ         = np.array([0.5, 1, 2, 3, 3.5, 4, 4.5, 5, 6, 8, 12, 16]) * 1e6
+CODE           = 13
+MIM_DENSITY    = 2.0e-15                                  # F/um2, cap_mim_m3_1 typical
+CAPACITORS     = ("XCa", "XCb", "XC1", "XC2")
+LEAVES         = ("ddcc", "cf", "midrail", "bias", "trimarray")
+
+
+def butterworth_db(f):
+    return -10 * np.log10(1 + (f / F0) ** 8)
+
+
+# ------------------------------------------------------------------------------
+# Simulation
+# ------------------------------------------------------------------------------
+
+def current_values(top):
+    values = {}
+    for name in CAPACITORS:
+        found = re.search(rf"^{name}\s.*?\bw=([\d.]+) l=([\d.]+)", top, re.M)
+        values[name] = float(found[1]) * float(found[2]) * MIM_DENSITY
+    return values
+
+
+def sized_top(top, values):
+    for name, value in values.items():
+        side = np.sqrt(value / MIM_DENSITY)
+        top = re.sub(rf"^({name}\s.*?)\bw=[\d.]+ l=[\d.]+", rf"\g<1>w={side:.3f} l={side:.3f}", top, flags=re.M)
+    return top
+
+
+def response_db(folder, header, netlist, top, values, frequencies):
+    top_path = folder / "top.spice"
+    top_path.write_text(sized_top(top, values))
+    circuit = spice.Circuit(header=header, netlist=netlist, top=top_path)
+    waveform = folder / "ac.txt"
+    spice.run(spice.ac_deck(circuit, CODE, True, waveform), folder / "ac.sp", [waveform])
+
+    data = np.loadtxt(waveform, skiprows=1)
+    f = data[:, 0]
+    current = (data[:, 1] + 1j * data[:, 2] - data[:, 3] - 1j * data[:, 4]) / 1e3
+    level = 20 * np.log10(np.abs(current))
+    reference = np.interp(REFERENCE_HZ, f, level)
+    return np.interp(frequencies, f, level) - reference
+
+
+def fit(folder, header, netlist, top):
+    names = list(CAPACITORS)
+    start = current_values(top)
+    x = np.log([start[n] for n in names])
+    target = butterworth_db(FIT_HZ)
+
+    def residual(logs):
+        values = dict(zip(names, np.exp(logs)))
+        return response_db(folder, header, netlist, top, values, FIT_HZ) - target
+
+    # Gauss-Newton with a finite-difference Jacobian and a damped step
+    error = residual(x)
+    for iteration in range(8):
+        jacobian = np.empty((len(error), len(x)))
+        for k in range(len(x)):
+            probe = x.copy()
+            probe[k] += 0.01
+            jacobian[:, k] = (residual(probe) - error) / 0.01
+        step = np.linalg.lstsq(jacobian.T @ jacobian + 1e-3 * np.eye(len(x)), -jacobian.T @ error, rcond=None)[0]
+        trial = x + step
+        trial_error = residual(trial)
+        print(f"iteration {iteration}: rms error {np.sqrt(np.mean(error**2)):.4f} dB -> "
+              f"{np.sqrt(np.mean(trial_error**2)):.4f} dB", file=sys.stderr)
+        if np.sum(trial_error**2) >= np.sum(error**2):
+            break
+        x, error = trial, trial_error
+        if np.max(np.abs(step)) < 1e-3:
+            break
+    return dict(zip(names, np.exp(x))), error
+
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--corner", default="tt", choices=["tt"])
+    parser.parse_args()
+
+    top = (ROOT / "netlist" / "garlowpass.spice").read_text()
+    with tempfile.TemporaryDirectory(prefix="ladder_fit_") as name:
+        folder = Path(name)
+        environment = spice.own_environment(folder)
+        os.environ.update(environment)
+        header = folder / "header.spice"
+        header.write_text(spice.header_text(os.environ["PDK_ROOT"], "sky130A", "tt", "typ", "typ", 27, 1.8,
+                                            "reltol=1e-4 method=gear"))
+        netlist = folder / "leaves.spice"
+        netlist.write_text("".join((ROOT / "netlist" / f"{leaf}.spice").read_text() for leaf in LEAVES))
+
+        values, error = fit(folder, header, netlist, top)
+
+    print(f"{'capacitor':10} {'value':>10} {'side':>8}")
+    for name, value in values.items():
+        print(f"{name:10} {value * 1e12:8.3f} pF {np.sqrt(value / MIM_DENSITY):8.2f}")
+    print(f"largest error against Butterworth: {np.max(np.abs(error)):.3f} dB")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,148 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# trimarray.py   Generator of the trimmed resistor strings
+# ------------------------------------------------------------------------------
+"""Types out netlist/trimarray.spice from the ladder's resistor values.
+
+Run from the project root: python3 netlist/trimarray.py > netlist/trimarray.spice
+"""
+
+import math
+import sys
+
+# ------------------------------------------------------------------------------
+# Ladder resistors at code 13
+# ------------------------------------------------------------------------------
+
+# (name, ladder-node end, x end, value at code 13 in ohm)
+STRINGS = [
+    ("r1a", "n1", "x1", 1513.0),
+    ("r2a", "m1", "x1", 7706.0),
+    ("r1b", "n2", "x2", 1688.0),
+    ("r2b", "m2", "x2", 2974.0),
+]
+
+# ------------------------------------------------------------------------------
+# Trim law and kit figures
+# ------------------------------------------------------------------------------
+
+BITS          = 5
+LAW_OFFSET    = 0.63      # R = R_nom * (LAW_OFFSET + LAW_STEP * code)
+LAW_STEP      = 0.0275
+NOMINAL_CODE  = 13
+SWITCH_RATIO  = 0.15      # on-resistance over the segment it shorts
+SWITCH_L      = 0.5       # um, shortest native device
+RON_WIDTH     = 2300.0    # ohm um of nfet_03v3_nvt at L = 0.5 um, gate at vdd, tt, 0.9 V
+HEAD          = 345.83    # ohm um, res_high_po contact head
+SHEET         = 325.0     # ohm per square, res_high_po body
+BODY_DW       = -0.001    # um, body width offset
+HEAD_DW       = 0.1558    # um, head width offset
+BODY_DL       = 0.247     # um, body length offset
+WIDE          = 5.73      # um, widest res_high_po
+NARROW        = 1.41      # um
+L_MIN         = 1.0       # um, shortest body drawn
+WIRE_FF       = 2.0       # fF a string node, wire-load estimate
+
+
+def device_resistance(w, l):
+    """Typical resistance of one res_high_po device."""
+    weff = w + BODY_DW
+    return HEAD / (weff + HEAD_DW) + SHEET * (l + BODY_DL) / weff
+
+
+def body_length(w, r):
+    """Drawn length that gives resistance r at width w."""
+    weff = w + BODY_DW
+    return (r - HEAD / (weff + HEAD_DW)) * weff / SHEET - BODY_DL
+
+
+def realise(r):
+    """Parallel count, width and length of a resistance."""
+    if r >= 500.0:
+        return 1, NARROW, body_length(NARROW, r)
+    count = 1
+    while body_length(WIDE, count * r) < L_MIN:
+        count += 1
+    return count, WIDE, body_length(WIDE, count * r)
+
+
+def diffusion(w, nf):
+    """Junction area and perimeter of one side of a fingered device."""
+    regions = math.ceil((nf + 1) / 2)
+    finger = w / nf
+    return 0.29 * finger * regions, 2 * (finger + 0.29) * regions
+
+
+# ------------------------------------------------------------------------------
+# Netlist
+# ------------------------------------------------------------------------------
+
+def string_lines(name, start, end, r13):
+    r_nom = r13 / (LAW_OFFSET + LAW_STEP * NOMINAL_CODE)
+    step = LAW_STEP * r_nom
+    segments = [step * 2**i / (1 - SWITCH_RATIO) for i in range(BITS)]
+    fixed = LAW_OFFSET * r_nom - SWITCH_RATIO * sum(segments)
+
+    lines = [f"* {name}: R_nom {r_nom:.1f} ohm, step {step:.2f} ohm, fixed part {fixed:.1f} ohm"]
+    nodes = [start] + [f"{name}_{i + 1}" for i in range(BITS)]
+    for i, r in enumerate(segments):
+        a, b = nodes[i], nodes[i + 1]
+        count, w, l = realise(r)
+        why = f"segment {i}, {r:.1f} ohm" + (f" as {count} in parallel" if count > 1 else "")
+        for k in range(count):
+            lines.append(f"XR{name}_s{i}_{k} {a} {b} vss sky130_fd_pr__res_high_po "
+                         f"w={w:.2f} l={l:.2f}" + (f"   $ {why}" if k == 0 else ""))
+
+        ron = SWITCH_RATIO * r
+        width = RON_WIDTH / ron
+        nf = max(1, math.ceil(width / 10.0))
+        width = round(width / nf, 2) * nf
+        area, perimeter = diffusion(width, nf)
+        lines.append(f"XM{name}_b{i} {a} gate{i} {b} vss sky130_fd_pr__nfet_03v3_nvt "
+                     f"w={width:.2f} l={SWITCH_L} nf={nf} ad={area:.2f} as={area:.2f} "
+                     f"pd={perimeter:.2f} ps={perimeter:.2f}   $ shorts segment {i} with {ron:.2f} ohm")
+
+    count, w, l = realise(fixed)
+    for k in range(count):
+        lines.append(f"XR{name}_fixed_{k} {nodes[-1]} {end} vss sky130_fd_pr__res_high_po "
+                     f"w={w:.2f} l={l:.2f}" + ("   $ fixed part" if k == 0 else ""))
+
+    for node in nodes[1:]:
+        lines.append(f"C{node} {node} vss {WIRE_FF}f   $ wire-load estimate")
+    return lines
+
+
+def driver_lines():
+    lines = []
+    for i in range(BITS):
+        lines.append(f"XMdrive{i}_n gate{i} t{i} vss vss sky130_fd_pr__nfet_01v8 "
+                     f"w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ a set bit opens its switches")
+        lines.append(f"XMdrive{i}_p gate{i} t{i} vdd vdd sky130_fd_pr__pfet_01v8 "
+                     f"w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ drives a few pF of gates in ns")
+    return lines
+
+
+def main():
+    out = [
+        "* " + "-" * 78,
+        "* trimarray.spice   Trimmed ladder resistor strings and drivers",
+        "* " + "-" * 78,
+        "* Generated by netlist/trimarray.py; edit the generator, not this file.",
+        "",
+        ".subckt trimarray n1 x1 m1 n2 x2 m2 t4 t3 t2 t1 t0 vdd vss",
+        "",
+        "* " + "-" * 78,
+        "* Gate drivers",
+        "* " + "-" * 78,
+        "",
+    ]
+    out += driver_lines()
+    for name, start, end, r13 in STRINGS:
+        out += ["", "* " + "-" * 78, f"* String {name}", "* " + "-" * 78, ""]
+        out += string_lines(name, start, end, r13)
+    out += ["", ".ends trimarray"]
+    sys.stdout.write("\n".join(out) + "\n")
+
+
+if __name__ == "__main__":
+    main()

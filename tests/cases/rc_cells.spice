@@ -1,0 +1,3 @@
+* ------------------------------------------------------------------------------
+* rc_cells.spice   Empty cell netlist of the RC trim-deck case
+* ------------------------------------------------------------------------------

@@ -1,0 +1,7 @@
+* ------------------------------------------------------------------------------
+* rc_header.spice   Run condition of the RC trim-deck case
+* ------------------------------------------------------------------------------
+* The trim decks must override both lines with 27 C and 1.8 V.
+
+.temp 0
+.param vdd=1.62

@@ -1,0 +1,208 @@
+# ------------------------------------------------------------------------------
+# test_trim.py   Amplitude fit, code search and response figures
+# ------------------------------------------------------------------------------
+
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from trim import TrimError, bench, measure, search, spice, tester
+
+CASES  = Path(__file__).resolve().parent / "cases"
+TARGET = search.TARGET_DB
+
+
+def time_grid(step=2e-9, stop=8e-6):
+    return np.arange(0, stop + step / 2, step)
+
+
+def law(code):
+    return 0.63 + 0.0275 * code
+
+
+# ------------------------------------------------------------------------------
+# Tone fit
+# ------------------------------------------------------------------------------
+
+def test_one_tone_amplitude():
+    time = time_grid()
+    signal = 3.3e-6 * np.sin(2 * math.pi * 4e6 * time + 0.7) + 0.2e-6
+    amplitude, = measure.fit_tones(time, signal, [4e6], 3e-6, 8e-6)
+    assert amplitude == pytest.approx(3.3e-6, rel=1e-3)
+
+
+def test_two_tones_jointly():
+    time = time_grid()
+    high, low = 7.07e-6, 10e-6
+    signal = (high * np.sin(2 * math.pi * 4e6 * time + 1.1) + low * np.cos(2 * math.pi * 200e3 * time - 0.4)
+              + 0.3e-6 * np.sin(2 * math.pi * 8e6 * time) + 1e-6)
+    fitted = measure.fit_tones(time, signal, [4e6, 200e3], 3e-6, 8e-6)
+    assert fitted == pytest.approx([high, low], rel=1e-3)
+
+
+def test_ratio_sign_both_ways():
+    time = time_grid()
+    small, large = 10e-6 / math.sqrt(2), 10e-6
+    low_passed = small * np.sin(2 * math.pi * 4e6 * time) + large * np.sin(2 * math.pi * 200e3 * time)
+    high_passed = large * np.sin(2 * math.pi * 4e6 * time) + small * np.sin(2 * math.pi * 200e3 * time)
+    assert measure.ratio_db(*measure.fit_tones(time, low_passed, [4e6, 200e3], 3e-6, 8e-6)) == pytest.approx(-3.0103, abs=2e-3)
+    assert measure.ratio_db(*measure.fit_tones(time, high_passed, [4e6, 200e3], 3e-6, 8e-6)) == pytest.approx(3.0103, abs=2e-3)
+
+
+def test_window_of_part_periods_fails():
+    time = time_grid()
+    with pytest.raises(TrimError, match="not a whole number"):
+        measure.fit_tones(time, np.sin(2 * math.pi * 200e3 * time), [200e3], 3e-6, 7e-6)
+
+
+def test_short_waveform_fails():
+    time = time_grid(stop=6e-6)
+    with pytest.raises(TrimError, match="window"):
+        measure.fit_tones(time, np.sin(2 * math.pi * 4e6 * time), [4e6, 200e3], 3e-6, 8e-6)
+
+
+# ------------------------------------------------------------------------------
+# Code search
+# ------------------------------------------------------------------------------
+
+def butterworth_ratio(corner_hz):
+    level = lambda frequency: -10 * math.log10(1 + (frequency / corner_hz) ** 8)
+    return level(4e6) - level(200e3)
+
+
+def right_way_plant(code):
+    return butterworth_ratio(4e6 * law(17.3) / law(code))
+
+
+def test_right_polarity_converges_to_nearest():
+    measured = []
+    trim = search.search(lambda code: measured.append(code) or right_way_plant(code))
+    nearest = min(range(32), key=lambda code: abs(right_way_plant(code) - TARGET))
+    assert trim.code == nearest == 17
+    assert len(measured) == 7
+
+
+def test_reversed_polarity_fails_loudly():
+    with pytest.raises(TrimError, match=r"code 0 gives .* dB and code 31 gives .* dB.*reverse"):
+        search.search(lambda code: right_way_plant(31 - code))
+
+
+def test_unbracketed_target_fails():
+    with pytest.raises(TrimError, match=r"not bracketed: code 0 gives .* code 31 gives"):
+        search.search(lambda code: right_way_plant(code) + 10)
+
+
+def test_wrong_way_step_fails():
+    plant = lambda code: -1.0 - 0.1 * code + (3.0 if code == 15 else 0.0)
+    with pytest.raises(TrimError, match="wrong way"):
+        search.search(plant)
+
+
+@pytest.mark.parametrize("at_ten, expected", [(-2.90, 10), (-2.50, 11)])
+def test_unequal_neighbours(at_ten, expected):
+    # -2.90 and -3.50 leave the target nearer code 10, -2.50 and -3.10 nearer code 11
+    trim = search.search(lambda code: at_ten - 0.6 * (code - 10))
+    assert trim.code == expected
+    assert abs(trim.ratio_db - TARGET) < 0.3
+
+
+# ------------------------------------------------------------------------------
+# Waveform files
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name, message", [("no_such_waveform.txt", "is missing"),
+                                           ("waveform_empty.txt", "is empty"),
+                                           ("waveform_garbled.txt", "line 4 .* is not numbers"),
+                                           ("waveform_truncated.txt", "line 5 .* holds 2 columns")])
+def test_bad_waveform_fails(name, message):
+    with pytest.raises(TrimError, match=message):
+        measure.read_waveform(CASES / name, spice.TRAN_COLUMNS)
+
+
+# ------------------------------------------------------------------------------
+# Response figures
+# ------------------------------------------------------------------------------
+
+def butterworth(frequency, corner_hz, order):
+    poles = corner_hz * np.exp(1j * math.pi * (2 * np.arange(1, order + 1) + order - 1) / (2 * order))
+    return np.prod([pole / (1j * frequency - pole) for pole in poles], axis=0) * (-1) ** order
+
+
+def ac_file(folder, frequency, response):
+    rows = [" frequency v(iout) v(iout) v(vmid) v(vmid)"]
+    rows += [f" {f:.8e} {0.9 + r.real * 1e3:.12e} {r.imag * 1e3:.12e} 9e-01 0" for f, r in zip(frequency, response)]
+    path = folder / "ac.txt"
+    path.write_text("\n".join(rows) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("order", [2, 4])
+def test_butterworth_figures(tmp_path, order):
+    frequency = np.logspace(4, math.log10(40e6), 364)
+    response = 0.76 * butterworth(frequency, 4e6, order)
+    figures = measure.response_figures(*measure.read_ac_response(ac_file(tmp_path, frequency, response)))
+    reference = 10 * math.log10(1 + 0.05 ** (2 * order))
+    assert abs(butterworth(np.array([4e6]), 4e6, order)[0]) == pytest.approx(1 / math.sqrt(2))
+    assert figures["f0_mhz"] == pytest.approx(4.0, rel=1e-3)
+    assert figures["ripple_db"] == pytest.approx(10 * math.log10(1 + 0.5 ** (2 * order)), abs=1e-3)
+    assert figures["atten_16m_db"] == pytest.approx(10 * math.log10(1 + 4 ** (2 * order)) - reference, abs=2e-2)
+
+
+def test_response_without_corner_fails():
+    frequency = np.logspace(4, math.log10(40e6), 364)
+    with pytest.raises(TrimError, match="never falls"):
+        measure.corner_frequency(frequency, np.zeros_like(frequency))
+
+
+# ------------------------------------------------------------------------------
+# Tester corners
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("arguments", [["--corner", "nokit"], ["--corner", "typical"], ["--kit", "nokit"]])
+def test_tester_rejects(capsys, arguments):
+    assert tester.main(arguments) != 0
+    message = capsys.readouterr().err
+    assert "nokit" in message or "typical" in message
+    assert "tt, slow_cold (ss), fast_hot (ff)" in message
+
+
+def test_tester_aliases():
+    corners = tester.read_corners()
+    assert tester.choose_corner("ss", "sky130A", corners)["name"] == "slow_cold"
+    assert tester.choose_corner("fast_hot", "sky130A", corners)["process"] == "ff"
+
+
+# ------------------------------------------------------------------------------
+# Decks through ngspice on an RC plant
+# ------------------------------------------------------------------------------
+
+def rc_corner(code, temp=27):
+    conductance = 1 / 20e3 + 1 / 1e3 + 1 / (1e3 * (1 + 0.01 * (temp - 27)))
+    unit = (2.05e-3 / (2 * math.pi * 4e6) - 3e-12) / law(16.3)
+    return conductance / (2 * math.pi * (3e-12 + unit * law(code)))
+
+
+def first_order_level(frequency, corner_hz):
+    return -10 * math.log10(1 + (frequency / corner_hz) ** 2)
+
+
+def first_order_f0(corner_hz):
+    drop = 3.01 - first_order_level(200e3, corner_hz)
+    return corner_hz * math.sqrt(10 ** (drop / 10) - 1)
+
+
+def test_rc_trim_through_ngspice(tmp_path):
+    # the project's harness around an RC plant in the filter's ports
+    circuit = spice.Circuit(CASES / "rc_header.spice", CASES / "rc_cells.spice", CASES / "rc_plant.spice")
+    figures = bench.trim_and_measure(circuit, tmp_path, spice.own_environment(tmp_path))
+
+    # code at 27 C and 1.8 V
+    ratio = lambda code: first_order_level(4e6, rc_corner(code)) - first_order_level(200e3, rc_corner(code))
+    assert figures["code"] == min(range(32), key=lambda code: abs(ratio(code) - TARGET)) == 16
+
+    # f0 at 27 C, and at the header's 0 C with the code held
+    assert figures["f0_trim_mhz"] == pytest.approx(first_order_f0(rc_corner(16)) / 1e6, rel=2e-3)
+    assert figures["f0_mhz"] == pytest.approx(first_order_f0(rc_corner(16, temp=0)) / 1e6, rel=2e-3)
+    assert figures["f0_code13_mhz"] == pytest.approx(first_order_f0(rc_corner(13)) / 1e6, rel=2e-3)

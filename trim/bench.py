@@ -1,0 +1,120 @@
+# ------------------------------------------------------------------------------
+# bench.py   Sign-off trim bench with the trimmed response
+# ------------------------------------------------------------------------------
+
+import os
+import resource
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from . import TrimError, measure, search, spice
+
+FLOOR_RATIO = 0.1      # lowest 200 kHz output over input that counts as a tone
+
+
+# ------------------------------------------------------------------------------
+# One code's tone ratio
+# ------------------------------------------------------------------------------
+
+def tone_ratio(circuit, folder, code, environment):
+    name = f"trim_code{code:02d}"
+    waveform = folder / f"{name}.txt"
+    spice.run(spice.tone_deck(circuit, code, waveform), folder / f"{name}.sp", [waveform], environment)
+    data = measure.read_waveform(waveform, spice.TRAN_COLUMNS)
+
+    # supply of the trim condition
+    supply = data[:, 3]
+    if np.max(np.abs(supply - spice.TRIM_VDD)) > 1e-3:
+        raise TrimError(f"{waveform} shows vdd from {supply.min():.4g} V to {supply.max():.4g} V, "
+                        f"not the trim condition's {spice.TRIM_VDD} V")
+
+    # joint fit of both tones
+    current = (data[:, 1] - data[:, 2]) / measure.LOAD_OHMS
+    high, low = measure.fit_tones(data[:, 0], current, [spice.HIGH_TONE_HZ, spice.LOW_TONE_HZ],
+                                  spice.SETTLE, spice.TRAN_STOP)
+    if low < FLOOR_RATIO * spice.TONE_AMPLITUDE:
+        raise TrimError(f"code {code} passes only {low * 1e6:.3g} uA of the {spice.TONE_AMPLITUDE * 1e6:g} uA "
+                        f"200 kHz tone to the output; see {waveform}")
+    ratio = measure.ratio_db(high, low)
+    print(f"trim  code {code:2d}   4 MHz {high * 1e6:7.3f} uA   200 kHz {low * 1e6:7.3f} uA   "
+          f"ratio {ratio:+.3f} dB", flush=True)
+    return ratio
+
+
+# ------------------------------------------------------------------------------
+# Response figures at one code
+# ------------------------------------------------------------------------------
+
+def response(circuit, folder, code, trim_condition, environment):
+    name = f"ac_code{code:02d}_{'trim' if trim_condition else 'run'}"
+    waveform = folder / f"{name}.txt"
+    spice.run(spice.ac_deck(circuit, code, trim_condition, waveform), folder / f"{name}.sp", [waveform], environment)
+    return measure.response_figures(*measure.read_ac_response(waveform))
+
+
+def cpu_seconds():
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return time.process_time() + children.ru_utime + children.ru_stime
+
+
+# ------------------------------------------------------------------------------
+# Trim, then response
+# ------------------------------------------------------------------------------
+
+def trim_and_measure(circuit, folder, environment, held=True):
+    folder = Path(folder)
+
+    # tester trim at the trim condition
+    start = cpu_seconds()
+    trim = search.search(lambda code: tone_ratio(circuit, folder, code, environment))
+    seconds = cpu_seconds() - start
+    print(f"trim  chose code {trim.code} at {trim.ratio_db:+.3f} dB against {search.TARGET_DB} dB "
+          f"after {len(trim.steps)} transients in {seconds:.1f} s of one core", flush=True)
+
+    # response at the trim condition, then at the run's own
+    trimmed = response(circuit, folder, trim.code, True, environment)
+    untrimmed = response(circuit, folder, search.RESET_CODE, True, environment)
+    figures = {"code": trim.code, "f0_trim_mhz": trimmed["f0_mhz"]}
+    if held:
+        figures |= response(circuit, folder, trim.code, False, environment)
+    else:
+        figures |= {"ripple_db": trimmed["ripple_db"], "atten_16m_db": trimmed["atten_16m_db"]}
+    figures |= {f"f0_code{search.RESET_CODE}_mhz": untrimmed["f0_mhz"], "trim_seconds": seconds}
+    return figures
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")
+
+
+# ------------------------------------------------------------------------------
+# Sign-off command
+# ------------------------------------------------------------------------------
+
+def main():
+    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(name)]
+    if missing:
+        print(f"Error: the trim bench runs under signoff, and {' and '.join(missing)} {'is' if len(missing) == 1 else 'are'} not set", file=sys.stderr)
+        return 2
+    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    circuit = spice.Circuit(Path(os.environ["SIGNOFF_HEADER"]).resolve(), Path(os.environ["SIGNOFF_NETLIST"]).resolve())
+
+    # signoff's start-up file where it gives one
+    environment = os.environ if "SPICE_USERINIT_DIR" in os.environ else spice.own_environment(folder)
+
+    try:
+        figures = trim_and_measure(circuit, folder, environment)
+    except TrimError as error:
+        print(f"Error: trim bench: {error}", file=sys.stderr)
+        return 1
+    print_figures(figures)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,66 @@
+# ------------------------------------------------------------------------------
+# search.py   Bisection of the trim code on the tone ratio
+# ------------------------------------------------------------------------------
+
+import math
+from dataclasses import dataclass, field
+
+from . import TrimError
+
+TARGET_DB    = -3.01
+LOWEST_CODE  = 0
+HIGHEST_CODE = 31
+RESET_CODE   = 13
+
+
+@dataclass
+class Trim:
+    code:     int
+    ratio_db: float
+    steps:    list = field(default_factory=list)     # (code, ratio_db) as measured
+
+
+def search(ratio_at, target_db=TARGET_DB, lowest=LOWEST_CODE, highest=HIGHEST_CODE):
+    steps = []
+
+    def measure(code):
+        ratio = float(ratio_at(code))
+        if not math.isfinite(ratio):
+            raise TrimError(f"code {code} gave a tone ratio of {ratio}")
+        steps.append((code, ratio))
+        return ratio
+
+    # ends of the range
+    # A higher code makes the resistors larger and lowers the corner, so the
+    # ratio must stand above the target at the lowest code and at or below it
+    # at the highest. Anything else fails here rather than ending on an end code.
+    low, high = lowest, highest
+    ratio_low, ratio_high = measure(low), measure(high)
+    if not ratio_low > target_db >= ratio_high:
+        if ratio_low < ratio_high:
+            reason = "the ratio rises with the code, the reverse of the trim law"
+        elif ratio_low == ratio_high:
+            reason = "the ratio does not move with the code"
+        elif ratio_high > target_db:
+            reason = "the corner stays high at the highest code"
+        else:
+            reason = "the corner stays low at the lowest code"
+        raise TrimError(f"the target {target_db:.2f} dB is not bracketed: code {low} gives {ratio_low:.3f} dB "
+                        f"and code {high} gives {ratio_high:.3f} dB; {reason}")
+
+    # bisection
+    while high - low > 1:
+        middle = (low + high) // 2
+        ratio = measure(middle)
+        if not ratio_low >= ratio >= ratio_high:
+            raise TrimError(f"the ratio moves the wrong way: code {low} gives {ratio_low:.3f} dB, code {middle} "
+                            f"gives {ratio:.3f} dB and code {high} gives {ratio_high:.3f} dB")
+        if ratio > target_db:
+            low, ratio_low = middle, ratio
+        else:
+            high, ratio_high = middle, ratio
+
+    # nearer of the bracketing codes
+    if abs(ratio_high - target_db) < abs(ratio_low - target_db):
+        return Trim(high, ratio_high, steps)
+    return Trim(low, ratio_low, steps)

@@ -1,0 +1,160 @@
+# ------------------------------------------------------------------------------
+# spice.py   Trim decks, kit header and ngspice runs
+# ------------------------------------------------------------------------------
+
+import os
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import TrimError
+
+ROOT     = Path(__file__).resolve().parent.parent
+TOP_CELL = ROOT / "netlist" / "garlowpass.spice"
+HARNESS  = ROOT / "bench" / "harness.spice"
+
+# ------------------------------------------------------------------------------
+# Trim condition and stimulus
+# ------------------------------------------------------------------------------
+
+TRIM_TEMP      = 27
+TRIM_VDD       = 1.8
+TONE_AMPLITUDE = 10e-6
+HIGH_TONE_HZ   = 4.0e6
+LOW_TONE_HZ    = 200e3
+TRAN_STEP      = 2e-9
+TRAN_STOP      = 8e-6
+SETTLE         = 3e-6
+AC_START       = 10e3
+AC_STOP        = 40e6
+AC_PER_DECADE  = 100
+
+TRAN_COLUMNS = ("time", "v(iout)", "v(vmid)", "v(vdd)")
+INIT_LINES   = ["set num_threads=1", "set ng_nomodcheck", "set ngbehavior=hsa"]
+
+# Lines of an ngspice log that void its results
+ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|interrupted due to error|"
+                   r"Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|"
+                   r"Unable to open input file|^Too (few|many) parameters for subcircuit")
+
+
+@dataclass
+class Circuit:
+    header:  Path
+    netlist: Path
+    top:     Path = TOP_CELL
+    harness: Path = HARNESS
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+def deck(title, circuit, code, trim_condition, stimulus, analysis):
+    lines = [f"* {title}", f'.include "{circuit.header}"']
+
+    # The header carries the run's own .temp and vdd, so the trim condition
+    # overrides both after it; the last definition is the one ngspice keeps.
+    if trim_condition:
+        lines += [f".temp {TRIM_TEMP}", f".param vdd={TRIM_VDD}"]
+    lines += [f'.include "{circuit.netlist}"', f'.include "{circuit.top}"', f'.include "{circuit.harness}"', ""]
+
+    # filter at the code, steady supply
+    lines += [f".param code = {code}", ".param ramp = 0", "",
+              "Xdut  iin iout vmid iref t4 t3 t2 t1 t0 vdd 0 garlowpass", ""]
+    lines += [*stimulus, ""]
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", *analysis, ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def tone_deck(circuit, code, waveform):
+    stimulus = [f"Itone_high  vmid  iin  sin(0 {TONE_AMPLITUDE:g} {HIGH_TONE_HZ:g})",
+                f"Itone_low   vmid  iin  sin(0 {TONE_AMPLITUDE:g} {LOW_TONE_HZ:g})"]
+    vectors = " ".join(TRAN_COLUMNS[1:])
+    analysis = [f"save {vectors}",
+                f"tran {TRAN_STEP:g} {TRAN_STOP:g} 0 {TRAN_STEP:g}",
+                f"linearize {vectors}",
+                f"wrdata {waveform} {vectors}"]
+    return deck(f"garlowpass trim, tone pair at code {code}", circuit, code, True, stimulus, analysis)
+
+
+def ac_deck(circuit, code, trim_condition, waveform):
+    stimulus = ["Isignal  vmid  iin  dc 0 ac 1"]
+    analysis = ["save v(iout) v(vmid)",
+                f"ac dec {AC_PER_DECADE} {AC_START:g} {AC_STOP:g}",
+                f"wrdata {waveform} v(iout) v(vmid)"]
+    condition = "trim condition" if trim_condition else "run condition"
+    return deck(f"garlowpass response at code {code}, {condition}", circuit, code, trim_condition, stimulus, analysis)
+
+
+# ------------------------------------------------------------------------------
+# Kit header for the tester
+# ------------------------------------------------------------------------------
+
+def library_section(path, name):
+    found = re.search(rf"^\.lib {re.escape(name)}[ \t]*$(.*?)^\.endl", path.read_text(), re.S | re.M)
+    if not found:
+        raise TrimError(f"the kit library {path} has no section {name}")
+    for line in found[1].split("\n"):
+        words = [word.strip("\"'") for word in line.split()]
+        if line.startswith(".lib "):
+            yield from library_section(path.parent / words[1], words[2])
+        elif line.startswith(".include "):
+            yield f".include {path.parent / words[1]}"
+        elif line.startswith("."):
+            yield line
+
+
+def kit_lines(pdk_root, kit, process, res="typ", cap="typ"):
+    library = Path(pdk_root, kit, "libs.tech/combined/sky130.lib.spice")
+    if not library.is_file():
+        raise TrimError(f"the kit library {library} is missing")
+    text = "\n".join(library_section(library, process))
+
+    # The kit pairs its passive corners with typical transistors only, so the
+    # passive files are swapped into the process section here.
+    if res != "typ" or cap != "typ":
+        if "res_nom" not in text:
+            raise TrimError(f"section {process} of {library} names no passive corner to replace")
+        text = text.replace("res_nom", f"res_{res}").replace("cap_nom", f"cap_{cap}")
+        text = text.replace("res_typical__cap_typical", f"res_{res}__cap_{cap}")
+    return text.split("\n")
+
+
+def header_text(pdk_root, kit, process, res, cap, temp, vdd, options=""):
+    lines = kit_lines(pdk_root, kit, process, res, cap)
+    lines += [f".option seed=1 {options}".rstrip(), f".temp {temp}", f".param vdd={vdd}"]
+    return "\n".join(lines) + "\n"
+
+
+# ------------------------------------------------------------------------------
+# ngspice runs
+# ------------------------------------------------------------------------------
+
+def own_environment(folder):
+    (Path(folder) / ".spiceinit").write_text("\n".join(INIT_LINES) + "\n")
+    return os.environ | {"SPICE_USERINIT_DIR": str(folder)}
+
+
+def run(text, deck_path, outputs, environment=None):
+    deck_path = Path(deck_path)
+    log_path = deck_path.with_suffix(".log")
+    deck_path.write_text(text)
+
+    # stale outputs removed first, so a failed run cannot pass on old data
+    for output in outputs:
+        Path(output).unlink(missing_ok=True)
+
+    try:
+        with open(log_path, "w") as log:
+            done = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=deck_path.parent, stdout=log,
+                                  stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, env=environment)
+    except FileNotFoundError:
+        raise TrimError("ngspice is not on the PATH") from None
+
+    errors = [line.strip()[:200] for line in log_path.read_text(errors="replace").split("\n") if ERROR.search(line)]
+    if errors or done.returncode != 0:
+        reason = errors[0] if errors else f"exit code {done.returncode}"
+        raise TrimError(f"ngspice failed on {deck_path.name}: {reason}; see {log_path}")
+    return log_path
