@@ -26,18 +26,14 @@ Iprobe4  0   fb   dc 0 ac 0
 
 .control
 set num_threads=1
-set out_1 = x1
-set sense_1 = xs1
-set out_2 = x2
-set sense_2 = xs2
-set out_3 = n3
-set sense_3 = xs3
-set out_4 = vmid
-set sense_4 = fb
+set outs   = ( x1  x2  n3  vmid )
+set senses = ( xs1 xs2 xs3 fb   )
+set margins = ( )
+set crossings = ( )
 
 foreach loop 1 2 3 4
-  set out = $out_{$loop}
-  set sense = $sense_{$loop}
+  set out = $outs[$loop]
+  set sense = $senses[$loop]
 
   * Voltage run, then current run
   alter vprobe$loop ac = 1
@@ -57,25 +53,25 @@ foreach loop 1 2 3 4
   let tph = 180/pi*cph(t)
   meas ac ugf when tdb=0 fall=1
   meas ac phase_ugf find tph at=ugf
-  let pm_$loop = 180 + phase_ugf
-  let ugf_$loop = ugf/1e6
-  let dc_$loop = tdb[0]
-  set pm_value_$loop = $&pm_$loop
-  set ugf_value_$loop = $&ugf_$loop
+  let margin = 180 + phase_ugf
+  let crossing = ugf/1e6
+  set margins = ( $margins $&margin )
+  set crossings = ( $crossings $&crossing )
 end
 
 * A DDCC margin is the smaller of the two inductors'
-let pm_ddcc = $pm_value_1
-if $pm_value_2 < $pm_value_1
-  let pm_ddcc = $pm_value_2
+let pm_ddcc = $margins[1]
+if $margins[2] < $margins[1]
+  let pm_ddcc = $margins[2]
 end
-echo "pm_ddcc1_deg = $pm_value_1"
-echo "pm_ddcc2_deg = $pm_value_2"
+echo "pm_ddcc1_deg = $margins[1]"
+echo "pm_ddcc2_deg = $margins[2]"
 echo "pm_ddcc_deg = $&pm_ddcc"
-echo "pm_cf_deg = $pm_value_3"
-echo "pm_midrail_deg = $pm_value_4"
-echo "ugf_ddcc1_mhz = $ugf_value_1"
-echo "ugf_cf_mhz = $ugf_value_3"
-echo "ugf_midrail_mhz = $ugf_value_4"
+echo "pm_cf_deg = $margins[3]"
+echo "pm_midrail_deg = $margins[4]"
+echo "ugf_ddcc1_mhz = $crossings[1]"
+echo "ugf_ddcc2_mhz = $crossings[2]"
+echo "ugf_cf_mhz = $crossings[3]"
+echo "ugf_midrail_mhz = $crossings[4]"
 .endc
 .end
