@@ -51,9 +51,14 @@ foreach loop 1 2 3 4
   let t = (tv*ti - 1)/(tv + ti + 2)
   let tdb = db(t)
   let tph = 180/pi*cph(t)
-  meas ac ugf when tdb=0 fall=1
+  meas ac ugf when tdb=0 fall=last
   meas ac phase_ugf find tph at=ugf
-  let margin = 180 + phase_ugf
+
+  * Margin at the last unity crossing. The X-follower loops enclose the
+  * ladder, whose own loops turn the phase up through +180 degrees below the
+  * crossing, so the phase is wrapped into one turn before it is read.
+  let wrapped = phase_ugf - 360*floor((phase_ugf + 180)/360)
+  let margin = 180 - abs(wrapped)
   let crossing = ugf/1e6
   set margins = ( $margins $&margin )
   set crossings = ( $crossings $&crossing )

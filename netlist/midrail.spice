@@ -41,8 +41,8 @@ Xpair_fb     b    fb  tail vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 ad=29  as
 * differentially in parallel with the device outputs, for a gain near six.
 Xload_a      a    cm  vss vss sky130_fd_pr__nfet_01v8 w=12  l=0.5  ad=3.48  as=3.48  pd=24.58 ps=24.58
 Xload_b      b    cm  vss vss sky130_fd_pr__nfet_01v8 w=12  l=0.5  ad=3.48  as=3.48  pd=24.58 ps=24.58
-Xsense_a     a    cm  vss sky130_fd_pr__res_high_po w=0.35 l=150
-Xsense_b     b    cm  vss sky130_fd_pr__res_high_po w=0.35 l=150
+Xsense_a     a    cm  vss sky130_fd_pr__res_high_po w=0.35 l=50
+Xsense_b     b    cm  vss sky130_fd_pr__res_high_po w=0.35 l=50
 
 * ------------------------------------------------------------------------------
 * Push-pull output

@@ -30,7 +30,7 @@ BITS          = 5
 LAW_OFFSET    = 0.63      # R = R_nom * (LAW_OFFSET + LAW_STEP * code)
 LAW_STEP      = 0.0275
 NOMINAL_CODE  = 13
-SWITCH_RATIO  = 0.15      # on-resistance over the segment it shorts
+SWITCH_SHARE  = 0.04      # on-resistance of every switch over R_nom
 SWITCH_L      = 0.5       # um, shortest native device
 RON_WIDTH     = 2300.0    # ohm um of nfet_03v3_nvt at L = 0.5 um, gate at vdd, tt, 0.9 V
 HEAD          = 345.83    # ohm um, res_high_po contact head
@@ -77,37 +77,53 @@ def diffusion(w, nf):
 # Netlist
 # ------------------------------------------------------------------------------
 
+def resistor_lines(name, a, b, r, why):
+    count, w, l = realise(r)
+    lines = []
+    for k in range(count):
+        note = why + (f" as {count} in parallel" if count > 1 else "")
+        lines.append(f"XR{name}_{k} {a} {b} vss sky130_fd_pr__res_high_po "
+                     f"w={w:.2f} l={l:.2f}" + (f"   $ {note}" if k == 0 else ""))
+    return lines
+
+
 def string_lines(name, start, end, r13):
     r_nom = r13 / (LAW_OFFSET + LAW_STEP * NOMINAL_CODE)
     step = LAW_STEP * r_nom
-    segments = [step * 2**i / (1 - SWITCH_RATIO) for i in range(BITS)]
-    fixed = LAW_OFFSET * r_nom - SWITCH_RATIO * sum(segments)
+    ron = SWITCH_SHARE * r_nom
 
-    lines = [f"* {name}: R_nom {r_nom:.1f} ohm, step {step:.2f} ohm, fixed part {fixed:.1f} ohm"]
-    nodes = [start] + [f"{name}_{i + 1}" for i in range(BITS)]
-    for i, r in enumerate(segments):
-        a, b = nodes[i], nodes[i + 1]
-        count, w, l = realise(r)
-        why = f"segment {i}, {r:.1f} ohm" + (f" as {count} in parallel" if count > 1 else "")
-        for k in range(count):
-            lines.append(f"XR{name}_s{i}_{k} {a} {b} vss sky130_fd_pr__res_high_po "
-                         f"w={w:.2f} l={l:.2f}" + (f"   $ {why}" if k == 0 else ""))
+    # Every switch has the same on-resistance. A closed switch still has its
+    # segment in parallel, so each segment solves seg**2 / (seg + ron) equal
+    # to its binary step. Equal switches give the least gate and junction
+    # capacitance for the on-resistance that a code can leave in the string,
+    # so the capacitance that moves with the code stays small against the
+    # ladder capacitors.
+    steps = [step * 2**i for i in range(BITS)]
+    segments = [(d + math.sqrt(d * d + 4 * d * ron)) / 2 for d in steps]
+    closed = [r * ron / (r + ron) for r in segments]
+    fixed = LAW_OFFSET * r_nom - sum(closed)
 
-        ron = SWITCH_RATIO * r
-        width = RON_WIDTH / ron
-        nf = max(1, math.ceil(width / 10.0))
-        width = round(width / nf, 2) * nf
-        area, perimeter = diffusion(width, nf)
+    lines = [f"* {name}: R_nom {r_nom:.1f} ohm, step {step:.2f} ohm, switch {ron:.2f} ohm, "
+             f"fixed part {fixed:.1f} ohm"]
+
+    # The fixed part is split over both ends, so no switch touches the ladder
+    # node, where it would add to a ladder capacitor, or x, whose capacitance
+    # the DDCC budget holds under 0.1 pF.
+    nodes = [f"{name}_{i}" for i in range(BITS + 1)]
+    lines += resistor_lines(f"{name}_head", start, nodes[0], fixed / 2, "fixed part, ladder end")
+    width = RON_WIDTH / ron
+    nf = max(1, math.ceil(width / 10.0))
+    width = round(width / nf, 2) * nf
+    area, perimeter = diffusion(width, nf)
+    for place, i in enumerate(reversed(range(BITS))):
+        a, b = nodes[place], nodes[place + 1]
+        lines += resistor_lines(f"{name}_s{i}", a, b, segments[i], f"segment {i}, {segments[i]:.1f} ohm")
         lines.append(f"XM{name}_b{i} {a} gate{i} {b} vss sky130_fd_pr__nfet_03v3_nvt "
                      f"w={width:.2f} l={SWITCH_L} nf={nf} ad={area:.2f} as={area:.2f} "
                      f"pd={perimeter:.2f} ps={perimeter:.2f}   $ shorts segment {i} with {ron:.2f} ohm")
+    lines += resistor_lines(f"{name}_tail", nodes[-1], end, fixed / 2, "fixed part, x end")
 
-    count, w, l = realise(fixed)
-    for k in range(count):
-        lines.append(f"XR{name}_fixed_{k} {nodes[-1]} {end} vss sky130_fd_pr__res_high_po "
-                     f"w={w:.2f} l={l:.2f}" + ("   $ fixed part" if k == 0 else ""))
-
-    for node in nodes[1:]:
+    for node in nodes:
         lines.append(f"C{node} {node} vss {WIRE_FF}f   $ wire-load estimate")
     return lines
 
