@@ -6,6 +6,7 @@
 .include netlist/garlowpass.spice
 .include bench/harness.spice
 
+* trim/thd.py replaces the code with the one the tester chose
 .param code = 13
 .param ramp = 0
 

@@ -20,11 +20,11 @@ Xddcc1   iin m1 n2 x1 xs1 n2 ib_ddcc1 vdd vss             ddcc
 Xddcc2   n2 m2 n3 x2 xs2 n3 ib_ddcc2 vdd vss              ddcc
 Xtrim    iin x1 m1 n2 x2 m2 t4 t3 t2 t1 t0 vdd vss        trimarray
 
-* Ladder capacitors, bottom plate on the quieter node
-XCa      iin vmid sky130_fd_pr__cap_mim_m3_1 w=55.86 l=55.86   $ C_A  6.24 pF
-XCb      n2 vmid  sky130_fd_pr__cap_mim_m3_1 w=93.35 l=93.35   $ C_B 17.43 pF
-XC1      m1 n2    sky130_fd_pr__cap_mim_m3_1 w=130.5 l=130.5   $ C1  34.07 pF
-XC2      m2 n3    sky130_fd_pr__cap_mim_m3_1 w=81.08 l=81.08   $ C2  13.15 pF
+* Ladder capacitors, sized by netlist/ladder_fit.py at tt and code 13
+XCa      iin vmid sky130_fd_pr__cap_mim_m3_1 w=55.65 l=55.65   $ C_A  6.19 pF
+XCb      n2 vmid  sky130_fd_pr__cap_mim_m3_1 w=86.05 l=86.05   $ C_B 14.81 pF
+XC1      m1 n2    sky130_fd_pr__cap_mim_m3_1 w=128.77 l=128.77   $ C1  33.16 pF
+XC2      m2 n3    sky130_fd_pr__cap_mim_m3_1 w=75.87 l=75.87   $ C2  11.51 pF
 
 * Current follower closing the ladder
 Xcf      n3 xs3 vmid iout ib_cf vdd vss                   cf

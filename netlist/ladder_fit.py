@@ -29,7 +29,7 @@ from trim import spice                                   # noqa: E402
 
 F0             = 4.0e6
 REFERENCE_HZ   = 200e3
-FIT_HZ         = np.array([0.5, 1, 2, 3, 3.5, 4, 4.5, 5, 6, 8, 12, 16]) * 1e6
+FIT_HZ         = np.array([0.5, 1, 2, 3, 3.5, 4, 4.5, 5, 6, 8]) * 1e6
 CODE           = 13
 MIM_DENSITY    = 2.0e-15                                  # F/um2, cap_mim_m3_1 typical
 CAPACITORS     = ("XCa", "XCb", "XC1", "XC2")
@@ -84,22 +84,28 @@ def fit(folder, header, netlist, top):
         values = dict(zip(names, np.exp(logs)))
         return response_db(folder, header, netlist, top, values, FIT_HZ) - target
 
-    # Gauss-Newton with a finite-difference Jacobian and a damped step
+    # Levenberg-Marquardt with a finite-difference Jacobian
     error = residual(x)
-    for iteration in range(8):
+    damping = 1e-2
+    for iteration in range(12):
         jacobian = np.empty((len(error), len(x)))
         for k in range(len(x)):
             probe = x.copy()
             probe[k] += 0.01
             jacobian[:, k] = (residual(probe) - error) / 0.01
-        step = np.linalg.lstsq(jacobian.T @ jacobian + 1e-3 * np.eye(len(x)), -jacobian.T @ error, rcond=None)[0]
-        trial = x + step
-        trial_error = residual(trial)
+        normal = jacobian.T @ jacobian
+        for attempt in range(6):
+            step = np.linalg.solve(normal + damping * np.diag(np.diag(normal)), -jacobian.T @ error)
+            trial_error = residual(x + step)
+            if np.sum(trial_error**2) < np.sum(error**2):
+                break
+            damping *= 10
+        else:
+            break
         print(f"iteration {iteration}: rms error {np.sqrt(np.mean(error**2)):.4f} dB -> "
               f"{np.sqrt(np.mean(trial_error**2)):.4f} dB", file=sys.stderr)
-        if np.sum(trial_error**2) >= np.sum(error**2):
-            break
-        x, error = trial, trial_error
+        x, error = x + step, trial_error
+        damping /= 3
         if np.max(np.abs(step)) < 1e-3:
             break
     return dict(zip(names, np.exp(x))), error
