@@ -204,5 +204,10 @@ def test_rc_trim_through_ngspice(tmp_path):
 
     # f0 at 27 C, and at the header's 0 C with the code held
     assert figures["f0_trim_mhz"] == pytest.approx(first_order_f0(rc_corner(16)) / 1e6, rel=2e-3)
-    assert figures["f0_mhz"] == pytest.approx(first_order_f0(rc_corner(16, temp=0)) / 1e6, rel=2e-3)
+    assert figures["f0_run_mhz"] == pytest.approx(first_order_f0(rc_corner(16, temp=0)) / 1e6, rel=2e-3)
+
+    # held corner of the worst trimmed die, 2 % off on the drift's side
+    drift = first_order_f0(rc_corner(16, temp=0)) / first_order_f0(rc_corner(16))
+    worst = 4.0 * drift * (1.02 if drift >= 1 else 0.98)
+    assert figures["f0_mhz"] == pytest.approx(worst, rel=2e-3)
     assert figures["f0_code13_mhz"] == pytest.approx(first_order_f0(rc_corner(13)) / 1e6, rel=2e-3)

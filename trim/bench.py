@@ -12,7 +12,9 @@ import numpy as np
 
 from . import TrimError, measure, search, spice
 
-FLOOR_RATIO = 0.1      # lowest 200 kHz output over input that counts as a tone
+FLOOR_RATIO    = 0.1      # lowest 200 kHz output over input that counts as a tone
+TARGET_MHZ     = 4.0
+WORST_RESIDUAL = 0.02     # largest trim error that the nearer of two codes leaves
 
 
 # ------------------------------------------------------------------------------
@@ -79,7 +81,15 @@ def trim_and_measure(circuit, folder, environment, held=True):
     untrimmed = response(circuit, folder, search.RESET_CODE, True, environment)
     figures = {"code": trim.code, "f0_trim_mhz": trimmed["f0_mhz"]}
     if held:
-        figures |= response(circuit, folder, trim.code, False, environment)
+        run = response(circuit, folder, trim.code, False, environment)
+
+        # A die may leave the trim up to the worst residual off target, so the
+        # held corner is the measured drift applied to that die, on the side
+        # the drift runs, and not to the residual this run happened to leave.
+        drift = run["f0_mhz"] / trimmed["f0_mhz"]
+        worst = TARGET_MHZ * drift * (1 + WORST_RESIDUAL if drift >= 1 else 1 - WORST_RESIDUAL)
+        figures |= {"f0_mhz": worst, "f0_run_mhz": run["f0_mhz"], "drift_pct": (drift - 1) * 100,
+                    "ripple_db": run["ripple_db"], "atten_16m_db": run["atten_16m_db"]}
     else:
         figures |= {"ripple_db": trimmed["ripple_db"], "atten_16m_db": trimmed["atten_16m_db"]}
     figures |= {f"f0_code{search.RESET_CODE}_mhz": untrimmed["f0_mhz"], "trim_seconds": seconds}

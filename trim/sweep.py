@@ -1,0 +1,117 @@
+# ------------------------------------------------------------------------------
+# sweep.py   f0 over every code at the run's conditions
+# ------------------------------------------------------------------------------
+
+import os
+import sys
+import time
+from multiprocessing.pool import ThreadPool
+from pathlib import Path
+
+from . import TrimError, measure, spice
+
+CODES      = range(32)
+PROCESSES  = 2              # ngspice runs at once
+LOW_CODE   = 2              # ends of the trim range that the spec keeps
+HIGH_CODE  = 29
+
+
+# ------------------------------------------------------------------------------
+# Response at one code
+# ------------------------------------------------------------------------------
+
+def response(circuit, folder, code, environment):
+    name = f"sweep_code{code:02d}"
+    waveform = folder / f"{name}.txt"
+    try:
+        spice.run(spice.ac_deck(circuit, code, False, waveform), folder / f"{name}.sp", [waveform], environment)
+        return measure.response_figures(*measure.read_ac_response(waveform))
+    except TrimError as error:
+        raise TrimError(f"code {code}: {error}") from None
+
+
+# ------------------------------------------------------------------------------
+# Steps between neighbouring codes
+# ------------------------------------------------------------------------------
+
+def percent_steps(corners):
+    return [100 * (after - before) / before for before, after in zip(corners, corners[1:])]
+
+
+def step_figures(steps):
+    # The law is linear in R, so f0 falls by a near-constant share per code and
+    # not by a constant number of MHz; the ratio therefore compares percentages.
+    mean = sum(steps) / len(steps)
+    if not mean < 0:
+        raise TrimError(f"f0 does not fall on average over codes {CODES[0]} to {CODES[-1]} "
+                        f"(mean step {mean:+.3f} %), so no step ratio can be taken")
+    ratios = [step / mean for step in steps]
+    return {"wrong_way_codes": sum(1 for step in steps if step >= 0),
+            "step_min_pct":    min(steps),
+            "step_max_pct":    max(steps),
+            "step_ratio_min":  min(ratios),
+            "step_ratio_max":  max(ratios)}
+
+
+# ------------------------------------------------------------------------------
+# Sweep
+# ------------------------------------------------------------------------------
+
+def sweep(circuit, folder, environment):
+    folder = Path(folder)
+
+    # every code, two ngspice runs at a time
+    start = time.monotonic()
+    with ThreadPool(PROCESSES) as pool:
+        responses = pool.map(lambda code: response(circuit, folder, code, environment), CODES)
+    seconds = time.monotonic() - start
+
+    # table
+    steps = percent_steps([result["f0_mhz"] for result in responses])
+    for code, result in zip(CODES, responses):
+        step = f"{steps[code - 1]:+7.3f} %" if code > CODES[0] else "      -  "
+        print(f"sweep  code {code:2d}   f0 {result['f0_mhz']:7.4f} MHz   step {step}   "
+              f"ripple {result['ripple_db']:6.3f} dB   16 MHz {result['atten_16m_db']:6.2f} dB", flush=True)
+    print(f"sweep  {len(CODES)} codes in {seconds:.1f} s with {PROCESSES} ngspice runs at a time", flush=True)
+
+    # steps, then ends of the trim range
+    figures = step_figures(steps)
+    for code in (LOW_CODE, HIGH_CODE):
+        figures[f"atten_code{code}_db"] = responses[code]["atten_16m_db"]
+    for code in (LOW_CODE, HIGH_CODE):
+        figures[f"f0_code{code}_mhz"] = responses[code]["f0_mhz"]
+    return figures
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")
+
+
+# ------------------------------------------------------------------------------
+# Sign-off command
+# ------------------------------------------------------------------------------
+
+def main():
+    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(name)]
+    if missing:
+        print(f"Error: the sweep bench runs under signoff, and {' and '.join(missing)} {'is' if len(missing) == 1 else 'are'} not set", file=sys.stderr)
+        return 2
+    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    circuit = spice.Circuit(Path(os.environ["SIGNOFF_HEADER"]).resolve(), Path(os.environ["SIGNOFF_NETLIST"]).resolve())
+
+    # signoff's start-up file where it gives one
+    environment = os.environ if "SPICE_USERINIT_DIR" in os.environ else spice.own_environment(folder)
+
+    try:
+        figures = sweep(circuit, folder, environment)
+    except TrimError as error:
+        print(f"Error: sweep bench: {error}", file=sys.stderr)
+        return 1
+    print_figures(figures)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,79 @@
+# Design failures of garlowpass
+
+Each note below records a failure met while building the first cut, its cause and its fix. The figures are from schematic simulations with the benches named in each note. Notes 1 to 11 were met on the blocks and the benches, notes 12 to 18 on the whole filter, and note 19 is still open.
+
+## 1. Low-threshold PMOS below 0.35 µm
+
+The first cut drew several pfet_01v8_lvt devices at L = 0.15 µm. The kit characterises that device from L = 0.35 µm only, and the short devices did not simulate. Every low-threshold PMOS now has L of at least 0.35 µm.
+
+## 2. Regular PMOS input pairs at 1.62 V
+
+The current follower and the mid-rail buffer first had pfet_01v8 input pairs. At slow_cold their source-gate voltage left the tail source in triode with the inputs at vdd/2. Both pairs are now pfet_01v8_lvt.
+
+## 3. Native pair with a plain mirror load
+
+The DDCC's native nfet_03v3_nvt pairs have a gm/gds near 10 at the lengths that keep their threshold usable. With a simple mirror load the X follower's loop gain was too low to hold Rx near 50 Ω. The pairs now fold into a PMOS folded cascode.
+
+## 4. Folded cascode latched at start-up
+
+While a folded source gave less current than its pair's tail, the folded branch starved and the X follower settled at a rail. The folded sources now give 45 µA against 25 µA tails, leaving 15 µA or more in each folded branch at every corner.
+
+## 5. Starved floating pair in the class-AB stage
+
+The DDCC's floating class-AB pair lost its current when the X current peaked at 40 µA, and the follower's output clipped. The stacks that set the floating pair now leave it a margin of 15 µA at the peak.
+
+## 6. Narrowed cascodes pushed mirrors into triode
+
+Narrowing the DDCC cascodes to save area raised their gate-source voltage, and the low-voltage cascode mirrors under them went into triode. The cascodes went back to their widths, and the DDCC headroom table checks every mirror.
+
+## 7. Vector named gamma in ngspice
+
+A control-section vector named gamma collided with a name that ngspice already holds, and the DDCC bench printed nonsense for the Z gain. The vector was renamed.
+
+## 8. alter inside foreach
+
+ngspice did not substitute a loop variable inside `alter @v$var[acmag]`, so every pass of a loop altered the same source. The stability bench now names each probe with the loop number directly, as in `alter vprobe$loop ac = 1`.
+
+## 9. FFT leakage in the distortion benches
+
+The ngspice fft with a window leaked enough of the fundamental into the harmonic bins to read about −50 dBc on a clean tone. The distortion benches now sum the harmonics by direct Fourier integrals over whole periods of the linearised output.
+
+## 10. Nested variable names in ngspice
+
+A control-section reference of the form `$out_{$loop}` is not expanded by ngspice. The stability bench keeps the loop's nets in lists and indexes them as `$outs[$loop]`.
+
+## 11. Trapezoidal integration of the whole filter
+
+With the default trapezoidal method the tran bench read −3.8 dB at 1 MHz, against −2.6 dB with gear, and ran 15 times longer. The sign-off configuration sets method=gear for every run.
+
+## 12. Phase of the X-follower loops
+
+The X-follower loops enclose the ladder, whose own loops turn the loop phase up through +180° a decade below the crossover. Reading the margin as 180° plus the unwrapped phase printed 421°. The stability bench now wraps the phase at the last unity crossing into one turn before it reads the margin.
+
+## 13. Current-follower loop in the filter
+
+In the filter the current follower's x node carries the ladder's 13 pF, which adds an integrator to the loop. The gain nodes added a second one below crossover, and the stability bench read a margin of −4° at tt. Shortening the gain-node strips restored the margin but dropped the loop gain at 4 MHz from 23 dB to 7 dB, and the passband loss rose by 1.3 dB. A 2 pF capacitor in series with 8 kΩ across the gain nodes now flattens their impedance above about 10 MHz only. The margin is 50° to 54° over the three corners.
+
+## 14. Mid-rail buffer margin
+
+The buffer drives its 20 pF decoupling capacitor and both ladder capacitors to vmid, and its gain-node pole sat near the 35 MHz crossover, for a margin of 38°. The gain-node strips were shortened from 150 µm to 50 µm. The margin is now 55° to 56°. The mid-rail bench's output impedance rose from 114 Ω to 176 Ω, and it reads 191 Ω at 20 MHz, so the budget of 100 Ω is missed.
+
+## 15. Trim switch capacitance against the code
+
+The plan sized every switch at 15 % of its segment with the widest switch at the ladder node. The least significant switch of R1a was then 310 µm wide, and its channel capacitance at n1 moved with bit 0 against the resistance step. The trim bench found the tone ratio moving the wrong way between codes 10 and 11, and f0 rose by 0.5 % from code 8 to code 9. Every switch now has the same on-resistance, 4 % of R_nom, and the fixed part of each string is split over both ends so that no switch touches a ladder node or x. f0 now falls at every step from code 7 to code 13.
+
+## 16. Segment left in parallel with its closed switch
+
+The first equal-resistance strings treated a closed segment as the switch alone, but the segment stays in parallel with it. The string law was 2.2 % off and the smallest step was 6 % of the nominal. Each segment now solves seg² / (seg + ron) equal to its binary step, and the trim array bench reads a law error of 0.25 % at tt.
+
+## 17. Ladder fit stalled
+
+The Gauss-Newton fit of the ladder capacitors took a full step from code 13 and rose from 1.4 dB to 2.6 dB rms error, so it stopped with the old values. The fit is now a damped Levenberg-Marquardt search over 0.5 MHz to 8 MHz, and it reaches 0.09 dB rms in three iterations.
+
+## 18. Two runs of one bench
+
+Two runs of the same bench at different corners share one build folder, and the second emptied the first's results. Benches are run one corner at a time.
+
+## 19. DDCC X-loop gain at 85 °C (open)
+
+At 85 °C the DDCC block bench reads an X-loop gain of 9 dB at 100 kHz, against 36.5 dB at 27 °C, and Rx rises from 41 Ω to 165 Ω. The zn mirror's input cascode leaves saturation by 115 mV, and the folded cascode and its source are within 50 mV of it. The trimmed corner then falls to 3.37 MHz at 85 °C and 1.62 V. The fix is a cascode bias that tracks the mirror, in place of the weak diodes, and more headroom in the folded branch. Widening the PMOS cascode diode alone did not move the loop gain.
