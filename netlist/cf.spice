@@ -37,12 +37,12 @@ Xsense_a     a     cm    vss   sky130_fd_pr__res_high_po w=0.35 l=70
 Xsense_b     b     cm    vss   sky130_fd_pr__res_high_po w=0.35 l=70
 
 * Loop compensation across the gain nodes. The load at x is the ladder's
-* 13 pF, so the loop already has one integrator there and the gain nodes must
+* C2, so the loop already has one integrator there and the gain nodes must
 * not add a second below crossover. Above about 10 MHz the branch flattens
-* the gain-node impedance to 8 kOhm, while the full 130 kOhm holds to 1 MHz
+* the gain-node impedance to 4.6 kOhm, while the full 130 kOhm holds to 1 MHz
 * for a low input impedance across the passband.
-Xcomp_r      a     az    vss   sky130_fd_pr__res_high_po w=0.35 l=8.6
-Xcomp_c      az    b     sky130_fd_pr__cap_mim_m3_1 w=31.4 l=31.4
+Xcomp_r      a     az    vss   sky130_fd_pr__res_high_po w=0.35 l=4
+Xcomp_c      az    b     sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
 * ------------------------------------------------------------------------------
 * Push-pull output at x

@@ -25,7 +25,7 @@ Xpcas_diode            pcas       pcas       vdd        vdd  sky130_fd_pr__pfet_
 
 * PMOS cascode gate of the folded branch
 Xpfold_sink            pfold      nbias      vss        vss  sky130_fd_pr__nfet_01v8      w=1     l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58               $ 5 uA
-Xpfold_diode           pfold      pfold      vdd        vdd  sky130_fd_pr__pfet_01v8_lvt  w=1     l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58               $ keeps the folded cascode out of triode at fast_hot
+Xpfold_diode           pfold      pfold      vdd        vdd  sky130_fd_pr__pfet_01v8_lvt  w=2     l=1    ad=0.58 as=0.58 pd=4.58 ps=4.58               $ strong enough that the wide cascodes keep room under pgate at 85 C
 
 * ------------------------------------------------------------------------------
 * Input pairs
@@ -52,8 +52,8 @@ Xfold_source_a         fold_a     ib         vdd        vdd  sky130_fd_pr__pfet_
 Xfold_source_b         fold_b     ib         vdd        vdd  sky130_fd_pr__pfet_01v8_lvt  w=44    l=0.5  nf=4 ad=6.38 as=9.57 pd=45.2 ps=67.7          $ 45 uA, 15 uA left for the folded branch
 
 * Cascodes
-Xfold_cas_a            mirror_in  pfold      fold_a     vdd  sky130_fd_pr__pfet_01v8_lvt  w=12    l=0.75 ad=3.48 as=3.48 pd=24.6 ps=24.6
-Xfold_cas_b            pgate      pfold      fold_b     vdd  sky130_fd_pr__pfet_01v8_lvt  w=12    l=0.75 ad=3.48 as=3.48 pd=24.6 ps=24.6
+Xfold_cas_a            mirror_in  pfold      fold_a     vdd  sky130_fd_pr__pfet_01v8_lvt  w=24    l=0.75 ad=6.96 as=6.96 pd=48.6 ps=48.6               $ wide for a low saturation voltage at 85 C
+Xfold_cas_b            pgate      pfold      fold_b     vdd  sky130_fd_pr__pfet_01v8_lvt  w=24    l=0.75 ad=6.96 as=6.96 pd=48.6 ps=48.6
 
 * Mirror
 Xmirror_in             mirror_a   mirror_in  vss        vss  sky130_fd_pr__nfet_01v8_lvt  w=2     l=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58               $ low-voltage cascode mirror

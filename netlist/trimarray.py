@@ -30,7 +30,7 @@ BITS          = 5
 LAW_OFFSET    = 0.63      # R = R_nom * (LAW_OFFSET + LAW_STEP * code)
 LAW_STEP      = 0.0275
 NOMINAL_CODE  = 13
-SWITCH_SHARE  = 0.04      # on-resistance of every switch over R_nom
+SWITCH_SHARE  = 0.06      # on-resistance of every switch over R_nom
 SWITCH_L      = 0.5       # um, shortest native device
 RON_WIDTH     = 2300.0    # ohm um of nfet_03v3_nvt at L = 0.5 um, gate at vdd, tt, 0.9 V
 HEAD          = 345.83    # ohm um, res_high_po contact head

@@ -94,6 +94,12 @@ def test_unbracketed_target_fails():
         search.search(lambda code: right_way_plant(code) + 10)
 
 
+def test_passband_wiggle_passes():
+    plant = lambda code: 0.2 if code == 15 else right_way_plant(code)
+    assert plant(15) > plant(0) > search.PASSBAND_DB
+    assert search.search(plant).code == 17
+
+
 def test_wrong_way_step_fails():
     plant = lambda code: -1.0 - 0.1 * code + (3.0 if code == 15 else 0.0)
     with pytest.raises(TrimError, match="wrong way"):

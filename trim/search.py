@@ -8,6 +8,7 @@ from dataclasses import dataclass, field
 from . import TrimError
 
 TARGET_DB    = -3.01
+PASSBAND_DB  = -0.5       # readings above this lie within the ripple row's allowance
 LOWEST_CODE  = 0
 HIGHEST_CODE = 31
 RESET_CODE   = 13
@@ -52,7 +53,11 @@ def search(ratio_at, target_db=TARGET_DB, lowest=LOWEST_CODE, highest=HIGHEST_CO
     while high - low > 1:
         middle = (low + high) // 2
         ratio = measure(middle)
-        if not ratio_low >= ratio >= ratio_high:
+
+        # Two readings that both lie in the passband may differ by the ripple
+        # in either order, and their order does not move the bisection.
+        in_passband = ratio > PASSBAND_DB and ratio_low > PASSBAND_DB
+        if not (ratio_low >= ratio or in_passband) or not ratio >= ratio_high:
             raise TrimError(f"the ratio moves the wrong way: code {low} gives {ratio_low:.3f} dB, code {middle} "
                             f"gives {ratio:.3f} dB and code {high} gives {ratio_high:.3f} dB")
         if ratio > target_db:
