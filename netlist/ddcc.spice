@@ -9,14 +9,14 @@
 * ------------------------------------------------------------------------------
 
 * Reference diode
-Xbias_ref              ib         ib         vdd        vdd  sky130_fd_pr__pfet_01v8_lvt  w=8     l=0.5  ad=2.32 as=2.32 pd=16.6 ps=16.6               $ 10 uA from the bias block
+Xbias_ref              ib         ib         vdd        vdd  sky130_fd_pr__pfet_01v8_lvt  w=16     l=0.5  ad=4.64 as=4.64 pd=32.58 ps=32.58               $ 10 uA from the bias block
 
 * NMOS reference
-Xbias_nsource          nbias      ib         vdd        vdd  sky130_fd_pr__pfet_01v8_lvt  w=8     l=0.5  ad=2.32 as=2.32 pd=16.6 ps=16.6               $ 10 uA copy
+Xbias_nsource          nbias      ib         vdd        vdd  sky130_fd_pr__pfet_01v8_lvt  w=16     l=0.5  ad=4.64 as=4.64 pd=32.58 ps=32.58               $ 10 uA copy
 Xbias_ndiode           nbias      nbias      vss        vss  sky130_fd_pr__nfet_01v8      w=2     l=1    ad=0.58 as=0.58 pd=4.58 ps=4.58               $ gate voltage of the NMOS sinks
 
 * NMOS cascode gate
-Xncas_source           ncas       ib         vdd        vdd  sky130_fd_pr__pfet_01v8_lvt  w=4     l=0.5  ad=1.16 as=1.16 pd=8.58 ps=8.58               $ 5 uA
+Xncas_source           ncas       ib         vdd        vdd  sky130_fd_pr__pfet_01v8_lvt  w=8     l=0.5  ad=2.32 as=2.32 pd=16.58 ps=16.58               $ 5 uA
 Xncas_diode            ncas       ncas       vss        vss  sky130_fd_pr__nfet_01v8      w=0.5   l=2    ad=0.145 as=0.145 pd=1.58 ps=1.58             $ weak diode leaves about 0.2 V under each NMOS cascode
 
 * PMOS cascode gate of the output stage and mirrors
@@ -48,8 +48,8 @@ Xpair2_xs              fold_a     xs         tail2      vss  sky130_fd_pr__nfet_
 * ------------------------------------------------------------------------------
 
 * Sources
-Xfold_source_a         fold_a     ib         vdd        vdd  sky130_fd_pr__pfet_01v8_lvt  w=44    l=0.5  nf=4 ad=6.38 as=9.57 pd=45.2 ps=67.7          $ 45 uA, 15 uA left for the folded branch
-Xfold_source_b         fold_b     ib         vdd        vdd  sky130_fd_pr__pfet_01v8_lvt  w=44    l=0.5  nf=4 ad=6.38 as=9.57 pd=45.2 ps=67.7          $ 45 uA, 15 uA left for the folded branch
+Xfold_source_a         fold_a     ib         vdd        vdd  sky130_fd_pr__pfet_01v8_lvt  w=88    l=0.5  nf=8 ad=12.76 as=12.76 pd=90.32 ps=90.32          $ 45 uA, 15 uA left for the folded branch
+Xfold_source_b         fold_b     ib         vdd        vdd  sky130_fd_pr__pfet_01v8_lvt  w=88    l=0.5  nf=8 ad=12.76 as=12.76 pd=90.32 ps=90.32          $ 45 uA, 15 uA left for the folded branch
 
 * Cascodes
 Xfold_cas_a            mirror_in  pfold      fold_a     vdd  sky130_fd_pr__pfet_01v8_lvt  w=24    l=0.75 ad=6.96 as=6.96 pd=48.6 ps=48.6               $ wide for a low saturation voltage at 85 C
@@ -71,7 +71,7 @@ Xstackp_float          float_p    float_p    stackp     vdd  sky130_fd_pr__pfet_
 Xstackp_sink           float_p    nbias      vss        vss  sky130_fd_pr__nfet_01v8      w=1     l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58               $ 5 uA
 
 * Stack for the NMOS control gate
-Xstackn_source         float_n    ib         vdd        vdd  sky130_fd_pr__pfet_01v8_lvt  w=4     l=0.5  ad=1.16 as=1.16 pd=8.58 ps=8.58               $ 5 uA
+Xstackn_source         float_n    ib         vdd        vdd  sky130_fd_pr__pfet_01v8_lvt  w=8     l=0.5  ad=2.32 as=2.32 pd=16.58 ps=16.58               $ 5 uA
 Xstackn_float          float_n    float_n    stackn     vss  sky130_fd_pr__nfet_01v8_lvt  w=1     l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58               $ replica of the floating NMOS at its current density
 Xstackn_bottom         stackn     stackn     vss        vss  sky130_fd_pr__nfet_01v8_lvt  w=0.75  l=0.25 ad=0.217 as=0.217 pd=2.08 ps=2.08             $ quarter of the output NMOS
 
@@ -109,6 +109,16 @@ Xpmirror_in            pmid_in    pmirror    vdd        vdd  sky130_fd_pr__pfet_
 Xpmirror_icas          pmirror    pcas       pmid_in    vdd  sky130_fd_pr__pfet_01v8_lvt  w=16    l=0.5  ad=4.64 as=4.64 pd=32.6 ps=32.6
 Xpmirror_out           pmid_out   pmirror    vdd        vdd  sky130_fd_pr__pfet_01v8_lvt  w=16    l=0.5  ad=4.64 as=4.64 pd=32.6 ps=32.6
 Xpmirror_ocas          zn         pcas       pmid_out   vdd  sky130_fd_pr__pfet_01v8_lvt  w=16    l=0.5  ad=4.64 as=4.64 pd=32.6 ps=32.6               $ cascode for 1 MOhm at zn
+
+* ------------------------------------------------------------------------------
+* Compensation
+* ------------------------------------------------------------------------------
+
+* About 10 fF on each gain node, each to its own rail. In the filter the
+* follower loop encloses the ladder, and without them the margin falls to
+* 44 degrees at fast_hot.
+Xcomp_p                pgate      vdd        sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+Xcomp_n                ngate      vss        sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 
 * ------------------------------------------------------------------------------
 * Wire loads

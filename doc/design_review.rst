@@ -1,0 +1,158 @@
+==========================
+garlowpass design review
+==========================
+
+1. Scope
+========
+
+This table carries the findings of the plan's design review, R1 to R12, and
+the three cases of the second review of the plan, S1 to S3. Each row gives the
+failing case in short, its severity, the fix taken here or the reason for none,
+and the test or run of this project that covers it. A run named here is a bench
+of the sign-off configuration, run with ``signoff sim`` or inside
+``signoff run``. Its figures are on the schematic, because no cell is drawn yet.
+
+2. Findings of the plan's review
+================================
+
+The twelve findings below come from the plan's review in its first section.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 9 30 29
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered here by
+   * - R1
+     - DDCC gains budgeted at 1 MHz. A β or γ pole at 100 MHz moves the
+       untrimmed corner by −16 % and costs attenuation at 16 MHz.
+     - Serious
+     - Poles held at 300 MHz or more at tt and 200 MHz or more at slow_cold.
+       The ladder capacitors were refitted on the measured blocks by
+       netlist/ladder_fit.py, and tt trims to code 13.
+     - The ddcc bench's pole figures at every corner, the trim bench's code
+       at tt, and the attenuation_16m and trim_range rows.
+   * - R2
+     - Capacitance at x and inside the R1 strings is copied to zn and costs
+       attenuation and corner.
+     - Serious
+     - At most 0.1 pF on each x. The plan's order, least significant segment
+       first from the ladder node, was replaced: the fixed part of every string
+       is split over both ends, so no switch touches x or a ladder node
+       (design failures, note 15).
+     - The ddcc bench's cx_ff, the attenuation_16m row, and the sweep bench's
+       attenuation at codes 2 and 29.
+   * - R3
+     - Trim polarity contradicted itself, so a bisection to the stated law
+       ended at code 31.
+     - Serious
+     - A set bit inserts its segment, the drivers invert, and a ratio above
+       −3.01 dB raises the code.
+     - tests/test_trim.py, a plant of each polarity, and the f0_trimmed row.
+   * - R4
+     - Switches at 5 % of each segment were millimetre-wide, and f0 against
+       code became a sawtooth.
+     - Serious
+     - The plan's equal ratios of 15 % still gave wrong-way steps, so every
+       switch now has the same on-resistance, 6 % of R_nom, which gives the
+       least switch capacitance for that on-resistance (design failures,
+       notes 15 and 16).
+     - The trimarray bench at every corner (monotonic, step ratio) and the
+       sweep bench, f0 over codes 0 to 31. The sweep's smallest step ratio
+       is below one half, so the R4 rule on steps is still open.
+   * - R5
+     - The trim range missed the slow corner with the old law.
+     - Serious
+     - The law R = R_nom·(0.63 + 0.0275·code) and the refit of the ladder.
+     - The trim_range and f0_trimmed rows at every corner.
+   * - R6
+     - Current-copy distortion did not fit −45 dBc.
+     - Serious
+     - Each copy held near 0.15 % at 16 µA peak.
+     - The copy_thd_dbc figures of the ddcc and cf benches, and the thd_1m
+       row at the tester's code (S2).
+   * - R7
+     - The function row had no loss budget and the −3 dB reference was
+       undefined.
+     - Serious
+     - function_tt was locked at −6 dB to +1 dB, and f0, ripple and
+       attenuation are taken from the 200 kHz level.
+     - The function_tt row, and trim/measure.py with its pytest cases.
+   * - R8
+     - model_agreement compared two independently quantised trims.
+     - Serious
+     - f0_error_pct compares both at the transistor trim's code.
+     - Waits for the model, which is not built. The model_agreement row stands
+       in signoff/pending.
+   * - R9
+     - Held-drift budget short by the resistors' second-order coefficient and
+       the switches' 39 % rise in on-resistance.
+     - Margin
+     - The budget was rebuilt at code 6, 85 °C and 1.62 V (S3).
+     - The f0_held row over supply and temperature, which misses and stands
+       in signoff/pending.
+   * - R10
+     - A code change injects charge into the ladder.
+     - Margin
+     - The code changes only while the tester trims, and the tester's 3 µs of
+       settling exceeds the recovery.
+     - The codestep bench, which prints the glitch and the recovery time after
+       a step from code 13 to code 12.
+   * - R11
+     - Native input pairs at minimum length lose the swing at slow_cold.
+     - Margin
+     - L = 0.9 µm on the DDCC's native pairs, and a headroom table as each
+       block's first step.
+     - The headroom tables in doc/, made by doc/headroom.py, and the
+       function row at slow_cold.
+   * - R12
+     - Slips in the plan's arithmetic.
+     - Cosmetic
+     - Corrected in the plan. No circuit depends on them.
+     - None needed.
+
+3. Cases of the second review
+=============================
+
+The three cases below were found by reading the plan. Each was checked here
+with the shortest run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 9 30 29
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered here by
+   * - S1
+     - The trim register is volatile and resets to code 13, so a trimmed die
+       loses its corner at every power-up.
+     - Serious
+     - Not built yet. The register must load at reset from five code inputs
+       tied to the die's fuses or stored code, or the host must store and
+       reload the code after every reset. The register's logic bench must
+       hold a case that resets with a non-nominal stored code.
+     - The trim register, its flow and its logic bench stand in
+       signoff/pending with this rule.
+   * - S2
+     - THD was taken at code 13, which trimmed corner dies do not use.
+     - Serious
+     - The thd bench is now a command, trim/thd.py, that runs the tester's
+       trim at 27 °C and 1.8 V and then the 1 MHz tone at the chosen code.
+     - The thd_1m row at every corner, which prints the code it used.
+   * - S3
+     - The held-corner budget left out the switches' supply drift and the low
+       codes, and f0_held judged the residual that occurred.
+     - Serious
+     - The trim bench now judges the held corner on a die trimmed 2 % off, on
+       the side the drift runs. The switch share was set from runs at code 6,
+       85 °C and 1.62 V, where the switches add about −2 % against ideal
+       switches. The largest drift comes from the DDCC at 85 °C (design
+       failures, note 19).
+     - The f0_held row and tests/test_trim.py. The row misses and stands in
+       signoff/pending.
