@@ -1,6 +1,6 @@
 # Design failures of garlowpass
 
-Each note below records a failure met while building the first cut, its cause and its fix. The figures are from schematic simulations with the benches named in each note. Notes 1 to 11 were met on the blocks and the benches, notes 12 to 18 on the whole filter, and note 19 is still open.
+Each note below records a failure met while building the first cut, its cause and its fix. The figures are from schematic simulations with the benches named in each note. Notes 1 to 11 were met on the blocks and the benches and notes 12 to 20 on the whole filter. Note 19 is still open.
 
 ## 1. Low-threshold PMOS below 0.35 µm
 
@@ -52,7 +52,7 @@ The X-follower loops enclose the ladder, whose own loops turn the loop phase up 
 
 ## 13. Current-follower loop in the filter
 
-In the filter the current follower's x node carries the ladder's 13 pF, which adds an integrator to the loop. The gain nodes added a second one below crossover, and the stability bench read a margin of −4° at tt. Shortening the gain-node strips restored the margin but dropped the loop gain at 4 MHz from 23 dB to 7 dB, and the passband loss rose by 1.3 dB. A 2 pF capacitor in series with 8 kΩ across the gain nodes now flattens their impedance above about 10 MHz only. The margin is 50° to 54° over the three corners.
+In the filter the current follower's x node carries the ladder's C2, which adds an integrator to the loop. The gain nodes added a second one below crossover, and the stability bench read a margin of −4° at tt. Shortening the gain-node strips restored the margin but dropped the loop gain at 4 MHz from 23 dB to 7 dB, and the passband loss rose by 1.3 dB. A 3.2 pF capacitor in series with 4.6 kΩ across the gain nodes now flattens their impedance above about 10 MHz only. After the ladder refit the margin is 53° to 63° over the three corners.
 
 ## 14. Mid-rail buffer margin
 
@@ -60,7 +60,7 @@ The buffer drives its 20 pF decoupling capacitor and both ladder capacitors to v
 
 ## 15. Trim switch capacitance against the code
 
-The plan sized every switch at 15 % of its segment with the widest switch at the ladder node. The least significant switch of R1a was then 310 µm wide, and its channel capacitance at n1 moved with bit 0 against the resistance step. The trim bench found the tone ratio moving the wrong way between codes 10 and 11, and f0 rose by 0.5 % from code 8 to code 9. Every switch now has the same on-resistance, 4 % of R_nom, and the fixed part of each string is split over both ends so that no switch touches a ladder node or x. f0 now falls at every step from code 7 to code 13.
+The plan sized every switch at 15 % of its segment with the widest switch at the ladder node. The least significant switch of R1a was then 310 µm wide, and its channel capacitance at n1 moved with bit 0 against the resistance step. The trim bench found the tone ratio moving the wrong way between codes 10 and 11, and f0 rose by 0.5 % from code 8 to code 9. Every switch now has the same on-resistance, and the fixed part of each string is split over both ends so that no switch touches a ladder node or x. At 4 % of R_nom the sweep bench still found one wrong-way step at tt, from code 15 to code 16, and 37 dB at 16 MHz at code 2. At 6 % of R_nom no step goes the wrong way at any corner, and the switches add about −2 % to the held drift at code 6, 85 °C and 1.62 V. Half-width dummies driven in antiphase were tried to hold the channel capacitance constant, but they lowered the attenuation at 16 MHz by about 5 dB and were dropped.
 
 ## 16. Segment left in parallel with its closed switch
 
@@ -74,6 +74,10 @@ The Gauss-Newton fit of the ladder capacitors took a full step from code 13 and 
 
 Two runs of the same bench at different corners share one build folder, and the second emptied the first's results. Benches are run one corner at a time.
 
-## 19. DDCC X-loop gain at 85 °C (open)
+## 19. DDCC headroom at 85 °C and 1.62 V (open)
 
-At 85 °C the DDCC block bench reads an X-loop gain of 9 dB at 100 kHz, against 36.5 dB at 27 °C, and Rx rises from 41 Ω to 165 Ω. The zn mirror's input cascode leaves saturation by 115 mV, and the folded cascode and its source are within 50 mV of it. The trimmed corner then falls to 3.37 MHz at 85 °C and 1.62 V. The fix is a cascode bias that tracks the mirror, in place of the weak diodes, and more headroom in the folded branch. Widening the PMOS cascode diode alone did not move the loop gain.
+At 85 °C and 1.62 V the DDCC block bench read an X-loop gain of 9 dB at 100 kHz, against 36.5 dB at 27 °C, and Rx rose from 41 Ω to 165 Ω. The folded cascode and its current source share the room between vdd and the push device's gate, which shrinks as the low-threshold push device's gate-source voltage falls with temperature. The trimmed corner then fell to 3.35 MHz at tt and 2.99 MHz at fast_hot, both at 85 °C and 1.62 V. Three changes were made. The folded cascodes were doubled in width with a stronger gate diode, every device mirrored from the bias input was doubled in width to lower its saturation voltage, and 10 fF on each gain node restored the loop margin that the extra gain took. Rx is now 29 Ω at tt, 44 Ω at slow_cold and 39 Ω at fast_hot, and the held corner at fast_hot, 85 °C and 1.62 V rose to 3.53 MHz. That still misses 3.6 MHz. A longer or regular-threshold push device gives the room but lowers the β pole to 135 MHz at tt or breaks slow_cold, so the remaining fix is a follower with more headroom, such as a gain-boosted or two-stage X loop.
+
+## 20. Trim search stopped by passband ripple
+
+One mismatch sample at fast_hot read +0.396 dB at code 0 and +0.449 dB at code 15, and the search stopped on a wrong-way step. Both readings lay inside the passband, where ripple may order them either way without moving the bisection. The search now ignores the order of two readings that are both above −0.5 dB, and a pytest case holds that wiggle.

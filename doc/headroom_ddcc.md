@@ -12,64 +12,63 @@ The worst case of each device at slow_cold is listed below.
 
 | Device | Vds (V) | Vdsat (V) | Margin (mV) | Worst case |
 |--------|---------|-----------|-------------|------------|
-| bias_ref | 0.676 | 0.125 | 551 | every case |
-| bias_nsource | 0.800 | 0.125 | 675 | every case |
-| bias_ndiode | 0.819 | 0.173 | 646 | every case |
-| ncas_source | 0.567 | 0.136 | 431 | every case |
-| ncas_diode | 1.050 | 0.369 | 682 | every case |
-| pcas_sink | 0.592 | 0.173 | 419 | every case |
-| pcas_diode | 1.025 | 0.399 | 626 | every case |
-| pfold_sink | 0.674 | 0.173 | 501 | every case |
-| pfold_diode | 0.943 | 0.340 | 604 | every case |
-| tail1 | 0.408 | 0.170 | 238 | y 0.61 V, zn 0.61 V, +40 µA |
-| tail2 | 0.408 | 0.170 | 238 | y 0.61 V, zn 0.61 V, +40 µA |
-| pair1_y1 | 0.695 | 0.110 | 585 | y 1.01 V, zn 0.61 V, +40 µA |
-| pair1_y2 | 0.693 | 0.110 | 582 | y 1.01 V, zn 0.61 V, -40 µA |
-| pair2_y3 | 0.695 | 0.110 | 585 | y 1.01 V, zn 0.61 V, +40 µA |
-| pair2_xs | 0.691 | 0.112 | 580 | y 1.01 V, zn 0.61 V, -40 µA |
-| fold_source_a | 0.180 | 0.126 | 55 | y 0.61 V, zn 0.61 V, +40 µA |
-| fold_source_b | 0.174 | 0.126 | 48 | y 0.61 V, zn 0.61 V, -40 µA |
-| fold_cas_a | 0.738 | 0.133 | 605 | y 0.61 V, zn 0.61 V, +40 µA |
-| fold_cas_b | 0.385 | 0.139 | 246 | y 0.61 V, zn 0.61 V, -40 µA |
-| mirror_in | 0.298 | 0.133 | 165 | y 0.61 V, zn 0.61 V, +40 µA |
-| mirror_in_cas | 0.392 | 0.093 | 299 | y 1.01 V, zn 0.61 V, -40 µA |
-| mirror_out | 0.297 | 0.133 | 164 | y 0.61 V, zn 0.61 V, +40 µA |
-| mirror_out_cas | 0.351 | 0.096 | 255 | y 0.61 V, zn 0.61 V, +40 µA |
-| stackp_top | 0.638 | 0.182 | 456 | every case |
-| stackp_float | 0.686 | 0.126 | 559 | every case |
-| stackp_sink | 0.293 | 0.173 | 120 | every case |
-| stackn_source | 0.132 | 0.137 | -5 | every case |
-| stackn_float | 0.785 | 0.080 | 705 | every case |
-| stackn_bottom | 0.702 | 0.089 | 613 | every case |
-| float_p | 0.120 | 0.043 | 77 | y 1.01 V, zn 0.61 V, +40 µA |
-| float_n | 0.119 | 0.115 | 4 | y 1.01 V, zn 0.61 V, +40 µA |
-| out_p | 0.277 | 0.304 | -27 | y 1.01 V, zn 0.61 V, +40 µA |
-| out_pcas | 0.187 | 0.080 | 107 | y 1.01 V, zn 0.61 V, -40 µA |
-| out_ncas | 0.267 | 0.062 | 204 | y 0.61 V, zn 0.61 V, +40 µA |
-| out_n | 0.260 | 0.137 | 123 | y 0.61 V, zn 0.61 V, -40 µA |
-| copy_p | 0.294 | 0.304 | -10 | y 1.01 V, zn 0.61 V, +40 µA |
-| copy_pcas | 0.551 | 0.169 | 381 | y 1.01 V, zn 0.61 V, +40 µA |
-| copy_ncas | 0.557 | 0.103 | 454 | y 0.61 V, zn 0.61 V, -40 µA |
-| copy_n | 0.271 | 0.137 | 134 | y 0.61 V, zn 0.61 V, -40 µA |
-| nmirror_in | 0.208 | 0.180 | 28 | y 1.01 V, zn 0.61 V, +40 µA |
-| nmirror_icas | 0.214 | 0.100 | 114 | y 0.61 V, zn 0.61 V, -40 µA |
-| nmirror_out | 0.205 | 0.180 | 25 | y 1.01 V, zn 0.61 V, +40 µA |
-| nmirror_ocas | 0.224 | 0.100 | 124 | y 0.61 V, zn 0.61 V, -40 µA |
-| pmirror_in | 0.221 | 0.205 | 17 | y 0.61 V, zn 0.61 V, -40 µA |
-| pmirror_icas | 0.271 | 0.087 | 185 | y 0.61 V, zn 0.61 V, +40 µA |
-| pmirror_out | 0.215 | 0.205 | 10 | y 0.61 V, zn 1.01 V, -40 µA |
-| pmirror_ocas | 0.270 | 0.087 | 184 | y 0.61 V, zn 1.01 V, +40 µA |
+| bias_ref | 0.624 | 0.093 | 531 | every case |
+| bias_nsource | 0.796 | 0.093 | 703 | every case |
+| bias_ndiode | 0.823 | 0.176 | 647 | every case |
+| ncas_source | 0.592 | 0.094 | 499 | every case |
+| ncas_diode | 1.026 | 0.351 | 675 | every case |
+| pcas_sink | 0.583 | 0.176 | 407 | every case |
+| pcas_diode | 1.034 | 0.406 | 628 | every case |
+| pfold_sink | 0.773 | 0.176 | 597 | every case |
+| pfold_diode | 0.845 | 0.239 | 606 | every case |
+| tail1 | 0.406 | 0.173 | 233 | y 0.61 V, zn 0.61 V, +40 µA |
+| tail2 | 0.407 | 0.173 | 234 | y 0.61 V, zn 0.61 V, +40 µA |
+| pair1_y1 | 0.715 | 0.112 | 603 | y 1.01 V, zn 0.61 V, +40 µA |
+| pair1_y2 | 0.712 | 0.112 | 600 | y 1.01 V, zn 0.61 V, -40 µA |
+| pair2_y3 | 0.715 | 0.111 | 603 | y 1.01 V, zn 0.61 V, +40 µA |
+| pair2_xs | 0.710 | 0.113 | 597 | y 1.01 V, zn 0.61 V, -40 µA |
+| fold_source_a | 0.163 | 0.094 | 69 | y 0.61 V, zn 0.61 V, +40 µA |
+| fold_source_b | 0.156 | 0.094 | 62 | y 0.61 V, zn 0.61 V, -40 µA |
+| fold_cas_a | 0.780 | 0.087 | 693 | y 0.61 V, zn 0.61 V, +40 µA |
+| fold_cas_b | 0.436 | 0.091 | 344 | y 0.61 V, zn 0.61 V, -40 µA |
+| mirror_in | 0.293 | 0.117 | 175 | y 0.61 V, zn 0.61 V, +40 µA |
+| mirror_in_cas | 0.372 | 0.083 | 289 | y 1.01 V, zn 0.61 V, -40 µA |
+| mirror_out | 0.293 | 0.117 | 175 | y 0.61 V, zn 0.61 V, +40 µA |
+| mirror_out_cas | 0.366 | 0.086 | 280 | y 0.61 V, zn 0.61 V, +40 µA |
+| stackp_top | 0.642 | 0.186 | 457 | every case |
+| stackp_float | 0.690 | 0.128 | 561 | every case |
+| stackp_sink | 0.285 | 0.176 | 108 | every case |
+| stackn_source | 0.143 | 0.094 | 49 | every case |
+| stackn_float | 0.780 | 0.078 | 702 | every case |
+| stackn_bottom | 0.696 | 0.086 | 610 | every case |
+| float_p | 0.106 | 0.043 | 62 | y 1.01 V, zn 0.61 V, +40 µA |
+| float_n | 0.105 | 0.103 | 2 | y 1.01 V, zn 0.61 V, +40 µA |
+| out_p | 0.281 | 0.307 | -26 | y 1.01 V, zn 0.61 V, +40 µA |
+| out_pcas | 0.199 | 0.092 | 107 | y 1.01 V, zn 0.61 V, -40 µA |
+| out_ncas | 0.294 | 0.064 | 230 | y 0.61 V, zn 0.61 V, +40 µA |
+| out_n | 0.236 | 0.140 | 95 | y 0.61 V, zn 0.61 V, -40 µA |
+| copy_p | 0.298 | 0.307 | -9 | y 1.01 V, zn 0.61 V, +40 µA |
+| copy_pcas | 0.538 | 0.172 | 366 | y 1.01 V, zn 0.61 V, +40 µA |
+| copy_ncas | 0.576 | 0.104 | 471 | y 0.61 V, zn 0.61 V, -40 µA |
+| copy_n | 0.246 | 0.140 | 105 | y 0.61 V, zn 0.61 V, -40 µA |
+| nmirror_in | 0.183 | 0.185 | -2 | y 1.01 V, zn 0.61 V, +40 µA |
+| nmirror_icas | 0.276 | 0.114 | 162 | y 0.61 V, zn 0.61 V, -40 µA |
+| nmirror_out | 0.181 | 0.185 | -5 | y 1.01 V, zn 0.61 V, +40 µA |
+| nmirror_ocas | 0.266 | 0.115 | 151 | y 0.61 V, zn 0.61 V, -40 µA |
+| pmirror_in | 0.224 | 0.209 | 15 | y 0.61 V, zn 0.61 V, -40 µA |
+| pmirror_icas | 0.283 | 0.092 | 192 | y 0.61 V, zn 0.61 V, +40 µA |
+| pmirror_out | 0.217 | 0.209 | 8 | y 0.61 V, zn 1.01 V, -40 µA |
+| pmirror_ocas | 0.271 | 0.092 | 179 | y 0.61 V, zn 1.01 V, +40 µA |
 
 ## 3. Devices under 50 mV
 
-The target is not met. 9 rows fall below 50 mV at slow_cold, and each is listed below with its reason.
+The target is not met. 8 rows fall below 50 mV at slow_cold, and each is listed below with its reason.
 
-- fold_source_b holds 48.0 mV at y 0.61 V, zn 0.61 V, -40 µA. Its drain sits one cascode gate-source drop above the pfold gate, and the weak pfold diode that keeps the folded cascode out of triode at fast_hot leaves little Vds here at slow_cold. A cascode gate made by a replica of each folded branch would track the source's Vdsat over the corners.
-- stackn_source holds -5.0 mV in every case. The two diode-connected NMOS of the stack stand so high at slow_cold that too little of the supply is left for the 5 µA PMOS source above them, so it runs in triode in every case. A lower stack voltage, with the stack, the floating NMOS and the pull device widened in one ratio so the quiescent current holds, would fix it.
-- float_n holds 3.6 mV at y 1.01 V, zn 0.61 V, +40 µA. At full push the floating PMOS turns off and the whole folded-branch current runs through float_n, while pgate falls to within about its Vdsat of ngate. A wider push device, with stackp_top widened in the same ratio, would need less gate drive and keep pgate higher.
-- out_p holds -27.4 mV at y 1.01 V, zn 0.61 V, +40 µA. The weak pcas diode leaves about 0.3 V above the output cascode, and at full push the push device needs more than that as Vdsat. A wider push device, with copy_p and stackp_top widened in the same ratio, would lower its Vdsat at the peak current.
-- copy_p holds -10.2 mV at y 1.01 V, zn 0.61 V, +40 µA. It is the replica of out_p behind the same pcas cascode gate and misses for the same reason. It is fixed together with out_p.
-- nmirror_in holds 27.8 mV at y 1.01 V, zn 0.61 V, +40 µA. The weak ncas diode leaves about 0.2 V under the mirror cascode, and the mirror carries the whole push copy at full push. Wider mirror devices, or a cascode gate set by a replica at the mirror's peak current density, would fix it.
-- nmirror_out holds 25.2 mV at y 1.01 V, zn 0.61 V, +40 µA. It is the output side of the same mirror as nmirror_in and misses for the same reason. It is fixed together with nmirror_in.
-- pmirror_in holds 16.6 mV at y 0.61 V, zn 0.61 V, -40 µA. The weak pcas diode leaves about 0.3 V above the mirror cascode, and the mirror carries the whole pull copy at full pull. Wider mirror devices, or a cascode gate set by a replica at the mirror's peak current density, would fix it.
-- pmirror_out holds 10.0 mV at y 0.61 V, zn 1.01 V, -40 µA. It is the output side of the same mirror as pmirror_in and misses for the same reason. It is fixed together with pmirror_in.
+- stackn_source holds 49.2 mV in every case. The two diode-connected NMOS of the stack stand so high at slow_cold that too little of the supply is left for the 5 µA PMOS source above them, so it runs in triode in every case. A lower stack voltage, with the stack, the floating NMOS and the pull device widened in one ratio so the quiescent current holds, would fix it.
+- float_n holds 2.1 mV at y 1.01 V, zn 0.61 V, +40 µA. At full push the floating PMOS turns off and the whole folded-branch current runs through float_n, while pgate falls to within about its Vdsat of ngate. A wider push device, with stackp_top widened in the same ratio, would need less gate drive and keep pgate higher.
+- out_p holds -25.9 mV at y 1.01 V, zn 0.61 V, +40 µA. The weak pcas diode leaves about 0.3 V above the output cascode, and at full push the push device needs more than that as Vdsat. A wider push device, with copy_p and stackp_top widened in the same ratio, would lower its Vdsat at the peak current.
+- copy_p holds -8.9 mV at y 1.01 V, zn 0.61 V, +40 µA. It is the replica of out_p behind the same pcas cascode gate and misses for the same reason. It is fixed together with out_p.
+- nmirror_in holds -2.2 mV at y 1.01 V, zn 0.61 V, +40 µA. The weak ncas diode leaves about 0.2 V under the mirror cascode, and the mirror carries the whole push copy at full push. Wider mirror devices, or a cascode gate set by a replica at the mirror's peak current density, would fix it.
+- nmirror_out holds -4.6 mV at y 1.01 V, zn 0.61 V, +40 µA. It is the output side of the same mirror as nmirror_in and misses for the same reason. It is fixed together with nmirror_in.
+- pmirror_in holds 15.0 mV at y 0.61 V, zn 0.61 V, -40 µA. The weak pcas diode leaves about 0.3 V above the mirror cascode, and the mirror carries the whole pull copy at full pull. Wider mirror devices, or a cascode gate set by a replica at the mirror's peak current density, would fix it.
+- pmirror_out holds 8.1 mV at y 0.61 V, zn 1.01 V, -40 µA. It is the output side of the same mirror as pmirror_in and misses for the same reason. It is fixed together with pmirror_in.
