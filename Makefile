@@ -8,7 +8,8 @@ CORNER   ?= tt
 CORNERS  := tt slow_cold fast_hot
 BLOCKS   := ddcc cf midrail bias trimarray
 FILTER   := tran thd stb power noise trim
-BENCHES  := $(BLOCKS) $(FILTER)
+REVIEW   := sweep codestep
+BENCHES  := $(BLOCKS) $(FILTER) $(REVIEW)
 
 .PHONY: typ corners trim check test signoff netlist mc layout pex model datasheet
 
