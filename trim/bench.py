@@ -105,10 +105,11 @@ def print_figures(figures):
 # Sign-off command
 # ------------------------------------------------------------------------------
 
-def main():
-    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(name)]
+def run_under_signoff(name, figures_of):
+    missing = [variable for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(variable)]
     if missing:
-        print(f"Error: the trim bench runs under signoff, and {' and '.join(missing)} {'is' if len(missing) == 1 else 'are'} not set", file=sys.stderr)
+        print(f"Error: the {name} bench runs under signoff, and {' and '.join(missing)} "
+              f"{'is' if len(missing) == 1 else 'are'} not set", file=sys.stderr)
         return 2
     folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -118,12 +119,16 @@ def main():
     environment = os.environ if "SPICE_USERINIT_DIR" in os.environ else spice.own_environment(folder)
 
     try:
-        figures = trim_and_measure(circuit, folder, environment)
+        figures = figures_of(circuit, folder, environment)
     except TrimError as error:
-        print(f"Error: trim bench: {error}", file=sys.stderr)
+        print(f"Error: {name} bench: {error}", file=sys.stderr)
         return 1
     print_figures(figures)
     return 0
+
+
+def main():
+    return run_under_signoff("trim", trim_and_measure)
 
 
 if __name__ == "__main__":

@@ -2,13 +2,13 @@
 # sweep.py   f0 over every code at the run's conditions
 # ------------------------------------------------------------------------------
 
-import os
 import sys
 import time
 from multiprocessing.pool import ThreadPool
 from pathlib import Path
 
 from . import TrimError, measure, spice
+from .bench import run_under_signoff
 
 CODES      = range(32)
 PROCESSES  = 2              # ngspice runs at once
@@ -83,34 +83,12 @@ def sweep(circuit, folder, environment):
     return figures
 
 
-def print_figures(figures):
-    for name, value in figures.items():
-        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")
-
-
 # ------------------------------------------------------------------------------
 # Sign-off command
 # ------------------------------------------------------------------------------
 
 def main():
-    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(name)]
-    if missing:
-        print(f"Error: the sweep bench runs under signoff, and {' and '.join(missing)} {'is' if len(missing) == 1 else 'are'} not set", file=sys.stderr)
-        return 2
-    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    circuit = spice.Circuit(Path(os.environ["SIGNOFF_HEADER"]).resolve(), Path(os.environ["SIGNOFF_NETLIST"]).resolve())
-
-    # signoff's start-up file where it gives one
-    environment = os.environ if "SPICE_USERINIT_DIR" in os.environ else spice.own_environment(folder)
-
-    try:
-        figures = sweep(circuit, folder, environment)
-    except TrimError as error:
-        print(f"Error: sweep bench: {error}", file=sys.stderr)
-        return 1
-    print_figures(figures)
-    return 0
+    return run_under_signoff("sweep", sweep)
 
 
 if __name__ == "__main__":

@@ -2,13 +2,11 @@
 # thd.py   Distortion bench at the code the tester chose
 # ------------------------------------------------------------------------------
 
-import os
 import re
 import sys
-from pathlib import Path
 
 from . import TrimError, search, spice
-from .bench import cpu_seconds, tone_ratio
+from .bench import cpu_seconds, run_under_signoff, tone_ratio
 
 THD_DECK   = spice.ROOT / "bench" / "thd.sp"
 CODE_LINE  = re.compile(r"^\.param code = \d+$", re.M)
@@ -48,30 +46,17 @@ def distortion(circuit, folder, code, environment):
 # Sign-off command
 # ------------------------------------------------------------------------------
 
-def main():
-    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(name)]
-    if missing:
-        print(f"Error: the thd bench runs under signoff, and {' and '.join(missing)} "
-              f"{'is' if len(missing) == 1 else 'are'} not set", file=sys.stderr)
-        return 2
-    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    circuit = spice.Circuit(Path(os.environ["SIGNOFF_HEADER"]).resolve(), Path(os.environ["SIGNOFF_NETLIST"]).resolve())
-    environment = os.environ if "SPICE_USERINIT_DIR" in os.environ else spice.own_environment(folder)
-
+def trimmed_distortion(circuit, folder, environment):
     # A trimmed die ships at its own code, whose strings and switches set the
     # swing and the switch share, so the tone runs there and not at code 13.
-    try:
-        start = cpu_seconds()
-        trim = search.search(lambda code: tone_ratio(circuit, folder, code, environment))
-        print(f"thd  tester chose code {trim.code} in {cpu_seconds() - start:.1f} s of one core", flush=True)
-        thd = distortion(circuit, folder, trim.code, environment)
-    except TrimError as error:
-        print(f"Error: thd bench: {error}", file=sys.stderr)
-        return 1
-    print(f"code = {trim.code}")
-    print(f"thd_dbc = {thd:.4f}")
-    return 0
+    start = cpu_seconds()
+    trim = search.search(lambda code: tone_ratio(circuit, folder, code, environment))
+    print(f"thd  tester chose code {trim.code} in {cpu_seconds() - start:.1f} s of one core", flush=True)
+    return {"code": trim.code, "thd_dbc": distortion(circuit, folder, trim.code, environment)}
+
+
+def main():
+    return run_under_signoff("thd", trimmed_distortion)
 
 
 if __name__ == "__main__":
