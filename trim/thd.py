@@ -2,6 +2,7 @@
 # thd.py   Distortion bench at the code the tester chose
 # ------------------------------------------------------------------------------
 
+import math
 import re
 import sys
 
@@ -37,9 +38,12 @@ def distortion(circuit, folder, code, environment):
     if len(found) != 1:
         raise TrimError(f"{log} holds {len(found)} lines of thd_dbc, not one")
     try:
-        return float(found[0])
+        value = float(found[0])
     except ValueError:
-        raise TrimError(f"{log} gives thd_dbc as '{found[0]}', not a number") from None
+        value = math.nan
+    if not math.isfinite(value):
+        raise TrimError(f"{log} gives thd_dbc as '{found[0]}', not a number")
+    return value
 
 
 # ------------------------------------------------------------------------------
