@@ -414,13 +414,9 @@ SELF_CASCODE = ("It is the rail device of a self-cascode pair and runs in triode
                 "that has its own bias branch in place of the pair.")
 
 REASONS = {
-    ("ddcc", "fold_source_b"):
-        "Its drain sits one cascode gate-source drop above the pfold gate, and the weak pfold diode that keeps the "
-        "folded cascode out of triode at fast_hot leaves little Vds here at slow_cold. A cascode gate made by a "
-        "replica of each folded branch would track the source's Vdsat over the corners.",
     ("ddcc", "stackn_source"):
         "The two diode-connected NMOS of the stack stand so high at slow_cold that too little of the supply is "
-        "left for the 5 µA PMOS source above them, so it runs in triode in every case. A lower "
+        "left for the 5 µA PMOS source above them, and it stays just under the target in every case. A lower "
         "stack voltage, with the stack, the floating NMOS and the pull device widened in one ratio so the "
         "quiescent current holds, would fix it.",
     ("ddcc", "float_n"):

@@ -8,7 +8,6 @@ whole filter. Run from the project root: python3 doc/plots.py"""
 import os
 import sys
 import tempfile
-from multiprocessing.pool import ThreadPool
 from pathlib import Path
 
 import numpy as np
@@ -18,16 +17,8 @@ import matplotlib.pyplot as plt                          # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from trim import TrimError, measure, search, spice      # noqa: E402
-from trim.bench import tone_ratio                       # noqa: E402
-
-CORNERS = {
-    "tt":        ("tt", "typ",  "typ",  27, 1.80),
-    "slow_cold": ("ss", "high", "high",  0, 1.62),
-    "fast_hot":  ("ff", "low",  "low",  85, 1.98),
-}
-LEAVES  = ("ddcc", "cf", "midrail", "bias", "trimarray")
-OPTIONS = "reltol=1e-4 method=gear"
+from trim import TrimError, measure, search, spice, sweep, tester   # noqa: E402
+from trim.bench import tone_ratio                                  # noqa: E402
 
 
 # ------------------------------------------------------------------------------
@@ -35,16 +26,19 @@ OPTIONS = "reltol=1e-4 method=gear"
 # ------------------------------------------------------------------------------
 
 def circuit_at(folder, corner):
-    process, res, cap, temp, vdd = CORNERS[corner]
-    header = folder / f"header_{corner}.spice"
-    header.write_text(spice.header_text(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A",
-                                        process, res, cap, temp, vdd, OPTIONS))
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise TrimError("PDK_ROOT is not set")
+    header = folder / f"header_{corner['name']}.spice"
+    header.write_text(spice.header_text(pdk_root, "sky130A", corner["process"], corner.get("res", "typ"),
+                                        corner.get("cap", "typ"), corner["temp"], corner["vdd"],
+                                        tester.spice_options()))
     netlist = folder / "leaves.spice"
-    netlist.write_text("".join((ROOT / "netlist" / f"{leaf}.spice").read_text() for leaf in LEAVES))
+    netlist.write_text(tester.leaf_netlist())
     return spice.Circuit(header, netlist)
 
 
-def response(circuit, folder, code, name):
+def level_at(circuit, folder, code, name):
     waveform = folder / f"{name}.txt"
     spice.run(spice.ac_deck(circuit, code, False, waveform), folder / f"{name}.sp", [waveform],
               spice.own_environment(folder))
@@ -56,16 +50,16 @@ def response(circuit, folder, code, name):
 # Plots
 # ------------------------------------------------------------------------------
 
-def plot_response(folder):
+def plot_response(folder, corners):
     figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
-    for corner in CORNERS:
+    for corner in corners:
         circuit = circuit_at(folder, corner)
         environment = spice.own_environment(folder)
         trim = search.search(lambda code: tone_ratio(circuit, folder, code, environment))
-        frequency, level = response(circuit, folder, trim.code, f"response_{corner}")
+        frequency, level = level_at(circuit, folder, trim.code, f"response_{corner['name']}")
         reference = np.interp(measure.REFERENCE_HZ, frequency, level)
-        axes.semilogx(frequency / 1e6, level - reference, label=f"{corner}, code {trim.code}")
-        print(f"plots  {corner} trimmed to code {trim.code}", flush=True)
+        axes.semilogx(frequency / 1e6, level - reference, label=f"{corner['name']}, code {trim.code}")
+        print(f"plots  {corner['name']} trimmed to code {trim.code}", flush=True)
 
     axes.axhline(-3.01, color="grey", linewidth=0.6)
     axes.axvline(4.0, color="grey", linewidth=0.6)
@@ -77,14 +71,15 @@ def plot_response(folder):
     figure.savefig(ROOT / "doc" / "response.png")
 
 
-def plot_code(folder):
-    circuit = circuit_at(folder, "tt")
-    with ThreadPool(2) as pool:
-        results = pool.map(lambda code: response(circuit, folder, code, f"code_{code:02d}"), range(32))
-    corners = [measure.response_figures(frequency, level)["f0_mhz"] for frequency, level in results]
+def plot_code(folder, corners):
+    typical = [corner for corner in corners if corner["name"] == "tt"]
+    if len(typical) != 1:
+        raise TrimError("the limits name no single corner tt")
+    circuit = circuit_at(folder, typical[0])
+    responses = sweep.code_responses(circuit, folder, spice.own_environment(folder))
 
     figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
-    axes.plot(range(32), corners, marker="o", markersize=3)
+    axes.plot(list(sweep.CODES), [result["f0_mhz"] for result in responses], marker="o", markersize=3)
     axes.axhline(4.0, color="grey", linewidth=0.6)
     axes.set(xlabel="Trim code", ylabel="Corner (MHz)", title="Corner against code, schematic, tt")
     axes.grid(True, linewidth=0.3)
@@ -96,8 +91,9 @@ def main():
     with tempfile.TemporaryDirectory(prefix="plots_") as name:
         folder = Path(name)
         try:
-            plot_response(folder)
-            plot_code(folder)
+            corners = tester.read_corners()
+            plot_response(folder, corners)
+            plot_code(folder, corners)
         except TrimError as error:
             print(f"Error: plots: {error}", file=sys.stderr)
             return 1

@@ -57,7 +57,7 @@ def search(ratio_at, target_db=TARGET_DB, lowest=LOWEST_CODE, highest=HIGHEST_CO
         # Two readings that both lie in the passband may differ by the ripple
         # in either order, and their order does not move the bisection.
         in_passband = ratio > PASSBAND_DB and ratio_low > PASSBAND_DB
-        if not (ratio_low >= ratio or in_passband) or not ratio >= ratio_high:
+        if (ratio > ratio_low and not in_passband) or not ratio >= ratio_high:
             raise TrimError(f"the ratio moves the wrong way: code {low} gives {ratio_low:.3f} dB, code {middle} "
                             f"gives {ratio:.3f} dB and code {high} gives {ratio_high:.3f} dB")
         if ratio > target_db:

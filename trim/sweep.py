@@ -7,27 +7,13 @@ import time
 from multiprocessing.pool import ThreadPool
 from pathlib import Path
 
-from . import TrimError, measure, spice
-from .bench import run_under_signoff
+from . import TrimError
+from .bench import response, run_under_signoff
 
 CODES      = range(32)
 PROCESSES  = 2              # ngspice runs at once
 LOW_CODE   = 2              # ends of the trim range that the spec keeps
 HIGH_CODE  = 29
-
-
-# ------------------------------------------------------------------------------
-# Response at one code
-# ------------------------------------------------------------------------------
-
-def response(circuit, folder, code, environment):
-    name = f"sweep_code{code:02d}"
-    waveform = folder / f"{name}.txt"
-    try:
-        spice.run(spice.ac_deck(circuit, code, False, waveform), folder / f"{name}.sp", [waveform], environment)
-        return measure.response_figures(*measure.read_ac_response(waveform))
-    except TrimError as error:
-        raise TrimError(f"code {code}: {error}") from None
 
 
 # ------------------------------------------------------------------------------
@@ -57,13 +43,17 @@ def step_figures(steps):
 # Sweep
 # ------------------------------------------------------------------------------
 
-def sweep(circuit, folder, environment):
+def code_responses(circuit, folder, environment):
     folder = Path(folder)
+    with ThreadPool(PROCESSES) as pool:
+        return pool.map(lambda code: response(circuit, folder, code, False, environment), CODES)
+
+
+def sweep(circuit, folder, environment):
 
     # every code, two ngspice runs at a time
     start = time.monotonic()
-    with ThreadPool(PROCESSES) as pool:
-        responses = pool.map(lambda code: response(circuit, folder, code, environment), CODES)
+    responses = code_responses(circuit, folder, environment)
     seconds = time.monotonic() - start
 
     # table

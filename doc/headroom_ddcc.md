@@ -64,7 +64,7 @@ The worst case of each device at slow_cold is listed below.
 
 The target is not met. 8 rows fall below 50 mV at slow_cold, and each is listed below with its reason.
 
-- stackn_source holds 49.2 mV in every case. The two diode-connected NMOS of the stack stand so high at slow_cold that too little of the supply is left for the 5 µA PMOS source above them, so it runs in triode in every case. A lower stack voltage, with the stack, the floating NMOS and the pull device widened in one ratio so the quiescent current holds, would fix it.
+- stackn_source holds 49.2 mV in every case. The two diode-connected NMOS of the stack stand so high at slow_cold that too little of the supply is left for the 5 µA PMOS source above them, and it stays just under the target in every case. A lower stack voltage, with the stack, the floating NMOS and the pull device widened in one ratio so the quiescent current holds, would fix it.
 - float_n holds 2.1 mV at y 1.01 V, zn 0.61 V, +40 µA. At full push the floating PMOS turns off and the whole folded-branch current runs through float_n, while pgate falls to within about its Vdsat of ngate. A wider push device, with stackp_top widened in the same ratio, would need less gate drive and keep pgate higher.
 - out_p holds -25.9 mV at y 1.01 V, zn 0.61 V, +40 µA. The weak pcas diode leaves about 0.3 V above the output cascode, and at full push the push device needs more than that as Vdsat. A wider push device, with copy_p and stackp_top widened in the same ratio, would lower its Vdsat at the peak current.
 - copy_p holds -8.9 mV at y 1.01 V, zn 0.61 V, +40 µA. It is the replica of out_p behind the same pcas cascode gate and misses for the same reason. It is fixed together with out_p.
