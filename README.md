@@ -79,7 +79,7 @@ The other targets are listed below.
 | make trim CORNER=ss    | the tester's trim on transistors at 27 °C and 1.8 V, with ss and its passive corner, printing the code (tt, ss, ff, or the corner names) |
 | make mc, layout, pex, model, datasheet | not built yet, each stops with a message; signoff/pending lists them |
 
-One tester trim took 26 s to 35 s of one core over the 28 trims of the CI run in section 4, against the budget of 2 minutes. `.ci/run` installs what it uses, runs `make check` and fails on SIGNOFF FAIL or ERROR.
+One tester trim took 26 s to 31 s of one core over the 28 trims of the CI run in section 4, against the budget of 2 minutes. `.ci/run` installs what it uses, runs `make check` and fails on SIGNOFF FAIL or ERROR.
 
 ## 4. Verification
 
@@ -91,4 +91,4 @@ The benches are plain ngspice decks in bench/ and commands in trim/. The sign-of
 | doc/design_failures.md    | each design failure met, its cause and its fix       |
 | doc/headroom_*.md         | every device's headroom at slow_cold, made by doc/headroom.py |
 
-A clean clone passed `.ci/run` with an empty HOME in 2 minutes 25 seconds on 8 cores, of which `make check` took 2 minutes 23 seconds.
+A clean clone beside the project's shared folder passed `.ci/run` with an empty HOME in 2 minutes 21 seconds on 8 cores, of which `make check` took 2 minutes 19 seconds. The run compared the locked limits and ended SIGNOFF OPEN.
