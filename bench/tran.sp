@@ -1,36 +1,38 @@
-* tran bench: passband and stopband tones at the nominal code
+* tran bench: power-up, then passband and stopband tones at the nominal code
 * ------------------------------------------------------------------------------
-* tran.sp   Whole filter with a 1 MHz then a 16 MHz tone
+* tran.sp   Whole filter from power-up, 1 MHz then 16 MHz tone
 * ------------------------------------------------------------------------------
 
 .include netlist/garlowpass.spice
 .include bench/harness.spice
 
 .param code = 13
-.param ramp = 0
+.param ramp = 2u
 
 Xdut     iin iout vmid iref t4 t3 t2 t1 t0 vdd 0 garlowpass
 .param amplitude = 20u
 
-* Tone switches from 1 MHz to 16 MHz at a zero crossing, at 6 us
-Bsignal  vmid iin  I = time < 6u ? amplitude*sin(2*pi*1e6*time) : amplitude*sin(2*pi*16e6*(time - 6u))
+* The supply ramps over the first 2 us with the 1 MHz tone already applied,
+* so the function rows include power-up. The tone switches to 16 MHz at a
+* zero crossing at 10 us.
+Bsignal  vmid iin  I = time < 10u ? amplitude*sin(2*pi*1e6*time) : amplitude*sin(2*pi*16e6*(time - 10u))
 
 .control
 set num_threads=1
 save v(iout) v(vmid)
-tran 2n 10u 0 2n
+tran 2n 14u 0 2n
 linearize v(iout) v(vmid)
 let current = (v(iout) - v(vmid))/1k
 
 * Amplitude by correlation over whole periods
-let passband = current[1500,2999]
-let time_pass = time[1500,2999]
+let passband = current[3500,4999]
+let time_pass = time[3500,4999]
 let cos_pass = 2*mean(passband*cos(2*pi*1e6*time_pass))
 let sin_pass = 2*mean(passband*sin(2*pi*1e6*time_pass))
 let amp_pass = sqrt(cos_pass^2 + sin_pass^2)
 
-let stopband = current[4000,4999]
-let time_stop = time[4000,4999]
+let stopband = current[6000,6999]
+let time_stop = time[6000,6999]
 let cos_stop = 2*mean(stopband*cos(2*pi*16e6*time_stop))
 let sin_stop = 2*mean(stopband*sin(2*pi*16e6*time_stop))
 let amp_stop = sqrt(cos_stop^2 + sin_stop^2)

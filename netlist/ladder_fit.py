@@ -4,8 +4,10 @@
 # ------------------------------------------------------------------------------
 """Fits C_A, C_B, C1 and C2 of netlist/garlowpass.spice so that the whole filter
 on transistors, at tt and code 13, follows a fourth-order Butterworth response
-with its corner at 4.0 MHz. Prints the capacitor values and MIM sizes; the
-designer copies them into the top cell.
+with its corner at 4.0 MHz. Each capacitor is a row of equal MIM units, and
+the fit keeps each row's unit count and changes the unit side. It prints the
+values and unit sides, and the designer copies them into the top cell, adding
+a unit where a side would pass the generator's 30 um.
 
 Run from the project root: python3 netlist/ladder_fit.py [--corner tt]
 """
@@ -32,6 +34,7 @@ REFERENCE_HZ   = 200e3
 FIT_HZ         = np.array([0.5, 1, 2, 3, 3.5, 4, 4.5, 5, 6, 8]) * 1e6
 CODE           = 13
 MIM_DENSITY    = 2.0e-15                                  # F/um2, cap_mim_m3_1 typical
+UNIT_LARGEST   = 30.0                                     # um, side of the kit generator's largest unit
 CAPACITORS     = ("XCa", "XCb", "XC1", "XC2")
 LEAVES         = ("ddcc", "cf", "midrail", "bias", "trimarray")
 
@@ -44,24 +47,33 @@ def butterworth_db(f):
 # Simulation
 # ------------------------------------------------------------------------------
 
+def unit_pattern(name):
+    return rf"^({name}_\d+\s.*?)\bw=([\d.]+) l=([\d.]+)"
+
+
 def current_values(top):
-    values = {}
+    values, counts = {}, {}
     for name in CAPACITORS:
-        found = re.search(rf"^{name}\s.*?\bw=([\d.]+) l=([\d.]+)", top, re.M)
-        values[name] = float(found[1]) * float(found[2]) * MIM_DENSITY
-    return values
+        units = re.findall(unit_pattern(name), top, re.M)
+        counts[name] = len(units)
+        values[name] = sum(float(w) * float(l) for _, w, l in units) * MIM_DENSITY
+    return values, counts
 
 
-def sized_top(top, values):
+def unit_side(value, count):
+    return np.sqrt(value / MIM_DENSITY / count)
+
+
+def sized_top(top, values, counts):
     for name, value in values.items():
-        side = np.sqrt(value / MIM_DENSITY)
-        top = re.sub(rf"^({name}\s.*?)\bw=[\d.]+ l=[\d.]+", rf"\g<1>w={side:.3f} l={side:.3f}", top, flags=re.M)
+        side = unit_side(value, counts[name])
+        top = re.sub(unit_pattern(name), rf"\g<1>w={side:.2f} l={side:.2f}", top, flags=re.M)
     return top
 
 
-def response_db(folder, header, netlist, top, values, frequencies):
+def response_db(folder, header, netlist, top, values, counts, frequencies):
     top_path = folder / "top.spice"
-    top_path.write_text(sized_top(top, values))
+    top_path.write_text(sized_top(top, values, counts))
     circuit = spice.Circuit(header=header, netlist=netlist, top=top_path)
     waveform = folder / "ac.txt"
     spice.run(spice.ac_deck(circuit, CODE, True, waveform), folder / "ac.sp", [waveform])
@@ -76,13 +88,13 @@ def response_db(folder, header, netlist, top, values, frequencies):
 
 def fit(folder, header, netlist, top):
     names = list(CAPACITORS)
-    start = current_values(top)
+    start, counts = current_values(top)
     x = np.log([start[n] for n in names])
     target = butterworth_db(FIT_HZ)
 
     def residual(logs):
         values = dict(zip(names, np.exp(logs)))
-        return response_db(folder, header, netlist, top, values, FIT_HZ) - target
+        return response_db(folder, header, netlist, top, values, counts, FIT_HZ) - target
 
     # Levenberg-Marquardt with a finite-difference Jacobian
     error = residual(x)
@@ -108,7 +120,7 @@ def fit(folder, header, netlist, top):
         damping /= 3
         if np.max(np.abs(step)) < 1e-3:
             break
-    return dict(zip(names, np.exp(x))), error
+    return dict(zip(names, np.exp(x))), counts, error
 
 
 # ------------------------------------------------------------------------------
@@ -131,11 +143,13 @@ def main():
         netlist = folder / "leaves.spice"
         netlist.write_text("".join((ROOT / "netlist" / f"{leaf}.spice").read_text() for leaf in LEAVES))
 
-        values, error = fit(folder, header, netlist, top)
+        values, counts, error = fit(folder, header, netlist, top)
 
-    print(f"{'capacitor':10} {'value':>10} {'side':>8}")
+    print(f"{'capacitor':10} {'value':>10} {'units':>6} {'side':>8}")
     for name, value in values.items():
-        print(f"{name:10} {value * 1e12:8.3f} pF {np.sqrt(value / MIM_DENSITY):8.2f}")
+        side = unit_side(value, counts[name])
+        warning = "  add a unit" if side > UNIT_LARGEST else ""
+        print(f"{name:10} {value * 1e12:8.3f} pF {counts[name]:6d} {side:8.2f}{warning}")
     print(f"largest error against Butterworth: {np.max(np.abs(error)):.3f} dB")
 
 

@@ -61,8 +61,20 @@ Xout_p       vmid pgate vdd vdd sky130_fd_pr__pfet_01v8 w=45  l=0.3  ad=13.05 as
 * ------------------------------------------------------------------------------
 
 * 20 pF, the largest allowed, because the buffer's gain falls before 20 MHz
-* and the capacitor carries the output impedance from there on
-Xdecouple    vmid vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+* and the capacitor carries the output impedance from there on. Twelve units
+* of at most 30 um, the kit generator's limit.
+Xdecouple_1  vmid vss sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
+Xdecouple_2  vmid vss sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
+Xdecouple_3  vmid vss sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
+Xdecouple_4  vmid vss sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
+Xdecouple_5  vmid vss sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
+Xdecouple_6  vmid vss sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
+Xdecouple_7  vmid vss sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
+Xdecouple_8  vmid vss sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
+Xdecouple_9  vmid vss sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
+Xdecouple_10 vmid vss sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
+Xdecouple_11 vmid vss sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
+Xdecouple_12 vmid vss sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
 
 * ------------------------------------------------------------------------------
 * Wire loads
