@@ -32,6 +32,9 @@ corners: netlist
 trim: netlist
 	$(PYTHON) -m trim.tester --corner $(CORNER)
 
+mc: netlist
+	$(PYTHON) -m trim.mismatch
+
 netlist/trimarray.spice: netlist/trimarray.py
 	$(PYTHON) netlist/trimarray.py > $@
 
@@ -53,6 +56,6 @@ check: test signoff
 # Parts not built yet
 # ------------------------------------------------------------------------------
 
-mc layout pex model datasheet:
+layout pex model datasheet:
 	@echo "make $@: not built yet; signoff/pending lists it" >&2
 	@exit 1

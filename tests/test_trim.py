@@ -128,6 +128,25 @@ def test_bad_waveform_fails(name, message):
 
 
 # ------------------------------------------------------------------------------
+# Output offset
+# ------------------------------------------------------------------------------
+
+def test_offset_of_either_sign():
+    assert measure.read_offset(CASES / "offset_positive.txt") == pytest.approx(50e-9, rel=1e-3)
+    assert measure.read_offset(CASES / "offset_negative.txt") == pytest.approx(-120e-9, rel=1e-3)
+
+
+def test_offset_without_zero_row_fails():
+    with pytest.raises(TrimError, match="no single zero-input row"):
+        measure.read_offset(CASES / "offset_no_zero.txt")
+
+
+def test_offset_garbled_fails():
+    with pytest.raises(TrimError):
+        measure.read_offset(CASES / "waveform_garbled.txt")
+
+
+# ------------------------------------------------------------------------------
 # Response figures
 # ------------------------------------------------------------------------------
 

@@ -57,6 +57,12 @@ def response(circuit, folder, code, trim_condition, environment):
     return measure.response_figures(*measure.read_ac_response(waveform))
 
 
+def offset_current(circuit, folder, code, environment):
+    waveform = folder / f"offset_code{code:02d}.txt"
+    spice.run(spice.offset_deck(circuit, code, waveform), folder / f"offset_code{code:02d}.sp", [waveform], environment)
+    return measure.read_offset(waveform)
+
+
 def cpu_seconds():
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     return time.process_time() + children.ru_utime + children.ru_stime
@@ -89,7 +95,8 @@ def trim_and_measure(circuit, folder, environment, held=True):
         drift = run["f0_mhz"] / trimmed["f0_mhz"]
         worst = TARGET_MHZ * drift * (1 + WORST_RESIDUAL if drift >= 1 else 1 - WORST_RESIDUAL)
         figures |= {"f0_mhz": worst, "f0_run_mhz": run["f0_mhz"], "drift_pct": (drift - 1) * 100,
-                    "ripple_db": run["ripple_db"], "atten_16m_db": run["atten_16m_db"]}
+                    "ripple_db": run["ripple_db"], "atten_16m_db": run["atten_16m_db"],
+                    "offset_na": offset_current(circuit, folder, trim.code, environment) * 1e9}
     else:
         figures |= {"ripple_db": trimmed["ripple_db"], "atten_16m_db": trimmed["atten_16m_db"]}
     figures |= {f"f0_code{search.RESET_CODE}_mhz": untrimmed["f0_mhz"], "trim_seconds": seconds}

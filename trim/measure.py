@@ -10,6 +10,7 @@ import numpy as np
 from . import TrimError
 
 LOAD_OHMS      = 1e3          # harness load from iout to vmid
+OFFSET_COLUMNS = ("i-sweep", "v(iout)", "v(vmid)")
 REFERENCE_HZ   = 200e3        # level that f0, ripple and attenuation refer to
 CORNER_DROP_DB = 3.01
 RIPPLE_BAND_HZ = (10e3, 2e6)
@@ -56,6 +57,15 @@ def read_waveform(path, names):
     if np.any(np.diff(data[:, 0]) <= 0):
         raise TrimError(f"the {names[0]} column of waveform file {path} does not rise row by row")
     return data
+
+
+def read_offset(path):
+    """Output current into the load at zero input, from a sweep about zero."""
+    data = read_waveform(path, OFFSET_COLUMNS)
+    zero = np.nonzero(np.abs(data[:, 0]) < 1e-15)[0]
+    if zero.size != 1:
+        raise TrimError(f"waveform file {path} holds no single zero-input row")
+    return (data[zero[0], 1] - data[zero[0], 2]) / LOAD_OHMS
 
 
 # ------------------------------------------------------------------------------

@@ -88,6 +88,16 @@ def ac_deck(circuit, code, trim_condition, waveform):
     return deck(f"garlowpass response at code {code}, {condition}", circuit, code, trim_condition, stimulus, analysis)
 
 
+def offset_deck(circuit, code, waveform):
+    # A three-point sweep about zero input, because wrdata writes an operating
+    # point as a single row that cannot be told from a truncated file.
+    stimulus = ["Isignal  vmid  iin  dc 0"]
+    analysis = ["save v(iout) v(vmid)",
+                "dc Isignal -1n 1n 1n",
+                f"wrdata {waveform} v(iout) v(vmid)"]
+    return deck(f"garlowpass output offset at code {code}", circuit, code, False, stimulus, analysis)
+
+
 # ------------------------------------------------------------------------------
 # Kit header for the tester
 # ------------------------------------------------------------------------------
