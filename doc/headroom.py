@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# headroom.py   Headroom tables of the analog blocks at slow_cold
+# headroom.py   Headroom tables of the analog blocks over corners
 # ------------------------------------------------------------------------------
 
 import argparse
@@ -23,18 +23,33 @@ from trim import TrimError, spice  # noqa: E402
 # ------------------------------------------------------------------------------
 
 KIT          = "sky130A"
-PROCESS      = "ss"
-RES_CORNER   = "high"
-CAP_CORNER   = "high"
-TEMP         = 0
-VDD          = 1.62
 OPTIONS      = "reltol=1e-4 method=gear"
-VMID         = VDD / 2
 BIAS_CURRENT = 10e-6
 TARGET       = 0.050       # V, least margin of every device
 SAME_MARGIN  = 0.001       # V, spread under which no case is the worst
 RUN_FOLDER   = Path("/tmp/headroom")
 BLOCKS       = ("ddcc", "cf", "midrail", "bias", "trimarray")
+
+
+@dataclass(frozen=True)
+class Corner:
+    name:    str
+    process: str
+    res:     str
+    cap:     str
+    temp:    float
+    vdd:     float
+
+    @property
+    def vmid(self):
+        return self.vdd / 2
+
+
+# The locked slow_cold and fast_hot, and fast transistors at the hot end with
+# the lowest supply, where the first DDCC's folded branch ran out of room.
+CORNERS = (Corner("slow_cold", "ss", "high", "high", 0, 1.62),
+           Corner("fast_hot", "ff", "low", "low", 85, 1.98),
+           Corner("ff_85c_1v62", "ff", "low", "low", 85, 1.62))
 
 # Operating-point values read from every MOS
 PARAMETERS = ("vds", "vdsat", "vgs", "vth")
@@ -157,8 +172,8 @@ def microamps(value):
     return "0 µA" if amount == 0 else f"{amount:+d} µA"
 
 
-def level_axis(label, names, offsets):
-    return [(f"{label} {volts(VMID + offset)}", {name: VMID + offset for name in names}, {}) for offset in offsets]
+def level_axis(label, names, middle, offsets):
+    return [(f"{label} {volts(middle + offset)}", {name: middle + offset for name in names}, {}) for offset in offsets]
 
 
 def current_axis(name, amounts):
@@ -169,11 +184,11 @@ def end_axis(label, names, levels):
     return [(f"{label} {volts(level)}", {name: level for name in names}, {}) for level in levels]
 
 
-def code_axis(codes):
+def code_axis(codes, vdd):
     axis = []
     for code in codes:
         bits = [(code >> i) & 1 for i in range(5)]
-        sources = {f"vt{i}": VDD * bit for i, bit in enumerate(bits)}
+        sources = {f"vt{i}": vdd * bit for i, bit in enumerate(bits)}
 
         # A set bit opens its switches, so each driver output is the inverse.
         logic = {f"t{i}": bit for i, bit in enumerate(bits)}
@@ -219,8 +234,9 @@ def diode_loads():
     return lines
 
 
-def blocks():
-    end_low, end_high = VMID - 0.15, VMID + 0.15
+def blocks(corner):
+    vmid = corner.vmid
+    end_low, end_high = vmid - 0.15, vmid + 0.15
     ladder_ends = ("vn1", "vm1", "vn2", "vm2")
     x_ends = ("vx1", "vx2")
     return {
@@ -229,23 +245,23 @@ def blocks():
             ["Xdut y1 y2 y3 x x zn ib vdd 0 ddcc",
              "Vy1 y1 0 0", "Vy2 y2 0 0", "Vy3 y3 0 0", "Vzn zn 0 0",
              "Ix x 0 0", f"Ibias ib 0 {BIAS_CURRENT:g}"],
-            sweep(level_axis("y", ("vy1", "vy2", "vy3"), (-0.2, 0.0, 0.2)),
-                  level_axis("zn", ("vzn",), (-0.2, 0.0, 0.2)),
+            sweep(level_axis("y", ("vy1", "vy2", "vy3"), vmid, (-0.2, 0.0, 0.2)),
+                  level_axis("zn", ("vzn",), vmid, (-0.2, 0.0, 0.2)),
                   current_axis("ix", (-40e-6, 0.0, 40e-6))),
-            "A 10 µA sink on the ib pin stood for the bias block. All three y inputs sat together at 0.61 V, "
-            "0.81 V and 1.01 V, which is vmid and the ladder swing of ±0.2 V. The sense pin xs was joined to x, and "
+            "A 10 µA sink on the ib pin stood for the bias block. All three y inputs sat together at vmid and at "
+            "vmid ± 0.2 V, the ladder swing. The sense pin xs was joined to x, and "
             "x carried 0 µA and ±40 µA. The zn pin was held at each of the same three levels, which covers zn at "
             "vmid and zn on y3 as in the ladder. Positive pin currents leave the cell.",
             {"v(x)": "x"}),
         "cf": Block(
             "cf", "current follower", "cf",
             ["Xdut x x ref z ib vdd 0 cf",
-             f"Vref ref 0 {VMID:g}", "Vz z 0 0", "Ix x 0 0", f"Ibias ib 0 {BIAS_CURRENT:g}"],
-            sweep(level_axis("z", ("vz",), (-0.1, 0.0, 0.1)),
+             f"Vref ref 0 {vmid:g}", "Vz z 0 0", "Ix x 0 0", f"Ibias ib 0 {BIAS_CURRENT:g}"],
+            sweep(level_axis("z", ("vz",), vmid, (-0.1, 0.0, 0.1)),
                   current_axis("ix", (-40e-6, 0.0, 40e-6))),
-            "A 10 µA sink on the ib pin stood for the bias block. The ref pin sat at vdd/2, which is 0.81 V, and "
-            "the sense pin xs was joined to x. The x pin carried 0 µA and ±40 µA, and z was held at 0.71 V, 0.81 V "
-            "and 0.91 V. Positive pin currents leave the cell.",
+            "A 10 µA sink on the ib pin stood for the bias block. The ref pin sat at vdd/2, and the sense pin xs "
+            "was joined to x. The x pin carried 0 µA and ±40 µA, and z was held at vdd/2 and at vdd/2 ± 0.1 V. "
+            "Positive pin currents leave the cell.",
             {"v(x)": "x"}),
         "midrail": Block(
             "midrail", "mid-rail buffer", "midrail",
@@ -261,19 +277,18 @@ def blocks():
              f"Iref vdd iref {BIAS_CURRENT:g}", *diode_loads()],
             [Case("diode loads", {})],
             "The reference took 10 µA from vdd. Each output was loaded by a copy of the bias diode of the block that "
-            "it feeds, so it sat at the voltage that diode gives at slow_cold.",
+            "it feeds, so it sat at the voltage that diode gives at the corner.",
             {"v(ib_ddcc1)": "ib_ddcc1", "v(ib_ddcc2)": "ib_ddcc2", "v(ib_cf)": "ib_cf", "v(ib_mid)": "ib_mid"}),
         "trimarray": Block(
             "trimarray", "trim array", "trimarray",
             ["Xdut n1 x1 m1 n2 x2 m2 t4 t3 t2 t1 t0 vdd 0 trimarray",
              *[f"V{end[1:]} {end[1:]} 0 0" for end in ladder_ends + x_ends],
              *[f"Vt{i} t{i} 0 0" for i in range(5)]],
-            sweep(code_axis((0, 13, 31)),
+            sweep(code_axis((0, 13, 31), corner.vdd),
                   end_axis("ladder", ladder_ends, (end_low, end_high)),
                   end_axis("x", x_ends, (end_low, end_high))),
             "The code pins were driven to the rails at codes 0, 13 and 31. The ladder ends of all four strings "
-            "(n1, m1, n2, m2) and their x ends (x1, x2) were each held at 0.66 V or 0.96 V, which is vdd/2 ± 0.15 V, "
-            "in all four combinations.",
+            "(n1, m1, n2, m2) and their x ends (x1, x2) were each held at vdd/2 ± 0.15 V, in all four combinations.",
             switches=True),
     }
 
@@ -282,11 +297,11 @@ def blocks():
 # Deck, run and parse
 # ------------------------------------------------------------------------------
 
-def deck(block, header, devices, values):
+def deck(block, corner, header, devices, values):
     # Printed figures go to their own file, because ngspice interleaves its
     # notes on stderr with stdout in the log.
-    lines = [f"* headroom of {block.name} at slow_cold", f'.include "{header}"', f'.include "{block.netlist}"',
-             "", f"Vsupply vdd 0 {VDD:g}", *block.bench, "", ".control", "set num_threads=1"]
+    lines = [f"* headroom of {block.name} at {corner.name}", f'.include "{header}"', f'.include "{block.netlist}"',
+             "", f"Vsupply vdd 0 {corner.vdd:g}", *block.bench, "", ".control", "set num_threads=1"]
 
     # one operating point a case
     for number, case in enumerate(block.cases):
@@ -341,12 +356,12 @@ def parse(block, values, devices):
     return results, readouts
 
 
-def simulate(block, header, environment):
+def simulate(block, corner, header, environment):
     devices = devices_of(block.netlist, block.cell)
-    deck_path = RUN_FOLDER / f"{block.name}.sp"
-    values = RUN_FOLDER / f"{block.name}.values"
+    deck_path = RUN_FOLDER / f"{block.name}_{corner.name}.sp"
+    values = RUN_FOLDER / f"{block.name}_{corner.name}.values"
     try:
-        spice.run(deck(block, header, devices, values), deck_path, [values], environment)
+        spice.run(deck(block, corner, header, devices, values), deck_path, [values], environment)
     except TrimError as error:
         raise HeadroomError(str(error)) from None
     results, readouts = parse(block, values, devices)
@@ -414,36 +429,6 @@ SELF_CASCODE = ("It is the rail device of a self-cascode pair and runs in triode
                 "that has its own bias branch in place of the pair.")
 
 REASONS = {
-    ("ddcc", "stackn_source"):
-        "The two diode-connected NMOS of the stack stand so high at slow_cold that too little of the supply is "
-        "left for the 5 µA PMOS source above them, and it stays just under the target in every case. A lower "
-        "stack voltage, with the stack, the floating NMOS and the pull device widened in one ratio so the "
-        "quiescent current holds, would fix it.",
-    ("ddcc", "float_n"):
-        "At full push the floating PMOS turns off and the whole folded-branch current runs through float_n, while "
-        "pgate falls to within about its Vdsat of ngate. A wider push device, with stackp_top widened in the same "
-        "ratio, would need less gate drive and keep pgate higher.",
-    ("ddcc", "out_p"):
-        "The weak pcas diode leaves about 0.3 V above the output cascode, and at full push the push device needs "
-        "more than that as Vdsat. A wider push device, with copy_p and stackp_top widened in the same ratio, would "
-        "lower its Vdsat at the peak current.",
-    ("ddcc", "copy_p"):
-        "It is the replica of out_p behind the same pcas cascode gate and misses for the same reason. It is fixed "
-        "together with out_p.",
-    ("ddcc", "nmirror_in"):
-        "The weak ncas diode leaves about 0.2 V under the mirror cascode, and the mirror carries the whole push copy "
-        "at full push. Wider mirror devices, or a cascode gate set by a replica at the mirror's peak current "
-        "density, would fix it.",
-    ("ddcc", "nmirror_out"):
-        "It is the output side of the same mirror as nmirror_in and misses for the same reason. It is fixed "
-        "together with nmirror_in.",
-    ("ddcc", "pmirror_in"):
-        "The weak pcas diode leaves about 0.3 V above the mirror cascode, and the mirror carries the whole pull "
-        "copy at full pull. Wider mirror devices, or a cascode gate set by a replica at the mirror's peak current "
-        "density, would fix it.",
-    ("ddcc", "pmirror_out"):
-        "It is the output side of the same mirror as pmirror_in and misses for the same reason. It is fixed "
-        "together with pmirror_in.",
     ("cf", "copy_n"):
         "Its cascode takes its gate from ref, so its Vds is ref less the gate-source drop of the low-Vt cascode, "
         "and at 40 µA into x its Vdsat takes most of that. Wider sink devices (out_n and copy_n together) would "
@@ -488,15 +473,33 @@ def join_words(parts):
     return parts[0] if len(parts) == 1 else ", ".join(parts[:-1]) + " and " + parts[-1]
 
 
-def document(block, rows, readouts):
+def margin_table(block, rows):
+    if block.switches:
+        out = ["| Device | State | Vgs (V) | Vth (V) | Margin (mV) | Worst case |",
+               "|--------|-------|---------|---------|-------------|------------|"]
+        out += [f"| {row['device']} | {row['state']} | {fixed(row['vgs'])} | {fixed(row['vth'])} | "
+                f"{round(row['margin'] * 1e3)} | {row['case']} |" for row in rows]
+    else:
+        out = ["| Device | Vds (V) | Vdsat (V) | Margin (mV) | Worst case |",
+               "|--------|---------|-----------|-------------|------------|"]
+        out += [f"| {row['device']} | {fixed(row['vds'])} | {fixed(row['vdsat'])} | {round(row['margin'] * 1e3)} | "
+                f"{row['case']} |" for row in rows]
+    return out
+
+
+def document(block, results):
+    """results maps each corner to its rows and readouts."""
     out = [f"# Headroom of the {block.title}", "", "## 1. Conditions", ""]
-    corner = (f"The figures come from schematic operating points of the {block.cell} cell, made by doc/headroom.py at "
-              f"slow_cold, which is process ss, {VDD:.2f} V, {TEMP} °C and the high resistor and capacitor corners. "
-              f"This file is generated by that script.")
+    names = join_words([corner.name for corner in results])
+    out.append(f"The figures come from schematic operating points of the {block.cell} cell at {names}, made by "
+               f"doc/headroom.py. This file is generated by that script. The corners are listed below.")
+    out += ["", "| Corner | Process | Supply (V) | Temperature (°C) | Resistors and capacitors |",
+            "|--------|---------|------------|------------------|--------------------------|"]
+    out += [f"| {corner.name} | {corner.process} | {corner.vdd:.2f} | {corner.temp:g} | {corner.res} |"
+            for corner in results]
     count = len(block.cases)
-    cases = "This is the only case." if count == 1 else f"That makes {count} cases."
-    out.append(f"{corner} {block.conditions} {cases}{readout_sentence(block, readouts)}")
-    out.append("")
+    cases = "This is the only case." if count == 1 else f"That makes {count} cases at each corner."
+    out += ["", f"{block.conditions} {cases}", ""]
     if block.switches:
         out.append("Every MOS of the cell is a switch or a switch driver, so each is judged by its gate drive. For a "
                    "device that its gate turns on, the margin is Vgs − Vth. For a device that its gate turns off, the "
@@ -510,38 +513,35 @@ def document(block, rows, readouts):
         out.append("Each row gives the case with the smallest margin, which is |Vds| − |Vdsat| with the model's "
                    f"Vdsat.{spread} Resistors and capacitors are not listed. The target is a margin of at least 50 mV "
                    "in every row.")
-    out += ["", "## 2. Margins at slow_cold", "", "The worst case of each device at slow_cold is listed below.", ""]
 
-    # table
-    if block.switches:
-        out += ["| Device | State | Vgs (V) | Vth (V) | Margin (mV) | Worst case |",
-                "|--------|-------|---------|---------|-------------|------------|"]
-        out += [f"| {row['device']} | {row['state']} | {fixed(row['vgs'])} | {fixed(row['vth'])} | "
-                f"{round(row['margin'] * 1e3)} | {row['case']} |" for row in rows]
-    else:
-        out += ["| Device | Vds (V) | Vdsat (V) | Margin (mV) | Worst case |",
-                "|--------|---------|-----------|-------------|------------|"]
-        out += [f"| {row['device']} | {fixed(row['vds'])} | {fixed(row['vdsat'])} | {round(row['margin'] * 1e3)} | "
-                f"{row['case']} |" for row in rows]
+    # one table a corner
+    section = 2
+    for corner, (rows, readouts) in results.items():
+        out += ["", f"## {section}. Margins at {corner.name}", "",
+                f"The worst case of each device at {corner.name} is listed below."
+                f"{readout_sentence(block, readouts)}", ""]
+        out += margin_table(block, rows)
+        section += 1
 
     # misses
-    out += ["", "## 3. Devices under 50 mV", ""]
-    misses = [row for row in rows if row["margin"] < TARGET]
+    out += ["", f"## {section}. Devices under 50 mV", ""]
+    misses = [(corner, row) for corner, (rows, _) in results.items() for row in rows if row["margin"] < TARGET]
     if not misses:
-        out.append("Every device holds at least 50 mV in every case, so the target is met.")
+        out.append("Every device holds at least 50 mV in every case at every corner, so the target is met.")
     else:
         count = len(misses)
         out.append(f"The target is not met. {count} row{'s' if count > 1 else ''} fall{'' if count > 1 else 's'} "
-                   f"below 50 mV at slow_cold, and each is listed below with its reason.")
+                   f"below 50 mV, and each is listed below with its reason.")
         out.append("")
-        for row in misses:
+        for corner, row in misses:
             state = f" {row['state']}" if "state" in row else ""
             reason = REASONS.get((block.name, row["device"] + state),
                                  "The reason for this miss has not been analysed.")
             where = {"every case": " in every case"}.get(row["case"], f" at {row['case']}")
             if len(block.cases) == 1:
                 where = ""
-            out.append(f"- {row['device']}{state} holds {row['margin'] * 1e3:.1f} mV{where}. {reason}")
+            out.append(f"- {row['device']}{state} holds {row['margin'] * 1e3:.1f} mV at {corner.name}{where}. "
+                       f"{reason}")
     return "\n".join(out) + "\n"
 
 
@@ -550,36 +550,43 @@ def document(block, rows, readouts):
 # ------------------------------------------------------------------------------
 
 def build(names):
-    if not Path(os.environ.get("PDK_ROOT", "/opt/pdk"), KIT).is_dir():
-        raise HeadroomError(f"the kit {KIT} is missing under {os.environ.get('PDK_ROOT', '/opt/pdk')}")
+    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    if not Path(pdk_root, KIT).is_dir():
+        raise HeadroomError(f"the kit {KIT} is missing under {pdk_root}")
     RUN_FOLDER.mkdir(parents=True, exist_ok=True)
     environment = spice.own_environment(RUN_FOLDER)
 
-    # kit header
-    header = RUN_FOLDER / "slow_cold.spice"
-    try:
-        header.write_text(spice.header_text(os.environ.get("PDK_ROOT", "/opt/pdk"), KIT, PROCESS, RES_CORNER,
-                                            CAP_CORNER, TEMP, VDD, OPTIONS))
-    except TrimError as error:
-        raise HeadroomError(str(error)) from None
+    results = {name: {} for name in names}
+    for corner in CORNERS:
 
-    # blocks in turn
-    every = blocks()
+        # kit header
+        header = RUN_FOLDER / f"{corner.name}.spice"
+        try:
+            header.write_text(spice.header_text(pdk_root, KIT, corner.process, corner.res, corner.cap,
+                                                corner.temp, corner.vdd, OPTIONS))
+        except TrimError as error:
+            raise HeadroomError(str(error)) from None
+
+        # blocks in turn
+        every = blocks(corner)
+        for name in names:
+            block = every[name]
+            start = time.monotonic()
+            devices, values, readouts = simulate(block, corner, header, environment)
+            rows = (switch_rows if block.switches else saturation_rows)(block, devices, values)
+            results[name][corner] = (rows, readouts)
+            misses = sum(row["margin"] < TARGET for row in rows)
+            print(f"{name} at {corner.name}: {len(block.cases)} case(s), {len(devices)} devices, "
+                  f"{misses} rows under 50 mV, {time.monotonic() - start:.1f} s", file=sys.stderr)
+
     texts = {}
     for name in names:
-        block = every[name]
-        start = time.monotonic()
-        devices, results, readouts = simulate(block, header, environment)
-        rows = (switch_rows if block.switches else saturation_rows)(block, devices, results)
-        texts[name] = document(block, rows, readouts)
-        misses = sum(row["margin"] < TARGET for row in rows)
-        print(f"{name}: {len(block.cases)} case(s), {len(devices)} devices, {misses} rows under 50 mV, "
-              f"{time.monotonic() - start:.1f} s", file=sys.stderr)
+        texts[name] = document(blocks(CORNERS[0])[name], results[name])
     return texts
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Headroom tables of the analog blocks at slow_cold.")
+    parser = argparse.ArgumentParser(description="Headroom tables of the analog blocks over corners.")
     parser.add_argument("block", nargs="?", choices=BLOCKS, help="print one block's document to stdout")
     parser.add_argument("--all", action="store_true", help="write doc/headroom_BLOCK.md for every block")
     arguments = parser.parse_args()
