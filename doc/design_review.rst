@@ -5,12 +5,14 @@ garlowpass design review
 1. Scope
 ========
 
-This table carries the findings of the plan's design review, R1 to R12, and
-the three cases of the second review of the plan, S1 to S3. Each row gives the
+This table carries the findings of the plan's design review, R1 to R12, the
+three cases of the second review of the plan, S1 to S3, the review of the
+first transistor cut, V1 to V8, and the review of the plan of the DDCC's
+second X follower, X1 to X6. Each row gives the
 failing case in short, its severity, the fix taken here or the reason for none,
 and the test or run of this project that covers it. A run named here is a bench
-of the sign-off configuration, run with ``signoff sim`` or inside
-``signoff run``. Its figures are on the schematic, because no cell is drawn yet.
+of a sign-off configuration, run with ``signoff sim`` or inside
+``signoff run``.
 
 2. Findings of the plan's review
 ================================
@@ -156,3 +158,135 @@ with the shortest run that shows it.
        failures, note 19).
      - The f0_held row and tests/test_trim.py. The row misses and stands in
        signoff/pending.
+
+4. Review of the first transistor cut
+=====================================
+
+The eight cases below were found by running the landed first cut on the
+schematic, at the locked corners and at the specification's crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 9 30 29
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered here by
+   * - V1
+     - The DDCC's X follower had 34 dB of loop gain at 100 kHz, with β of
+       0.959 to 0.982 and Rx of 29 Ω to 65 Ω over supply and temperature.
+       The held corner moved by up to −12.6 %.
+     - Serious
+     - A three-stage X follower (doc/x_follower.md), reviewed as X1 to X6
+       below before it was built, and a refit of the ladder.
+     - The ddcc bench's loop gain, Rx and pole figures at every corner and
+       crossing, the f0_held row, and the crossings configuration.
+   * - V2
+     - The DDCC's bias copies sat at other drain voltages than their diode,
+       so its currents ran 30 % to 55 % above their comments and spread
+       3 to 1 over the corners.
+     - Serious
+     - Cascoded diode and cascoded copies with matched drain voltages, and
+       comments that give the operating point.
+     - The headroom tables at three corners and the ddcc bench's supply
+       current.
+   * - V3
+     - Trim steps at the major carry went flat or the wrong way at a passive
+       crossing, because four switches change state at once.
+     - Serious
+     - See the trim array's entry in Design failures.
+     - The trimarray bench's step ratios and the sweep bench at every corner
+       and both passive crossings.
+   * - V4
+     - Ladder and decoupling capacitors of up to 128.8 µm could not be
+       drawn by the kit's generator.
+     - Moderate
+     - Every capacitor is a row of equal units of at most 30 µm, with its
+       bottom plate on the low-impedance side and the plate's substrate
+       capacitance in the wire loads. netlist/ladder_fit.py keeps the unit
+       counts and refits the unit sides.
+     - Every whole-filter row.
+   * - V5
+     - The specification's crossings had not been run.
+     - Serious
+     - The crossings were run once outside CI, and their failing cases are
+       kept as rows of signoff/crossings.toml.
+     - doc/crossings.md and the rows of signoff/crossings.toml.
+   * - V6
+     - Power-up was shown at tt only.
+     - Moderate
+     - The tran bench starts from a 2 µs supply ramp with the tone applied.
+     - The function and function_tt rows.
+   * - V7
+     - A zn mirror cascode was in triode at the fast corners, so γ read
+       1.025 at fast_hot.
+     - Serious
+     - The zn mirrors have a cascode bias of their own.
+     - The ddcc bench's gamma_dc at every corner and the headroom tables.
+   * - V8
+     - Headroom and block budgets were read at slow_cold only.
+     - Moderate
+     - doc/headroom.py writes every block's table at slow_cold, fast_hot
+       and ff at 85 °C with 1.62 V, and every missed budget is listed in
+       signoff/pending.
+     - The headroom tables and the pending list.
+
+5. Review of the second X follower
+==================================
+
+The plan of the three-stage X follower was reviewed before it was built by
+a reviewer who had only the specification and the plan. The reviewer ran
+single kit devices and a linear model of the loop in ngspice, with sizes of
+its own, and computed the rest. The plan adopted every fix below before the
+cell was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 9 30 29
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered here by
+   * - X1
+     - With the output stage outside a plain Miller loop, the crossing
+       followed the load at x. No single Cc gave 50° at the highest load
+       and 60 dB of loop gain at the lowest.
+     - Serious
+     - Nested Miller compensation with the outer capacitor fed into the
+       mirror-side folded node, so the crossing is gm1/(2π·Cc1).
+     - The stb bench in the filter and the ddcc bench's margin at every
+       corner.
+   * - X2
+     - The phase budget left out the folded nodes, the long mirror and s1,
+       and dropped to 40° at tt and 0 °C in the reviewer's model.
+     - Moderate
+     - Mirror at L = 0.5 µm, and no series resistor to size.
+     - The ddcc bench's pm_x_deg at every corner and crossing.
+   * - X3
+     - The bare native pair's gm falls about 37 % from 0 °C to 85 °C, so
+       the crossing and the β poles moved ±25 %.
+     - Moderate
+     - Each pair is degenerated by a resistor between its two sources, with
+       a tail under each source.
+     - The ddcc bench's pole figures at tt and at its crossings.
+   * - X4
+     - A folded node takes both pairs' drains and could be asked for 50 µA
+       against a 40 µA source in overload, so the branch starves.
+     - Moderate
+     - Folded sources of 60 µA.
+     - The DDCC start-up run with the inputs stepped and x precharged.
+   * - X5
+     - With the load-dependent crossing, the loop gain at the lowest-resistance
+       code fell to 57 dB at fast_hot.
+     - Margin
+     - Removed with X1.
+     - The ddcc bench's loop gain at every corner and crossing.
+   * - X6
+     - The right-half-plane zero was placed at the wrong corner.
+     - Cosmetic
+     - No series resistor remains after X1.
+     - None needed.
