@@ -11,6 +11,9 @@ FILTER   := tran thd stb power noise trim
 REVIEW   := sweep codestep
 BENCHES  := $(BLOCKS) $(FILTER) $(REVIEW)
 
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS  := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+
 .PHONY: typ corners trim check test signoff netlist mc layout pex model datasheet
 
 # ------------------------------------------------------------------------------
@@ -38,13 +41,28 @@ netlist/trimarray.spice: netlist/trimarray.py
 netlist: netlist/trimarray.spice
 
 # ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+
+build/layout/%.gds: layout/%.tcl
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
+	@test -s $@ || { echo "make layout: $< wrote no $@" >&2; exit 1; }
+
+layout: $(LAYOUTS)
+
+# Capacitance only, as signoff extracts for its own runs
+pex: layout
+	signoff extract signoff/cf.toml cf
+
+# ------------------------------------------------------------------------------
 # Checks
 # ------------------------------------------------------------------------------
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist
+signoff: netlist layout
 	signoff run $(CONFIG)
 
 check: test signoff
@@ -53,6 +71,6 @@ check: test signoff
 # Parts not built yet
 # ------------------------------------------------------------------------------
 
-mc layout pex model datasheet:
+mc model datasheet:
 	@echo "make $@: not built yet; signoff/pending lists it" >&2
 	@exit 1

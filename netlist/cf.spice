@@ -42,7 +42,14 @@ Xsense_b     b     cm    vss   sky130_fd_pr__res_high_po w=0.35 l=70
 * the gain-node impedance to 4.6 kOhm, while the full 130 kOhm holds to 1 MHz
 * for a low input impedance across the passband.
 Xcomp_r      a     az    vss   sky130_fd_pr__res_high_po w=0.35 l=4
-Xcomp_c      az    b     sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+
+* The 40 um square is drawn as four 20 um units, since the kit's generator
+* stops at 30 um. The top plate takes b, so the bottom plate's substrate
+* capacitance lands on az behind the resistor and not on the gain node.
+Xcomp_c0     b     az    sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+Xcomp_c1     b     az    sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+Xcomp_c2     b     az    sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+Xcomp_c3     b     az    sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * ------------------------------------------------------------------------------
 * Push-pull output at x
@@ -88,20 +95,5 @@ Xnmir_in_hi  nm    nm    nmi   vss sky130_fd_pr__nfet_01v8     w=20  l=0.5 ad=5.
 Xnmir_in_lo  nmi   nm    vss   vss sky130_fd_pr__nfet_01v8     w=5  l=1 ad=1.45  as=1.45  pd=10.58  ps=10.58
 Xnmir_out_hi z     nm    nmo   vss sky130_fd_pr__nfet_01v8     w=20  l=0.5 ad=5.8  as=5.8  pd=40.58  ps=40.58
 Xnmir_out_lo nmo   nm    vss   vss sky130_fd_pr__nfet_01v8     w=5  l=1 ad=1.45  as=1.45  pd=10.58  ps=10.58
-
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-
-* wire-load estimates
-Cwire_a      a     vss   5f
-Cwire_b      b     vss   5f
-Cwire_cm     cm    vss   3f
-Cwire_pgate  pgate vss   5f
-Cwire_tail   tail  vss   5f
-Cwire_x      x     vss   10f
-Cwire_pm     pm    vss   5f
-Cwire_nm     nm    vss   5f
-Cwire_z      z     vss   10f
 
 .ends cf
