@@ -62,7 +62,9 @@ pex: layout
 test:
 	$(PYTHON) -m pytest -q tests
 
+# The drawn cells first, so that the filter's verdict is the last line
 signoff: netlist layout
+	signoff run signoff/cf.toml
 	signoff run $(CONFIG)
 
 check: test signoff

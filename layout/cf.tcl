@@ -66,8 +66,8 @@ proc device {name type x y args} {
 }
 
 # One straight tap on its centre line, drawn as the kit draws guard rings
-proc tap {contact diffusion x1 y1 x2 y2} {
-    set inset [expr {$x1 == $x2 ? "0 0.3" : "0.3 0"}]
+proc tap {contact diffusion x1 y1 x2 y2 {end 0.3}} {
+    set inset [expr {$x1 == $x2 ? "0 $end" : "$end 0"}]
     rect li [expr {$x1 - 0.085}] [expr {$y1 - 0.085}] [expr {$x2 + 0.085}] [expr {$y2 + 0.085}]
     rect $diffusion [expr {$x1 - 0.085}] [expr {$y1 - 0.085}] [expr {$x2 + 0.085}] [expr {$y2 + 0.085}]
     rect $contact [expr {$x1 - 0.085 + [lindex $inset 0]}] [expr {$y1 - 0.085 + [lindex $inset 1]}] \
@@ -344,9 +344,9 @@ rect nwell [expr {$ring_x1 - 0.4}] [expr {$p_ring_y - 0.4}] [expr {$ring_x2 + 0.
 ring nsc nsd $ring_x1 $p_ring_y $ring_x2 $p_top
 
 # Taps across the PMOS region between rows keep every p-diffusion within
-# 15 um of an n-tap (LU.3).
+# 15 um of an n-tap (LU.3). Their contacts stop short of the ring's.
 foreach y [lrange $p_taps 0 end-1] {
-    tap nsc nsd $ring_x1 $y $ring_x2 $y
+    tap nsc nsd $ring_x1 $y $ring_x2 $y 0.5
 }
 ring psc psd $ring_x1 $n_bottom $ring_x2 $n_ring_y
 
