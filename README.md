@@ -62,7 +62,7 @@ The trim chooses code 13 at tt, 5 at slow_cold and 25 at fast_hot. The held corn
 
 ## 3. Getting started
 
-The project needs the sky130A kit under $PDK_ROOT, ngspice, Python 3 with numpy and pytest, and the sign-off command `signoff`. Two commands set it to work:
+The project needs the sky130A kit under $PDK_ROOT, ngspice, Magic, Python 3 with numpy and pytest, and the sign-off command `signoff`. Two commands set it to work:
 
 ```
 make typ      # the whole filter at typical: every bench at tt
@@ -77,7 +77,9 @@ The other targets are listed below.
 |------------------------|------------------------------------------------------------------------|
 | make corners           | every bench at tt, slow_cold and fast_hot                              |
 | make trim CORNER=ss    | the tester's trim on transistors at 27 °C and 1.8 V, with ss and its passive corner, printing the code (tt, ss, ff, or the corner names) |
-| make mc, layout, pex, model, datasheet | not built yet, each stops with a message; signoff/pending lists them |
+| make layout            | draws every cell script in layout/ with Magic into build/layout      |
+| make pex               | extracts the drawn current follower, capacitance only                  |
+| make mc, model, datasheet | not built yet, each stops with a message; signoff/pending lists them |
 
 One tester trim took 26 s to 31 s of one core over the 28 trims of the CI run in section 4, against the budget of 2 minutes. `.ci/run` installs what it uses, runs `make check` and fails on SIGNOFF FAIL or ERROR.
 
