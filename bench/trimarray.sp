@@ -42,20 +42,30 @@ let law_error = 0
 foreach name r1a r2a r1b r2b
   let r = $name
   let mean_step = (r[31] - r[0])/31
+  let low = 10
+  let high = 0
+  let against = 0
   let k = 1
   while k < 32
     let ratio = (r[k] - r[k-1])/mean_step
-    if ratio < worst_low
-      let worst_low = ratio
+    if ratio < low
+      let low = ratio
     end
-    if ratio > worst_high
-      let worst_high = ratio
+    if ratio > high
+      let high = ratio
     end
     if ratio <= 0
-      let wrong_way = wrong_way + 1
+      let against = against + 1
     end
     let k = k + 1
   end
+  echo "{$name}_step_ratio_min = $&low"
+  echo "{$name}_step_ratio_max = $&high"
+  echo "{$name}_wrong_way_steps = $&against"
+  let worst_low = min(worst_low, low)
+  let worst_high = max(worst_high, high)
+  let wrong_way = wrong_way + against
+
   let k = 0
   while k < 32
     let expected = r[13]*(0.63 + 0.0275*k)/0.9875

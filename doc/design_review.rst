@@ -56,13 +56,18 @@ The twelve findings below come from the plan's review in its first section.
      - Switches at 5 % of each segment were millimetre-wide, and f0 against
        code became a sawtooth.
      - Serious
-     - The plan's equal ratios of 15 % still gave wrong-way steps, so every
-       switch now has the same on-resistance, 6 % of R_nom, which gives the
-       least switch capacitance for that on-resistance (design failures,
-       notes 15 and 16).
-     - The trimarray bench at every corner (monotonic, step ratio) and the
-       sweep bench, f0 over codes 0 to 31. The sweep's smallest step ratio
-       is below one half, so the R4 rule on steps is still open.
+     - The plan's equal ratios of 15 % still gave wrong-way steps, and equal
+       switches of 6 % of R_nom broke the major carry at the passive
+       crossings. Each clear bit now closes a switch and a series resistor
+       across its segment, with the switch's share of the steps running 1, 1,
+       2, 4, 8 from bit 0 up, bit 0 at the ladder node and the fixed part at
+       x (design failures, notes 15, 16 and 21 to 23).
+     - The trimarray bench at every corner and at both passive crossings of
+       signoff/crossings.toml (each string's smallest and largest step ratio
+       and its wrong-way steps), and the sweep bench, f0 over codes 0 to 31,
+       which reads 0.68 to 1.38 of the mean step at tt, slow_cold and ff
+       with the high passive corners. The sweep has not been run at fast_hot
+       or at ss with the low passive corners since.
    * - R5
      - The trim range missed the slow corner with the old law.
      - Serious

@@ -30,7 +30,6 @@ BITS          = 5
 LAW_OFFSET    = 0.63      # R = R_nom * (LAW_OFFSET + LAW_STEP * code)
 LAW_STEP      = 0.0275
 NOMINAL_CODE  = 13
-SWITCH_SHARE  = 0.06      # on-resistance of every switch over R_nom
 SWITCH_L      = 0.5       # um, shortest native device
 RON_WIDTH     = 2300.0    # ohm um of nfet_03v3_nvt at L = 0.5 um, gate at vdd, tt, 0.9 V
 HEAD          = 345.83    # ohm um, res_high_po contact head
@@ -42,6 +41,25 @@ WIDE          = 5.73      # um, widest res_high_po
 NARROW        = 1.41      # um
 L_MIN         = 1.0       # um, shortest body drawn
 WIRE_FF       = 2.0       # fF a string node, wire-load estimate
+SWITCH_FF     = 2.45      # fF per um of closed switch, both ends, slow_cold
+R1_INNER_FF   = 300.0     # fF of switches allowed inside an R1 string
+
+# ------------------------------------------------------------------------------
+# Segments and shunts, bit 0 to bit 4
+# ------------------------------------------------------------------------------
+
+# A clear bit closes a shunt across its segment, made of a switch and a
+# resistor in series. The step share is the bit's step over its segment, and
+# the switch is given in least significant steps of on-resistance.
+#
+# The switch's share of each step must follow 1, 1, 2, 4, 8 from bit 0 up.
+# Then at every carry the switches that close take up as much of the moving
+# on-resistance as the one that opens, and the step holds at every process,
+# supply and temperature. Equal switches broke this at the major carry.
+# The series resistor lets a narrow switch hold a small share, at the cost of
+# closed resistance, which the fixed part gives up.
+STEP_SHARE    = [0.213, 0.268, 0.426, 0.677, 0.900]
+SWITCH_STEPS  = [4.40,  2.78,  2.20,  1.75,  1.975]   # bit 4: its switch is the whole shunt
 
 
 def device_resistance(w, l):
@@ -87,43 +105,64 @@ def resistor_lines(name, a, b, r, why):
     return lines
 
 
-def string_lines(name, start, end, r13):
-    r_nom = r13 / (LAW_OFFSET + LAW_STEP * NOMINAL_CODE)
-    step = LAW_STEP * r_nom
-    ron = SWITCH_SHARE * r_nom
-
-    # Every switch has the same on-resistance. A closed switch still has its
-    # segment in parallel, so each segment solves seg**2 / (seg + ron) equal
-    # to its binary step. Equal switches give the least gate and junction
-    # capacitance for the on-resistance that a code can leave in the string,
-    # so the capacitance that moves with the code stays small against the
-    # ladder capacitors.
-    steps = [step * 2**i for i in range(BITS)]
-    segments = [(d + math.sqrt(d * d + 4 * d * ron)) / 2 for d in steps]
-    closed = [r * ron / (r + ron) for r in segments]
-    fixed = LAW_OFFSET * r_nom - sum(closed)
-
-    lines = [f"* {name}: R_nom {r_nom:.1f} ohm, step {step:.2f} ohm, switch {ron:.2f} ohm, "
-             f"fixed part {fixed:.1f} ohm"]
-
-    # The fixed part is split over both ends, so no switch touches the ladder
-    # node, where it would add to a ladder capacitor, or x, whose capacitance
-    # the DDCC budget holds under 0.1 pF.
-    nodes = [f"{name}_{i}" for i in range(BITS + 1)]
-    lines += resistor_lines(f"{name}_head", start, nodes[0], fixed / 2, "fixed part, ladder end")
+def switch_lines(name, i, a, b, ron):
     width = RON_WIDTH / ron
     nf = max(1, math.ceil(width / 10.0))
     width = round(width / nf, 2) * nf
     area, perimeter = diffusion(width, nf)
-    for place, i in enumerate(reversed(range(BITS))):
-        a, b = nodes[place], nodes[place + 1]
-        lines += resistor_lines(f"{name}_s{i}", a, b, segments[i], f"segment {i}, {segments[i]:.1f} ohm")
-        lines.append(f"XM{name}_b{i} {a} gate{i} {b} vss sky130_fd_pr__nfet_03v3_nvt "
-                     f"w={width:.2f} l={SWITCH_L} nf={nf} ad={area:.2f} as={area:.2f} "
-                     f"pd={perimeter:.2f} ps={perimeter:.2f}   $ shorts segment {i} with {ron:.2f} ohm")
-    lines += resistor_lines(f"{name}_tail", nodes[-1], end, fixed / 2, "fixed part, x end")
+    line = (f"XM{name}_b{i} {a} gate{i} {b} vss sky130_fd_pr__nfet_03v3_nvt "
+            f"w={width:.2f} l={SWITCH_L} nf={nf} ad={area:.2f} as={area:.2f} "
+            f"pd={perimeter:.2f} ps={perimeter:.2f}   $ {ron:.1f} ohm")
+    return [line], width
 
-    for node in nodes:
+
+def string_lines(name, start, end, r13):
+    r_nom = r13 / (LAW_OFFSET + LAW_STEP * NOMINAL_CODE)
+    step = LAW_STEP * r_nom
+
+    # segment, switch and series resistor of each bit
+    bits = []
+    for i in range(BITS):
+        segment = step * 2**i / STEP_SHARE[i]
+        shunt = segment * (1 - STEP_SHARE[i]) / STEP_SHARE[i]
+        ron = SWITCH_STEPS[i] * step
+        if ron > shunt + 1.0:
+            raise SystemExit(f"{name} bit {i}: switch of {ron:.1f} ohm exceeds its shunt of {shunt:.1f} ohm")
+        bits.append((segment, ron, max(shunt - ron, 0.0), segment * shunt / (segment + shunt)))
+    fixed = LAW_OFFSET * r_nom - sum(closed for _, _, _, closed in bits)
+    if fixed <= 0.0:
+        raise SystemExit(f"{name}: the closed shunts exceed the law's offset")
+
+    # The bits run from bit 0 at the ladder node, each switch at the far end
+    # of its shunt, and the fixed part joins x. Every node inside the string
+    # moves towards x as its code rises, and with this order the carries
+    # move the switch capacitance least.
+    lines = []
+    nodes = [start] + [f"{name}_{i + 1}" for i in range(BITS)]
+    inner = nodes[1:]
+    switch_width = 0.0
+    for i in range(BITS):
+        a, b = nodes[i], nodes[i + 1]
+        segment, ron, series, _ = bits[i]
+        lines += resistor_lines(f"{name}_s{i}", a, b, segment, f"segment {i}, {segment:.1f} ohm")
+        if series >= 1.0:
+            middle = f"{name}_m{i}"
+            lines += resistor_lines(f"{name}_r{i}", a, middle, series, f"shunt {i}, {series:.1f} ohm")
+            inner.append(middle)
+            a = middle
+        switch, width = switch_lines(name, i, a, b, ron)
+        lines += switch
+        switch_width += width
+    lines += resistor_lines(f"{name}_tail", nodes[-1], end, fixed, "fixed part, x end")
+
+    # capacitance of the closed switches, all of it counted inside the string
+    switch_ff = switch_width * SWITCH_FF
+    if name.startswith("r1") and switch_ff > R1_INNER_FF:
+        raise SystemExit(f"{name}: {switch_ff:.0f} fF of switches inside an R1 string, "
+                         f"above {R1_INNER_FF:.0f} fF")
+    lines.insert(0, f"* {name}: R_nom {r_nom:.1f} ohm, step {step:.2f} ohm, fixed part {fixed:.1f} ohm, "
+                    f"switches {switch_width:.1f} um, about {switch_ff:.0f} fF closed")
+    for node in inner:
         lines.append(f"C{node} {node} vss {WIRE_FF}f   $ wire-load estimate")
     return lines
 

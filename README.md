@@ -83,7 +83,7 @@ One tester trim took 26 s to 31 s of one core over the 28 trims of the CI run in
 
 ## 4. Verification
 
-The benches are plain ngspice decks in bench/ and commands in trim/. The sign-off configuration, signoff/garlowpass.toml, lists them with the locked limits, and signoff/pending lists every row not met and every part not built. The block benches (ddcc, cf, midrail, bias, trimarray) and the review benches (sweep, codestep) carry no row, so `signoff run` leaves them out, and `make typ` and `make corners` run them.
+The benches are plain ngspice decks in bench/ and commands in trim/. The sign-off configuration, signoff/garlowpass.toml, lists them with the locked limits, and signoff/pending lists every row not met and every part not built. The block benches (ddcc, cf, midrail, bias, trimarray) and the review benches (sweep, codestep) carry no row, so `signoff run` leaves them out, and `make typ` and `make corners` run them. The passive crossings, ss with the low resistor and capacitor corners and ff with the high ones, both at 27 °C and 1.8 V, are corners of their own small configuration, signoff/crossings.toml, which runs only the trimarray and sweep benches, as in `signoff sim signoff/crossings.toml trimarray --corner ss_low`. The sign-off rows therefore stay on their three corners.
 
 | Document                  | Contents                                             |
 |---------------------------|------------------------------------------------------|

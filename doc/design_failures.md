@@ -1,6 +1,6 @@
 # Design failures of garlowpass
 
-Each note below records a failure met while building the first cut, its cause and its fix. The figures are from schematic simulations with the benches named in each note. Notes 1 to 11 were met on the blocks and the benches and notes 12 to 20 on the whole filter. Note 19 is still open.
+Each note below records a failure met while building the first cut, its cause and its fix. The figures are from schematic simulations with the benches named in each note. Notes 1 to 11 were met on the blocks and the benches, notes 12 to 20 on the whole filter, and notes 21 to 23 on the trim strings again. Note 19 is still open.
 
 ## 1. Low-threshold PMOS below 0.35 µm
 
@@ -81,3 +81,15 @@ At 85 °C and 1.62 V the DDCC block bench read an X-loop gain of 9 dB at 100 kHz
 ## 20. Trim search stopped by passband ripple
 
 One mismatch sample at fast_hot read +0.396 dB at code 0 and +0.449 dB at code 15, and the search stopped on a wrong-way step. Both readings lay inside the passband, where ripple may order them either way without moving the bisection. The search now ignores the order of two readings that are both above −0.5 dB, and a pytest case holds that wiggle.
+
+## 21. Equal switches at the major carry
+
+With every switch at 6 % of R_nom, four switches close and one opens from code 15 to code 16, so that step carries three switches' worth of on-resistance, which moves with process, supply and temperature against the resistors. The trimarray bench read a smallest step of 0.56 of the mean at ff with the high resistor corner and a largest of 1.63 at ss with the low one. Each clear bit now closes a switch and a series resistor across its segment, sized so that the switch's share of the steps runs 1, 1, 2, 4, 8 from bit 0 up, and the carries cancel it. The trimarray bench now reads 0.90 to 1.13 over the three corners and both passive crossings, and the strings drift less from 27 °C and 1.8 V to 85 °C and 1.62 V than before at codes 5, 13 and 25.
+
+## 22. Switch capacitance moving inside the strings
+
+At tt the old strings' resistance steps were within 5 % of the mean, yet the sweep bench read a step of 0.20 of the mean from code 15 to code 16 and 4 dB less attenuation at 16 MHz. Capacitance inside an R1 string acts partly at x, and the nodes between the fixed head and the switched bits moved towards n1 whenever the lower bits closed. With the shunts of note 21, the fixed part moved to the x end and bit 0 at the ladder node, the carries went the other way, to 1.55, and with the most significant bit at the ladder node back to 0.33.
+
+## 23. Switch at the near end of its shunt
+
+With bit 0 at the ladder node and each switch at the ladder end of its shunt, the sweep bench still read 1.55 at the carries into bits 3 and 4. Each switch now sits at the far end of its shunt, behind its series resistor, which takes its capacitance off the nodes that move most at a carry, and the sweep bench reads 0.68 to 1.37 at tt, 0.70 to 1.35 at slow_cold and 0.69 to 1.38 at ff with the high resistor and capacitor corners.
