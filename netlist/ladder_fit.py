@@ -9,6 +9,9 @@ the fit keeps each row's unit count and changes the unit side. It prints the
 values and unit sides, and the designer copies them into the top cell, adding
 a unit where a side would pass the generator's 30 um.
 
+The drawn cells are taken from their extracted netlists, as the sign-off run
+simulates them, so make pex must have run first.
+
 Run from the project root: python3 netlist/ladder_fit.py [--corner tt]
 """
 
@@ -37,6 +40,7 @@ MIM_DENSITY    = 2.0e-15                                  # F/um2, cap_mim_m3_1 
 UNIT_LARGEST   = 30.0                                     # um, side of the kit generator's largest unit
 CAPACITORS     = ("XCa", "XCb", "XC1", "XC2")
 LEAVES         = ("ddcc", "cf", "midrail", "bias", "trimarray")
+DRAWN          = ("ddcc", "cf")
 
 
 def butterworth_db(f):
@@ -127,6 +131,16 @@ def fit(folder, header, netlist, top):
 # Main
 # ------------------------------------------------------------------------------
 
+def leaf_path(leaf):
+    if leaf not in DRAWN:
+        return ROOT / "netlist" / f"{leaf}.spice"
+    extracted = ROOT / "build" / "extracted" / f"{leaf}.spice"
+    if not extracted.is_file():
+        sys.exit(f"ladder_fit: {extracted} is missing; run make pex first")
+    print(f"ladder_fit: {leaf} from {extracted.relative_to(ROOT)}", file=sys.stderr)
+    return extracted
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--corner", default="tt", choices=["tt"])
@@ -141,7 +155,7 @@ def main():
         header.write_text(spice.header_text(os.environ["PDK_ROOT"], "sky130A", "tt", "typ", "typ", 27, 1.8,
                                             "reltol=1e-4 method=gear"))
         netlist = folder / "leaves.spice"
-        netlist.write_text("".join((ROOT / "netlist" / f"{leaf}.spice").read_text() for leaf in LEAVES))
+        netlist.write_text("".join(leaf_path(leaf).read_text() for leaf in LEAVES))
 
         values, counts, error = fit(folder, header, netlist, top)
 
