@@ -217,6 +217,14 @@ class Block:
         return ROOT / "netlist" / f"{self.cell}.spice"
 
 
+def reaches_ib(device, devices):
+    """Drain on ib, or on the source of a cascode whose drain is ib."""
+    drain = device.nodes[0]
+    if drain == "ib":
+        return True
+    return any(other.nodes[2] == drain and other.nodes[0] == "ib" for other in devices if other is not device)
+
+
 def diode_loads():
     """Each bias output loaded by a copy of the diode on its block's ib pin."""
     lines = []
@@ -225,10 +233,13 @@ def diode_loads():
         ports = subcircuit_lines(path, cell)[0]
         if "ib" not in ports or "vdd" not in ports:
             raise HeadroomError(f"subcircuit {cell} in {path} has no ib or vdd port")
-        diodes = [device for device in devices_of(path, cell)
-                  if device.nodes[0] == device.nodes[1] == "ib" and device.nodes[2] == "vdd"]
+        devices = devices_of(path, cell)
+        diodes = [device for device in devices
+                  if device.nodes[1] == "ib" and device.nodes[2] == "vdd" and reaches_ib(device, devices)]
         if len(diodes) != 1:
             raise HeadroomError(f"expected one diode on the ib pin of {cell}, found {len(diodes)}")
+        # A cascoded diode holds ib at its rail device's gate-source voltage,
+        # so a plain diode of that device loads the output the same way.
         words = device_line(path, cell, diodes[0].instance).split()
         lines.append(f"Xload_{output} {output} {output} vdd vdd {' '.join(words[5:])}")
     return lines
