@@ -128,7 +128,7 @@ Xpmirror_ocas          zn         zpcas      pmid_out   vdd  sky130_fd_pr__pfet_
 * Compensation
 * ------------------------------------------------------------------------------
 
-Xcomp_miller           ngate      fold_b     sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5                                                                    $ Miller capacitor from ngate into the low-impedance fold_b, no right-half-plane zero
+Xcomp_miller           ngate      fold_b     sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8                                                                    $ Miller capacitor from ngate into the low-impedance fold_b, no right-half-plane zero
 
 * ------------------------------------------------------------------------------
 * Wire loads
