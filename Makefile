@@ -12,7 +12,7 @@ REVIEW   := sweep codestep
 BENCHES  := $(BLOCKS) $(FILTER) $(REVIEW)
 
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUTS  := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+LAYOUTS  := $(patsubst layout/%.tcl,build/layout/%.gds,$(filter-out layout/draw.tcl,$(wildcard layout/*.tcl)))
 
 .PHONY: typ corners trim check test signoff netlist mc layout pex model datasheet
 
@@ -47,7 +47,7 @@ netlist: netlist/trimarray.spice
 # Layout
 # ------------------------------------------------------------------------------
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
 	@test -s $@ || { echo "make layout: $< wrote no $@" >&2; exit 1; }
@@ -57,6 +57,7 @@ layout: $(LAYOUTS)
 # Capacitance only, as signoff extracts for its own runs
 pex: layout
 	signoff extract signoff/cf.toml cf
+	signoff extract signoff/ddcc.toml ddcc
 
 # ------------------------------------------------------------------------------
 # Checks
@@ -68,6 +69,7 @@ test:
 # The drawn cells first, so that the filter's verdict is the last line
 signoff: netlist layout
 	signoff run signoff/cf.toml
+	signoff run signoff/ddcc.toml
 	signoff run $(CONFIG)
 
 check: test signoff

@@ -1,0 +1,384 @@
+# ------------------------------------------------------------------------------
+# ddcc.tcl   DDCC hard macro from the kit's device generators
+# ------------------------------------------------------------------------------
+
+drc off
+snap internal
+cellname create ddcc
+load ddcc
+
+source [file join [file dirname [info script]] draw.tcl]
+
+# ------------------------------------------------------------------------------
+# Sizes
+# ------------------------------------------------------------------------------
+
+# w is the total width and nf the finger count, as in netlist/ddcc.spice. Each
+# device is drawn as split units of nf/split fingers, and the groups below
+# place the units. A resistor's nets are its two ends, a capacitor's its top
+# and bottom plates.
+set devices {
+    bias_ref           pfet_01v8_lvt     10     1      2    1    ref_mid     ib          vdd
+    bias_refcas        pfet_01v8_lvt     10     0.5    2    1    ib          pcas        ref_mid
+    ncas_source        pfet_01v8_lvt     5      1      1    1    ncas        ib          vdd
+    ncas_diode         nfet_01v8         0.5    3      1    1    ncas        ncas        vss
+    pcas_sink          nfet_01v8         0.5    3      1    1    pcas        ncas        vss
+    pcas_diode         pfet_01v8_lvt     1      1      1    1    pcas        pcas        vdd
+    nref_source        pfet_01v8_lvt     10     1      2    1    nref_mid    ib          vdd
+    nref_source_cas    pfet_01v8_lvt     10     0.5    2    1    nbias       pcas        nref_mid
+    nref_cas           nfet_01v8         2      0.5    1    1    nbias       ncas        nref_low
+    nref_diode         nfet_01v8         8      2      2    1    nref_low    nbias       vss
+    zpcas_sink         nfet_01v8         0.5    3      1    1    zpcas       ncas        vss
+    zpcas_diode        pfet_01v8_lvt     1      1      1    1    zpcas       zpcas       vdd
+    zncas_source       pfet_01v8_lvt     5      1      1    1    zncas       ib          vdd
+    zncas_diode        nfet_01v8         0.5    3      1    1    zncas       zncas       vss
+    tail1a             nfet_01v8         10     2      4    2    src1a       nbias       vss
+    tail1b             nfet_01v8         10     2      4    2    src1b       nbias       vss
+    tail2a             nfet_01v8         10     2      4    2    src2a       nbias       vss
+    tail2b             nfet_01v8         10     2      4    2    src2b       nbias       vss
+    pair1_y1           nfet_03v3_nvt     10     0.9    4    4    fold_a      y1          src1a
+    pair1_y2           nfet_03v3_nvt     10     0.9    4    4    fold_b      y2          src1b
+    pair2_y3           nfet_03v3_nvt     10     0.9    4    4    fold_a      y3          src2a
+    pair2_xs           nfet_03v3_nvt     10     0.9    4    4    fold_b      xs          src2b
+    degen1             res_high_po_0p35  0.35   40     1    1    src1a       -           src1b
+    degen2             res_high_po_0p35  0.35   40     1    1    src2a       -           src2b
+    fold_source_a      pfet_01v8_lvt     60     1      12   6    fold_a      ib          vdd
+    fold_source_b      pfet_01v8_lvt     60     1      12   6    fold_b      ib          vdd
+    fold_cas_a         pfet_01v8_lvt     35     0.5    8    2    mirror_in   pcas        fold_a
+    fold_cas_b         pfet_01v8_lvt     35     0.5    8    2    s1          pcas        fold_b
+    mirror_in          nfet_01v8         8      0.5    4    2    mirror_a    mirror_in   vss
+    mirror_in_cas      nfet_01v8         8      0.5    4    2    mirror_in   ncas        mirror_a
+    mirror_out         nfet_01v8         8      0.5    4    2    mirror_b    mirror_in   vss
+    mirror_out_cas     nfet_01v8         8      0.5    4    2    s1          ncas        mirror_b
+    driver             nfet_01v8         6      0.5    2    1    driver_low  s1          vss
+    driver_cas         nfet_01v8         4      0.5    2    1    ngate       ncas        driver_low
+    driver_source      pfet_01v8_lvt     60     2      12   1    pgate       ib          vdd
+    stackp_top         pfet_01v8_lvt     1.5    0.35   1    1    stackp      stackp      vdd
+    stackp_float       pfet_01v8_lvt     2      0.35   1    1    float_p     float_p     stackp
+    stackp_sink_cas    nfet_01v8         1      0.5    1    1    float_p     ncas        stackp_low
+    stackp_sink        nfet_01v8         4      2      1    1    stackp_low  nbias       vss
+    stackn_source      pfet_01v8_lvt     5      1      1    1    stackn_mid  ib          vdd
+    stackn_source_cas  pfet_01v8_lvt     5      0.5    1    1    float_n     pcas        stackn_mid
+    stackn_float       nfet_01v8_lvt     1      0.25   1    1    float_n     float_n     stackn
+    stackn_bottom      nfet_01v8_lvt     0.75   0.25   1    1    stackn      stackn      vss
+    float_p            pfet_01v8_lvt     8      0.35   2    1    ngate       float_p     pgate
+    float_n            nfet_01v8_lvt     2      0.25   1    1    pgate       float_n     ngate
+    out_p              pfet_01v8_lvt     6      0.35   4    2    psource     pgate       vdd
+    out_pcas           pfet_01v8_lvt     12     0.35   8    2    x           pcas        psource
+    out_ncas           nfet_01v8_lvt     4      0.15   4    2    x           ncas        nsource
+    out_n              nfet_01v8_lvt     3      0.25   4    2    nsource     ngate       vss
+    copy_p             pfet_01v8_lvt     6      0.35   4    2    pcopy       pgate       vdd
+    copy_pcas          pfet_01v8_lvt     12     0.35   8    2    nmirror     pcas        pcopy
+    copy_ncas          nfet_01v8_lvt     4      0.15   4    2    pmirror     ncas        ncopy
+    copy_n             nfet_01v8_lvt     3      0.25   4    2    ncopy       ngate       vss
+    nmirror_in         nfet_01v8         4      0.5    4    2    nmid_in     nmirror     vss
+    nmirror_icas       nfet_01v8_lvt     4      0.5    2    2    nmirror     zncas       nmid_in
+    nmirror_out        nfet_01v8         4      0.5    4    2    nmid_out    nmirror     vss
+    nmirror_ocas       nfet_01v8_lvt     4      0.5    2    2    zn          zncas       nmid_out
+    pmirror_in         pfet_01v8         30     0.5    8    4    pmid_in     pmirror     vdd
+    pmirror_icas       pfet_01v8_lvt     16     0.5    4    2    pmirror     zpcas       pmid_in
+    pmirror_out        pfet_01v8         30     0.5    8    4    pmid_out    pmirror     vdd
+    pmirror_ocas       pfet_01v8_lvt     16     0.5    4    2    zn          zpcas       pmid_out
+    comp_miller        cap_mim_m3_1      3.5    3.5    1    1    ngate       -           fold_b
+}
+foreach {name type w l nf split drain gate source} $devices {
+    set size($name) [list $type $w $l $nf $split $drain $gate $source]
+    set placed($name) 0
+}
+
+# ------------------------------------------------------------------------------
+# Groups
+# ------------------------------------------------------------------------------
+
+# Each group is a row of cells, and each cell lists its units in order, one
+# diffusion a cell. The input pairs share one row in common centroid, each
+# pair's units and the other pair's mirrored about the row's middle, with a
+# dummy finger at each end of every diffusion.
+# Devices that share a source are interdigitated in one diffusion, and
+# matched devices that do not are placed ABBA as separate cells.
+set group(p_outsrc)  {{dummy out_p copy_p copy_p out_p dummy} {float_p} {stackp_top} {stackp_float}}
+set group(p_outcas)  {{out_pcas} {copy_pcas} {copy_pcas} {out_pcas}}
+set group(p_cas)     {{fold_cas_a} {fold_cas_b} {fold_cas_b} {fold_cas_a} {bias_refcas} {nref_source_cas} {stackn_source_cas}}
+set group(p_source)  {{dummy fold_source_a fold_source_b fold_source_b fold_source_a fold_source_a fold_source_b
+                       fold_source_b fold_source_a fold_source_a fold_source_b fold_source_b fold_source_a bias_ref nref_source dummy}
+                      {ncas_source} {zncas_source} {stackn_source} {pcas_diode} {zpcas_diode}}
+set group(p_driver)  {{dummy driver_source dummy}}
+set group(p_zmirror) {{dummy pmirror_in pmirror_out pmirror_out pmirror_in pmirror_in pmirror_out pmirror_out pmirror_in dummy}
+                      {pmirror_icas} {pmirror_ocas} {pmirror_ocas} {pmirror_icas}}
+
+set group(n_outsrc)  {{dummy out_n copy_n copy_n out_n dummy} {float_n} {stackn_float} {stackn_bottom}}
+set group(n_outcas)  {{out_ncas} {copy_ncas} {copy_ncas} {out_ncas}}
+set group(n_zmirror) {{dummy nmirror_in nmirror_out nmirror_out nmirror_in dummy} {nmirror_icas} {nmirror_ocas} {nmirror_ocas} {nmirror_icas}}
+set group(n_mirror)  {{dummy mirror_in mirror_out mirror_out mirror_in dummy} {mirror_in_cas} {mirror_out_cas} {mirror_out_cas} {mirror_in_cas}}
+set group(n_driver)  {{driver} {driver_cas} {stackp_sink_cas} {nref_cas}}
+set group(n_tail)    {{dummy tail1a tail1b tail2a tail2b tail2b tail2a tail1b tail1a dummy} {nref_diode} {stackp_sink}
+                      {ncas_diode pcas_sink} {zpcas_sink zncas_diode}}
+set group(n_pair)    {{dummy pair1_y1 pair2_y3 pair2_y3 pair1_y1 dummy} {dummy pair1_y2 pair2_xs pair2_xs pair1_y2 dummy}
+                      {dummy pair1_y2 pair2_xs pair2_xs pair1_y2 dummy} {dummy pair1_y1 pair2_y3 pair2_y3 pair1_y1 dummy}}
+
+# Stripes and gates of units chained in one diffusion, the first unit
+# starting on its source or on its drain
+proc chain {units first} {
+    global size
+    set stripes {}
+    set gates {}
+    foreach unit $units {
+        lassign $size($unit) type w l nf split drain gate source
+        if {$stripes eq ""} {
+            set start [expr {$first eq "source" ? $source : $drain}]
+            lappend stripes $start
+        } elseif {[lindex $stripes end] eq $source} {
+            set start $source
+        } elseif {[lindex $stripes end] eq $drain} {
+            set start $drain
+        } else {
+            return ""
+        }
+        set other [expr {$start eq $source ? $drain : $source}]
+        for {set f 1} {$f <= $nf / $split} {incr f} {
+            lappend stripes [expr {$f % 2 ? $other : $start}]
+            lappend gates $gate
+        }
+    }
+    return [list $stripes $gates]
+}
+
+# Cells of a group in the form row draws
+proc cells {name} {
+    global group size placed
+    set out {}
+    foreach cell $group($name) {
+        set units [lsearch -all -inline -not -exact $cell dummy]
+        lassign $size([lindex $units 0]) type w l nf split
+        set finger [expr {double($w) / $nf}]
+        foreach unit $units {
+            lassign $size($unit) utype uw ul unf usplit
+            if {$unf % $usplit} { error "$unit: nf $unf is not a multiple of split $usplit" }
+            if {$utype ne $type || abs(double($uw) / $unf - $finger) > 1e-9 || $ul != $l} {
+                error "cell $cell of $name mixes sizes"
+            }
+            incr placed($unit)
+        }
+        set result [chain $units source]
+        if {$result eq ""} { set result [chain $units drain] }
+        if {$result eq ""} { error "units $units of $name share no diffusion net" }
+        lassign $result stripes gates
+        if {[lindex $cell 0] eq "dummy"} {
+            set stripes [linsert $stripes 0 [lindex $stripes 0]]
+            set gates [linsert $gates 0 ""]
+        }
+        if {[lindex $cell end] eq "dummy"} {
+            lappend stripes [lindex $stripes end]
+            lappend gates ""
+        }
+        lappend out [list $type $finger $l $stripes $gates]
+    }
+    return $out
+}
+
+foreach name [array names group] {
+    set spec($name) [cells $name]
+}
+foreach name [array names placed] {
+    lassign $size($name) type w l nf split
+    if {[string match *fet* $type] && $placed($name) != $split} {
+        error "$name is placed as $placed($name) units, not $split"
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Channel tracks
+# ------------------------------------------------------------------------------
+
+# x sits mid-channel with xs beside it, which the level above joins to x.
+set ports {y1 y2 y3 x xs zn ib vdd vss}
+set order {
+    vss src1a src1b src2a src2b y1 y2 y3 nbias nref_low stackp_low ncas mirror_a
+    mirror_b driver_low nmid_in nmid_out nmirror zncas stackn nsource ncopy float_n
+    fold_b fold_a xs x s1 ngate pgate mirror_in float_p zn pmirror zpcas pmid_in
+    pmid_out pcopy psource stackp stackn_mid nref_mid ref_mid pcas ib vdd
+}
+
+# A net on a single rail stays there and gets no track.
+set used {vdd vss}
+foreach {name type w l nf split drain gate source} $devices {
+    foreach net [list $drain $gate $source] {
+        if {$net ne "-" && $net ni $used} { lappend used $net }
+    }
+}
+if {[lsort $used] ne [lsort $order]} { error "the track order does not match the nets of the table" }
+foreach net $used { set count($net) 0 }
+foreach name [array names spec] {
+    foreach net [concat {*}[row_nets $spec($name)]] { incr count($net) }
+}
+set local {}
+foreach net $used {
+    if {$count($net) == 1 && $net ni $ports} { lappend local $net }
+}
+set nets [lmap net $order { if {$net in $local} continue; set net }]
+set channel_y0 0.0
+set channel_y1 [channel $nets $channel_y0 0.8]
+
+# ------------------------------------------------------------------------------
+# Placement
+# ------------------------------------------------------------------------------
+
+# Rows of each region, nearest the channel first
+set p_rows {
+    {p_outsrc p_outcas p_cas}
+    {p_source}
+    {p_driver p_zmirror}
+}
+set n_rows {
+    {n_outsrc n_outcas n_zmirror}
+    {n_mirror n_driver}
+    {n_pair}
+    {n_tail}
+}
+set x_devices 12.0
+
+# Height of a row below and above its diffusion
+proc row_size {row} {
+    global spec
+    set below 0
+    set above 0
+    foreach name $row {
+        lassign [row_plan $spec($name)] w b a
+        set below [expr {max($below, $b)}]
+        set above [expr {max($above, $a)}]
+    }
+    return [list $below $above]
+}
+
+# Each row spreads over the width of the widest, which leaves every stub a
+# column of its own.
+proc row_width {row} {
+    global spec
+    set total 0.0
+    foreach name $row {
+        set total [expr {$total + [lindex [row_plan $spec($name)] 0]}]
+    }
+    return $total
+}
+set span 0.0
+foreach row [concat $p_rows $n_rows] {
+    set span [expr {max($span, [row_width $row] + 2.0 * ([llength $row] - 1))}]
+}
+proc row_start {row} {
+    global span x_devices
+    set spare [expr {$span - [row_width $row]}]
+    if {[llength $row] == 1} { return [list [expr {$x_devices + $spare / 2.0}] 0.0] }
+    return [list $x_devices [expr {$spare / ([llength $row] - 1)}]]
+}
+
+# PMOS rows upwards from the channel, NMOS rows downwards, a tap strip
+# between every two rows
+set x_right [expr {$x_devices + $span}]
+set p_ring_y [expr {$channel_y1 + 1.2}]
+set p_taps {}
+set y [expr {$p_ring_y + 1.5}]
+foreach row $p_rows {
+    lassign [row_size $row] below above
+    lassign [row_start $row] x gap
+    foreach name $row {
+        row $name $spec($name) $x [expr {$y + $below}]
+        set x [expr {$x + $width($name) + $gap}]
+    }
+    set y [expr {$y + $below + $above + 2.4}]
+    lappend p_taps [expr {$y - 1.2}]
+}
+set p_top [expr {$y - 2.4 + 1.5}]
+
+set n_ring_y [expr {$channel_y0 - 1.2}]
+set n_taps {}
+set y [expr {$n_ring_y - 1.5}]
+foreach row $n_rows {
+    lassign [row_size $row] below above
+    lassign [row_start $row] x gap
+    foreach name $row {
+        row $name $spec($name) $x [expr {$y - $above}]
+        set x [expr {$x + $width($name) + $gap}]
+    }
+    set y [expr {$y - $above - $below - 2.4}]
+    lappend n_taps [expr {$y + 1.2}]
+}
+set n_bottom [expr {$y + 2.4 - 1.5}]
+
+# ------------------------------------------------------------------------------
+# Guard rings
+# ------------------------------------------------------------------------------
+
+set ring_x1 [expr {$x_devices - 1.5}]
+set ring_x2 [expr {$x_right + 1.5}]
+rect nwell [expr {$ring_x1 - 0.4}] [expr {$p_ring_y - 0.4}] [expr {$ring_x2 + 0.4}] [expr {$p_top + 0.4}]
+ring nsc nsd $ring_x1 $p_ring_y $ring_x2 $p_top
+ring psc psd $ring_x1 $n_bottom $ring_x2 $n_ring_y
+
+# Strips across both regions keep every diffusion within 15 um of a tap of
+# the other kind (LU.3 on the PMOS side). Their contacts stop short of the
+# ring's.
+foreach y [lrange $p_taps 0 end-1] {
+    tap nsc nsd $ring_x1 $y $ring_x2 $y 0.5
+}
+foreach y [lrange $n_taps 0 end-1] {
+    tap psc psd $ring_x1 $y $ring_x2 $y 0.5
+}
+
+# ------------------------------------------------------------------------------
+# Degeneration resistors
+# ------------------------------------------------------------------------------
+
+# Side by side in one orientation. Each end reaches its track by a stub beside
+# the body, the upper end on the left and the lower end on the right.
+set middle [expr {($channel_y0 + $channel_y1) / 2.0}]
+set x 1.5
+foreach name {degen1 degen2} {
+    lassign $size($name) type w l nf split upper gate lower
+    device $name sky130_fd_pr__$type $x $middle l $l nx 1 guard 0
+    foreach {side net dx} [list 1 $upper -0.9 -1 $lower 0.9] {
+        set y [expr {$middle + $side * ($l / 2.0 + 1.0)}]
+        via1 $x $y
+        rect m2 [expr {min($x, $x + $dx) - 0.2}] [expr {$y - 0.2}] [expr {max($x, $x + $dx) + 0.2}] [expr {$y + 0.2}]
+        stub $net [expr {$x + $dx}] $y
+    }
+    set x [expr {$x + 3.0}]
+}
+
+# ------------------------------------------------------------------------------
+# Miller capacitor
+# ------------------------------------------------------------------------------
+
+# Right of the rings above the channel. The bottom plate (metal3) drops
+# straight to its track, and the top plate leaves in metal4 to the left of
+# the bottom plate before it drops, clear of it by the 1.34 um that unrelated
+# metal3 keeps from a MIM capacitor.
+lassign $size(comp_miller) type w l nf split top gate bottom
+set cap_x [expr {$ring_x2 + 6.0}]
+set cap_y [expr {$channel_y1 + 4.0}]
+device comp_miller sky130_fd_pr__$type $cap_x $cap_y w $w l $l nx 1 ny 1
+set plate_y [expr {$cap_y - $l / 2.0 - 0.2}]
+stub $bottom [expr {$cap_x}] $plate_y m3
+set drop_x [expr {$cap_x - $w / 2.0 - 3.0}]
+set rise_y [expr {$cap_y + $l / 2.0 + 1.2}]
+rect m4 [expr {$cap_x - 1.0}] [expr {$cap_y}] [expr {$cap_x - 0.6}] [expr {$rise_y + 0.2}]
+rect m4 [expr {$drop_x - 0.2}] [expr {$rise_y - 0.2}] [expr {$cap_x - 0.6}] [expr {$rise_y + 0.2}]
+stub $top $drop_x $rise_y m4
+
+# ------------------------------------------------------------------------------
+# Stubs, tracks and port labels
+# ------------------------------------------------------------------------------
+
+rail_stubs $local
+ring_stubs vdd $p_ring_y $ring_x1 $ring_x2
+ring_stubs vss $n_ring_y $ring_x1 $ring_x2
+tracks $nets $ports
+
+# ------------------------------------------------------------------------------
+# Output
+# ------------------------------------------------------------------------------
+
+select top cell
+puts "ddcc: [box width] x [box height] internal units"
+file mkdir build/layout
+gds write build/layout/ddcc.gds
+quit -noprompt

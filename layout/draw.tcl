@@ -1,0 +1,361 @@
+# ------------------------------------------------------------------------------
+# draw.tcl   Drawing primitives shared by the cell scripts
+# ------------------------------------------------------------------------------
+
+# ------------------------------------------------------------------------------
+# Shapes and vias
+# ------------------------------------------------------------------------------
+
+# Every coordinate is in um and is rounded to the 5 nm grid.
+proc um {value} {
+    return [format "%.3fum" [expr {round($value * 200.0) / 200.0}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+proc square {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# li to metal1, with 0.06 um of metal1 beyond the cut along the given axis
+proc mcon {x y axis} {
+    square mcon $x $y 0.085
+    if {$axis eq "x"} {
+        rect m1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
+    } else {
+        rect m1 [expr {$x - 0.115}] [expr {$y - 0.145}] [expr {$x + 0.115}] [expr {$y + 0.145}]
+    }
+}
+
+proc via1 {x y} {
+    square m1 $x $y 0.16
+    square m2 $x $y 0.16
+    square via1 $x $y 0.13
+}
+
+proc via2 {x y} {
+    square m2 $x $y 0.2
+    square m3 $x $y 0.2
+    square via2 $x $y 0.14
+}
+
+proc via3 {x y} {
+    square m3 $x $y 0.2
+    square m4 $x $y 0.2
+    square via3 $x $y 0.16
+}
+
+# ------------------------------------------------------------------------------
+# Devices and taps
+# ------------------------------------------------------------------------------
+
+# Place a generator cell with its origin at x, y.
+proc device {name type x y args} {
+    box values 0 0 0 0
+    magic::gencell sky130::$type $name {*}$args
+    set def [instance list celldef $name]
+    select cell $name
+    delete
+    getcell $def child 0 0 parent [um $x] [um $y]
+    identify $name
+    select clear
+}
+
+# One straight tap on its centre line, drawn as the kit draws guard rings
+proc tap {contact diffusion x1 y1 x2 y2 {end 0.3}} {
+    set inset [expr {$x1 == $x2 ? "0 $end" : "$end 0"}]
+    rect li [expr {$x1 - 0.085}] [expr {$y1 - 0.085}] [expr {$x2 + 0.085}] [expr {$y2 + 0.085}]
+    rect $diffusion [expr {$x1 - 0.085}] [expr {$y1 - 0.085}] [expr {$x2 + 0.085}] [expr {$y2 + 0.085}]
+    rect $contact [expr {$x1 - 0.085 + [lindex $inset 0]}] [expr {$y1 - 0.085 + [lindex $inset 1]}] \
+        [expr {$x2 + 0.085 - [lindex $inset 0]}] [expr {$y2 + 0.085 - [lindex $inset 1]}]
+}
+
+proc ring {contact diffusion x1 y1 x2 y2} {
+    tap $contact $diffusion $x1 $y1 $x1 $y2
+    tap $contact $diffusion $x2 $y1 $x2 $y2
+    tap $contact $diffusion $x1 $y1 $x2 $y1
+    tap $contact $diffusion $x1 $y2 $x2 $y2
+}
+
+# ------------------------------------------------------------------------------
+# Channel tracks
+# ------------------------------------------------------------------------------
+
+# Every net runs on one metal4 track of the channel between the PMOS and NMOS
+# regions. Metal3 stubs join the device rails to the tracks.
+proc channel {nets y0 pitch} {
+    global track stubs rails
+    set index 0
+    foreach net $nets {
+        set track($net) [expr {$y0 + 0.6 + $pitch * $index}]
+        incr index
+    }
+    set stubs {}
+    set rails {}
+    return [expr {$y0 + 0.4 + $pitch * [llength $nets]}]
+}
+
+# Join a point of metal2, metal3 or metal4 at x, y to the track of net.
+proc stub {net x y {from m2}} {
+    global track stubs
+    if {$from eq "m2"} { via2 $x $y }
+    if {$from eq "m4"} { via3 $x $y }
+    via3 $x $track($net)
+    rect m3 [expr {$x - 0.2}] [expr {min($y, $track($net)) - 0.2}] [expr {$x + 0.2}] [expr {max($y, $track($net)) + 0.2}]
+    lappend stubs [list $net $x [expr {min($y, $track($net))}] [expr {max($y, $track($net))}]]
+}
+
+proc free {x y1 y2} {
+    global stubs
+    foreach one $stubs {
+        lassign $one net sx sy1 sy2
+        if {abs($sx - $x) < 0.799 && $sy1 < $y2 + 0.6 && $y1 < $sy2 + 0.6} { return 0 }
+    }
+    return 1
+}
+
+# The narrowest rails choose first. Each stub takes the first column where no
+# other stub crosses its span. Nets that stay on their rail get none.
+proc rail_stubs {{local {}}} {
+    global rails track
+    set ordered [lsort -real -index 0 [lmap rail $rails {
+        lassign $rail net x1 x2 y
+        if {$net in $local} continue
+        list [expr {$x2 - $x1}] {*}$rail
+    }]]
+    foreach rail $ordered {
+        lassign $rail span net x1 x2 y
+        set placed 0
+        for {set x [expr {$x1 + 0.4}]} {$x <= $x2 - 0.4 + 1e-6} {set x [expr {$x + 0.4}]} {
+            if {[free $x [expr {min($y, $track($net))}] [expr {max($y, $track($net))}]]} {
+                stub $net $x $y
+                set placed 1
+                break
+            }
+        }
+        if {!$placed} { error "no room for the stub of $net at y $y between x $x1 and $x2" }
+    }
+}
+
+# Two stubs from a ring's side nearest the channel
+proc ring_stubs {net y x1 x2} {
+    global track
+    set count 0
+    for {set x [expr {$x1 + 1.0}]} {$x < $x2 - 1.0 && $count < 2} {set x [expr {$x + 0.4}]} {
+        if {[free $x [expr {min($y, $track($net))}] [expr {max($y, $track($net))}]]} {
+            mcon $x $y x
+            via1 $x $y
+            stub $net $x $y
+            incr count
+            set x [expr {$x + 10.0}]
+        }
+    }
+    if {$count < 2} { error "no room for the ring stubs of $net" }
+}
+
+# Each track spans its stubs. A net with a single stub gets a short track
+# to its left, long enough for a label.
+proc tracks {nets ports} {
+    global track stubs
+    foreach net $nets {
+        set xs [lmap one $stubs { if {[lindex $one 0] eq $net} { lindex $one 1 } else continue }]
+        if {[llength $xs] == 0 || ([llength $xs] == 1 && $net ni $ports)} {
+            error "net $net has [llength $xs] stubs"
+        }
+        set x1 [tcl::mathfunc::min {*}$xs]
+        set x2 [tcl::mathfunc::max {*}$xs]
+        if {[llength $xs] == 1} { set x1 [expr {$x1 - 1.0}] }
+        rect m4 [expr {$x1 - 0.2}] [expr {$track($net) - 0.2}] [expr {$x2 + 0.2}] [expr {$track($net) + 0.2}]
+        if {$net in $ports} {
+            box values [um $x1] [um [expr {$track($net) - 0.2}]] [um [expr {$x1 + 0.4}]] [um [expr {$track($net) + 0.2}]]
+            label $net c metal4
+            port make
+        }
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Device rows
+# ------------------------------------------------------------------------------
+
+# A row is a line of generator cells that share metal2 rails: source and
+# drain rails below the diffusion, gate rails above it. The diffusions align
+# at the bottom. Each cell is {type w l stripes gates}, with w the finger
+# width, the net of each diffusion stripe, and the gate net of each finger.
+# An empty gate is a dummy finger, its gate tied to its outer stripe.
+proc row {name cells x0 dbot} {
+    global rails width height
+    set cells [split_short $cells]
+
+    # stripes and fingers of every cell
+    set stripes {}
+    set fingers {}
+    set pad_top $dbot
+    set x $x0
+    set count 0
+    foreach cell $cells {
+        lassign $cell type w l nets gates
+        set nf [llength $gates]
+        set p [expr {$l + 0.29}]
+        if {[string match *pfet* $type]} {
+            set offset -0.18
+            set pad 0.235
+        } else {
+            set offset -0.155
+            set pad 0.19
+        }
+        set dtop [expr {$dbot + $w}]
+        set pad_y [expr {$dtop + $pad + 0.085}]
+        set pad_top [expr {max($pad_top, $pad_y)}]
+        set cx [expr {$x + 0.145 + $nf * $p / 2.0}]
+        device ${name}_$count sky130_fd_pr__$type $cx [expr {$dbot + $w / 2.0 - $offset}] \
+            w $w l $l nf $nf guard 0 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0
+        for {set k 0} {$k <= $nf} {incr k} {
+            lappend stripes [list [expr {$cx + ($k - $nf / 2.0) * $p}] [lindex $nets $k]]
+        }
+        for {set f 0} {$f < $nf} {incr f} {
+            set xg [expr {$cx + ($f + 0.5 - $nf / 2.0) * $p}]
+            set gate [lindex $gates $f]
+            if {$gate eq ""} {
+                set side [expr {$f == 0 ? -1 : 1}]
+                lappend fingers [list $xg dummy [lindex $nets [expr {$f + ($side + 1) / 2}]] $side $p $dtop $pad_y]
+            } else {
+                lappend fingers [list $xg gate $gate 0 $p $dtop $pad_y]
+            }
+        }
+        set x [expr {$cx + $nf * $p / 2.0 + 0.145 + 1.0}]
+        incr count
+    }
+    set x1 [expr {$x - 1.0}]
+    set x1 [expr {max($x1, $x0 + 0.4 + 0.8 * [row_rails $cells])}]
+
+    # source and drain rails below the diffusion
+    set order {}
+    foreach stripe $stripes {
+        if {[lsearch $order [lindex $stripe 1]] < 0} { lappend order [lindex $stripe 1] }
+    }
+    foreach stripe $stripes {
+        lassign $stripe xs net
+        set y [expr {$dbot - 0.6 - 0.6 * [lsearch $order $net]}]
+        rect li [expr {$xs - 0.085}] [expr {$y - 0.085}] [expr {$xs + 0.085}] $dbot
+        mcon $xs $y y
+        via1 $xs $y
+    }
+    set index 0
+    foreach net $order {
+        set y [expr {$dbot - 0.6 - 0.6 * $index}]
+        rect m2 $x0 [expr {$y - 0.2}] $x1 [expr {$y + 0.2}]
+        lappend rails [list $net $x0 $x1 $y]
+        incr index
+    }
+    set bottom [expr {$dbot - 0.6 * [llength $order] - 0.2}]
+
+    # gate rails above, dummies tied to their outer stripe
+    set gate_order {}
+    foreach finger $fingers {
+        lassign $finger xg kind net
+        if {$kind eq "gate" && [lsearch $gate_order $net] < 0} { lappend gate_order $net }
+    }
+    foreach finger $fingers {
+        lassign $finger xg kind net side p dtop pad_y
+        if {$kind eq "dummy"} {
+            set xs [expr {$xg + $side * $p / 2.0}]
+            rect li [expr {$xs - 0.085}] [expr {$dtop - 0.1}] [expr {$xs + 0.085}] [expr {$pad_y + 0.085}]
+            rect li [expr {min($xs, $xg) - 0.085}] [expr {$pad_y - 0.085}] [expr {max($xs, $xg) + 0.085}] [expr {$pad_y + 0.085}]
+            continue
+        }
+        set y [expr {$pad_top + 0.8 + 0.6 * [lsearch $gate_order $net]}]
+        mcon $xg $pad_y x
+        rect m1 [expr {$xg - 0.145}] $pad_y [expr {$xg + 0.145}] $y
+        via1 $xg $y
+    }
+    set index 0
+    foreach net $gate_order {
+        set y [expr {$pad_top + 0.8 + 0.6 * $index}]
+        rect m2 $x0 [expr {$y - 0.2}] $x1 [expr {$y + 0.2}]
+        lappend rails [list $net $x0 $x1 $y]
+        incr index
+    }
+    set top [expr {$pad_top + 0.8 + 0.6 * ([llength $gate_order] - 1) + 0.2}]
+    set width($name) [expr {$x1 - $x0}]
+    set height($name) [list [expr {$dbot - $bottom}] [expr {$top - $dbot}]]
+}
+
+# Below a gate length of 0.26 um the kit's generator puts the gate contacts of
+# a multi-finger device on alternate sides. Such cells are drawn a finger a
+# cell, so that every gate has its contact on top.
+proc split_short {cells} {
+    set out {}
+    foreach cell $cells {
+        lassign $cell type w l nets gates
+        if {$l >= 0.26 || [llength $gates] == 1} {
+            lappend out $cell
+            continue
+        }
+        for {set f 0} {$f < [llength $gates]} {incr f} {
+            lappend out [list $type $w $l [lrange $nets $f [expr {$f + 1}]] [list [lindex $gates $f]]]
+        }
+    }
+    return $out
+}
+
+# Stripe nets and gate nets of a row
+proc row_nets {cells} {
+    set stripe_nets {}
+    set gate_nets {}
+    foreach cell $cells {
+        lassign $cell type w l nets gates
+        foreach net $nets { if {$net ni $stripe_nets} { lappend stripe_nets $net } }
+        foreach net $gates { if {$net ne "" && $net ni $gate_nets} { lappend gate_nets $net } }
+    }
+    return [list $stripe_nets $gate_nets]
+}
+
+proc row_rails {cells} {
+    lassign [row_nets $cells] stripe_nets gate_nets
+    return [expr {[llength $stripe_nets] + [llength $gate_nets]}]
+}
+
+# Width, depth below the diffusion and height above it, as row draws them
+proc row_plan {cells} {
+    set cells [split_short $cells]
+    lassign [row_nets $cells] stripe_nets gate_nets
+    set width -1.0
+    set pad_top 0.0
+    foreach cell $cells {
+        lassign $cell type w l nets gates
+        set p [expr {$l + 0.29}]
+        set pad [expr {[string match *pfet* $type] ? 0.235 : 0.19}]
+        set width [expr {$width + [llength $gates] * $p + 0.29 + 1.0}]
+        set pad_top [expr {max($pad_top, $w + $pad + 0.085)}]
+    }
+    set width [expr {max($width, 0.4 + 0.8 * [row_rails $cells])}]
+    return [list $width [expr {0.6 * [llength $stripe_nets] + 0.2}] \
+        [expr {$pad_top + 0.8 + 0.6 * ([llength $gate_nets] - 1) + 0.2}]]
+}
+
+# Cells of one type and size given as finger counts and stripe nets. A finger
+# between two stripes of one net is a dummy, and gates maps each drain net to
+# its gate net.
+proc group {type w l cells gates} {
+    set out {}
+    foreach {nf nets} $cells {
+        set fingers {}
+        for {set f 0} {$f < $nf} {incr f} {
+            set left [lindex $nets $f]
+            set right [lindex $nets [expr {$f + 1}]]
+            if {$left eq $right} {
+                lappend fingers ""
+            } elseif {[dict exists $gates $left]} {
+                lappend fingers [dict get $gates $left]
+            } else {
+                lappend fingers [dict get $gates $right]
+            }
+        }
+        lappend out [list $type $w $l $nets $fingers]
+    }
+    return $out
+}
