@@ -78,7 +78,7 @@ The other targets are listed below.
 | make corners           | every bench at tt, slow_cold and fast_hot                              |
 | make trim CORNER=ss    | the tester's trim on transistors at 27 °C and 1.8 V, with ss and its passive corner, printing the code (tt, ss, ff, or the corner names) |
 | make layout            | draws every cell script in layout/ with Magic into build/layout      |
-| make pex               | extracts the drawn current follower, capacitance only                  |
+| make pex               | extracts the drawn current follower and DDCC, capacitance only         |
 | make mc, model, datasheet | not built yet, each stops with a message; signoff/pending lists them |
 
 One tester trim took 26 s to 31 s of one core over the 28 trims of the CI run in section 4, against the budget of 2 minutes. `.ci/run` installs what it uses, runs `make check` and fails on SIGNOFF FAIL or ERROR.
