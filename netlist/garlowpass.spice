@@ -25,52 +25,50 @@ Xtrim    iin x1 m1 n2 x2 m2 t4 t3 t2 t1 t0 vdd vss        trimarray
 * equal units. The bottom plate (second terminal) sits on the low-impedance
 * side: vmid, n2 and the current follower's input n3.
 
-* C_A 6.19 pF, 4 units
-XCa_1  iin   vmid  sky130_fd_pr__cap_mim_m3_1 w=27.82 l=27.82
-XCa_2  iin   vmid  sky130_fd_pr__cap_mim_m3_1 w=27.82 l=27.82
-XCa_3  iin   vmid  sky130_fd_pr__cap_mim_m3_1 w=27.82 l=27.82
-XCa_4  iin   vmid  sky130_fd_pr__cap_mim_m3_1 w=27.82 l=27.82
+* C_A 7.18 pF, 5 units
+XCa_1  iin   vmid  sky130_fd_pr__cap_mim_m3_1 w=26.80 l=26.80
+XCa_2  iin   vmid  sky130_fd_pr__cap_mim_m3_1 w=26.80 l=26.80
+XCa_3  iin   vmid  sky130_fd_pr__cap_mim_m3_1 w=26.80 l=26.80
+XCa_4  iin   vmid  sky130_fd_pr__cap_mim_m3_1 w=26.80 l=26.80
+XCa_5  iin   vmid  sky130_fd_pr__cap_mim_m3_1 w=26.80 l=26.80
 
-* C_B 14.81 pF, 9 units
-XCb_1  n2    vmid  sky130_fd_pr__cap_mim_m3_1 w=28.68 l=28.68
-XCb_2  n2    vmid  sky130_fd_pr__cap_mim_m3_1 w=28.68 l=28.68
-XCb_3  n2    vmid  sky130_fd_pr__cap_mim_m3_1 w=28.68 l=28.68
-XCb_4  n2    vmid  sky130_fd_pr__cap_mim_m3_1 w=28.68 l=28.68
-XCb_5  n2    vmid  sky130_fd_pr__cap_mim_m3_1 w=28.68 l=28.68
-XCb_6  n2    vmid  sky130_fd_pr__cap_mim_m3_1 w=28.68 l=28.68
-XCb_7  n2    vmid  sky130_fd_pr__cap_mim_m3_1 w=28.68 l=28.68
-XCb_8  n2    vmid  sky130_fd_pr__cap_mim_m3_1 w=28.68 l=28.68
-XCb_9  n2    vmid  sky130_fd_pr__cap_mim_m3_1 w=28.68 l=28.68
+* C_B 13.59 pF, 9 units
+XCb_1  n2    vmid  sky130_fd_pr__cap_mim_m3_1 w=27.47 l=27.47
+XCb_2  n2    vmid  sky130_fd_pr__cap_mim_m3_1 w=27.47 l=27.47
+XCb_3  n2    vmid  sky130_fd_pr__cap_mim_m3_1 w=27.47 l=27.47
+XCb_4  n2    vmid  sky130_fd_pr__cap_mim_m3_1 w=27.47 l=27.47
+XCb_5  n2    vmid  sky130_fd_pr__cap_mim_m3_1 w=27.47 l=27.47
+XCb_6  n2    vmid  sky130_fd_pr__cap_mim_m3_1 w=27.47 l=27.47
+XCb_7  n2    vmid  sky130_fd_pr__cap_mim_m3_1 w=27.47 l=27.47
+XCb_8  n2    vmid  sky130_fd_pr__cap_mim_m3_1 w=27.47 l=27.47
+XCb_9  n2    vmid  sky130_fd_pr__cap_mim_m3_1 w=27.47 l=27.47
 
-* C1 33.16 pF, 19 units
-XC1_1  m1    n2    sky130_fd_pr__cap_mim_m3_1 w=29.54 l=29.54
-XC1_2  m1    n2    sky130_fd_pr__cap_mim_m3_1 w=29.54 l=29.54
-XC1_3  m1    n2    sky130_fd_pr__cap_mim_m3_1 w=29.54 l=29.54
-XC1_4  m1    n2    sky130_fd_pr__cap_mim_m3_1 w=29.54 l=29.54
-XC1_5  m1    n2    sky130_fd_pr__cap_mim_m3_1 w=29.54 l=29.54
-XC1_6  m1    n2    sky130_fd_pr__cap_mim_m3_1 w=29.54 l=29.54
-XC1_7  m1    n2    sky130_fd_pr__cap_mim_m3_1 w=29.54 l=29.54
-XC1_8  m1    n2    sky130_fd_pr__cap_mim_m3_1 w=29.54 l=29.54
-XC1_9  m1    n2    sky130_fd_pr__cap_mim_m3_1 w=29.54 l=29.54
-XC1_10 m1    n2    sky130_fd_pr__cap_mim_m3_1 w=29.54 l=29.54
-XC1_11 m1    n2    sky130_fd_pr__cap_mim_m3_1 w=29.54 l=29.54
-XC1_12 m1    n2    sky130_fd_pr__cap_mim_m3_1 w=29.54 l=29.54
-XC1_13 m1    n2    sky130_fd_pr__cap_mim_m3_1 w=29.54 l=29.54
-XC1_14 m1    n2    sky130_fd_pr__cap_mim_m3_1 w=29.54 l=29.54
-XC1_15 m1    n2    sky130_fd_pr__cap_mim_m3_1 w=29.54 l=29.54
-XC1_16 m1    n2    sky130_fd_pr__cap_mim_m3_1 w=29.54 l=29.54
-XC1_17 m1    n2    sky130_fd_pr__cap_mim_m3_1 w=29.54 l=29.54
-XC1_18 m1    n2    sky130_fd_pr__cap_mim_m3_1 w=29.54 l=29.54
-XC1_19 m1    n2    sky130_fd_pr__cap_mim_m3_1 w=29.54 l=29.54
+* C1 32.09 pF, 19 units
+XC1_1  m1    n2    sky130_fd_pr__cap_mim_m3_1 w=29.06 l=29.06
+XC1_2  m1    n2    sky130_fd_pr__cap_mim_m3_1 w=29.06 l=29.06
+XC1_3  m1    n2    sky130_fd_pr__cap_mim_m3_1 w=29.06 l=29.06
+XC1_4  m1    n2    sky130_fd_pr__cap_mim_m3_1 w=29.06 l=29.06
+XC1_5  m1    n2    sky130_fd_pr__cap_mim_m3_1 w=29.06 l=29.06
+XC1_6  m1    n2    sky130_fd_pr__cap_mim_m3_1 w=29.06 l=29.06
+XC1_7  m1    n2    sky130_fd_pr__cap_mim_m3_1 w=29.06 l=29.06
+XC1_8  m1    n2    sky130_fd_pr__cap_mim_m3_1 w=29.06 l=29.06
+XC1_9  m1    n2    sky130_fd_pr__cap_mim_m3_1 w=29.06 l=29.06
+XC1_10 m1    n2    sky130_fd_pr__cap_mim_m3_1 w=29.06 l=29.06
+XC1_11 m1    n2    sky130_fd_pr__cap_mim_m3_1 w=29.06 l=29.06
+XC1_12 m1    n2    sky130_fd_pr__cap_mim_m3_1 w=29.06 l=29.06
+XC1_13 m1    n2    sky130_fd_pr__cap_mim_m3_1 w=29.06 l=29.06
+XC1_14 m1    n2    sky130_fd_pr__cap_mim_m3_1 w=29.06 l=29.06
+XC1_15 m1    n2    sky130_fd_pr__cap_mim_m3_1 w=29.06 l=29.06
+XC1_16 m1    n2    sky130_fd_pr__cap_mim_m3_1 w=29.06 l=29.06
+XC1_17 m1    n2    sky130_fd_pr__cap_mim_m3_1 w=29.06 l=29.06
+XC1_18 m1    n2    sky130_fd_pr__cap_mim_m3_1 w=29.06 l=29.06
+XC1_19 m1    n2    sky130_fd_pr__cap_mim_m3_1 w=29.06 l=29.06
 
-* C2 11.51 pF, 7 units
-XC2_1  m2    n3    sky130_fd_pr__cap_mim_m3_1 w=28.68 l=28.68
-XC2_2  m2    n3    sky130_fd_pr__cap_mim_m3_1 w=28.68 l=28.68
-XC2_3  m2    n3    sky130_fd_pr__cap_mim_m3_1 w=28.68 l=28.68
-XC2_4  m2    n3    sky130_fd_pr__cap_mim_m3_1 w=28.68 l=28.68
-XC2_5  m2    n3    sky130_fd_pr__cap_mim_m3_1 w=28.68 l=28.68
-XC2_6  m2    n3    sky130_fd_pr__cap_mim_m3_1 w=28.68 l=28.68
-XC2_7  m2    n3    sky130_fd_pr__cap_mim_m3_1 w=28.68 l=28.68
+* C2 6.14 pF, 4 units
+XC2_1  m2    n3    sky130_fd_pr__cap_mim_m3_1 w=27.71 l=27.71
+XC2_2  m2    n3    sky130_fd_pr__cap_mim_m3_1 w=27.71 l=27.71
+XC2_3  m2    n3    sky130_fd_pr__cap_mim_m3_1 w=27.71 l=27.71
+XC2_4  m2    n3    sky130_fd_pr__cap_mim_m3_1 w=27.71 l=27.71
 
 * Current follower closing the ladder
 Xcf      n3 xs3 vmid iout ib_cf vdd vss                   cf
@@ -78,9 +76,9 @@ Xcf      n3 xs3 vmid iout ib_cf vdd vss                   cf
 * Wire-load estimates. Each bottom plate adds its metal3 area to substrate,
 * 12.37 aF/um2, to the node it sits on.
 Cw_iin   iin  vss 50f
-Cw_n2    n2   vss 255f                                  $ 50 fF wiring, 205 fF under C1
-Cw_n3    n3   vss 101f                                  $ 30 fF wiring, 71 fF under C2
-Cw_vmid  vmid vss 130f                                  $ under C_A and C_B
+Cw_n2    n2   vss 248f                                  $ 50 fF wiring, 198 fF under C1
+Cw_n3    n3   vss 68f                                   $ 30 fF wiring, 38 fF under C2
+Cw_vmid  vmid vss 128f                                  $ under C_A and C_B
 Cw_m1    m1   vss 20f
 Cw_m2    m2   vss 20f
 Cw_x1    x1   vss 20f
