@@ -100,6 +100,13 @@ def test_passband_wiggle_passes():
     assert search.search(plant).code == 17
 
 
+def test_wiggle_at_passband_edge_passes():
+    # mismatch sample 8 at tt: code 0 read -0.523 dB and code 7 -0.511 dB
+    readings = {0: -0.523, 7: -0.511, 15: -3.352}
+    plant = lambda code: readings.get(code, -0.6 - 0.35 * (code - 7))
+    assert search.search(plant).code == 14
+
+
 def test_wrong_way_step_fails():
     plant = lambda code: -1.0 - 0.1 * code + (3.0 if code == 15 else 0.0)
     with pytest.raises(TrimError, match="wrong way"):

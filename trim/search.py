@@ -9,6 +9,8 @@ from . import TrimError
 
 TARGET_DB    = -3.01
 PASSBAND_DB  = -0.5       # readings above this lie within the ripple row's allowance
+WIGGLE_DB    = 0.1        # ripple tolerated between readings well above the target
+MARGIN_DB    = 1.0        # how far above the target such readings must lie
 LOWEST_CODE  = 0
 HIGHEST_CODE = 31
 RESET_CODE   = 13
@@ -55,9 +57,12 @@ def search(ratio_at, target_db=TARGET_DB, lowest=LOWEST_CODE, highest=HIGHEST_CO
         ratio = measure(middle)
 
         # Two readings that both lie in the passband may differ by the ripple
-        # in either order, and their order does not move the bisection.
+        # in either order, and their order does not move the bisection. Near
+        # the passband's edge a mismatch sample can put both just under
+        # PASSBAND_DB, so a small reversal well above the target is taken too.
         in_passband = ratio > PASSBAND_DB and ratio_low > PASSBAND_DB
-        if (ratio > ratio_low and not in_passband) or not ratio >= ratio_high:
+        wiggle = ratio - ratio_low <= WIGGLE_DB and ratio_low > target_db + MARGIN_DB
+        if (ratio > ratio_low and not (in_passband or wiggle)) or not ratio >= ratio_high:
             raise TrimError(f"the ratio moves the wrong way: code {low} gives {ratio_low:.3f} dB, code {middle} "
                             f"gives {ratio:.3f} dB and code {high} gives {ratio_high:.3f} dB")
         if ratio > target_db:
