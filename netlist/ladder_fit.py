@@ -109,9 +109,11 @@ def fit(folder, header, netlist, top):
             probe = x.copy()
             probe[k] += 0.01
             jacobian[:, k] = (residual(probe) - error) / 0.01
+        if not np.all(np.any(jacobian, axis=0)):
+            print(f"ladder_fit: a capacitor leaves the response unchanged: {jacobian}", file=sys.stderr)
         normal = jacobian.T @ jacobian
         for attempt in range(6):
-            step = np.linalg.solve(normal + damping * np.diag(np.diag(normal)), -jacobian.T @ error)
+            step = np.linalg.lstsq(normal + damping * np.diag(np.diag(normal)), -jacobian.T @ error, rcond=None)[0]
             trial_error = residual(x + step)
             if np.sum(trial_error**2) < np.sum(error**2):
                 break
