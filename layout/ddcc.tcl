@@ -79,7 +79,8 @@ set devices {
     pmirror_icas       pfet_01v8_lvt     16     0.5    4    2    pmirror     zpcas       pmid_in
     pmirror_out        pfet_01v8         30     0.5    8    4    pmid_out    pmirror     vdd
     pmirror_ocas       pfet_01v8_lvt     16     0.5    4    2    zn          zpcas       pmid_out
-    comp_miller        cap_mim_m3_1      3.8    3.8    1    1    ngate       -           fold_b
+    comp_miller        cap_mim_m3_1      4.6    4.6    1    1    rzero       -           fold_b
+    comp_zero          res_high_po_0p35  0.35   8.4    1    1    rzero       -           ngate
 }
 foreach {name type w l nf split drain gate source} $devices {
     set size($name) [list $type $w $l $nf $split $drain $gate $source]
@@ -195,7 +196,7 @@ set ports {y1 y2 y3 x xs zn ib vdd vss}
 set order {
     vss src1a src1b src2a src2b y1 y2 y3 nbias nref_low stackp_low ncas mirror_a
     mirror_b driver_low nmid_in nmid_out nmirror zncas stackn nsource ncopy float_n
-    fold_b fold_a xs x s1 ngate pgate mirror_in float_p zn pmirror zpcas pmid_in
+    fold_b fold_a xs x s1 ngate rzero pgate mirror_in float_p zn pmirror zpcas pmid_in
     pmid_out pcopy psource stackp stackn_mid nref_mid ref_mid pcas ib vdd
 }
 
@@ -345,7 +346,7 @@ foreach name {degen1 degen2} {
 }
 
 # ------------------------------------------------------------------------------
-# Miller capacitor
+# Miller capacitor and zero resistor
 # ------------------------------------------------------------------------------
 
 # Right of the rings above the channel. The bottom plate (metal3) drops
@@ -363,6 +364,18 @@ set rise_y [expr {$cap_y + $l / 2.0 + 1.2}]
 rect m4 [expr {$cap_x - 1.0}] [expr {$cap_y}] [expr {$cap_x - 0.6}] [expr {$rise_y + 0.2}]
 rect m4 [expr {$drop_x - 0.2}] [expr {$rise_y - 0.2}] [expr {$cap_x - 0.6}] [expr {$rise_y + 0.2}]
 stub $top $drop_x $rise_y m4
+
+# The zero resistor stands right of the capacitor across the channel, its
+# ends reaching their tracks as the degeneration resistors' do.
+lassign $size(comp_zero) type w l nf split upper gate lower
+set x [expr {$cap_x + $w / 2.0 + 6.0}]
+device comp_zero sky130_fd_pr__$type $x $middle l $l nx 1 guard 0
+foreach {side net dx} [list 1 $upper -0.9 -1 $lower 0.9] {
+    set y [expr {$middle + $side * ($l / 2.0 + 1.0)}]
+    via1 $x $y
+    rect m2 [expr {min($x, $x + $dx) - 0.2}] [expr {$y - 0.2}] [expr {max($x, $x + $dx) + 0.2}] [expr {$y + 0.2}]
+    stub $net [expr {$x + $dx}] $y
+}
 
 # ------------------------------------------------------------------------------
 # Stubs, tracks and port labels

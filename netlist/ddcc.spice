@@ -128,6 +128,7 @@ Xpmirror_ocas          zn         zpcas      pmid_out   vdd  sky130_fd_pr__pfet_
 * Compensation
 * ------------------------------------------------------------------------------
 
-Xcomp_miller           ngate      fold_b     sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8                                                                    $ Miller capacitor from ngate into the low-impedance fold_b, no right-half-plane zero
+Xcomp_zero             ngate      rzero      vss        sky130_fd_pr__res_high_po    w=0.35 l=8.4                                                      $ about 8 kohm, a left-half-plane zero that holds the margin at fast_hot
+Xcomp_miller           rzero      fold_b     sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6                                                                    $ Miller capacitor into the low-impedance fold_b, no right-half-plane zero
 
 .ends ddcc

@@ -1,6 +1,6 @@
 # Design failures of garlowpass
 
-Each note below records a failure met while building the filter, its cause and its fix. The figures are from schematic simulations with the benches named in each note, unless a note names an extracted layout. Notes 1 to 11 were met on the blocks and the benches of the first cut, notes 12 to 20 on its whole filter, notes 21 to 23 on the trim strings again, notes 24 to 27 on the DDCC's second X follower, and notes 28 to 30 on the drawn current follower.
+Each note below records a failure met while building the filter, its cause and its fix. The figures are from schematic simulations with the benches named in each note, unless a note names an extracted layout. Notes 1 to 11 were met on the blocks and the benches of the first cut, notes 12 to 20 on its whole filter, notes 21 to 23 on the trim strings again, notes 24 to 27 on the DDCC's second X follower, notes 28 to 30 on the drawn current follower, notes 31 to 34 on the drawn DDCC, and notes 35 to 37 on the whole filter with both cells drawn.
 
 ## 1. Low-threshold PMOS below 0.35 µm
 
@@ -122,3 +122,31 @@ The new tap strips' contacts ran to within 0.13 µm of the ring's contacts where
 
 The drawn current follower drew 160.9 µA at tt against the schematic's 142.2 µA. The kit's models bin on the finger width, and the layout splits each wide device into fingers of 2.5 µm to 6.25 µm. The schematic now carries the layout's finger counts, and the cf bench reads 160.85 µA on the schematic and 160.9 µA on the extracted layout.
 
+
+## 31. Stub room in the pair rows
+
+The first placement of the drawn DDCC packed each row to its own width, and the stubs from the common-centroid pair rows found no free column to reach their tracks. Every row now spreads over the width of the widest, which leaves each stub a column of its own.
+
+## 32. Nets on a single rail
+
+Nets that join only the devices of one diffusion, such as the mirror's internal cascode nodes, were first given channel tracks with a single stub each, which the track drawing rejects. A net that appears on one rail only now stays on that rail and gets no track.
+
+## 33. Gate contacts of short devices
+
+The kit's generator places the gate contacts of devices shorter than 0.26 µm on alternating sides of the diffusion, so the row's gate rails above the diffusion missed every second finger. The short devices (the low-threshold pull devices and cascodes of the X stage) are now drawn one finger to a generator cell, which keeps every gate contact on the rail side.
+
+## 34. Metal3 beside the Miller capacitor
+
+The first drawing ran the capacitor's stubs in metal3 beside its plate, against the rules capm.2b_a and capm.11. The bottom plate now drops straight to its track, and the top plate leaves in metal4 and drops 3 µm clear of the plate.
+
+## 35. Margin of the drawn DDCC inside the filter at fast_hot
+
+With both cells taken from their extracted layouts and the ladder refitted, the stb bench read pm_ddcc of 33.2° and pm_cf of 35.4° at fast_hot, both on the loop of the second DDCC, whose zn and y3 sit on the current follower's input n3. The schematic DDCC with the same capacitors read 48.2° and 46.9°. A Miller capacitor of 5.5 µm restored 56.9° and 61.7°, but dropped the first DDCC's crossing at slow_cold to 14 MHz and the β1 pole at tt to 68 MHz, and its X output resistance at 4 MHz rose to 132 Ω. A 4.6 µm capacitor with about 8 kΩ in series (res_high_po, 0.35 µm by 8.4 µm) adds a left-half-plane zero near the second pole, and the stb bench reads pm_ddcc 55.2° and pm_cf 53.1° at fast_hot with the β1 pole at 201 MHz at tt.
+
+## 36. X output inductance inside the second inductor
+
+The ladder fit on the drawn cells brought C2 from 11.5 pF to 6.1 pF with a 3.8 µm Miller capacitor, to 3.0 pF with the compensation of note 35, and to zero with the 5.5 µm capacitor alone. The X terminal's output resistance rises with frequency as the loop gain falls (98 Ω at 4 MHz at tt in the ddcc bench), and that inductance adds to the simulated one in series with the second inductor's resistors. The fit absorbs it at tt, but it moves with the X loop's crossing over process, supply and temperature, so a wider X loop rather than a larger capacitor is the way to hold the corner.
+
+## 37. Trim search at the passband's edge
+
+In the mismatch run of the stretch row, sample 8 at tt stopped the tester's trim with "the ratio moves the wrong way": code 0 read −0.523 dB and code 7 −0.511 dB, both just outside the −0.5 dB that the search took as passband ripple. The search now also takes a rise of up to 0.1 dB between two readings that both lie at least 1 dB above the target, where their order cannot move the bisection. The unit test of that case reads the sample's three figures.
