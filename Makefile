@@ -20,22 +20,22 @@ LAYOUTS  := $(patsubst layout/%.tcl,build/layout/%.gds,$(filter-out layout/draw.
 # Simulation
 # ------------------------------------------------------------------------------
 
-typ: netlist
+typ: netlist layout
 	@for bench in $(BENCHES); do \
 	  signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
 	done
 
-corners: netlist
+corners: netlist layout
 	@for corner in $(CORNERS); do \
 	  for bench in $(BENCHES); do \
 	    signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; \
 	  done; \
 	done
 
-trim: netlist
+trim: netlist pex
 	$(PYTHON) -m trim.tester --corner $(CORNER)
 
-mc: netlist
+mc: netlist layout
 	$(PYTHON) -m trim.mismatch
 
 netlist/trimarray.spice: netlist/trimarray.py
@@ -70,6 +70,7 @@ test:
 signoff: netlist layout
 	signoff run signoff/cf.toml
 	signoff run signoff/ddcc.toml
+	signoff run signoff/crossings.toml
 	signoff run $(CONFIG)
 
 check: test signoff

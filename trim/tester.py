@@ -60,13 +60,21 @@ def spice_options(path=CONFIG):
 
 
 def leaf_netlist(path=CONFIG):
-    library = read_toml(path).get("library", {})
+    config = read_toml(path)
+    library = config.get("library", {})
     cells, pattern = library.get("cells", []), library.get("schematic", "")
     if not cells or "{cell}" not in pattern:
         raise TrimError(f"{path} names no leaf cells in [library]")
+    drawn = {cell["name"] for cell in config.get("cell", []) if "layout" in cell}
     text = []
     for cell in cells:
         source = spice.ROOT / pattern.format(cell=cell)
+
+        # drawn cells as the sign-off run simulates them
+        if cell in drawn:
+            source = spice.ROOT / "build" / "extracted" / f"{cell}.spice"
+            if not source.is_file():
+                raise TrimError(f"the drawn cell {cell} has no extracted netlist {source}; run make pex")
         if not source.is_file():
             raise TrimError(f"the leaf cell {cell} has no netlist {source}")
         text.append(source.read_text())
