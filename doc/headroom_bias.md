@@ -16,15 +16,15 @@ Each row gives the case with the smallest margin, which is |Vds| − |Vdsat| wit
 
 ## 2. Margins at slow_cold
 
-The worst case of each device at slow_cold is listed below. In that case ib_ddcc1 sat at 0.851 V, ib_ddcc2 sat at 0.851 V, ib_cf sat at 0.860 V and ib_mid sat at 0.851 V.
+The worst case of each device at slow_cold is listed below. In that case ib_ddcc1 sat at 0.860 V, ib_ddcc2 sat at 0.860 V, ib_cf sat at 0.860 V and ib_mid sat at 0.851 V.
 
 | Device | Vds (V) | Vdsat (V) | Margin (mV) | Worst case |
 |--------|---------|-----------|-------------|------------|
 | ref_hi | 0.733 | 0.095 | 638 | diode loads |
 | ref_lo | 0.279 | 0.355 | -76 | diode loads |
-| ddcc1_hi | 0.572 | 0.096 | 477 | diode loads |
+| ddcc1_hi | 0.582 | 0.095 | 486 | diode loads |
 | ddcc1_lo | 0.278 | 0.355 | -77 | diode loads |
-| ddcc2_hi | 0.572 | 0.096 | 477 | diode loads |
+| ddcc2_hi | 0.582 | 0.095 | 486 | diode loads |
 | ddcc2_lo | 0.278 | 0.355 | -77 | diode loads |
 | cf_hi | 0.582 | 0.095 | 486 | diode loads |
 | cf_lo | 0.278 | 0.355 | -77 | diode loads |
@@ -33,15 +33,15 @@ The worst case of each device at slow_cold is listed below. In that case ib_ddcc
 
 ## 3. Margins at fast_hot
 
-The worst case of each device at fast_hot is listed below. In that case ib_ddcc1 sat at 1.495 V, ib_ddcc2 sat at 1.495 V, ib_cf sat at 1.505 V and ib_mid sat at 1.495 V.
+The worst case of each device at fast_hot is listed below. In that case ib_ddcc1 sat at 1.505 V, ib_ddcc2 sat at 1.505 V, ib_cf sat at 1.505 V and ib_mid sat at 1.495 V.
 
 | Device | Vds (V) | Vdsat (V) | Margin (mV) | Worst case |
 |--------|---------|-----------|-------------|------------|
 | ref_hi | 0.666 | 0.122 | 544 | diode loads |
 | ref_lo | 0.325 | 0.437 | -111 | diode loads |
-| ddcc1_hi | 1.167 | 0.120 | 1047 | diode loads |
+| ddcc1_hi | 1.177 | 0.120 | 1057 | diode loads |
 | ddcc1_lo | 0.327 | 0.437 | -109 | diode loads |
-| ddcc2_hi | 1.167 | 0.120 | 1047 | diode loads |
+| ddcc2_hi | 1.177 | 0.120 | 1057 | diode loads |
 | ddcc2_lo | 0.327 | 0.437 | -109 | diode loads |
 | cf_hi | 1.177 | 0.120 | 1057 | diode loads |
 | cf_lo | 0.327 | 0.437 | -109 | diode loads |
@@ -50,15 +50,15 @@ The worst case of each device at fast_hot is listed below. In that case ib_ddcc1
 
 ## 4. Margins at ff_85c_1v62
 
-The worst case of each device at ff_85c_1v62 is listed below. In that case ib_ddcc1 sat at 1.136 V, ib_ddcc2 sat at 1.136 V, ib_cf sat at 1.145 V and ib_mid sat at 1.136 V.
+The worst case of each device at ff_85c_1v62 is listed below. In that case ib_ddcc1 sat at 1.145 V, ib_ddcc2 sat at 1.145 V, ib_cf sat at 1.145 V and ib_mid sat at 1.136 V.
 
 | Device | Vds (V) | Vdsat (V) | Margin (mV) | Worst case |
 |--------|---------|-----------|-------------|------------|
 | ref_hi | 0.666 | 0.122 | 544 | diode loads |
 | ref_lo | 0.325 | 0.437 | -111 | diode loads |
-| ddcc1_hi | 0.809 | 0.121 | 687 | diode loads |
+| ddcc1_hi | 0.818 | 0.121 | 697 | diode loads |
 | ddcc1_lo | 0.326 | 0.437 | -110 | diode loads |
-| ddcc2_hi | 0.809 | 0.121 | 687 | diode loads |
+| ddcc2_hi | 0.818 | 0.121 | 697 | diode loads |
 | ddcc2_lo | 0.326 | 0.437 | -110 | diode loads |
 | cf_hi | 0.818 | 0.121 | 697 | diode loads |
 | cf_lo | 0.326 | 0.437 | -110 | diode loads |

@@ -20,65 +20,65 @@ The worst case of each device at slow_cold is listed below. Over the cases x ran
 
 | Device | Vds (V) | Vdsat (V) | Margin (mV) | Worst case |
 |--------|---------|-----------|-------------|------------|
-| bias_ref | 0.269 | 0.169 | 100 | every case |
-| bias_refcas | 0.509 | 0.115 | 395 | every case |
-| ncas_source | 0.439 | 0.173 | 266 | every case |
-| ncas_diode | 1.178 | 0.473 | 705 | every case |
-| pcas_sink | 0.627 | 0.473 | 154 | every case |
-| pcas_diode | 0.988 | 0.373 | 615 | every case |
-| nref_source | 0.273 | 0.169 | 105 | every case |
-| nref_source_cas | 0.626 | 0.111 | 515 | every case |
-| nref_cas | 0.401 | 0.126 | 275 | every case |
-| nref_diode | 0.317 | 0.125 | 192 | every case |
-| zpcas_sink | 0.627 | 0.473 | 154 | every case |
-| zpcas_diode | 0.988 | 0.373 | 615 | every case |
-| zncas_source | 0.439 | 0.173 | 266 | every case |
-| zncas_diode | 1.178 | 0.473 | 705 | every case |
-| tail1a | 0.437 | 0.125 | 312 | y 0.61 V, zn 0.61 V, -40 µA |
-| tail1b | 0.437 | 0.125 | 312 | y 0.61 V, zn 0.61 V, -40 µA |
-| tail2a | 0.437 | 0.125 | 312 | y 0.61 V, zn 0.61 V, +40 µA |
-| tail2b | 0.437 | 0.125 | 311 | y 0.61 V, zn 0.61 V, +40 µA |
-| pair1_y1 | 0.575 | 0.090 | 485 | y 1.01 V, zn 0.61 V, +40 µA |
-| pair1_y2 | 0.575 | 0.090 | 485 | y 1.01 V, zn 0.61 V, -40 µA |
-| pair2_y3 | 0.575 | 0.090 | 485 | y 1.01 V, zn 0.61 V, +40 µA |
-| pair2_xs | 0.576 | 0.090 | 485 | y 1.01 V, zn 0.61 V, -40 µA |
-| fold_source_a | 0.273 | 0.169 | 103 | y 0.61 V, zn 0.61 V, -40 µA |
-| fold_source_b | 0.272 | 0.169 | 103 | y 0.61 V, zn 0.61 V, +40 µA |
-| fold_cas_a | 0.578 | 0.112 | 466 | y 0.61 V, zn 0.61 V, -40 µA |
-| fold_cas_b | 0.567 | 0.111 | 456 | y 1.01 V, zn 0.61 V, +40 µA |
-| mirror_in | 0.344 | 0.112 | 232 | y 0.61 V, zn 0.61 V, -40 µA |
-| mirror_in_cas | 0.421 | 0.113 | 308 | y 1.01 V, zn 0.61 V, +40 µA |
-| mirror_out | 0.344 | 0.112 | 232 | y 0.61 V, zn 0.61 V, -40 µA |
-| mirror_out_cas | 0.431 | 0.113 | 318 | y 1.01 V, zn 0.61 V, -40 µA |
-| driver | 0.301 | 0.117 | 183 | y 1.01 V, zn 0.61 V, +40 µA |
-| driver_cas | 0.319 | 0.142 | 177 | y 1.01 V, zn 0.61 V, +40 µA |
-| driver_source | 0.546 | 0.168 | 377 | y 0.61 V, zn 0.61 V, -40 µA |
-| stackp_top | 0.624 | 0.169 | 456 | every case |
-| stackp_float | 0.690 | 0.130 | 559 | every case |
-| stackp_sink_cas | 0.054 | 0.173 | -119 | every case |
-| stackp_sink | 0.248 | 0.120 | 128 | every case |
-| stackn_source | 0.103 | 0.173 | -70 | every case |
-| stackn_source_cas | 0.021 | 0.266 | -244 | every case |
-| stackn_float | 0.789 | 0.082 | 707 | every case |
-| stackn_bottom | 0.705 | 0.091 | 615 | every case |
-| float_p | 0.298 | 0.169 | 129 | y 0.61 V, zn 0.61 V, -40 µA |
-| float_n | 0.190 | 0.141 | 49 | y 1.01 V, zn 0.61 V, +40 µA |
-| out_p | 0.255 | 0.269 | -14 | y 1.01 V, zn 0.61 V, +40 µA |
-| out_pcas | 0.212 | 0.075 | 137 | y 1.01 V, zn 0.61 V, -40 µA |
-| out_ncas | 0.138 | 0.058 | 81 | y 0.61 V, zn 0.61 V, +40 µA |
-| out_n | 0.369 | 0.134 | 235 | y 0.61 V, zn 0.61 V, -40 µA |
-| copy_p | 0.266 | 0.269 | -3 | y 1.01 V, zn 0.61 V, +40 µA |
-| copy_pcas | 0.487 | 0.168 | 319 | y 1.01 V, zn 0.61 V, +40 µA |
-| copy_ncas | 0.094 | 0.114 | -20 | y 0.61 V, zn 0.61 V, -40 µA |
-| copy_n | 0.348 | 0.134 | 214 | y 0.61 V, zn 0.61 V, -40 µA |
-| nmirror_in | 0.371 | 0.167 | 204 | y 1.01 V, zn 0.61 V, +40 µA |
-| nmirror_icas | 0.196 | 0.077 | 119 | y 0.61 V, zn 0.61 V, -40 µA |
-| nmirror_out | 0.364 | 0.167 | 197 | y 1.01 V, zn 0.61 V, +40 µA |
-| nmirror_ocas | 0.110 | 0.079 | 31 | y 0.61 V, zn 0.61 V, -40 µA |
-| pmirror_in | 0.208 | 0.145 | 63 | y 0.61 V, zn 0.61 V, -40 µA |
-| pmirror_icas | 0.661 | 0.064 | 597 | y 1.01 V, zn 0.61 V, +40 µA |
-| pmirror_out | 0.188 | 0.145 | 43 | y 0.61 V, zn 1.01 V, -40 µA |
-| pmirror_ocas | 0.272 | 0.071 | 200 | y 1.01 V, zn 1.01 V, +40 µA |
+| bias_ref | 0.265 | 0.169 | 96 | every case |
+| bias_refcas | 0.506 | 0.116 | 390 | every case |
+| ncas_source | 0.458 | 0.169 | 289 | every case |
+| ncas_diode | 1.160 | 0.460 | 700 | every case |
+| pcas_sink | 0.639 | 0.460 | 179 | every case |
+| pcas_diode | 0.976 | 0.364 | 612 | every case |
+| nref_source | 0.270 | 0.169 | 101 | every case |
+| nref_source_cas | 0.622 | 0.113 | 509 | every case |
+| nref_cas | 0.425 | 0.126 | 298 | every case |
+| nref_diode | 0.302 | 0.127 | 175 | every case |
+| zpcas_sink | 0.639 | 0.460 | 179 | every case |
+| zpcas_diode | 0.976 | 0.364 | 612 | every case |
+| zncas_source | 0.458 | 0.169 | 289 | every case |
+| zncas_diode | 1.160 | 0.460 | 700 | every case |
+| tail1a | 0.442 | 0.123 | 319 | y 0.61 V, zn 0.61 V, -40 µA |
+| tail1b | 0.442 | 0.123 | 319 | y 0.61 V, zn 0.61 V, -40 µA |
+| tail2a | 0.442 | 0.123 | 319 | y 0.61 V, zn 0.61 V, +40 µA |
+| tail2b | 0.442 | 0.123 | 319 | y 0.61 V, zn 0.61 V, +40 µA |
+| pair1_y1 | 0.575 | 0.088 | 487 | y 1.01 V, zn 0.61 V, +40 µA |
+| pair1_y2 | 0.575 | 0.088 | 487 | y 1.01 V, zn 0.61 V, -40 µA |
+| pair2_y3 | 0.575 | 0.088 | 487 | y 1.01 V, zn 0.61 V, +40 µA |
+| pair2_xs | 0.576 | 0.088 | 487 | y 1.01 V, zn 0.61 V, -40 µA |
+| fold_source_a | 0.268 | 0.170 | 98 | y 0.61 V, zn 0.61 V, -40 µA |
+| fold_source_b | 0.268 | 0.170 | 98 | y 0.61 V, zn 0.61 V, +40 µA |
+| fold_cas_a | 0.561 | 0.119 | 442 | y 0.61 V, zn 0.61 V, -40 µA |
+| fold_cas_b | 0.555 | 0.118 | 437 | y 1.01 V, zn 0.61 V, +40 µA |
+| mirror_in | 0.309 | 0.121 | 189 | y 0.61 V, zn 0.61 V, -40 µA |
+| mirror_in_cas | 0.477 | 0.121 | 356 | y 1.01 V, zn 0.61 V, +40 µA |
+| mirror_out | 0.310 | 0.121 | 189 | y 0.61 V, zn 0.61 V, -40 µA |
+| mirror_out_cas | 0.483 | 0.121 | 362 | y 1.01 V, zn 0.61 V, -40 µA |
+| driver | 0.271 | 0.125 | 147 | y 1.01 V, zn 0.61 V, +40 µA |
+| driver_cas | 0.342 | 0.150 | 192 | y 1.01 V, zn 0.61 V, +40 µA |
+| driver_source | 0.558 | 0.166 | 391 | y 0.61 V, zn 0.61 V, -40 µA |
+| stackp_top | 0.636 | 0.177 | 459 | every case |
+| stackp_float | 0.701 | 0.137 | 564 | every case |
+| stackp_sink_cas | 0.057 | 0.180 | -123 | every case |
+| stackp_sink | 0.223 | 0.126 | 97 | every case |
+| stackn_source | 0.106 | 0.169 | -62 | every case |
+| stackn_source_cas | 0.022 | 0.254 | -232 | every case |
+| stackn_float | 0.787 | 0.081 | 706 | every case |
+| stackn_bottom | 0.703 | 0.090 | 614 | every case |
+| float_p | 0.260 | 0.192 | 68 | y 0.61 V, zn 0.61 V, -40 µA |
+| float_n | 0.208 | 0.142 | 66 | y 1.01 V, zn 0.61 V, +40 µA |
+| out_p | 0.264 | 0.295 | -31 | y 1.01 V, zn 0.61 V, +40 µA |
+| out_pcas | 0.221 | 0.102 | 120 | y 1.01 V, zn 0.61 V, -40 µA |
+| out_ncas | 0.162 | 0.053 | 109 | y 0.61 V, zn 0.61 V, +40 µA |
+| out_n | 0.323 | 0.146 | 178 | y 0.61 V, zn 0.61 V, -40 µA |
+| copy_p | 0.273 | 0.295 | -22 | y 1.01 V, zn 0.61 V, +40 µA |
+| copy_pcas | 0.458 | 0.192 | 266 | y 1.01 V, zn 0.61 V, +40 µA |
+| copy_ncas | 0.139 | 0.112 | 27 | y 0.61 V, zn 0.61 V, -40 µA |
+| copy_n | 0.310 | 0.146 | 164 | y 0.61 V, zn 0.61 V, -40 µA |
+| nmirror_in | 0.350 | 0.176 | 173 | y 1.01 V, zn 0.61 V, +40 µA |
+| nmirror_icas | 0.283 | 0.093 | 190 | y 0.61 V, zn 0.61 V, -40 µA |
+| nmirror_out | 0.344 | 0.176 | 168 | y 1.01 V, zn 0.61 V, +40 µA |
+| nmirror_ocas | 0.153 | 0.095 | 58 | y 0.61 V, zn 0.61 V, -40 µA |
+| pmirror_in | 0.198 | 0.153 | 45 | y 0.61 V, zn 0.61 V, -40 µA |
+| pmirror_icas | 0.605 | 0.059 | 546 | y 1.01 V, zn 0.61 V, +40 µA |
+| pmirror_out | 0.179 | 0.153 | 26 | y 0.61 V, zn 1.01 V, -40 µA |
+| pmirror_ocas | 0.250 | 0.065 | 185 | y 1.01 V, zn 1.01 V, +40 µA |
 
 ## 3. Margins at fast_hot
 
@@ -86,65 +86,65 @@ The worst case of each device at fast_hot is listed below. Over the cases x rang
 
 | Device | Vds (V) | Vdsat (V) | Margin (mV) | Worst case |
 |--------|---------|-----------|-------------|------------|
-| bias_ref | 0.323 | 0.222 | 100 | every case |
-| bias_refcas | 0.166 | 0.188 | -21 | every case |
-| ncas_source | 0.842 | 0.233 | 610 | every case |
-| ncas_diode | 1.135 | 0.542 | 593 | every case |
-| pcas_sink | 1.217 | 0.542 | 675 | every case |
-| pcas_diode | 0.758 | 0.491 | 267 | every case |
-| nref_source | 0.367 | 0.222 | 145 | every case |
-| nref_source_cas | 0.963 | 0.149 | 813 | every case |
-| nref_cas | 0.306 | 0.159 | 147 | every case |
-| nref_diode | 0.343 | 0.160 | 183 | every case |
-| zpcas_sink | 1.217 | 0.542 | 675 | every case |
-| zpcas_diode | 0.758 | 0.491 | 267 | every case |
-| zncas_source | 0.842 | 0.233 | 610 | every case |
-| zncas_diode | 1.135 | 0.542 | 593 | every case |
-| tail1a | 0.703 | 0.160 | 543 | y 0.79 V, zn 0.79 V, -40 µA |
-| tail1b | 0.703 | 0.160 | 543 | y 0.79 V, zn 0.79 V, -40 µA |
-| tail2a | 0.703 | 0.160 | 543 | y 0.79 V, zn 0.79 V, +40 µA |
-| tail2b | 0.702 | 0.160 | 543 | y 0.79 V, zn 0.79 V, +40 µA |
-| pair1_y1 | 0.575 | 0.116 | 459 | y 1.19 V, zn 0.79 V, +40 µA |
-| pair1_y2 | 0.575 | 0.116 | 459 | y 1.19 V, zn 0.79 V, -40 µA |
-| pair2_y3 | 0.575 | 0.116 | 459 | y 1.19 V, zn 0.79 V, +40 µA |
-| pair2_xs | 0.575 | 0.116 | 459 | y 1.19 V, zn 0.79 V, -40 µA |
-| fold_source_a | 0.367 | 0.222 | 145 | y 0.79 V, zn 0.79 V, -40 µA |
-| fold_source_b | 0.366 | 0.222 | 145 | y 0.79 V, zn 0.79 V, +40 µA |
-| fold_cas_a | 0.913 | 0.148 | 765 | y 0.79 V, zn 0.79 V, -40 µA |
-| fold_cas_b | 0.904 | 0.147 | 757 | y 1.19 V, zn 0.79 V, +40 µA |
-| mirror_in | 0.365 | 0.142 | 223 | y 0.79 V, zn 0.79 V, -40 µA |
-| mirror_in_cas | 0.331 | 0.144 | 187 | y 1.19 V, zn 0.79 V, +40 µA |
-| mirror_out | 0.366 | 0.142 | 224 | y 0.79 V, zn 0.79 V, -40 µA |
-| mirror_out_cas | 0.338 | 0.144 | 194 | y 1.19 V, zn 0.79 V, -40 µA |
-| driver | 0.320 | 0.148 | 172 | y 1.19 V, zn 0.79 V, +40 µA |
-| driver_cas | 0.240 | 0.180 | 60 | y 1.19 V, zn 0.79 V, +40 µA |
-| driver_source | 0.325 | 0.223 | 102 | y 0.79 V, zn 0.79 V, -40 µA |
-| stackp_top | 0.325 | 0.263 | 61 | every case |
-| stackp_float | 0.339 | 0.222 | 117 | every case |
-| stackp_sink_cas | 0.961 | 0.152 | 809 | every case |
-| stackp_sink | 0.352 | 0.155 | 197 | every case |
-| stackn_source | 0.345 | 0.233 | 113 | every case |
-| stackn_source_cas | 0.338 | 0.174 | 164 | every case |
-| stackn_float | 0.682 | 0.113 | 569 | every case |
-| stackn_bottom | 0.612 | 0.124 | 487 | every case |
-| float_p | 0.943 | 0.187 | 756 | y 0.79 V, zn 0.79 V, -40 µA |
-| float_n | 0.887 | 0.153 | 734 | y 1.19 V, zn 0.79 V, +40 µA |
-| out_p | 0.331 | 0.377 | -46 | y 1.19 V, zn 0.79 V, +40 µA |
-| out_pcas | 0.355 | 0.163 | 192 | y 1.19 V, zn 0.79 V, -40 µA |
-| out_ncas | 0.238 | 0.088 | 151 | y 0.79 V, zn 0.79 V, +40 µA |
-| out_n | 0.452 | 0.182 | 269 | y 0.79 V, zn 0.79 V, -40 µA |
-| copy_p | 0.356 | 0.377 | -21 | y 1.19 V, zn 0.79 V, +40 µA |
-| copy_pcas | 0.798 | 0.227 | 570 | y 1.19 V, zn 0.79 V, +40 µA |
-| copy_ncas | 0.480 | 0.138 | 342 | y 0.79 V, zn 0.79 V, -40 µA |
-| copy_n | 0.465 | 0.182 | 283 | y 0.79 V, zn 0.79 V, -40 µA |
-| nmirror_in | 0.381 | 0.224 | 157 | y 1.19 V, zn 0.79 V, +40 µA |
-| nmirror_icas | 0.233 | 0.154 | 79 | y 0.79 V, zn 0.79 V, -40 µA |
-| nmirror_out | 0.380 | 0.224 | 156 | y 1.19 V, zn 0.79 V, +40 µA |
-| nmirror_ocas | 0.315 | 0.152 | 163 | y 0.79 V, zn 0.79 V, -40 µA |
-| pmirror_in | 0.229 | 0.183 | 46 | y 0.79 V, zn 0.79 V, -40 µA |
-| pmirror_icas | 0.491 | 0.133 | 357 | y 1.19 V, zn 0.79 V, +40 µA |
-| pmirror_out | 0.219 | 0.183 | 37 | y 0.79 V, zn 1.19 V, -40 µA |
-| pmirror_ocas | 0.407 | 0.136 | 271 | y 1.19 V, zn 1.19 V, +40 µA |
+| bias_ref | 0.317 | 0.226 | 90 | every case |
+| bias_refcas | 0.164 | 0.188 | -24 | every case |
+| ncas_source | 0.863 | 0.227 | 636 | every case |
+| ncas_diode | 1.115 | 0.527 | 588 | every case |
+| pcas_sink | 1.232 | 0.527 | 705 | every case |
+| pcas_diode | 0.743 | 0.480 | 264 | every case |
+| nref_source | 0.363 | 0.226 | 136 | every case |
+| nref_source_cas | 0.960 | 0.149 | 811 | every case |
+| nref_cas | 0.330 | 0.159 | 172 | every case |
+| nref_diode | 0.326 | 0.160 | 165 | every case |
+| zpcas_sink | 1.232 | 0.527 | 705 | every case |
+| zpcas_diode | 0.743 | 0.480 | 264 | every case |
+| zncas_source | 0.863 | 0.227 | 636 | every case |
+| zncas_diode | 1.115 | 0.527 | 588 | every case |
+| tail1a | 0.707 | 0.154 | 554 | y 0.79 V, zn 0.79 V, -40 µA |
+| tail1b | 0.707 | 0.154 | 554 | y 0.79 V, zn 0.79 V, -40 µA |
+| tail2a | 0.707 | 0.154 | 554 | y 0.79 V, zn 0.79 V, +40 µA |
+| tail2b | 0.707 | 0.154 | 554 | y 0.79 V, zn 0.79 V, +40 µA |
+| pair1_y1 | 0.575 | 0.114 | 461 | y 1.19 V, zn 0.79 V, +40 µA |
+| pair1_y2 | 0.575 | 0.114 | 461 | y 1.19 V, zn 0.79 V, -40 µA |
+| pair2_y3 | 0.575 | 0.114 | 461 | y 1.19 V, zn 0.79 V, +40 µA |
+| pair2_xs | 0.574 | 0.114 | 461 | y 1.19 V, zn 0.79 V, -40 µA |
+| fold_source_a | 0.362 | 0.226 | 137 | y 0.79 V, zn 0.79 V, -40 µA |
+| fold_source_b | 0.362 | 0.226 | 137 | y 0.79 V, zn 0.79 V, +40 µA |
+| fold_cas_a | 0.901 | 0.153 | 748 | every case |
+| fold_cas_b | 0.904 | 0.152 | 752 | y 1.19 V, zn 0.79 V, +40 µA |
+| mirror_in | 0.333 | 0.148 | 185 | y 0.79 V, zn 0.79 V, -40 µA |
+| mirror_in_cas | 0.379 | 0.150 | 229 | y 1.19 V, zn 0.79 V, +40 µA |
+| mirror_out | 0.333 | 0.148 | 185 | y 0.79 V, zn 0.79 V, -40 µA |
+| mirror_out_cas | 0.374 | 0.150 | 224 | y 1.19 V, zn 0.79 V, -40 µA |
+| driver | 0.300 | 0.147 | 153 | y 1.19 V, zn 0.79 V, +40 µA |
+| driver_cas | 0.261 | 0.178 | 83 | y 1.19 V, zn 0.79 V, +40 µA |
+| driver_source | 0.347 | 0.215 | 132 | y 0.79 V, zn 0.79 V, -40 µA |
+| stackp_top | 0.336 | 0.271 | 64 | every case |
+| stackp_float | 0.350 | 0.228 | 121 | every case |
+| stackp_sink_cas | 0.962 | 0.156 | 806 | every case |
+| stackp_sink | 0.329 | 0.160 | 168 | every case |
+| stackn_source | 0.339 | 0.227 | 113 | every case |
+| stackn_source_cas | 0.353 | 0.169 | 184 | every case |
+| stackn_float | 0.678 | 0.111 | 566 | every case |
+| stackn_bottom | 0.607 | 0.122 | 485 | every case |
+| float_p | 0.901 | 0.201 | 701 | y 0.79 V, zn 0.79 V, -40 µA |
+| float_n | 0.894 | 0.147 | 747 | y 1.19 V, zn 0.79 V, +40 µA |
+| out_p | 0.334 | 0.401 | -67 | y 1.19 V, zn 0.79 V, +40 µA |
+| out_pcas | 0.369 | 0.198 | 171 | y 1.19 V, zn 0.79 V, -40 µA |
+| out_ncas | 0.271 | 0.077 | 194 | y 0.79 V, zn 0.79 V, +40 µA |
+| out_n | 0.404 | 0.186 | 218 | y 0.79 V, zn 0.79 V, -40 µA |
+| copy_p | 0.356 | 0.400 | -44 | y 1.19 V, zn 0.79 V, +40 µA |
+| copy_pcas | 0.781 | 0.251 | 531 | y 1.19 V, zn 0.79 V, +40 µA |
+| copy_ncas | 0.533 | 0.128 | 405 | y 0.79 V, zn 0.79 V, -40 µA |
+| copy_n | 0.415 | 0.186 | 230 | y 0.79 V, zn 0.79 V, -40 µA |
+| nmirror_in | 0.361 | 0.226 | 135 | y 1.19 V, zn 0.79 V, +40 µA |
+| nmirror_icas | 0.311 | 0.168 | 143 | y 0.79 V, zn 0.79 V, -40 µA |
+| nmirror_out | 0.361 | 0.226 | 134 | y 1.19 V, zn 0.79 V, +40 µA |
+| nmirror_ocas | 0.355 | 0.168 | 188 | y 0.79 V, zn 0.79 V, -40 µA |
+| pmirror_in | 0.215 | 0.193 | 23 | y 0.79 V, zn 0.79 V, -40 µA |
+| pmirror_icas | 0.455 | 0.130 | 325 | y 1.19 V, zn 0.79 V, +40 µA |
+| pmirror_out | 0.207 | 0.193 | 14 | y 0.79 V, zn 1.19 V, -40 µA |
+| pmirror_ocas | 0.396 | 0.132 | 263 | y 1.19 V, zn 1.19 V, +40 µA |
 
 ## 4. Margins at ff_85c_1v62
 
@@ -152,92 +152,90 @@ The worst case of each device at ff_85c_1v62 is listed below. Over the cases x r
 
 | Device | Vds (V) | Vdsat (V) | Margin (mV) | Worst case |
 |--------|---------|-----------|-------------|------------|
-| bias_ref | 0.313 | 0.223 | 90 | every case |
-| bias_refcas | 0.177 | 0.186 | -9 | every case |
-| ncas_source | 0.498 | 0.233 | 265 | every case |
-| ncas_diode | 1.119 | 0.530 | 589 | every case |
-| pcas_sink | 0.872 | 0.530 | 341 | every case |
-| pcas_diode | 0.743 | 0.480 | 264 | every case |
-| nref_source | 0.342 | 0.223 | 120 | every case |
-| nref_source_cas | 0.627 | 0.160 | 468 | every case |
-| nref_cas | 0.319 | 0.158 | 161 | every case |
-| nref_diode | 0.330 | 0.160 | 170 | every case |
-| zpcas_sink | 0.872 | 0.530 | 341 | every case |
-| zpcas_diode | 0.743 | 0.480 | 264 | every case |
-| zncas_source | 0.498 | 0.233 | 265 | every case |
-| zncas_diode | 1.119 | 0.530 | 589 | every case |
-| tail1a | 0.540 | 0.160 | 381 | y 0.61 V, zn 0.61 V, -40 µA |
-| tail1b | 0.540 | 0.160 | 381 | y 0.61 V, zn 0.61 V, -40 µA |
-| tail2a | 0.540 | 0.160 | 381 | y 0.61 V, zn 0.61 V, +40 µA |
-| tail2b | 0.540 | 0.160 | 380 | y 0.61 V, zn 0.61 V, +40 µA |
-| pair1_y1 | 0.406 | 0.121 | 286 | y 1.01 V, zn 0.61 V, +40 µA |
-| pair1_y2 | 0.407 | 0.121 | 286 | y 1.01 V, zn 0.61 V, -40 µA |
-| pair2_y3 | 0.407 | 0.121 | 286 | y 1.01 V, zn 0.61 V, +40 µA |
-| pair2_xs | 0.407 | 0.121 | 286 | y 1.01 V, zn 0.61 V, -40 µA |
-| fold_source_a | 0.341 | 0.222 | 119 | y 0.61 V, zn 0.61 V, -40 µA |
-| fold_source_b | 0.341 | 0.222 | 119 | y 0.61 V, zn 0.61 V, +40 µA |
-| fold_cas_a | 0.578 | 0.159 | 419 | y 0.61 V, zn 0.61 V, -40 µA |
-| fold_cas_b | 0.568 | 0.158 | 410 | y 1.01 V, zn 0.61 V, +40 µA |
-| mirror_in | 0.352 | 0.142 | 210 | y 0.61 V, zn 0.61 V, -40 µA |
-| mirror_in_cas | 0.344 | 0.144 | 201 | y 1.01 V, zn 0.61 V, +40 µA |
-| mirror_out | 0.352 | 0.142 | 210 | y 0.61 V, zn 0.61 V, -40 µA |
-| mirror_out_cas | 0.351 | 0.144 | 207 | y 1.01 V, zn 0.61 V, -40 µA |
-| driver | 0.306 | 0.148 | 158 | y 1.01 V, zn 0.61 V, +40 µA |
-| driver_cas | 0.236 | 0.181 | 55 | y 1.01 V, zn 0.61 V, +40 µA |
-| driver_source | 0.299 | 0.224 | 75 | y 0.61 V, zn 0.61 V, -40 µA |
-| stackp_top | 0.324 | 0.263 | 61 | every case |
-| stackp_float | 0.338 | 0.221 | 117 | every case |
-| stackp_sink_cas | 0.618 | 0.153 | 465 | every case |
-| stackp_sink | 0.336 | 0.155 | 181 | every case |
-| stackn_source | 0.255 | 0.233 | 22 | every case |
-| stackn_source_cas | 0.078 | 0.245 | -168 | every case |
-| stackn_float | 0.678 | 0.111 | 566 | every case |
-| stackn_bottom | 0.607 | 0.122 | 485 | every case |
-| float_p | 0.615 | 0.209 | 405 | y 0.61 V, zn 0.61 V, -40 µA |
-| float_n | 0.550 | 0.159 | 390 | y 1.01 V, zn 0.61 V, +40 µA |
-| out_p | 0.305 | 0.375 | -70 | y 1.01 V, zn 0.61 V, +40 µA |
-| out_pcas | 0.192 | 0.167 | 25 | y 1.01 V, zn 0.61 V, -40 µA |
-| out_ncas | 0.081 | 0.086 | -5 | y 0.61 V, zn 0.61 V, +40 µA |
-| out_n | 0.423 | 0.179 | 243 | y 0.61 V, zn 0.61 V, -40 µA |
-| copy_p | 0.324 | 0.374 | -51 | y 1.01 V, zn 0.61 V, +40 µA |
-| copy_pcas | 0.478 | 0.246 | 233 | y 1.01 V, zn 0.61 V, +40 µA |
-| copy_ncas | 0.172 | 0.141 | 31 | y 0.61 V, zn 0.61 V, -40 µA |
-| copy_n | 0.420 | 0.179 | 241 | y 0.61 V, zn 0.61 V, -40 µA |
-| nmirror_in | 0.374 | 0.219 | 155 | y 1.01 V, zn 0.61 V, +40 µA |
-| nmirror_icas | 0.215 | 0.142 | 73 | y 0.61 V, zn 0.61 V, -40 µA |
-| nmirror_out | 0.365 | 0.219 | 146 | y 1.01 V, zn 0.61 V, +40 µA |
-| nmirror_ocas | 0.142 | 0.146 | -4 | y 0.61 V, zn 0.61 V, -40 µA |
-| pmirror_in | 0.225 | 0.178 | 47 | y 0.61 V, zn 0.61 V, -40 µA |
-| pmirror_icas | 0.460 | 0.118 | 341 | y 1.01 V, zn 0.61 V, +40 µA |
-| pmirror_out | 0.207 | 0.178 | 29 | y 0.61 V, zn 1.01 V, -40 µA |
-| pmirror_ocas | 0.228 | 0.128 | 100 | y 1.01 V, zn 1.01 V, +40 µA |
+| bias_ref | 0.308 | 0.227 | 81 | every case |
+| bias_refcas | 0.174 | 0.186 | -12 | every case |
+| ncas_source | 0.518 | 0.227 | 290 | every case |
+| ncas_diode | 1.100 | 0.516 | 584 | every case |
+| pcas_sink | 0.886 | 0.516 | 369 | every case |
+| pcas_diode | 0.730 | 0.469 | 260 | every case |
+| nref_source | 0.339 | 0.227 | 113 | every case |
+| nref_source_cas | 0.623 | 0.158 | 465 | every case |
+| nref_cas | 0.342 | 0.158 | 184 | every case |
+| nref_diode | 0.314 | 0.160 | 154 | every case |
+| zpcas_sink | 0.886 | 0.516 | 369 | every case |
+| zpcas_diode | 0.730 | 0.469 | 260 | every case |
+| zncas_source | 0.518 | 0.227 | 290 | every case |
+| zncas_diode | 1.100 | 0.516 | 584 | every case |
+| tail1a | 0.545 | 0.154 | 391 | y 0.61 V, zn 0.61 V, -40 µA |
+| tail1b | 0.545 | 0.154 | 391 | y 0.61 V, zn 0.61 V, -40 µA |
+| tail2a | 0.545 | 0.154 | 391 | y 0.61 V, zn 0.61 V, +40 µA |
+| tail2b | 0.545 | 0.154 | 391 | y 0.61 V, zn 0.61 V, +40 µA |
+| pair1_y1 | 0.405 | 0.118 | 286 | y 1.01 V, zn 0.61 V, +40 µA |
+| pair1_y2 | 0.405 | 0.118 | 286 | y 1.01 V, zn 0.61 V, -40 µA |
+| pair2_y3 | 0.405 | 0.118 | 286 | y 1.01 V, zn 0.61 V, +40 µA |
+| pair2_xs | 0.405 | 0.119 | 286 | y 1.01 V, zn 0.61 V, -40 µA |
+| fold_source_a | 0.338 | 0.226 | 112 | y 0.61 V, zn 0.61 V, -40 µA |
+| fold_source_b | 0.338 | 0.226 | 112 | y 0.61 V, zn 0.61 V, +40 µA |
+| fold_cas_a | 0.565 | 0.164 | 401 | y 0.61 V, zn 0.61 V, -40 µA |
+| fold_cas_b | 0.567 | 0.163 | 404 | y 1.01 V, zn 0.61 V, +40 µA |
+| mirror_in | 0.321 | 0.148 | 173 | y 0.61 V, zn 0.61 V, -40 µA |
+| mirror_in_cas | 0.392 | 0.150 | 242 | y 1.01 V, zn 0.61 V, +40 µA |
+| mirror_out | 0.321 | 0.148 | 173 | y 0.61 V, zn 0.61 V, -40 µA |
+| mirror_out_cas | 0.387 | 0.150 | 237 | y 1.01 V, zn 0.61 V, -40 µA |
+| driver | 0.287 | 0.148 | 140 | y 1.01 V, zn 0.61 V, +40 µA |
+| driver_cas | 0.255 | 0.178 | 77 | y 1.01 V, zn 0.61 V, +40 µA |
+| driver_source | 0.322 | 0.216 | 106 | y 0.61 V, zn 0.61 V, -40 µA |
+| stackp_top | 0.335 | 0.271 | 64 | every case |
+| stackp_float | 0.349 | 0.228 | 121 | every case |
+| stackp_sink_cas | 0.619 | 0.157 | 462 | every case |
+| stackp_sink | 0.313 | 0.160 | 153 | every case |
+| stackn_source | 0.258 | 0.227 | 30 | every case |
+| stackn_source_cas | 0.082 | 0.232 | -149 | every case |
+| stackn_float | 0.674 | 0.109 | 565 | every case |
+| stackn_bottom | 0.603 | 0.120 | 484 | every case |
+| float_p | 0.572 | 0.222 | 350 | y 0.61 V, zn 0.61 V, -40 µA |
+| float_n | 0.555 | 0.154 | 401 | y 1.01 V, zn 0.61 V, +40 µA |
+| out_p | 0.307 | 0.399 | -93 | y 1.01 V, zn 0.61 V, +40 µA |
+| out_pcas | 0.208 | 0.204 | 4 | y 1.01 V, zn 0.61 V, -40 µA |
+| out_ncas | 0.106 | 0.075 | 31 | y 0.61 V, zn 0.61 V, +40 µA |
+| out_n | 0.379 | 0.183 | 197 | y 0.61 V, zn 0.61 V, -40 µA |
+| copy_p | 0.326 | 0.399 | -74 | y 1.01 V, zn 0.61 V, +40 µA |
+| copy_pcas | 0.459 | 0.268 | 191 | y 1.01 V, zn 0.61 V, +40 µA |
+| copy_ncas | 0.218 | 0.131 | 86 | y 0.61 V, zn 0.61 V, -40 µA |
+| copy_n | 0.378 | 0.183 | 196 | y 0.61 V, zn 0.61 V, -40 µA |
+| nmirror_in | 0.354 | 0.221 | 133 | y 1.01 V, zn 0.61 V, +40 µA |
+| nmirror_icas | 0.296 | 0.158 | 138 | y 0.61 V, zn 0.61 V, -40 µA |
+| nmirror_out | 0.347 | 0.221 | 125 | y 1.01 V, zn 0.61 V, +40 µA |
+| nmirror_ocas | 0.181 | 0.162 | 20 | y 0.61 V, zn 0.61 V, -40 µA |
+| pmirror_in | 0.212 | 0.188 | 24 | y 0.61 V, zn 0.61 V, -40 µA |
+| pmirror_icas | 0.423 | 0.116 | 307 | y 1.01 V, zn 0.61 V, +40 µA |
+| pmirror_out | 0.194 | 0.188 | 7 | y 0.61 V, zn 1.01 V, -40 µA |
+| pmirror_ocas | 0.217 | 0.125 | 92 | y 1.01 V, zn 1.01 V, +40 µA |
 
 ## 5. Devices under 50 mV
 
-The target is not met. 25 rows fall below 50 mV, and each is listed below with its reason.
+The target is not met. 23 rows fall below 50 mV, and each is listed below with its reason.
 
-- stackp_sink_cas holds -118.6 mV at slow_cold in every case. The reason for this miss has not been analysed.
-- stackn_source holds -70.5 mV at slow_cold in every case. The reason for this miss has not been analysed.
-- stackn_source_cas holds -244.4 mV at slow_cold in every case. The reason for this miss has not been analysed.
-- float_n holds 49.0 mV at slow_cold at y 1.01 V, zn 0.61 V, +40 µA. The reason for this miss has not been analysed.
-- out_p holds -13.8 mV at slow_cold at y 1.01 V, zn 0.61 V, +40 µA. The reason for this miss has not been analysed.
-- copy_p holds -3.4 mV at slow_cold at y 1.01 V, zn 0.61 V, +40 µA. The reason for this miss has not been analysed.
-- copy_ncas holds -20.1 mV at slow_cold at y 0.61 V, zn 0.61 V, -40 µA. The reason for this miss has not been analysed.
-- nmirror_ocas holds 31.2 mV at slow_cold at y 0.61 V, zn 0.61 V, -40 µA. The reason for this miss has not been analysed.
-- pmirror_out holds 43.3 mV at slow_cold at y 0.61 V, zn 1.01 V, -40 µA. The reason for this miss has not been analysed.
-- bias_refcas holds -21.4 mV at fast_hot in every case. The reason for this miss has not been analysed.
-- out_p holds -46.5 mV at fast_hot at y 1.19 V, zn 0.79 V, +40 µA. The reason for this miss has not been analysed.
-- copy_p holds -21.0 mV at fast_hot at y 1.19 V, zn 0.79 V, +40 µA. The reason for this miss has not been analysed.
-- pmirror_in holds 45.7 mV at fast_hot at y 0.79 V, zn 0.79 V, -40 µA. The reason for this miss has not been analysed.
-- pmirror_out holds 36.6 mV at fast_hot at y 0.79 V, zn 1.19 V, -40 µA. The reason for this miss has not been analysed.
-- bias_refcas holds -8.9 mV at ff_85c_1v62 in every case. The reason for this miss has not been analysed.
-- stackn_source holds 21.5 mV at ff_85c_1v62 in every case. The reason for this miss has not been analysed.
-- stackn_source_cas holds -167.5 mV at ff_85c_1v62 in every case. The reason for this miss has not been analysed.
-- out_p holds -69.7 mV at ff_85c_1v62 at y 1.01 V, zn 0.61 V, +40 µA. The reason for this miss has not been analysed.
-- out_pcas holds 25.5 mV at ff_85c_1v62 at y 1.01 V, zn 0.61 V, -40 µA. The reason for this miss has not been analysed.
-- out_ncas holds -4.9 mV at ff_85c_1v62 at y 0.61 V, zn 0.61 V, +40 µA. The reason for this miss has not been analysed.
-- copy_p holds -50.6 mV at ff_85c_1v62 at y 1.01 V, zn 0.61 V, +40 µA. The reason for this miss has not been analysed.
-- copy_ncas holds 30.6 mV at ff_85c_1v62 at y 0.61 V, zn 0.61 V, -40 µA. The reason for this miss has not been analysed.
-- nmirror_ocas holds -4.0 mV at ff_85c_1v62 at y 0.61 V, zn 0.61 V, -40 µA. The reason for this miss has not been analysed.
-- pmirror_in holds 46.7 mV at ff_85c_1v62 at y 0.61 V, zn 0.61 V, -40 µA. The reason for this miss has not been analysed.
-- pmirror_out holds 28.9 mV at ff_85c_1v62 at y 0.61 V, zn 1.01 V, -40 µA. The reason for this miss has not been analysed.
+- stackp_sink_cas holds -123.3 mV at slow_cold in every case. The reason for this miss has not been analysed.
+- stackn_source holds -62.4 mV at slow_cold in every case. The reason for this miss has not been analysed.
+- stackn_source_cas holds -231.6 mV at slow_cold in every case. The reason for this miss has not been analysed.
+- out_p holds -31.3 mV at slow_cold at y 1.01 V, zn 0.61 V, +40 µA. The reason for this miss has not been analysed.
+- copy_p holds -22.3 mV at slow_cold at y 1.01 V, zn 0.61 V, +40 µA. The reason for this miss has not been analysed.
+- copy_ncas holds 26.7 mV at slow_cold at y 0.61 V, zn 0.61 V, -40 µA. The reason for this miss has not been analysed.
+- pmirror_in holds 44.7 mV at slow_cold at y 0.61 V, zn 0.61 V, -40 µA. The reason for this miss has not been analysed.
+- pmirror_out holds 26.2 mV at slow_cold at y 0.61 V, zn 1.01 V, -40 µA. The reason for this miss has not been analysed.
+- bias_refcas holds -23.8 mV at fast_hot in every case. The reason for this miss has not been analysed.
+- out_p holds -66.8 mV at fast_hot at y 1.19 V, zn 0.79 V, +40 µA. The reason for this miss has not been analysed.
+- copy_p holds -44.5 mV at fast_hot at y 1.19 V, zn 0.79 V, +40 µA. The reason for this miss has not been analysed.
+- pmirror_in holds 22.7 mV at fast_hot at y 0.79 V, zn 0.79 V, -40 µA. The reason for this miss has not been analysed.
+- pmirror_out holds 14.2 mV at fast_hot at y 0.79 V, zn 1.19 V, -40 µA. The reason for this miss has not been analysed.
+- bias_refcas holds -11.8 mV at ff_85c_1v62 in every case. The reason for this miss has not been analysed.
+- stackn_source holds 30.3 mV at ff_85c_1v62 in every case. The reason for this miss has not been analysed.
+- stackn_source_cas holds -149.3 mV at ff_85c_1v62 in every case. The reason for this miss has not been analysed.
+- out_p holds -92.5 mV at ff_85c_1v62 at y 1.01 V, zn 0.61 V, +40 µA. The reason for this miss has not been analysed.
+- out_pcas holds 3.8 mV at ff_85c_1v62 at y 1.01 V, zn 0.61 V, -40 µA. The reason for this miss has not been analysed.
+- out_ncas holds 31.4 mV at ff_85c_1v62 at y 0.61 V, zn 0.61 V, +40 µA. The reason for this miss has not been analysed.
+- copy_p holds -73.7 mV at ff_85c_1v62 at y 1.01 V, zn 0.61 V, +40 µA. The reason for this miss has not been analysed.
+- nmirror_ocas holds 19.5 mV at ff_85c_1v62 at y 0.61 V, zn 0.61 V, -40 µA. The reason for this miss has not been analysed.
+- pmirror_in holds 24.5 mV at ff_85c_1v62 at y 0.61 V, zn 0.61 V, -40 µA. The reason for this miss has not been analysed.
+- pmirror_out holds 6.8 mV at ff_85c_1v62 at y 0.61 V, zn 1.01 V, -40 µA. The reason for this miss has not been analysed.

@@ -60,3 +60,7 @@ The stacks below are at ss, 0 °C and 1.62 V with vmid at 0.81 V and the ladder 
 ## 7. Start-up and risks
 
 Each folded source gives 60 µA against the 50 µA that both pairs can steer into it, so the folded branch never starves (Design failures, note 4). The DDCC has no self-biased loop, since every current comes from the 10 µA input. A transient with y1 − y2 stepped by 0.4 V and x precharged to either rail, and a supply ramp, show that the follower recovers at slow_cold and fast_hot. The known risks are the tight room of two NMOS under ngate at slow_cold and the offset that the split tails give across the degeneration resistor.
+
+## 8. As built
+
+The built cell departs from this plan in its compensation. The nested Miller capacitors of section 3 could not split the poles around the output stage's low gain (Design failures, note 24), and the cell has one Miller capacitor of 4.6 µm from ngate into fold_b with about 8 kΩ of res_high_po in series, which adds a left-half-plane zero for the margin of the drawn cell inside the filter at fast_hot (note 35). The X loop's crossing runs from 22 MHz at slow_cold to 48 MHz at fast_hot in the filter's stb bench, well under the 250 MHz planned here, and the loop gain at 100 kHz reads 338 to 712 in the ddcc bench, under the 1000 planned. Both stand in signoff/pending, and note 36 records how the X terminal's output inductance enters the second inductor.
