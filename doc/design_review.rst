@@ -185,7 +185,11 @@ schematic, at the locked corners and at the specification's crossings.
        The held corner moved by up to −12.6 %.
      - Serious
      - A three-stage X follower (doc/x_follower.md), reviewed as X1 to X6
-       below before it was built, and a refit of the ladder.
+       below before it was built, and a refit of the ladder. f0_held is met
+       at every locked corner, 3.732 MHz at worst, and at the passive
+       crossings, 3.747 MHz. The loop gain at 100 kHz (338 to 712) and the
+       β1 pole (213 MHz at tt, 38.5 MHz at slow_cold) still miss their
+       budgets and stand in signoff/pending.
      - The ddcc bench's loop gain, Rx and pole figures at every corner and
        crossing, the f0_held row, and the crossings configuration.
    * - V2
@@ -201,9 +205,12 @@ schematic, at the locked corners and at the specification's crossings.
      - Trim steps at the major carry went flat or the wrong way at a passive
        crossing, because four switches change state at once.
      - Serious
-     - See the trim array's entry in Design failures.
-     - The trimarray bench's step ratios and the sweep bench at every corner
-       and both passive crossings.
+     - Each clear bit closes a switch behind a series resistor, so the
+       switches' share cancels at every carry (Design failures, notes 21
+       to 23).
+     - The trim_monotonic, trim_step_low and trim_step_high rows on the
+       sweep bench, at the three locked corners and at both passive
+       crossings.
    * - V4
      - Ladder and decoupling capacitors of up to 128.8 µm could not be
        drawn by the kit's generator.

@@ -2,8 +2,9 @@
 # ------------------------------------------------------------------------------
 # plots.py   Datasheet plots of the trimmed filter
 # ------------------------------------------------------------------------------
-"""Writes doc/response.png and doc/f0_code.png from schematic runs of the
-whole filter. Run from the project root: python3 doc/plots.py"""
+"""Writes doc/response.png and doc/f0_code.png from runs of the whole filter,
+with the drawn cells taken from their extracted layouts as make pex leaves
+them. Run from the project root: python3 doc/plots.py"""
 
 import os
 import sys

@@ -20,7 +20,7 @@ The ladder runs from the Norton input through the two simulated inductors into a
             midrail buffer ---> vmid o
 ```
 
-The cells are listed below. Each is a hand-written SPICE subcircuit in netlist/, except trimarray.spice, which netlist/trimarray.py types out.
+The cells are listed below. Each is a hand-written SPICE subcircuit in netlist/, except trimarray.spice, which netlist/trimarray.py types out. The DDCC and the current follower are drawn in layout/ and simulated in the filter from their extracted layouts.
 
 | Cell       | Ports                                          | Function                                               |
 |------------|------------------------------------------------|--------------------------------------------------------|
@@ -29,36 +29,72 @@ The cells are listed below. Each is a hand-written SPICE subcircuit in netlist/,
 | midrail    | vmid fb ib vdd vss                             | res_high_po divider and unity buffer                   |
 | bias       | iref ib_ddcc1 ib_ddcc2 ib_cf ib_mid vdd vss    | 10 µA mirrors from the reference current               |
 | trimarray  | n1 x1 m1 n2 x2 m2 t4 t3 t2 t1 t0 vdd vss        | four trimmed res_high_po strings and gate drivers      |
-| garlowpass | iin iout vmid iref t4 t3 t2 t1 t0 vdd vss       | top cell, four cap_mim_m3_1 ladder capacitors          |
+| garlowpass | iin iout vmid iref t4 t3 t2 t1 t0 vdd vss       | top cell, ladder capacitors and a 2 pF shunt at n3, as rows of cap_mim_m3_1 units |
 
 ## 2. Results
 
-The table below gives the worst figure of each row of the specification over the three sign-off corners (tt at 1.8 V and 27 °C, slow_cold at ss, 1.62 V and 0 °C, fast_hot at ff, 1.98 V and 85 °C). Every figure comes from the schematic, with estimated wire loads, in the run `signoff run signoff/garlowpass.toml` that CI makes. No cell is drawn yet, so no figure comes from an extracted layout, and none comes from the model, which is not built yet.
+The table below gives the worst figure of each row of the specification over the three sign-off corners (tt at 1.8 V and 27 °C, slow_cold at ss, 1.62 V and 0 °C, fast_hot at ff, 1.98 V and 85 °C). The figures come from one run of `signoff run signoff/garlowpass.toml`, the run that CI makes. The two DDCCs and the current follower are simulated from their extracted layouts (capacitance only), and the bias, mid-rail buffer, trim strings and ladder capacitors from their schematics with estimated wire loads. No figure comes from the model, which is not built yet.
 
 | Row                | Limit                 | Worst     | Where                      | Status                 |
 |--------------------|-----------------------|-----------|----------------------------|------------------------|
-| function_tt        | −6 dB to +1 dB        | −2.36 dB  | tt                         | met                    |
-| function           | ≥ 30 dB               | 42.7 dB   | fast_hot                   | met                    |
-| f0_trimmed         | 3.88 MHz to 4.12 MHz  | 4.032 MHz | tt                         | met                    |
-| f0_held            | 3.6 MHz to 4.4 MHz    | 3.532 MHz | fast_hot, 85 °C, 1.62 V    | missed, pending        |
-| trim_range         | code 2 to 29          | 5 to 25   | slow_cold, fast_hot        | met                    |
-| ripple             | ≤ 0.5 dB              | 0.354 dB  | slow_cold                  | met                    |
-| attenuation_16m    | ≥ 40 dB               | 45.0 dB   | fast_hot                   | met                    |
-| thd_1m             | ≤ −45 dBc             | −51.0 dBc | slow_cold                  | met                    |
-| pm_ddcc            | ≥ 50°                 | 66.5°     | slow_cold                  | met                    |
-| pm_cf              | ≥ 45°                 | 52.8°     | fast_hot                   | met                    |
-| pm_midrail         | ≥ 45°                 | 53.2°     | fast_hot                   | met                    |
-| power              | ≤ 2 mW                | 1.33 mW   | tt                         | met                    |
-| noise (stretch)    | ≤ 30 nA               | 55.4 nA   | fast_hot                   | missed, pending        |
-| f0_trimmed_mismatch (stretch) | 3.88 MHz to 4.12 MHz | 3.906 MHz | tt, 10 samples   | met                    |
+| function_tt        | −6 dB to +1 dB        | −2.61 dB  | tt                         | met                    |
+| function           | ≥ 30 dB               | 39.1 dB   | fast_hot                   | met                    |
+| f0_trimmed         | 3.88 MHz to 4.12 MHz  | 4.051 MHz | fast_hot                   | met                    |
+| f0_held            | 3.6 MHz to 4.4 MHz    | 3.732 MHz | slow_cold, 85 °C, 1.62 V   | met                    |
+| trim_range         | code 2 to 29          | 6 to 23   | slow_cold, fast_hot        | met                    |
+| ripple             | ≤ 0.5 dB              | 0.285 dB  | slow_cold                  | met                    |
+| attenuation_16m    | ≥ 40 dB               | 40.96 dB  | fast_hot                   | met                    |
+| thd_1m             | ≤ −45 dBc             | −46.4 dBc | slow_cold                  | met                    |
+| pm_ddcc            | ≥ 50°                 | 69.1°     | slow_cold                  | met                    |
+| pm_cf              | ≥ 45°                 | 65.6°     | slow_cold                  | met                    |
+| pm_midrail         | ≥ 45°                 | 58.7°     | slow_cold                  | met                    |
+| power              | ≤ 2 mW                | 1.47 mW   | tt                         | met                    |
+| noise (stretch)    | ≤ 30 nA               | 385 nA    | slow_cold                  | missed, pending        |
+| f0_trimmed_mismatch (stretch) | 3.88 MHz to 4.12 MHz | 3.951 MHz | tt, 10 samples | met                 |
 | model_agreement    | ≤ 2 %                 |           |                            | not built, pending     |
 | logic and flow rows |                      |           |                            | not built, pending     |
 
-The trim chooses code 13 at tt, 5 at slow_cold and 25 at fast_hot. The held corner includes a trim residual of 2 % on the side the drift runs, so it judges the worst trimmed die and not the one simulated. The plots below were made by doc/plots.py from schematic runs at each corner's own supply and temperature, at the code that the tester's trim chose.
+The trim chooses code 13 at tt, 6 at slow_cold and 23 at fast_hot. The held corner includes a trim residual of 2 % on the side the drift runs, so it judges the worst trimmed die and not the one simulated. In the same run the project's own rows read no step of the code sweep going the wrong way, and the smallest and largest step 0.65 and 1.42 of the mean. The plots below were made by doc/plots.py from runs at each corner's own supply and temperature, at the code that the tester's trim chose.
 
 ![Trimmed response at each corner](doc/response.png)
 
 ![Corner against trim code at tt](doc/f0_code.png)
+
+### 2.1 Crossings
+
+The specification's passive crossings, ss with the low resistor and capacitor corners and ff with the high ones at 27 °C and 1.8 V, are the corners of signoff/crossings.toml. One run of `signoff run signoff/crossings.toml` passed its twelve rows, with the results below.
+
+| Row                        | Limit                 | Worst      | Where                    |
+|----------------------------|-----------------------|------------|--------------------------|
+| function_crossing          | ≥ 30 dB               | 40.2 dB    | ss_low                   |
+| f0_trimmed_crossing        | 3.88 MHz to 4.12 MHz  | 3.968 MHz  | ff_high                  |
+| f0_held_crossing           | 3.6 MHz to 4.4 MHz    | 3.747 MHz  | ff_high, 85 °C, 1.62 V   |
+| trim_range_crossing        | code 2 to 29          | 6 to 24    | ff_high, ss_low          |
+| ripple_crossing            | ≤ 0.5 dB              | 0.168 dB   | ff_high                  |
+| attenuation_16m_crossing   | ≥ 40 dB               | 42.2 dB    | ss_low                   |
+| pm_ddcc_crossing           | ≥ 45°                 | 49.9°      | ss_low                   |
+| pm_cf_crossing             | ≥ 45°                 | 68.4°      | ff_high                  |
+| pm_midrail_crossing        | ≥ 45°                 | 60.8°      | ff_high                  |
+| trim steps                 | 0.5 to 1.5, none reversed | 0.65 to 1.40 | ff_high              |
+
+doc/crossings.md gives every block bench's figures at tt, slow_cold, ff at 85 °C with 1.62 V and both passive crossings, against the block budgets. The budgets that any of them misses stand in signoff/pending.
+
+### 2.2 Mismatch
+
+MC_SUMMARY
+
+### 2.3 Layout
+
+The DDCC and the current follower are drawn by short Magic Tcl scripts from the kit's device generators, with common-centroid input pairs and dummies, interdigitated mirrors and guard rings. Each passes Magic's full DRC, the kit's KLayout deck and netgen LVS in its own configuration, and the table below gives the figures of those runs.
+
+| Cell | Configuration      | Area       | Loop margin, extracted           | Verdict      |
+|------|--------------------|------------|----------------------------------|--------------|
+| ddcc | signoff/ddcc.toml  | 12116 µm²  | pm_x 91.9° at slow_cold          | SIGNOFF PASS |
+| cf   | signoff/cf.toml    | 10209 µm²  | pm_follower 101.7° at fast_hot   | SIGNOFF PASS |
+
+![Drawn DDCC](doc/ddcc_layout.png)
+
+![Drawn current follower](doc/cf_layout.png)
 
 ## 3. Getting started
 
@@ -66,10 +102,10 @@ The project needs the sky130A kit under $PDK_ROOT, ngspice, Magic, Python 3 with
 
 ```
 make typ      # the whole filter at typical: every bench at tt
-make check    # the pytest cases and the whole sign-off run
+make check    # the pytest cases and every sign-off configuration
 ```
 
-`make typ` took 2 minutes 34 seconds on 8 cores, and `make corners` 7 minutes 31 seconds. `signoff` is a required tool, and its last line decides. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that fails stands in signoff/pending, which is the case today.
+`signoff` is a required tool, and its last line decides. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that fails stands in signoff/pending, which is the case today for the filter.
 
 The other targets are listed below.
 
@@ -77,20 +113,33 @@ The other targets are listed below.
 |------------------------|------------------------------------------------------------------------|
 | make corners           | every bench at tt, slow_cold and fast_hot                              |
 | make trim CORNER=ss    | the tester's trim on transistors at 27 °C and 1.8 V, with ss and its passive corner, printing the code (tt, ss, ff, or the corner names) |
-| make layout            | draws every cell script in layout/ with Magic into build/layout      |
-| make pex               | extracts the drawn current follower and DDCC, capacitance only         |
-| make mc, model, datasheet | not built yet, each stops with a message; signoff/pending lists them |
+| make mc                | the mismatch run of the tester's trim, written to doc/mismatch.md      |
+| make layout            | draws the DDCC and the current follower with Magic into build/layout  |
+| make pex               | extracts both drawn cells, capacitance only, into build/extracted      |
+| make model, datasheet  | not built yet, each stops with a message; signoff/pending lists them  |
 
-One tester trim took 26 s to 31 s of one core over the 28 trims of the CI run in section 4, against the budget of 2 minutes. `.ci/run` installs what it uses, runs `make check` and fails on SIGNOFF FAIL or ERROR.
+`.ci/run` installs what it uses, runs `make check` and fails on SIGNOFF FAIL or ERROR.
 
 ## 4. Verification
 
-The benches are plain ngspice decks in bench/ and commands in trim/. The sign-off configuration, signoff/garlowpass.toml, lists them with the locked limits, and signoff/pending lists every row not met and every part not built. The block benches (ddcc, cf, midrail, bias, trimarray) and the review benches (sweep, codestep) carry no row, so `signoff run` leaves them out, and `make typ` and `make corners` run them. The passive crossings, ss with the low resistor and capacitor corners and ff with the high ones, both at 27 °C and 1.8 V, are corners of their own small configuration, signoff/crossings.toml, which runs only the trimarray and sweep benches, as in `signoff sim signoff/crossings.toml trimarray --corner ss_low`. The sign-off rows therefore stay on their three corners.
+The benches are plain ngspice decks in bench/ and commands in trim/. `make check` runs the pytest cases and then four sign-off configurations, the filter's last so that its verdict is the last line. The table below lists them.
+
+| Configuration            | Judges                                                                 |
+|--------------------------|------------------------------------------------------------------------|
+| signoff/cf.toml          | the drawn current follower: DRC, LVS, extraction, pm_follower, a planted layout fault |
+| signoff/ddcc.toml        | the drawn DDCC: DRC, LVS, extraction, pm_x                             |
+| signoff/crossings.toml   | the filter at the two passive crossings, on rows of the project's own  |
+| signoff/garlowpass.toml  | the filter at the three locked corners, the stretch rows and a planted circuit fault |
+
+The block benches (ddcc, cf, midrail, bias, trimarray) and the review benches (sweep, codestep) carry no locked row, and `make typ` and `make corners` run them. signoff/pending lists every row not met, every block budget missed and every part not built.
 
 | Document                  | Contents                                             |
 |---------------------------|------------------------------------------------------|
 | doc/design_review.rst     | review findings, their fixes and the runs covering them |
 | doc/design_failures.md    | each design failure met, its cause and its fix       |
-| doc/headroom_*.md         | every device's headroom at slow_cold, made by doc/headroom.py |
+| doc/x_follower.md         | plan of the DDCC's three-stage X follower, and how it was built |
+| doc/crossings.md          | block bench figures at the corners and crossings, made by doc/crossings.py |
+| doc/mismatch.md           | every sample of the mismatch run, made by `make mc`  |
+| doc/headroom_*.md         | every device's headroom at slow_cold, fast_hot and ff at 85 °C with 1.62 V, made by doc/headroom.py |
 
-A clean clone beside the project's shared folder passed `.ci/run` with an empty HOME in 2 minutes 21 seconds on 8 cores, of which `make check` took 2 minutes 19 seconds. The run compared the locked limits and ended SIGNOFF OPEN.
+CI_TIME

@@ -1,6 +1,6 @@
 # Design failures of garlowpass
 
-Each note below records a failure met while building the filter, its cause and its fix. The figures are from schematic simulations with the benches named in each note, unless a note names an extracted layout. Notes 1 to 11 were met on the blocks and the benches of the first cut, notes 12 to 20 on its whole filter, notes 21 to 23 on the trim strings again, notes 24 to 27 on the DDCC's second X follower, notes 28 to 30 on the drawn current follower, notes 31 to 34 on the drawn DDCC, and notes 35 to 37 on the whole filter with both cells drawn.
+Each note below records a failure met while building the filter, its cause and its fix. The figures are from schematic simulations with the benches named in each note, unless a note names an extracted layout. Notes 1 to 11 were met on the blocks and the benches of the first cut, notes 12 to 20 on its whole filter, notes 21 to 23 on the trim strings again, notes 24 to 27 on the DDCC's second X follower, notes 28 to 30 on the drawn current follower, notes 31 to 34 on the drawn DDCC, and notes 35 to 38 on the whole filter with both cells drawn. Note 38 is still open.
 
 ## 1. Low-threshold PMOS below 0.35 µm
 
@@ -150,3 +150,7 @@ The ladder fit on the drawn cells brought C2 from 11.5 pF to 6.1 pF with a 3.8 �
 ## 37. Trim search at the passband's edge
 
 In the mismatch run of the stretch row, sample 8 at tt stopped the tester's trim with "the ratio moves the wrong way": code 0 read −0.523 dB and code 7 −0.511 dB, both just outside the −0.5 dB that the search took as passband ripple. The search now also takes a rise of up to 0.1 dB between two readings that both lie at least 1 dB above the target, where their order cannot move the bisection. The unit test of that case reads the sample's three figures.
+
+## 38. Flicker noise of the folded-cascode mirror
+
+The stretch noise row read 281 nA to 385 nA with the three-stage DDCC, against 42 nA to 55 nA for the first cut. A .noise run of the noise bench at tt with a summary for each device read 342 nA at the output, of which 311 nA came from the first DDCC, 125 nA from the second and 31 nA from the current follower. In each DDCC the eight fingers of the folded cascode's NMOS mirror (mirror_in and mirror_out, 8 µm by 0.5 µm at 34 µA) gave most of it, mainly flicker noise, since the degenerated pairs give little gain ahead of the mirror. The mirror was kept short for its pole. A longer mirror, whose flicker current noise falls as the square of its length at a fixed current, is the fix to try, and it has not been tried yet.
