@@ -65,7 +65,7 @@ def plot_response(folder, corners):
     axes.axhline(-3.01, color="grey", linewidth=0.6)
     axes.axvline(4.0, color="grey", linewidth=0.6)
     axes.set(xlabel="Frequency (MHz)", ylabel="Output over 200 kHz level (dB)", ylim=(-70, 5), xlim=(0.01, 40),
-             title="Trimmed response, schematic, at each corner")
+             title="Trimmed response at each corner, drawn cells extracted")
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend()
     figure.tight_layout()
@@ -82,7 +82,7 @@ def plot_code(folder, corners):
     figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
     axes.plot(list(sweep.CODES), [result["f0_mhz"] for result in responses], marker="o", markersize=3)
     axes.axhline(4.0, color="grey", linewidth=0.6)
-    axes.set(xlabel="Trim code", ylabel="Corner (MHz)", title="Corner against code, schematic, tt")
+    axes.set(xlabel="Trim code", ylabel="Corner (MHz)", title="Corner against code at tt, drawn cells extracted")
     axes.grid(True, linewidth=0.3)
     figure.tight_layout()
     figure.savefig(ROOT / "doc" / "f0_code.png")

@@ -123,18 +123,10 @@ ring psc psd $ring_x1 $n_bottom $ring_x2 $n_ring_y
 # Resistors
 # ------------------------------------------------------------------------------
 
-# Each end reaches its track by a stub beside the body, the upper end on the
-# left and the lower end on the right.
 set middle [expr {($channel_y0 + $channel_y1) / 2.0}]
 set x 1.5
 foreach {name l upper lower} {sense_a 70 a cm  sense_b 70 b cm  comp_r 4 a az} {
-    device $name sky130_fd_pr__res_high_po_0p35 $x $middle l $l nx 1 guard 0
-    foreach {side net dx} [list 1 $upper -0.9 -1 $lower 0.9] {
-        set y [expr {$middle + $side * ($l / 2.0 + 1.0)}]
-        via1 $x $y
-        rect m2 [expr {min($x, $x + $dx) - 0.2}] [expr {$y - 0.2}] [expr {max($x, $x + $dx) + 0.2}] [expr {$y + 0.2}]
-        stub $net [expr {$x + $dx}] $y
-    }
+    resistor $name res_high_po_0p35 $l $x $middle $upper $lower
     set x [expr {$x + 3.0}]
 }
 

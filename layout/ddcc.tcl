@@ -329,19 +329,12 @@ foreach y [lrange $n_taps 0 end-1] {
 # Degeneration resistors
 # ------------------------------------------------------------------------------
 
-# Side by side in one orientation. Each end reaches its track by a stub beside
-# the body, the upper end on the left and the lower end on the right.
+# Side by side in one orientation
 set middle [expr {($channel_y0 + $channel_y1) / 2.0}]
 set x 1.5
 foreach name {degen1 degen2} {
     lassign $size($name) type w l nf split upper gate lower
-    device $name sky130_fd_pr__$type $x $middle l $l nx 1 guard 0
-    foreach {side net dx} [list 1 $upper -0.9 -1 $lower 0.9] {
-        set y [expr {$middle + $side * ($l / 2.0 + 1.0)}]
-        via1 $x $y
-        rect m2 [expr {min($x, $x + $dx) - 0.2}] [expr {$y - 0.2}] [expr {max($x, $x + $dx) + 0.2}] [expr {$y + 0.2}]
-        stub $net [expr {$x + $dx}] $y
-    }
+    resistor $name $type $l $x $middle $upper $lower
     set x [expr {$x + 3.0}]
 }
 
@@ -365,17 +358,10 @@ rect m4 [expr {$cap_x - 1.0}] [expr {$cap_y}] [expr {$cap_x - 0.6}] [expr {$rise
 rect m4 [expr {$drop_x - 0.2}] [expr {$rise_y - 0.2}] [expr {$cap_x - 0.6}] [expr {$rise_y + 0.2}]
 stub $top $drop_x $rise_y m4
 
-# The zero resistor stands right of the capacitor across the channel, its
-# ends reaching their tracks as the degeneration resistors' do.
+# Zero resistor right of the capacitor, across the channel
 lassign $size(comp_zero) type w l nf split upper gate lower
-set x [expr {$cap_x + $w / 2.0 + 6.0}]
-device comp_zero sky130_fd_pr__$type $x $middle l $l nx 1 guard 0
-foreach {side net dx} [list 1 $upper -0.9 -1 $lower 0.9] {
-    set y [expr {$middle + $side * ($l / 2.0 + 1.0)}]
-    via1 $x $y
-    rect m2 [expr {min($x, $x + $dx) - 0.2}] [expr {$y - 0.2}] [expr {max($x, $x + $dx) + 0.2}] [expr {$y + 0.2}]
-    stub $net [expr {$x + $dx}] $y
-}
+set x [expr {$cap_x + 6.0 + $w / 2.0}]
+resistor comp_zero $type $l $x $middle $upper $lower
 
 # ------------------------------------------------------------------------------
 # Stubs, tracks and port labels

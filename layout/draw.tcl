@@ -64,6 +64,18 @@ proc device {name type x y args} {
     select clear
 }
 
+# A vertical resistor centred at x, y. Each end reaches its track by a stub
+# beside the body, the upper end on the left and the lower end on the right.
+proc resistor {name type l x y upper lower} {
+    device $name sky130_fd_pr__$type $x $y l $l nx 1 guard 0
+    foreach {side net dx} [list 1 $upper -0.9 -1 $lower 0.9] {
+        set end [expr {$y + $side * ($l / 2.0 + 1.0)}]
+        via1 $x $end
+        rect m2 [expr {min($x, $x + $dx) - 0.2}] [expr {$end - 0.2}] [expr {max($x, $x + $dx) + 0.2}] [expr {$end + 0.2}]
+        stub $net [expr {$x + $dx}] $end
+    }
+}
+
 # One straight tap on its centre line, drawn as the kit draws guard rings
 proc tap {contact diffusion x1 y1 x2 y2 {end 0.3}} {
     set inset [expr {$x1 == $x2 ? "0 $end" : "$end 0"}]
