@@ -66,12 +66,21 @@ pex: layout
 test:
 	$(PYTHON) -m pytest -q tests
 
-# The drawn cells first, so that the filter's verdict is the last line
+# Every configuration runs at once, each into its own log, since one alone
+# leaves cores idle between its waves of trims. The logs are printed after
+# all have ended, the filter's last so that its verdict is the last line.
+SIGNOFF_RUNS := cf ddcc crossings garlowpass
+
 signoff: netlist layout
-	signoff run signoff/cf.toml
-	signoff run signoff/ddcc.toml
-	signoff run signoff/crossings.toml
-	signoff run $(CONFIG)
+	@mkdir -p build/logs
+	@for run in $(SIGNOFF_RUNS); do \
+	  ( signoff run signoff/$$run.toml > build/logs/signoff_$$run.log 2>&1; \
+	    echo $$? > build/logs/signoff_$$run.status ) & \
+	done; wait
+	@status=0; for run in $(SIGNOFF_RUNS); do \
+	  cat build/logs/signoff_$$run.log; \
+	  test "$$(cat build/logs/signoff_$$run.status)" = 0 || status=1; \
+	done; exit $$status
 
 check: test signoff
 

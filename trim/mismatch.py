@@ -100,8 +100,9 @@ def corner_rows(corner, trims, helds):
 
 def write_record(tables, command):
     lines = ["# Mismatch run of the tester trim", "",
-             f"This record is written by trim/mismatch.py (`{command}`) from schematic runs of the trim bench under "
-             "`signoff sim` with fixed seeds. Each sample is trimmed by the tester's search at 27 °C and 1.8 V with "
+             f"This record is written by trim/mismatch.py (`{command}`) from runs of the trim bench under "
+             "`signoff sim` with fixed seeds, with the DDCC and the current follower taken from their extracted "
+             "layouts and the other cells from their schematics. Each sample is trimmed by the tester's search at 27 °C and 1.8 V with "
              "the corner's process and passives. The trimmed corner and the output offset current (iout into the "
              "1 kΩ load with no input) are read at the trim condition. The held corner is read at 0 °C and 85 °C "
              "with 1.62 V and 1.98 V, with the worst 2 % trim residual on the side the drift runs, and the table "
@@ -136,6 +137,8 @@ def write_record(tables, command):
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--cores", type=int, default=6)
+    parser.add_argument("--record-only", action="store_true",
+                        help="write the record from the runs that build/mc already holds")
     arguments = parser.parse_args()
 
     tables = {}
@@ -143,8 +146,9 @@ def main():
         for corner, samples in SAMPLES.items():
             trim_folder = ROOT / "build" / "mc" / f"{corner}_trim"
             held_folder = ROOT / "build" / "mc" / f"{corner}_held"
-            run_signoff(corner, samples, [], trim_folder, arguments.cores)
-            run_signoff(corner, samples, HELD_AT, held_folder, arguments.cores)
+            if not arguments.record_only:
+                run_signoff(corner, samples, [], trim_folder, arguments.cores)
+                run_signoff(corner, samples, HELD_AT, held_folder, arguments.cores)
             tables[corner] = corner_rows(corner, sample_figures(trim_folder), sample_figures(held_folder))
             print(f"mc {corner}: {len(tables[corner][0])} samples, {tables[corner][1]} misses", flush=True)
     except TrimError as error:
