@@ -142,4 +142,4 @@ The block benches (ddcc, cf, midrail, bias, trimarray) and the review benches (s
 | doc/mismatch.md           | every sample of the mismatch run, made by `make mc`  |
 | doc/headroom_*.md         | every device's headroom at slow_cold, fast_hot and ff at 85 °C with 1.62 V, made by doc/headroom.py |
 
-CI_TIME
+A clean clone beside the project's shared folder passed `.ci/run` with an empty HOME in 26 minutes 43 seconds on 8 cores, all of it in `make check`. The four configurations ended SIGNOFF PASS for cf, ddcc and crossings and SIGNOFF OPEN for the filter, whose open rows are the model, logic and flow rows of the parts not built yet. Run one after the other, the same configurations took 46 minutes 44 seconds while another job shared the machine at low priority, which is why `make check` now runs them at once.
