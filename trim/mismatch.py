@@ -20,7 +20,13 @@ ROOT     = Path(__file__).resolve().parent.parent
 CONFIG   = "signoff/garlowpass.toml"
 RECORD   = ROOT / "doc" / "mismatch.md"
 SAMPLES  = {"tt": 30, "slow_cold": 10, "fast_hot": 10}
-HELD_AT  = ["--at", "temp=0,85", "--at", "vdd=1.62,1.98"]
+# Held conditions, one signoff run each. tt is held at all four ends of the
+# range. The nominal runs put the lowest held corner at 85 C with 1.62 V and
+# the highest at 0 C with 1.98 V at every corner, so slow_cold and fast_hot are
+# held at those two ends only, which halves their run time.
+FOUR_ENDS = {"held": ["--at", "temp=0,85", "--at", "vdd=1.62,1.98"]}
+TWO_ENDS  = {"held_hot": ["--at", "temp=85", "--at", "vdd=1.62"], "held_cold": ["--at", "temp=0", "--at", "vdd=1.98"]}
+HELD_AT   = {"tt": FOUR_ENDS, "slow_cold": TWO_ENDS, "fast_hot": TWO_ENDS}
 FIGURES  = ("code", "f0_trim_mhz", "f0_mhz", "offset_na")
 LOW_MHZ, HIGH_MHZ   = 3.88, 4.12
 HELD_LOW, HELD_HIGH = 3.6, 4.4
@@ -32,6 +38,13 @@ SAMPLE_DIR  = re.compile(r"^(?P<corner>\w+?)_temp_(?P<temp>[\d.]+)_vdd_(?P<vdd>[
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
+
+def condition_count(extra):
+    count = 1
+    for setting in extra[1::2]:
+        count *= len(setting.split("=", 1)[1].split(","))
+    return count
+
 
 def run_signoff(corner, samples, extra, folder, cores):
     command = ["signoff", "sim", CONFIG, "trim", "--corner", corner, "--samples", str(samples),
@@ -75,7 +88,7 @@ def failed(figures, *names):
     return any(name not in figures for name in names)
 
 
-def corner_rows(corner, trims, helds):
+def corner_rows(corner, trims, helds, ends):
     rows, misses = [], 0
     for sample in sorted(set(trims) | set(helds)):
         trim = trims.get(sample, {}).get((27.0, 1.8), {})
@@ -88,7 +101,7 @@ def corner_rows(corner, trims, helds):
             cells += [f"{trim['code']:.0f}", f"{trim['f0_trim_mhz']:.4f}", f"{trim['offset_na']:.1f}"]
             misses += not LOW_MHZ <= trim["f0_trim_mhz"] <= HIGH_MHZ
         values = [figures["f0_mhz"] for figures in held.values() if "f0_mhz" in figures]
-        if len(values) != 4:
+        if len(values) != ends:
             cells += ["failed", ""]
             misses += 1
         else:
@@ -104,9 +117,11 @@ def write_record(tables, command):
              "`signoff sim` with fixed seeds, with the DDCC and the current follower taken from their extracted "
              "layouts and the other cells from their schematics. Each sample is trimmed by the tester's search at 27 °C and 1.8 V with "
              "the corner's process and passives. The trimmed corner and the output offset current (iout into the "
-             "1 kΩ load with no input) are read at the trim condition. The held corner is read at 0 °C and 85 °C "
-             "with 1.62 V and 1.98 V, with the worst 2 % trim residual on the side the drift runs, and the table "
-             "gives the lowest and highest of the four. A failed run is listed as failed.", ""]
+             "1 kΩ load with no input) are read at the trim condition. The held corner is read with the worst 2 % trim "
+             "residual on the side the drift runs, at 0 °C and 85 °C with 1.62 V and 1.98 V at tt, and at 85 °C "
+             "with 1.62 V and 0 °C with 1.98 V at slow_cold and fast_hot, the two ends where the nominal runs put "
+             "the lowest and highest held corner. The table gives the lowest and highest held reading. A failed run "
+             "is listed as failed.", ""]
 
     lines += ["## 1. Summary", "", "The table below counts the samples of each corner and those that miss "
               f"{LOW_MHZ} MHz to {HIGH_MHZ} MHz trimmed or {HELD_LOW} MHz to {HELD_HIGH} MHz held, failed runs "
@@ -145,11 +160,17 @@ def main():
     try:
         for corner, samples in SAMPLES.items():
             trim_folder = ROOT / "build" / "mc" / f"{corner}_trim"
-            held_folder = ROOT / "build" / "mc" / f"{corner}_held"
             if not arguments.record_only:
                 run_signoff(corner, samples, [], trim_folder, arguments.cores)
-                run_signoff(corner, samples, HELD_AT, held_folder, arguments.cores)
-            tables[corner] = corner_rows(corner, sample_figures(trim_folder), sample_figures(held_folder))
+            helds = {}
+            for name, extra in HELD_AT[corner].items():
+                held_folder = ROOT / "build" / "mc" / f"{corner}_{name}"
+                if not arguments.record_only:
+                    run_signoff(corner, samples, extra, held_folder, arguments.cores)
+                for sample, conditions in sample_figures(held_folder).items():
+                    helds.setdefault(sample, {}).update(conditions)
+            ends = sum(condition_count(extra) for extra in HELD_AT[corner].values())
+            tables[corner] = corner_rows(corner, sample_figures(trim_folder), helds, ends)
             print(f"mc {corner}: {len(tables[corner][0])} samples, {tables[corner][1]} misses", flush=True)
     except TrimError as error:
         print(f"Error: mismatch run: {error}", file=sys.stderr)
