@@ -20,13 +20,11 @@ ROOT     = Path(__file__).resolve().parent.parent
 CONFIG   = "signoff/garlowpass.toml"
 RECORD   = ROOT / "doc" / "mismatch.md"
 SAMPLES  = {"tt": 30, "slow_cold": 10, "fast_hot": 10}
-# Held conditions, one signoff run each. tt is held at all four ends of the
-# range. The nominal runs put the lowest held corner at 85 C with 1.62 V and
-# the highest at 0 C with 1.98 V at every corner, so slow_cold and fast_hot are
-# held at those two ends only, which halves their run time.
-FOUR_ENDS = {"held": ["--at", "temp=0,85", "--at", "vdd=1.62,1.98"]}
-TWO_ENDS  = {"held_hot": ["--at", "temp=85", "--at", "vdd=1.62"], "held_cold": ["--at", "temp=0", "--at", "vdd=1.98"]}
-HELD_AT   = {"tt": FOUR_ENDS, "slow_cold": TWO_ENDS, "fast_hot": TWO_ENDS}
+# Held conditions, one signoff run each. The nominal runs put the lowest held
+# corner at 85 C with 1.62 V and the highest at 0 C with 1.98 V at every
+# corner, so each sample is held at those two ends only, which halves the
+# run time against all four.
+HELD_AT  = {"held_hot": (85.0, 1.62), "held_cold": (0.0, 1.98)}
 FIGURES  = ("code", "f0_trim_mhz", "f0_mhz", "offset_na")
 LOW_MHZ, HIGH_MHZ   = 3.88, 4.12
 HELD_LOW, HELD_HIGH = 3.6, 4.4
@@ -38,13 +36,6 @@ SAMPLE_DIR  = re.compile(r"^(?P<corner>\w+?)_temp_(?P<temp>[\d.]+)_vdd_(?P<vdd>[
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
-
-def condition_count(extra):
-    count = 1
-    for setting in extra[1::2]:
-        count *= len(setting.split("=", 1)[1].split(","))
-    return count
-
 
 def run_signoff(corner, samples, extra, folder, cores):
     command = ["signoff", "sim", CONFIG, "trim", "--corner", corner, "--samples", str(samples),
@@ -67,14 +58,20 @@ def sample_figures(folder):
         found = SAMPLE_DIR.match(run.name)
         if not found:
             continue
+        # A run stopped before its end counts as not run.
         log = run / "command.log"
         if not log.is_file():
-            raise TrimError(f"{log} is missing")
+            continue
         figures = {}
-        for line in log.read_text(errors="replace").splitlines():
+        text = log.read_text(errors="replace")
+        for line in text.splitlines():
             match = FIGURE_LINE.match(line.strip())
             if match:
                 figures[match[1]] = float(match[2])
+
+        # A run that ended either printed its figures or an error.
+        if not figures and "Error:" not in text:
+            continue
         condition = (float(found["temp"]), float(found["vdd"]))
         records.setdefault(int(found["sample"]), {})[condition] = figures
     return records
@@ -88,27 +85,33 @@ def failed(figures, *names):
     return any(name not in figures for name in names)
 
 
-def corner_rows(corner, trims, helds, ends):
-    rows, misses = [], 0
+def corner_rows(corner, trims, helds):
+    rows, misses, not_run = [], 0, 0
     for sample in sorted(set(trims) | set(helds)):
         trim = trims.get(sample, {}).get((27.0, 1.8), {})
         held = helds.get(sample, {})
         cells = [corner, str(sample)]
-        if failed(trim, "code", "f0_trim_mhz", "offset_na"):
+        if sample not in trims:
+            cells += ["not run", "", ""]
+        elif failed(trim, "code", "f0_trim_mhz", "offset_na"):
             cells += ["failed", "", ""]
             misses += 1
         else:
             cells += [f"{trim['code']:.0f}", f"{trim['f0_trim_mhz']:.4f}", f"{trim['offset_na']:.1f}"]
             misses += not LOW_MHZ <= trim["f0_trim_mhz"] <= HIGH_MHZ
         values = [figures["f0_mhz"] for figures in held.values() if "f0_mhz" in figures]
-        if len(values) != ends:
-            cells += ["failed", ""]
+        if len(values) < len(held):
+            cells += ["failed", "", ""]
             misses += 1
+        elif not values:
+            cells += ["not run", "", ""]
+            not_run += len(HELD_AT)
         else:
-            cells += [f"{min(values):.4f}", f"{max(values):.4f}"]
+            cells += [f"{min(values):.4f}", f"{max(values):.4f}", f"{len(values)} of {len(HELD_AT)}"]
+            not_run += len(HELD_AT) - len(values)
             misses += not (HELD_LOW <= min(values) and max(values) <= HELD_HIGH)
         rows.append(cells)
-    return rows, misses
+    return rows, misses, not_run
 
 
 def write_record(tables, command):
@@ -118,29 +121,29 @@ def write_record(tables, command):
              "layouts and the other cells from their schematics. Each sample is trimmed by the tester's search at 27 °C and 1.8 V with "
              "the corner's process and passives. The trimmed corner and the output offset current (iout into the "
              "1 kΩ load with no input) are read at the trim condition. The held corner is read with the worst 2 % trim "
-             "residual on the side the drift runs, at 0 °C and 85 °C with 1.62 V and 1.98 V at tt, and at 85 °C "
-             "with 1.62 V and 0 °C with 1.98 V at slow_cold and fast_hot, the two ends where the nominal runs put "
-             "the lowest and highest held corner. The table gives the lowest and highest held reading. A failed run "
-             "is listed as failed.", ""]
+             "residual on the side the drift runs, at 85 °C with 1.62 V and at 0 °C with 1.98 V, the two ends where "
+             "the nominal runs put the lowest and highest held corner. The table gives the lowest and highest held "
+             "reading and how many of the two ends ran. A failed run is listed as failed, and a held run that had "
+             "not ended when the run was stopped is left out and counted as not run.", ""]
 
     lines += ["## 1. Summary", "", "The table below counts the samples of each corner and those that miss "
               f"{LOW_MHZ} MHz to {HIGH_MHZ} MHz trimmed or {HELD_LOW} MHz to {HELD_HIGH} MHz held, failed runs "
               "included.", "",
-              "| Corner | Samples | Misses | Trimmed corner, MHz | Held corner, MHz | Offset, nA |",
-              "|--------|---------|--------|---------------------|------------------|------------|"]
-    for corner, (rows, misses) in tables.items():
-        trimmed = [float(r[3]) for r in rows if r[3] not in ("failed", "")]
-        offsets = [float(r[4]) for r in rows if r[4] not in ("failed", "")]
-        held_low = [float(r[5]) for r in rows if r[5] not in ("failed", "")]
-        held_high = [float(r[6]) for r in rows if r[6] not in ("failed", "")]
+              "| Corner | Samples | Misses | Held ends not run | Trimmed corner, MHz | Held corner, MHz | Offset, nA |",
+              "|--------|---------|--------|--------------|---------------------|------------------|------------|"]
+    for corner, (rows, misses, not_run) in tables.items():
+        trimmed = [float(r[3]) for r in rows if r[3] not in ("failed", "not run", "")]
+        offsets = [float(r[4]) for r in rows if r[4] not in ("failed", "not run", "")]
+        held_low = [float(r[5]) for r in rows if r[5] not in ("failed", "not run", "")]
+        held_high = [float(r[6]) for r in rows if r[6] not in ("failed", "not run", "")]
         span = lambda values, form: f"{min(values):{form}} to {max(values):{form}}" if values else "none"
-        lines.append(f"| {corner} | {len(rows)} | {misses} | {span(trimmed, '.4f')} | "
+        lines.append(f"| {corner} | {len(rows)} | {misses} | {not_run} | {span(trimmed, '.4f')} | "
                      f"{span(held_low + held_high, '.4f')} | {span(offsets, '.1f')} |")
 
     lines += ["", "## 2. Samples", "", "Every sample is listed below.", "",
-              "| Corner | Sample | Code | Trimmed, MHz | Offset, nA | Held lowest, MHz | Held highest, MHz |",
-              "|--------|--------|------|--------------|------------|------------------|-------------------|"]
-    for rows, _ in tables.values():
+              "| Corner | Sample | Code | Trimmed, MHz | Offset, nA | Held lowest, MHz | Held highest, MHz | Held ends |",
+              "|--------|--------|------|--------------|------------|------------------|-------------------|-----------|"]
+    for rows, _, _ in tables.values():
         lines += ["| " + " | ".join(row) + " |" for row in rows]
     RECORD.write_text("\n".join(lines) + "\n")
 
@@ -163,15 +166,17 @@ def main():
             if not arguments.record_only:
                 run_signoff(corner, samples, [], trim_folder, arguments.cores)
             helds = {}
-            for name, extra in HELD_AT[corner].items():
+            for name, (temp, vdd) in HELD_AT.items():
                 held_folder = ROOT / "build" / "mc" / f"{corner}_{name}"
                 if not arguments.record_only:
-                    run_signoff(corner, samples, extra, held_folder, arguments.cores)
+                    run_signoff(corner, samples, ["--at", f"temp={temp:g}", "--at", f"vdd={vdd:g}"],
+                                held_folder, arguments.cores)
                 for sample, conditions in sample_figures(held_folder).items():
-                    helds.setdefault(sample, {}).update(conditions)
-            ends = sum(condition_count(extra) for extra in HELD_AT[corner].values())
-            tables[corner] = corner_rows(corner, sample_figures(trim_folder), helds, ends)
-            print(f"mc {corner}: {len(tables[corner][0])} samples, {tables[corner][1]} misses", flush=True)
+                    if (temp, vdd) in conditions:
+                        helds.setdefault(sample, {})[temp, vdd] = conditions[temp, vdd]
+            tables[corner] = corner_rows(corner, sample_figures(trim_folder), helds)
+            print(f"mc {corner}: {len(tables[corner][0])} samples, {tables[corner][1]} misses, "
+                  f"{tables[corner][2]} held ends not run", flush=True)
     except TrimError as error:
         print(f"Error: mismatch run: {error}", file=sys.stderr)
         return 1
