@@ -65,13 +65,7 @@ set p_taps {}
 set y [expr {$p_ring_y + 1.5}]
 set x_right 0
 foreach {offset row} $p_rows {
-    set below 0
-    set above 0
-    foreach name $row {
-        lassign [row_plan $spec($name)] w b a
-        set below [expr {max($below, $b)}]
-        set above [expr {max($above, $a)}]
-    }
+    lassign [row_size $row] below above
     set x [expr {$x_devices + $offset}]
     foreach name $row {
         row $name $spec($name) $x [expr {$y + $below}]
@@ -86,13 +80,7 @@ set p_top [expr {$y - 2.4 + 1.5}]
 set n_ring_y [expr {$channel_y0 - 1.2}]
 set y [expr {$n_ring_y - 1.5}]
 foreach {offset row} $n_rows {
-    set below 0
-    set above 0
-    foreach name $row {
-        lassign [row_plan $spec($name)] w b a
-        set below [expr {max($below, $b)}]
-        set above [expr {max($above, $a)}]
-    }
+    lassign [row_size $row] below above
     set x [expr {$x_devices + $offset}]
     foreach name $row {
         row $name $spec($name) $x [expr {$y - $above}]

@@ -238,19 +238,6 @@ set n_rows {
 }
 set x_devices 12.0
 
-# Height of a row below and above its diffusion
-proc row_size {row} {
-    global spec
-    set below 0
-    set above 0
-    foreach name $row {
-        lassign [row_plan $spec($name)] w b a
-        set below [expr {max($below, $b)}]
-        set above [expr {max($above, $a)}]
-    }
-    return [list $below $above]
-}
-
 # Each row spreads over the width of the widest, which leaves every stub a
 # column of its own.
 proc row_width {row} {

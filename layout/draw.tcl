@@ -314,6 +314,19 @@ proc split_short {cells} {
     return $out
 }
 
+# Height of a row below and above its diffusion
+proc row_size {row} {
+    global spec
+    set below 0
+    set above 0
+    foreach name $row {
+        lassign [row_plan $spec($name)] w b a
+        set below [expr {max($below, $b)}]
+        set above [expr {max($above, $a)}]
+    }
+    return [list $below $above]
+}
+
 # Stripe nets and gate nets of a row
 proc row_nets {cells} {
     set stripe_nets {}
