@@ -81,7 +81,15 @@ doc/crossings.md gives every block bench's figures at tt, slow_cold, ff at 85 °
 
 ### 2.2 Mismatch
 
-MC_SUMMARY
+`make mc` runs the tester's trim on fixed-seed mismatch samples, 30 at tt and 10 each at slow_cold and fast_hot, reads the trimmed corner and the output's DC offset current at 27 °C and 1.8 V, and holds each sample's code at 85 °C with 1.62 V and at 0 °C with 1.98 V. doc/mismatch.md lists every sample, and the table below sums it up. The drawn cells come from their extracted layouts.
+
+| Corner    | Samples | Misses | Trimmed corner        | Held corner           | Output offset         |
+|-----------|---------|--------|-----------------------|-----------------------|-----------------------|
+| tt        | 30      | 0      | 3.939 MHz to 4.062 MHz | 3.759 MHz to 4.155 MHz | −9.80 µA to +10.47 µA |
+| slow_cold | 10      | 0      | 3.930 MHz to 4.070 MHz | 3.705 MHz to 4.191 MHz | −9.89 µA to +5.30 µA  |
+| fast_hot  | 10      | 0      | 3.968 MHz to 4.049 MHz | 3.804 MHz to 4.128 MHz | −9.82 µA to +5.22 µA  |
+
+The record was made from the same `signoff sim` runs that `make mc` makes, started by hand in parallel to fit the session, and written with `python3 -m trim.mismatch --record-only`. At tt the run at 85 °C with 1.62 V was stopped after 26 of its 30 samples, and the 0 °C run kept 25 of 30 samples from an earlier start of `make mc`, so 9 tt samples are held at one end only, as the record marks. Every sample that ran meets the trimmed and the held limits. The offset current reaches about 10 µA against a 20 µA peak signal. The specification sets no limit on it, and it is not analysed yet.
 
 ### 2.3 Layout
 
