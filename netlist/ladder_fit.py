@@ -26,7 +26,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from trim import spice                                   # noqa: E402
+from trim import TrimError, spice, tester                # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Target
@@ -39,8 +39,6 @@ CODE           = 13
 MIM_DENSITY    = 2.0e-15                                  # F/um2, cap_mim_m3_1 typical
 UNIT_LARGEST   = 30.0                                     # um, side of the kit generator's largest unit
 CAPACITORS     = ("XCa", "XCb", "XC1", "XC2")
-LEAVES         = ("ddcc", "cf", "midrail", "bias", "trimarray")
-DRAWN          = ("ddcc", "cf")
 
 
 def butterworth_db(f):
@@ -133,16 +131,6 @@ def fit(folder, header, netlist, top):
 # Main
 # ------------------------------------------------------------------------------
 
-def leaf_path(leaf):
-    if leaf not in DRAWN:
-        return ROOT / "netlist" / f"{leaf}.spice"
-    extracted = ROOT / "build" / "extracted" / f"{leaf}.spice"
-    if not extracted.is_file():
-        sys.exit(f"ladder_fit: {extracted} is missing; run make pex first")
-    print(f"ladder_fit: {leaf} from {extracted.relative_to(ROOT)}", file=sys.stderr)
-    return extracted
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--corner", default="tt", choices=["tt"])
@@ -155,9 +143,14 @@ def main():
         os.environ.update(environment)
         header = folder / "header.spice"
         header.write_text(spice.header_text(os.environ["PDK_ROOT"], "sky130A", "tt", "typ", "typ", 27, 1.8,
-                                            "reltol=1e-4 method=gear"))
+                                            tester.spice_options()))
+
+        # leaf cells as the sign-off run takes them, the drawn ones extracted
         netlist = folder / "leaves.spice"
-        netlist.write_text("".join(leaf_path(leaf).read_text() for leaf in LEAVES))
+        try:
+            netlist.write_text(tester.leaf_netlist())
+        except TrimError as error:
+            sys.exit(f"ladder_fit: {error}")
 
         values, counts, error = fit(folder, header, netlist, top)
 
