@@ -14,7 +14,7 @@ BENCHES  := $(BLOCKS) $(FILTER) $(REVIEW)
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS  := $(patsubst layout/%.tcl,build/layout/%.gds,$(filter-out layout/draw.tcl,$(wildcard layout/*.tcl)))
 
-.PHONY: typ corners trim check test signoff netlist mc layout pex model datasheet
+.PHONY: typ corners trim check test signoff netlist register-netlist mc layout pex model datasheet
 
 # ------------------------------------------------------------------------------
 # Simulation
@@ -41,7 +41,27 @@ mc: netlist layout
 netlist/trimarray.spice: netlist/trimarray.py
 	$(PYTHON) netlist/trimarray.py > $@
 
-netlist: netlist/trimarray.spice
+# Register logic, co-simulated in the whole filter's transients. vlnggen names
+# its library after a source ending in .v, and these end in .sv.
+COSIM_SOURCES := rtl/trim_register_cosim.sv rtl/trim_register.sv
+
+build/rtl/trim_register_cosim.so: $(COSIM_SOURCES)
+	@rm -rf build/rtl/verilator && mkdir -p build/rtl/verilator
+	cd build/rtl/verilator && ngspice vlnggen $(addprefix $(CURDIR)/,$(COSIM_SOURCES)) > vlnggen.log 2>&1
+	@test -f build/rtl/verilator/.so || { echo "make: vlnggen built no library; see build/rtl/verilator/vlnggen.log" >&2; exit 1; }
+	mv build/rtl/verilator/.so $@
+
+# Register as the stock flow's standard cells. signoff compares the committed
+# netlist with this one, and make register-netlist renews it.
+build/netlist/trim_register.spice: rtl/trim_register.sv flow/config.mk flow/constraint.sdc netlist/trim_register.py
+	@mkdir -p $(@D)
+	$(PYTHON) netlist/trim_register.py "$$($(PYTHON) flow/bench.py --synthesis-only build/synthesis)" > $@.new
+	@mv $@.new $@
+
+register-netlist: build/netlist/trim_register.spice
+	cp $< netlist/trim_register.spice
+
+netlist: netlist/trimarray.spice build/rtl/trim_register_cosim.so build/netlist/trim_register.spice
 
 # ------------------------------------------------------------------------------
 # Layout
@@ -63,7 +83,7 @@ pex: layout
 # Checks
 # ------------------------------------------------------------------------------
 
-test:
+test: netlist
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration runs at once, each into its own log, since one alone
@@ -85,9 +105,17 @@ signoff: netlist layout
 check: test signoff
 
 # ------------------------------------------------------------------------------
-# Parts not built yet
+# Model and datasheet
 # ------------------------------------------------------------------------------
 
-model datasheet:
-	@echo "make $@: not built yet; signoff/pending lists it" >&2
-	@exit 1
+# The model bench at every corner, then the records too long for CI
+model: netlist pex
+	@for corner in $(CORNERS); do \
+	  signoff sim $(CONFIG) model --corner $$corner --out build/model/signoff_$$corner || exit 1; \
+	done
+	$(PYTHON) -m model.records
+
+# From the latest sign-off runs in build/signoff
+datasheet:
+	$(PYTHON) doc/datasheet.py > doc/datasheet.md.new
+	@mv doc/datasheet.md.new doc/datasheet.md

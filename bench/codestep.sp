@@ -6,39 +6,43 @@
 .include netlist/garlowpass.spice
 .include bench/harness.spice
 
-* harness settings
-.param code      = 13
-.param ramp      = 0
-
 * code before and after the step
-.param code_from = 13
-.param code_to   = 12
+.param code_from  = 13
+.param code_to    = 12
+
+* harness settings, with the code before the step stored
+.param code       = {code_from}
+.param ramp       = 0
+.param hold_reset = 0
 
 * bit of a code
 .func codebit(value, bit) {floor(value/pow(2, bit)) - 2*floor(value/pow(2, bit + 1))}
 
-* filter on its own code pins
-* The harness holds t4 to t0 steady, so the filter sits on step4 to step0
-* instead, and the harness's code pins drive nothing.
-Xdut     iin iout vmid iref step4 step3 step2 step1 step0 vdd 0 garlowpass
+Xdut     iin iout vmid iref rst_n sclk sdi le sdo stored4 stored3 stored2 stored1 stored0 vdd 0 garlowpass_cosim
 
 * no signal source
 
 * ------------------------------------------------------------------------------
-* Stepped code pins
+* Code step through the serial port
 * ------------------------------------------------------------------------------
 
-* step at 2 us, 1 ns edges
-Vstep4   step4_drive 0  pwl(0 {vdd*codebit(code_from, 4)} 2u {vdd*codebit(code_from, 4)} 2.001u {vdd*codebit(code_to, 4)})
-Vstep3   step3_drive 0  pwl(0 {vdd*codebit(code_from, 3)} 2u {vdd*codebit(code_from, 3)} 2.001u {vdd*codebit(code_to, 3)})
-Vstep2   step2_drive 0  pwl(0 {vdd*codebit(code_from, 2)} 2u {vdd*codebit(code_from, 2)} 2.001u {vdd*codebit(code_to, 2)})
-Vstep1   step1_drive 0  pwl(0 {vdd*codebit(code_from, 1)} 2u {vdd*codebit(code_from, 1)} 2.001u {vdd*codebit(code_to, 1)})
-Vstep0   step0_drive 0  pwl(0 {vdd*codebit(code_from, 0)} 2u {vdd*codebit(code_from, 0)} 2.001u {vdd*codebit(code_to, 0)})
-Rstep4   step4_drive step4  1k
-Rstep3   step3_drive step3  1k
-Rstep2   step2_drive step2  1k
-Rstep1   step1_drive step1  1k
-Rstep0   step0_drive step0  1k
+* Six shift edges at 20 MHz, then the load edge at 2 us with le high. The
+* frame is the write flag and the new code, most significant bit first, and
+* sdi moves half a period ahead of each edge.
+.param period = 50n
+.param load   = 2u
+.param first  = {load - 6*period}
+.func edge(k) {first + k*period - period/2}
+
+Vsclk    sclk_drive 0  pulse(0 {vdd} {first} 1n 1n {period/2 - 1n} {period} 7)
+Vsdi     sdi_drive  0  pwl(0 0 {edge(0)} 0 {edge(0) + 1n} {vdd}
++                          {edge(1)} {vdd} {edge(1) + 1n} {vdd*codebit(code_to, 4)}
++                          {edge(2)} {vdd*codebit(code_to, 4)} {edge(2) + 1n} {vdd*codebit(code_to, 3)}
++                          {edge(3)} {vdd*codebit(code_to, 3)} {edge(3) + 1n} {vdd*codebit(code_to, 2)}
++                          {edge(4)} {vdd*codebit(code_to, 2)} {edge(4) + 1n} {vdd*codebit(code_to, 1)}
++                          {edge(5)} {vdd*codebit(code_to, 1)} {edge(5) + 1n} {vdd*codebit(code_to, 0)}
++                          {edge(6)} {vdd*codebit(code_to, 0)} {edge(6) + 1n} 0)
+Vle      le_drive   0  pwl(0 0 {edge(6)} 0 {edge(6) + 1n} {vdd} {load + period/2} {vdd} {load + period/2 + 1n} 0)
 
 * ------------------------------------------------------------------------------
 * Run and figures

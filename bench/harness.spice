@@ -1,15 +1,25 @@
 * ------------------------------------------------------------------------------
-* harness.spice   Source, load, bias and code pins of the filter
+* harness.spice   Source, load, bias, reset and stored code of the filter
 * ------------------------------------------------------------------------------
-* A deck includes netlist/garlowpass.spice and this file, sets .param code and
-* .param ramp (supply rise time, 0 for a steady supply), instantiates the filter
-* on these nets, and adds its own signal current from vmid into node iin.
+* A deck includes netlist/garlowpass.spice and this file, sets .param code (the
+* stored code), .param ramp (supply rise time, 0 for a steady supply) and
+* .param hold_reset (1 holds rst_n low, for analyses about an operating point),
+* instantiates the filter on these nets, and adds its own signal current from
+* vmid into node iin. A deck that leaves the serial port idle includes
+* bench/serial_idle.spice, and one that writes a code drives sclk_drive,
+* sdi_drive and le_drive itself.
 
 .param bit4 = {floor(code/16) - 2*floor(code/32)}
 .param bit3 = {floor(code/8)  - 2*floor(code/16)}
 .param bit2 = {floor(code/4)  - 2*floor(code/8)}
 .param bit1 = {floor(code/2)  - 2*floor(code/4)}
 .param bit0 = {code           - 2*floor(code/2)}
+
+* ------------------------------------------------------------------------------
+* Register logic
+* ------------------------------------------------------------------------------
+
+.model trim_register_logic d_cosim simulation="$ROOT/build/rtl/trim_register_cosim.so"
 
 * ------------------------------------------------------------------------------
 * Supply and reference current
@@ -30,16 +40,38 @@ Rload    iout     vmid   1k
 Cload    iout     vmid   2p
 
 * ------------------------------------------------------------------------------
-* Trim code pins
+* Reset
 * ------------------------------------------------------------------------------
 
-Vt4      t4_drive 0      {vdd*bit4}
-Vt3      t3_drive 0      {vdd*bit3}
-Vt2      t2_drive 0      {vdd*bit2}
-Vt1      t1_drive 0      {vdd*bit1}
-Vt0      t0_drive 0      {vdd*bit0}
-Rt4      t4_drive t4     1k
-Rt3      t3_drive t3     1k
-Rt2      t2_drive t2     1k
-Rt1      t1_drive t1     1k
-Rt0      t0_drive t0     1k
+* rst_n rises with the supply and a supervisor then pulses it low for 100 ns.
+* A reset held low from time zero gives the co-simulated register no falling
+* edge, so its flops would stay unknown after the release.
+.param reset_at = {ramp + 20n}
+Vreset   reset_drive 0   pwl(0 {ramp > 0 || hold_reset ? 0 : vdd} {max(ramp, 1n)} {hold_reset ? 0 : vdd}
++                            {reset_at} {hold_reset ? 0 : vdd} {reset_at + 1n} 0
++                            {reset_at + 100n} 0 {reset_at + 101n} {hold_reset ? 0 : vdd})
+Rreset   reset_drive rst_n 1k
+
+* ------------------------------------------------------------------------------
+* Stored code, tied as the die's fuses
+* ------------------------------------------------------------------------------
+
+Vstored4 stored4_tie 0   {vdd*bit4}
+Vstored3 stored3_tie 0   {vdd*bit3}
+Vstored2 stored2_tie 0   {vdd*bit2}
+Vstored1 stored1_tie 0   {vdd*bit1}
+Vstored0 stored0_tie 0   {vdd*bit0}
+Rstored4 stored4_tie stored4 1k
+Rstored3 stored3_tie stored3 1k
+Rstored2 stored2_tie stored2 1k
+Rstored1 stored1_tie stored1 1k
+Rstored0 stored0_tie stored0 1k
+
+* ------------------------------------------------------------------------------
+* Serial port
+* ------------------------------------------------------------------------------
+
+Rsclk    sclk_drive sclk 1k
+Rsdi     sdi_drive  sdi  1k
+Rle      le_drive   le   1k
+Csdo     sdo        0    2p

@@ -5,11 +5,13 @@
 
 .include netlist/garlowpass.spice
 .include bench/harness.spice
+.include bench/serial_idle.spice
 
 .param code = 13
 .param ramp = 0
+.param hold_reset = 1
 
-Xdut     iin iout vmid iref t4 t3 t2 t1 t0 vdd 0 garlowpass
+Xdut     iin iout vmid iref rst_n sclk sdi le sdo stored4 stored3 stored2 stored1 stored0 vdd 0 garlowpass
 
 * Source and load made silent, so only the filter's own noise is counted
 Isignal  vmid iin  dc 0 ac 1

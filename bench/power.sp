@@ -5,11 +5,13 @@
 
 .include netlist/garlowpass.spice
 .include bench/harness.spice
+.include bench/serial_idle.spice
 
 .param code = 13
 .param ramp = 2u
+.param hold_reset = 0
 
-Xdut     iin iout vmid iref t4 t3 t2 t1 t0 vdd 0 garlowpass
+Xdut     iin iout vmid iref rst_n sclk sdi le sdo stored4 stored3 stored2 stored1 stored0 vdd 0 garlowpass_cosim
 
 * No signal: the input rests at vmid through the source impedance
 

@@ -8,11 +8,14 @@
 
 .include netlist/garlowpass.spice
 .include bench/harness.spice
+.include bench/serial_idle.spice
 
 .param code = 13
 .param ramp = 0
+.param hold_reset = 1
 
-Xdut     iin iout vmid iref t4 t3 t2 t1 t0 vdd 0 x1 xs1 x2 xs2 n3 xs3 fb garlowpass_core
+Xdut     iin iout vmid iref rst_n sclk sdi le sdo stored4 stored3 stored2 stored1 stored0 vdd 0
++        x1 xs1 x2 xs2 n3 xs3 fb garlowpass_core
 
 * Probes, sense pin on the plus side
 Vprobe1  xs1 x1   dc 0 ac 0

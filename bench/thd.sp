@@ -5,12 +5,14 @@
 
 .include netlist/garlowpass.spice
 .include bench/harness.spice
+.include bench/serial_idle.spice
 
 * trim/thd.py replaces the code with the one the tester chose
 .param code = 13
 .param ramp = 0
+.param hold_reset = 0
 
-Xdut     iin iout vmid iref t4 t3 t2 t1 t0 vdd 0 garlowpass
+Xdut     iin iout vmid iref rst_n sclk sdi le sdo stored4 stored3 stored2 stored1 stored0 vdd 0 garlowpass_cosim
 
 Isignal  vmid iin  sin(0 20u 1meg)
 

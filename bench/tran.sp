@@ -5,11 +5,13 @@
 
 .include netlist/garlowpass.spice
 .include bench/harness.spice
+.include bench/serial_idle.spice
 
 .param code = 13
 .param ramp = 2u
+.param hold_reset = 0
 
-Xdut     iin iout vmid iref t4 t3 t2 t1 t0 vdd 0 garlowpass
+Xdut     iin iout vmid iref rst_n sclk sdi le sdo stored4 stored3 stored2 stored1 stored0 vdd 0 garlowpass_cosim
 .param amplitude = 20u
 
 * The supply ramps over the first 2 us with the 1 MHz tone already applied,
@@ -19,9 +21,9 @@ Bsignal  vmid iin  I = time < 10u ? amplitude*sin(2*pi*1e6*time) : amplitude*sin
 
 .control
 set num_threads=1
-save v(iout) v(vmid)
+save v(iout) v(vmid) v(vdd) v(xdut.t4) v(xdut.t3) v(xdut.t2) v(xdut.t1) v(xdut.t0)
 tran 2n 14u 0 2n
-linearize v(iout) v(vmid)
+linearize v(iout) v(vmid) v(vdd) v(xdut.t4) v(xdut.t3) v(xdut.t2) v(xdut.t1) v(xdut.t0)
 let current = (v(iout) - v(vmid))/1k
 
 * Amplitude by correlation over whole periods
@@ -37,9 +39,16 @@ let cos_stop = 2*mean(stopband*cos(2*pi*16e6*time_stop))
 let sin_stop = 2*mean(stopband*sin(2*pi*16e6*time_stop))
 let amp_stop = sqrt(cos_stop^2 + sin_stop^2)
 
+* Code in force after the supply ramp and the reset, read at the strings
+let half = v(vdd)[2500]/2
+let loaded = 16*(v(xdut.t4)[2500] gt half) + 8*(v(xdut.t3)[2500] gt half)
+let loaded = loaded + 4*(v(xdut.t2)[2500] gt half) + 2*(v(xdut.t1)[2500] gt half)
+let loaded = loaded + (v(xdut.t0)[2500] gt half)
+
 let pass_db = 20*log10(amp_pass/20u)
 let selectivity = 20*log10(amp_pass/amp_stop)
 echo "pass_1m_db = $&pass_db"
 echo "selectivity_db = $&selectivity"
+echo "loaded_code = $&loaded"
 .endc
 .end

@@ -3,12 +3,12 @@
 * ------------------------------------------------------------------------------
 
 * ------------------------------------------------------------------------------
-* Core with the loop sense pins open
+* Analog filter with the loop sense pins open
 * ------------------------------------------------------------------------------
 * The stability bench breaks each follower loop between its output (x1, x2, n3,
-* vmid) and its sense pin (xs1, xs2, xs3, fb); garlowpass below joins them.
+* vmid) and its sense pin (xs1, xs2, xs3, fb); the macro below joins them.
 
-.subckt garlowpass_core iin iout vmid iref t4 t3 t2 t1 t0 vdd vss
+.subckt garlowpass_filter iin iout vmid iref t4 t3 t2 t1 t0 vdd vss
 + x1 xs1 x2 xs2 n3 xs3 fb
 
 * Bias and mid-rail
@@ -92,12 +92,51 @@ Cw_x1    x1   vss 20f
 Cw_x2    x2   vss 20f
 Cw_iout  iout vss 30f
 
+.ends garlowpass_filter
+
+* ------------------------------------------------------------------------------
+* Filter and trim register
+* ------------------------------------------------------------------------------
+
+.subckt garlowpass_core iin iout vmid iref rst_n sclk sdi le sdo
++ stored4 stored3 stored2 stored1 stored0 vdd vss x1 xs1 x2 xs2 n3 xs3 fb
+
+* The filter comes first in both views of the macro, so a mismatch run draws
+* the same values for its devices whichever view of the register follows.
+Xfilter   iin iout vmid iref t4 t3 t2 t1 t0 vdd vss x1 xs1 x2 xs2 n3 xs3 fb garlowpass_filter
+Xregister rst_n sclk sdi le sdo stored4 stored3 stored2 stored1 stored0
++         t4 t3 t2 t1 t0 vdd vss trim_register
+
+* Code lines from the register to the string drivers
+Cw_t4    t4   vss 10f
+Cw_t3    t3   vss 10f
+Cw_t2    t2   vss 10f
+Cw_t1    t1   vss 10f
+Cw_t0    t0   vss 10f
 .ends garlowpass_core
 
 * ------------------------------------------------------------------------------
 * Macro
 * ------------------------------------------------------------------------------
 
-.subckt garlowpass iin iout vmid iref t4 t3 t2 t1 t0 vdd vss
-Xcore iin iout vmid iref t4 t3 t2 t1 t0 vdd vss x1 x1 x2 x2 n3 n3 vmid garlowpass_core
+.subckt garlowpass iin iout vmid iref rst_n sclk sdi le sdo
++ stored4 stored3 stored2 stored1 stored0 vdd vss
+Xcore iin iout vmid iref rst_n sclk sdi le sdo stored4 stored3 stored2 stored1 stored0 vdd vss
++     x1 x1 x2 x2 n3 n3 vmid garlowpass_core
 .ends garlowpass
+
+* ------------------------------------------------------------------------------
+* Macro with the register co-simulated, for transients
+* ------------------------------------------------------------------------------
+
+.subckt garlowpass_cosim iin iout vmid iref rst_n sclk sdi le sdo
++ stored4 stored3 stored2 stored1 stored0 vdd vss
+Xfilter   iin iout vmid iref t4 t3 t2 t1 t0 vdd vss x1 x1 x2 x2 n3 n3 vmid garlowpass_filter
+Xregister rst_n sclk sdi le sdo stored4 stored3 stored2 stored1 stored0
++         t4 t3 t2 t1 t0 vdd vss trim_register_cosim
+Cw_t4    t4   vss 10f
+Cw_t3    t3   vss 10f
+Cw_t2    t2   vss 10f
+Cw_t1    t1   vss 10f
+Cw_t0    t0   vss 10f
+.ends garlowpass_cosim

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import math
+import os
 from pathlib import Path
 
 import numpy as np
@@ -227,7 +228,14 @@ def first_order_f0(corner_hz):
 
 def test_rc_trim_through_ngspice(tmp_path):
     # the project's harness around an RC plant in the filter's ports
-    circuit = spice.Circuit(CASES / "rc_header.spice", CASES / "rc_cells.spice", CASES / "rc_plant.spice")
+    pdk_root = os.environ.get("PDK_ROOT", "")
+    header = tmp_path / "header.spice"
+    header.write_text("\n".join(spice.kit_lines(pdk_root, "sky130A", "tt")) + "\n" + (CASES / "rc_header.spice").read_text())
+    cells = tmp_path / "cells.spice"
+    registers = [spice.ROOT / "netlist" / f"{name}.spice" for name in ("trim_register", "trim_register_cosim")]
+    cells.write_text((CASES / "rc_cells.spice").read_text() + "".join(path.read_text() for path in registers) +
+                     f".include {pdk_root}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice\n")
+    circuit = spice.Circuit(header, cells, CASES / "rc_plant.spice")
     figures = bench.trim_and_measure(circuit, tmp_path, spice.own_environment(tmp_path))
 
     # code at 27 C and 1.8 V

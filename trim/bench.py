@@ -33,6 +33,12 @@ def tone_ratio(circuit, folder, code, environment):
         raise TrimError(f"{waveform} shows vdd from {supply.min():.4g} V to {supply.max():.4g} V, "
                         f"not the trim condition's {spice.TRIM_VDD} V")
 
+    # readback of the written frame
+    read = [int(np.interp(instant, data[:, 0], data[:, 4]) > spice.TRIM_VDD / 2) for instant in spice.readback_times()]
+    if read != spice.frame_bits(code):
+        raise TrimError(f"the register reads back {read} on sdo after code {code} was written as "
+                        f"{spice.frame_bits(code)}; see {waveform}")
+
     # joint fit of both tones
     current = (data[:, 1] - data[:, 2]) / measure.LOAD_OHMS
     high, low = measure.fit_tones(data[:, 0], current, [spice.HIGH_TONE_HZ, spice.LOW_TONE_HZ],

@@ -13,6 +13,7 @@ from . import TrimError
 ROOT     = Path(__file__).resolve().parent.parent
 TOP_CELL = ROOT / "netlist" / "garlowpass.spice"
 HARNESS  = ROOT / "bench" / "harness.spice"
+IDLE     = ROOT / "bench" / "serial_idle.spice"
 
 # ------------------------------------------------------------------------------
 # Trim condition and stimulus
@@ -24,13 +25,18 @@ TONE_AMPLITUDE = 10e-6
 HIGH_TONE_HZ   = 4.0e6
 LOW_TONE_HZ    = 200e3
 TRAN_STEP      = 2e-9
-TRAN_STOP      = 8e-6
-SETTLE         = 3e-6
+TRAN_STOP      = 8.5e-6
+SETTLE         = 3.5e-6
 AC_START       = 10e3
 AC_STOP        = 40e6
 AC_PER_DECADE  = 100
 
-TRAN_COLUMNS = ("time", "v(iout)", "v(vmid)", "v(vdd)")
+# Tester's serial port
+SERIAL_PERIOD = 50e-9     # 20 MHz sclk
+SERIAL_START  = 150e-9    # first edge, after the harness's reset pulse
+EDGE          = 1e-9
+
+TRAN_COLUMNS = ("time", "v(iout)", "v(vmid)", "v(vdd)", "v(sdo)")
 INIT_LINES   = ["set num_threads=1", "set ng_nomodcheck", "set ngbehavior=hsa"]
 
 # Lines of an ngspice log that void its results
@@ -51,21 +57,81 @@ class Circuit:
 # Decks
 # ------------------------------------------------------------------------------
 
-def deck(title, circuit, code, trim_condition, stimulus, analysis):
+def deck(title, circuit, code, trim_condition, stimulus, analysis, stored=None):
     lines = [f"* {title}", f'.include "{circuit.header}"']
 
     # The header carries the run's own .temp and vdd, so the trim condition
     # overrides both after it; the last definition is the one ngspice keeps.
     if trim_condition:
         lines += [f".temp {TRIM_TEMP}", f".param vdd={TRIM_VDD}"]
-    lines += [f'.include "{circuit.netlist}"', f'.include "{circuit.top}"', f'.include "{circuit.harness}"', ""]
+    lines += [f'.include "{circuit.netlist}"', f'.include "{circuit.top}"', ""]
 
-    # filter at the code, steady supply
-    lines += [f".param code = {code}", ".param ramp = 0", "",
-              "Xdut  iin iout vmid iref t4 t3 t2 t1 t0 vdd 0 garlowpass", ""]
-    lines += [*stimulus, ""]
+    # The harness names the compiled register under $ROOT, which only signoff
+    # replaces in its own decks, so it is typed in here with the root filled in.
+    try:
+        harness = Path(circuit.harness).read_text()
+    except OSError as error:
+        raise TrimError(f"cannot read the harness {circuit.harness}: {error}") from None
+    lines += [re.sub(r"\$ROOT\b|\$\{ROOT\}", str(ROOT), harness), ""]
+
+    # Either the code is stored and held by a reset, about an operating point
+    # where the register is simulated as its standard cells, or the tester
+    # writes it through the serial port into blank fuses during a transient,
+    # where the register's logic is co-simulated.
+    written = stored is None
+    lines += [f".param code = {0 if written else stored}", ".param ramp = 0",
+              f".param hold_reset = {0 if written else 1}", "",
+              "Xdut  iin iout vmid iref rst_n sclk sdi le sdo stored4 stored3 stored2 stored1 stored0 vdd 0 "
+              f"garlowpass{'_cosim' if written else ''}",
+              ""]
+    lines += serial_write(code) if written else [f'.include "{IDLE}"']
+    lines += ["", *stimulus, ""]
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", *analysis, ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def frame_bits(code):
+    """Write flag, then the code from its most significant bit."""
+    return [1] + [(code >> bit) & 1 for bit in range(4, -1, -1)]
+
+
+def serial_edges():
+    """Rising sclk edges: six shifts, the load edge with le high, five readback shifts."""
+    return [SERIAL_START + k * SERIAL_PERIOD for k in range(12)]
+
+
+def readback_times():
+    """Instants, half a period ahead of each readback edge and after the last, at which sdo holds a frame bit."""
+    edges = serial_edges()[7:]
+    return [edge - SERIAL_PERIOD / 2 for edge in edges] + [edges[-1] + SERIAL_PERIOD / 2]
+
+
+def serial_write(code):
+    frame = frame_bits(code)
+    edges = serial_edges()
+    load = edges[len(frame)]
+    half = SERIAL_PERIOD / 2
+
+    # sclk high for half of each period
+    sclk = [(0, 0)]
+    for edge in edges:
+        sclk += [(edge, 0), (edge + EDGE, 1), (edge + half, 1), (edge + half + EDGE, 0)]
+
+    # sdi moves half a period ahead of the edge that takes it, and rests low
+    sdi = [(0, 0)]
+    for edge, bit in zip(edges, frame + [0]):
+        sdi += [(edge - half, sdi[-1][1]), (edge - half + EDGE, bit)]
+
+    # le around the load edge
+    le = [(0, 0), (load - half, 0), (load - half + EDGE, 1), (load + half, 1), (load + half + EDGE, 0)]
+
+    def pwl(points):
+        return " ".join(f"{time:.4g} {{vdd*{level}}}" for time, level in points)
+
+    return [f"* frame of code {code}, load edge and readback on the serial port",
+            f"Vsclk  sclk_drive 0  pwl({pwl(sclk)})",
+            f"Vsdi   sdi_drive  0  pwl({pwl(sdi)})",
+            f"Vle    le_drive   0  pwl({pwl(le)})"]
 
 
 def tone_deck(circuit, code, waveform):
@@ -85,7 +151,8 @@ def ac_deck(circuit, code, trim_condition, waveform):
                 f"ac dec {AC_PER_DECADE} {AC_START:g} {AC_STOP:g}",
                 f"wrdata {waveform} v(iout) v(vmid)"]
     condition = "trim condition" if trim_condition else "run condition"
-    return deck(f"garlowpass response at code {code}, {condition}", circuit, code, trim_condition, stimulus, analysis)
+    return deck(f"garlowpass response at code {code}, {condition}", circuit, code, trim_condition, stimulus, analysis,
+                stored=code)
 
 
 def offset_deck(circuit, code, waveform):
@@ -95,7 +162,7 @@ def offset_deck(circuit, code, waveform):
     analysis = ["save v(iout) v(vmid)",
                 "dc Isignal -1n 1n 1n",
                 f"wrdata {waveform} v(iout) v(vmid)"]
-    return deck(f"garlowpass output offset at code {code}", circuit, code, False, stimulus, analysis)
+    return deck(f"garlowpass output offset at code {code}", circuit, code, False, stimulus, analysis, stored=code)
 
 
 # ------------------------------------------------------------------------------

@@ -6,6 +6,7 @@ import argparse
 import os
 import sys
 import tomllib
+from pathlib import Path
 
 from . import TrimError, spice
 from .bench import print_figures, trim_and_measure
@@ -78,6 +79,13 @@ def leaf_netlist(path=CONFIG):
         if not source.is_file():
             raise TrimError(f"the leaf cell {cell} has no netlist {source}")
         text.append(source.read_text())
+
+    # the kit's standard cells, which the register's output buffers use
+    pdk_root = os.environ.get("PDK_ROOT")
+    cells = Path(pdk_root or "", "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+    if not pdk_root or not cells.is_file():
+        raise TrimError(f"the kit's standard-cell netlist {cells} is missing")
+    text.append(f".include {cells}")
     return "\n".join(text)
 
 

@@ -1,3 +1,4 @@
 * ------------------------------------------------------------------------------
-* rc_cells.spice   Empty cell netlist of the RC trim-deck case
+* rc_cells.spice   Cell netlist of the RC trim-deck case
 * ------------------------------------------------------------------------------
+* The test types in the register's netlist and the kit's standard cells.

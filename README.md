@@ -15,12 +15,14 @@ The ladder runs from the Norton input through the two simulated inductors into a
  (Norton)    |             ddcc1 R1a R2a C1      ddcc2 R1b R2b C2      x at vmid
           20k||1p          ^                     ^                      cascoded z
              |             |                     |
-            vmid       trimarray  <---- t[4:0] (trim code, held)
+            vmid       trimarray  <---- t[4:0] <---- trim register <---- rst_n sclk sdi le
+                                                      |    ^                 sdo o
+                                                      +----+---- stored[4:0] (fuses)
  iref o---> bias ---> ib to ddcc1, ddcc2, cf, midrail
             midrail buffer ---> vmid o
 ```
 
-The cells are listed below. Each is a hand-written SPICE subcircuit in netlist/, except trimarray.spice, which netlist/trimarray.py types out. The DDCC and the current follower are drawn in layout/ and simulated in the filter from their extracted layouts.
+The cells are listed below. Each is a hand-written SPICE subcircuit in netlist/, except trimarray.spice, which netlist/trimarray.py types out, and trim_register.spice, which netlist/trim_register.py types out from the stock flow's synthesis of rtl/trim_register.sv. The DDCC and the current follower are drawn in layout/ and simulated in the filter from their extracted layouts.
 
 | Cell       | Ports                                          | Function                                               |
 |------------|------------------------------------------------|--------------------------------------------------------|
@@ -29,7 +31,36 @@ The cells are listed below. Each is a hand-written SPICE subcircuit in netlist/,
 | midrail    | vmid fb ib vdd vss                             | res_high_po divider and unity buffer                   |
 | bias       | iref ib_ddcc1 ib_ddcc2 ib_cf ib_mid vdd vss    | 10 µA mirrors from the reference current               |
 | trimarray  | n1 x1 m1 n2 x2 m2 t4 t3 t2 t1 t0 vdd vss        | four trimmed res_high_po strings and gate drivers      |
-| garlowpass | iin iout vmid iref t4 t3 t2 t1 t0 vdd vss       | top cell, ladder capacitors and a 2 pF shunt at n3, as rows of cap_mim_m3_1 units |
+| trim_register | rst_n sclk sdi le sdo stored4 … stored0 t4 … t0 vdd vss | trim register as the kit's standard cells              |
+| trim_register_cosim | same as trim_register                  | the same register's logic co-simulated through d_cosim, for transients |
+| garlowpass | iin iout vmid iref rst_n sclk sdi le sdo stored4 … stored0 vdd vss | top cell: filter, register, ladder capacitors and a 2 pF shunt at n3 |
+
+The macro's pins are listed below.
+
+| Pin          | Direction | Function                                                            |
+|--------------|-----------|---------------------------------------------------------------------|
+| iin          | input     | signal current from the previous stage's Norton output               |
+| iout         | output    | signal current into the next stage's input, returned to vmid         |
+| vmid         | output    | mid-rail reference, vdd/2, return of source and load                 |
+| iref         | input     | 10 µA bias reference current                                        |
+| rst_n        | input     | reset, active low; while low the strings take the stored code        |
+| sclk         | input     | serial clock of the trim port, up to 20 MHz                          |
+| sdi          | input     | serial data in, taken on the rising edge of sclk                     |
+| le           | input     | load enable, high for one rising edge of sclk                        |
+| sdo          | output    | serial data out, the top bit of the frame                            |
+| stored4 … stored0 | input | stored trim code, tied to the die's fuses or non-volatile store     |
+| vdd, vss     | supply    | 1.62 V to 1.98 V, ground                                             |
+
+### 1.1 Trim register
+
+After a reset or a power-up, and for as long as rst_n is low, the trim strings take the code on stored4 to stored0, so a trimmed die comes back at its own code with no host action. The tester writes a code through the serial port, and that code holds until the next reset. A frame is six bits shifted in on sdi at rising sclk edges while le is low, most significant bit first. A rising edge with le high then acts on the frame as in the table below, and the next six shifts bring the loaded frame out on sdo.
+
+| Frame bit 5 | Frame bits 4 to 0 | Action at the edge with le high                       | Frame loaded for readback |
+|-------------|-------------------|-------------------------------------------------------|---------------------------|
+| 1           | code              | the code is written and drives the strings            | 1, code                   |
+| 0           | any               | nothing is written                                    | written flag, code in force |
+
+The register is rtl/trim_register.sv. flow/ takes it through the stock OpenROAD flow on sky130hd (flow/config.mk, flow/constraint.sdc, flow/bench.py) with a 50 ns sclk period, the slow and fast corners and a 5 % derate. Inside the filter's benches, analyses about an operating point (ac, noise, dc) simulate its standard-cell netlist. Transients co-simulate its logic in Verilator through d_cosim (rtl/trim_register_cosim.sv), because the standard cells take half as much time again in every whole-filter transient and Icarus under d_cosim stopped on a time reversal when ngspice rejected a step.
 
 ## 2. Results
 
@@ -106,7 +137,7 @@ The DDCC and the current follower are drawn by short Magic Tcl scripts from the 
 
 ## 3. Getting started
 
-The project needs the sky130A kit under $PDK_ROOT, ngspice, Magic, Python 3 with numpy and pytest, and the sign-off command `signoff`. Two commands set it to work:
+The project needs the sky130A kit under $PDK_ROOT, OpenROAD-flow-scripts under $FLOW_HOME, ngspice with its d_cosim model and vlnggen script, Magic, Yosys, OpenROAD, Icarus Verilog, Verilator, Python 3 with numpy, pytest and matplotlib, and the sign-off command `signoff`. Two commands set it to work:
 
 ```
 make typ      # the whole filter at typical: every bench at tt
@@ -124,20 +155,22 @@ The other targets are listed below.
 | make mc                | the mismatch run of the tester's trim, written to doc/mismatch.md      |
 | make layout            | draws the DDCC and the current follower with Magic into build/layout  |
 | make pex               | extracts both drawn cells, capacitance only, into build/extracted      |
-| make model, datasheet  | not built yet, each stops with a message; signoff/pending lists them  |
+| make model             | the model bench at every corner, then the model's records in doc/model.md |
+| make datasheet         | doc/datasheet.md from the latest sign-off runs in build/signoff        |
+| make register-netlist  | renews netlist/trim_register.spice from the flow's synthesis          |
 
 `.ci/run` installs what it uses, runs `make check` and fails on SIGNOFF FAIL or ERROR.
 
 ## 4. Verification
 
-The benches are plain ngspice decks in bench/ and commands in trim/. `make check` runs the pytest cases and then four sign-off configurations, the filter's last so that its verdict is the last line. The table below lists them.
+The benches are plain ngspice decks in bench/ and commands in trim/, model/, rtl/ and flow/. `make check` runs the pytest cases and then four sign-off configurations, the filter's last so that its verdict is the last line. The table below lists them.
 
 | Configuration            | Judges                                                                 |
 |--------------------------|------------------------------------------------------------------------|
 | signoff/cf.toml          | the drawn current follower: DRC, LVS, extraction, pm_follower, a planted layout fault |
 | signoff/ddcc.toml        | the drawn DDCC: DRC, LVS, extraction, pm_x                             |
 | signoff/crossings.toml   | the filter at the two passive crossings, on rows of the project's own  |
-| signoff/garlowpass.toml  | the filter at the three locked corners, the stretch rows and a planted circuit fault |
+| signoff/garlowpass.toml  | the filter at the three locked corners, the stretch rows, the model, the register's logic and flow, and three planted faults |
 
 The block benches (ddcc, cf, midrail, bias, trimarray) and the review benches (sweep, codestep) carry no locked row, and `make typ` and `make corners` run them. signoff/pending lists every row not met, every block budget missed and every part not built.
 
