@@ -41,18 +41,8 @@ mc: netlist layout
 netlist/trimarray.spice: netlist/trimarray.py
 	$(PYTHON) netlist/trimarray.py > $@
 
-# Register logic, co-simulated in the whole filter's transients. vlnggen names
-# its library after a source ending in .v, and these end in .sv.
-COSIM_SOURCES := rtl/trim_register_cosim.sv rtl/trim_register.sv
-
-build/rtl/trim_register_cosim.so: $(COSIM_SOURCES)
-	@rm -rf build/rtl/verilator && mkdir -p build/rtl/verilator
-	cd build/rtl/verilator && ngspice vlnggen $(addprefix $(CURDIR)/,$(COSIM_SOURCES)) > vlnggen.log 2>&1
-	@test -f build/rtl/verilator/.so || { echo "make: vlnggen built no library; see build/rtl/verilator/vlnggen.log" >&2; exit 1; }
-	mv build/rtl/verilator/.so $@
-
-# Register as the stock flow's standard cells. signoff compares the committed
-# netlist with this one, and make register-netlist renews it.
+# Register as the stock flow's gates. signoff compares the committed netlist
+# with this one, and make register-netlist renews it.
 build/netlist/trim_register.spice: rtl/trim_register.sv flow/config.mk flow/constraint.sdc netlist/trim_register.py
 	@mkdir -p $(@D)
 	$(PYTHON) netlist/trim_register.py "$$($(PYTHON) flow/bench.py --synthesis-only build/synthesis)" > $@.new
@@ -61,7 +51,7 @@ build/netlist/trim_register.spice: rtl/trim_register.sv flow/config.mk flow/cons
 register-netlist: build/netlist/trim_register.spice
 	cp $< netlist/trim_register.spice
 
-netlist: netlist/trimarray.spice build/rtl/trim_register_cosim.so build/netlist/trim_register.spice
+netlist: netlist/trimarray.spice build/netlist/trim_register.spice
 
 # ------------------------------------------------------------------------------
 # Layout

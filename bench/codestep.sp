@@ -18,7 +18,7 @@
 * bit of a code
 .func codebit(value, bit) {floor(value/pow(2, bit)) - 2*floor(value/pow(2, bit + 1))}
 
-Xdut     iin iout vmid iref rst_n sclk sdi le sdo stored4 stored3 stored2 stored1 stored0 vdd 0 garlowpass_cosim
+Xdut     iin iout vmid iref rst_n sclk sdi le sdo stored4 stored3 stored2 stored1 stored0 vdd 0 garlowpass
 
 * no signal source
 

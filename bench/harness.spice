@@ -16,12 +16,6 @@
 .param bit0 = {code           - 2*floor(code/2)}
 
 * ------------------------------------------------------------------------------
-* Register logic
-* ------------------------------------------------------------------------------
-
-.model trim_register_logic d_cosim simulation="$ROOT/build/rtl/trim_register_cosim.so"
-
-* ------------------------------------------------------------------------------
 * Supply and reference current
 * ------------------------------------------------------------------------------
 

@@ -11,7 +11,7 @@
 .param ramp = 2u
 .param hold_reset = 0
 
-Xdut     iin iout vmid iref rst_n sclk sdi le sdo stored4 stored3 stored2 stored1 stored0 vdd 0 garlowpass_cosim
+Xdut     iin iout vmid iref rst_n sclk sdi le sdo stored4 stored3 stored2 stored1 stored0 vdd 0 garlowpass
 
 * No signal: the input rests at vmid through the source impedance
 

@@ -12,7 +12,7 @@
 .param ramp = 0
 .param hold_reset = 0
 
-Xdut     iin iout vmid iref rst_n sclk sdi le sdo stored4 stored3 stored2 stored1 stored0 vdd 0 garlowpass_cosim
+Xdut     iin iout vmid iref rst_n sclk sdi le sdo stored4 stored3 stored2 stored1 stored0 vdd 0 garlowpass
 
 Isignal  vmid iin  sin(0 20u 1meg)
 

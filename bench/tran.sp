@@ -11,7 +11,7 @@
 .param ramp = 2u
 .param hold_reset = 0
 
-Xdut     iin iout vmid iref rst_n sclk sdi le sdo stored4 stored3 stored2 stored1 stored0 vdd 0 garlowpass_cosim
+Xdut     iin iout vmid iref rst_n sclk sdi le sdo stored4 stored3 stored2 stored1 stored0 vdd 0 garlowpass
 .param amplitude = 20u
 
 * The supply ramps over the first 2 us with the 1 MHz tone already applied,
@@ -21,9 +21,9 @@ Bsignal  vmid iin  I = time < 10u ? amplitude*sin(2*pi*1e6*time) : amplitude*sin
 
 .control
 set num_threads=1
-save v(iout) v(vmid) v(vdd) v(xdut.t4) v(xdut.t3) v(xdut.t2) v(xdut.t1) v(xdut.t0)
+save v(iout) v(vmid) v(vdd) v(xdut.xcore.t4) v(xdut.xcore.t3) v(xdut.xcore.t2) v(xdut.xcore.t1) v(xdut.xcore.t0)
 tran 2n 14u 0 2n
-linearize v(iout) v(vmid) v(vdd) v(xdut.t4) v(xdut.t3) v(xdut.t2) v(xdut.t1) v(xdut.t0)
+linearize v(iout) v(vmid) v(vdd) v(xdut.xcore.t4) v(xdut.xcore.t3) v(xdut.xcore.t2) v(xdut.xcore.t1) v(xdut.xcore.t0)
 let current = (v(iout) - v(vmid))/1k
 
 * Amplitude by correlation over whole periods
@@ -41,9 +41,9 @@ let amp_stop = sqrt(cos_stop^2 + sin_stop^2)
 
 * Code in force after the supply ramp and the reset, read at the strings
 let half = v(vdd)[2500]/2
-let loaded = 16*(v(xdut.t4)[2500] gt half) + 8*(v(xdut.t3)[2500] gt half)
-let loaded = loaded + 4*(v(xdut.t2)[2500] gt half) + 2*(v(xdut.t1)[2500] gt half)
-let loaded = loaded + (v(xdut.t0)[2500] gt half)
+let loaded = 16*(v(xdut.xcore.t4)[2500] gt half) + 8*(v(xdut.xcore.t3)[2500] gt half)
+let loaded = loaded + 4*(v(xdut.xcore.t2)[2500] gt half) + 2*(v(xdut.xcore.t1)[2500] gt half)
+let loaded = loaded + (v(xdut.xcore.t0)[2500] gt half)
 
 let pass_db = 20*log10(amp_pass/20u)
 let selectivity = 20*log10(amp_pass/amp_stop)

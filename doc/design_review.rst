@@ -140,12 +140,16 @@ with the shortest run that shows it.
      - The trim register is volatile and resets to code 13, so a trimmed die
        loses its corner at every power-up.
      - Serious
-     - Not built yet. The register must load at reset from five code inputs
-       tied to the die's fuses or stored code, or the host must store and
-       reload the code after every reset. The register's logic bench must
-       hold a case that resets with a non-nominal stored code.
-     - The trim register, its flow and its logic bench stand in
-       signoff/pending with this rule.
+     - The register (rtl/trim_register.sv) takes the code on five
+       stored-code inputs, tied to the die's fuses, at every reset and
+       power-up, and the strings follow them for as long as rst_n is low.
+       A code written through the serial port holds until the next reset.
+     - The logic_bench row, whose bench resets with stored codes 0, 6, 13,
+       25 and 31 and compares the model's tone ratio with the same code
+       written through the port, the Icarus reset test over all 32 stored
+       codes (logic_reset, and its wrong codes in logic.failures), the tran
+       bench's loaded_code after the supply ramp, and the planted fault
+       trim_register_reversed_stored.
    * - S2
      - THD was taken at code 13, which trimmed corner dies do not use.
      - Serious

@@ -20,9 +20,9 @@ DOCUMENT     = spice.ROOT / "doc" / "model.md"
 CODE_PLOT    = spice.ROOT / "doc" / "model_code.png"
 HELD_PLOT    = spice.ROOT / "doc" / "model_held.png"
 KIT          = "sky130A"
-TEMPERATURES = [0.0, 17.0, 34.0, 51.0, 68.0, 85.0]
-SUPPLIES     = [1.62, 1.80, 1.98]
-WORKERS      = 2          # ngspice runs at once, one core each
+TEMPERATURES = [0.0, 8.5, 17.0, 25.5, 34.0, 42.5, 51.0, 59.5, 68.0, 76.5, 85.0]
+SUPPLIES     = [1.62, 1.71, 1.80, 1.89, 1.98]
+WORKERS      = 2          # ngspice runs at once by default, one core each
 TARGET_MHZ   = 4.0
 
 
@@ -65,7 +65,7 @@ def held_point(corner, binary, code, temp, vdd):
         return None, str(error)
 
 
-def run_records(corners):
+def run_records(corners, workers=WORKERS):
     binary = simulate.build(FOLDER / "verilator")
     records = {}
     for corner in corners:
@@ -80,9 +80,9 @@ def run_records(corners):
         code = records[name]["code"]
         print(f"model record {name}: model trim chose code {code}", flush=True)
 
-        # held corner over the grid, two ngspice runs at a time
+        # held corner over the grid
         points = [(temp, vdd) for temp in TEMPERATURES for vdd in SUPPLIES]
-        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        with ThreadPoolExecutor(max_workers=workers) as pool:
             results = list(pool.map(lambda point: held_point(corner, binary, code, *point), points))
         records[name]["held"] = dict(zip(points, results))
         failed = sum(1 for value, _ in results if value is None)
@@ -192,8 +192,10 @@ def document(records, corners):
             continue
         values = [value for value, _ in held.values() if value is not None]
         if values:
+            outside = sum(1 for value in values if not TARGET_MHZ * 0.9 <= value <= TARGET_MHZ * 1.1)
             lines += [f"At code {record['code']} the held corner runs from {min(values):.3f} MHz to "
-                      f"{max(values):.3f} MHz over the points that ran.", ""]
+                      f"{max(values):.3f} MHz over the {len(values)} points that ran, and {outside} of them lie "
+                      f"outside 3.6 MHz to 4.4 MHz.", ""]
         lines += ["| Temperature (°C) | " + " | ".join(f"{vdd:.2f} V" for vdd in SUPPLIES) + " |",
                   "|------------------|" + "|".join("--------" for _ in SUPPLIES) + "|"]
         for temp in TEMPERATURES:
@@ -218,10 +220,11 @@ def document(records, corners):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m model.records", description="Model records of every corner")
-    parser.parse_args(arguments)
+    parser.add_argument("--workers", type=int, default=WORKERS, help="ngspice runs at once")
+    options = parser.parse_args(arguments)
     try:
         corners = tester.read_corners()
-        records = run_records(corners)
+        records = run_records(corners, max(1, options.workers))
     except TrimError as error:
         print(f"Error: model records: {error}", file=sys.stderr)
         return 1

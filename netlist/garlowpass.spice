@@ -100,9 +100,6 @@ Cw_iout  iout vss 30f
 
 .subckt garlowpass_core iin iout vmid iref rst_n sclk sdi le sdo
 + stored4 stored3 stored2 stored1 stored0 vdd vss x1 xs1 x2 xs2 n3 xs3 fb
-
-* The filter comes first in both views of the macro, so a mismatch run draws
-* the same values for its devices whichever view of the register follows.
 Xfilter   iin iout vmid iref t4 t3 t2 t1 t0 vdd vss x1 xs1 x2 xs2 n3 xs3 fb garlowpass_filter
 Xregister rst_n sclk sdi le sdo stored4 stored3 stored2 stored1 stored0
 +         t4 t3 t2 t1 t0 vdd vss trim_register
@@ -125,18 +122,3 @@ Xcore iin iout vmid iref rst_n sclk sdi le sdo stored4 stored3 stored2 stored1 s
 +     x1 x1 x2 x2 n3 n3 vmid garlowpass_core
 .ends garlowpass
 
-* ------------------------------------------------------------------------------
-* Macro with the register co-simulated, for transients
-* ------------------------------------------------------------------------------
-
-.subckt garlowpass_cosim iin iout vmid iref rst_n sclk sdi le sdo
-+ stored4 stored3 stored2 stored1 stored0 vdd vss
-Xfilter   iin iout vmid iref t4 t3 t2 t1 t0 vdd vss x1 x1 x2 x2 n3 n3 vmid garlowpass_filter
-Xregister rst_n sclk sdi le sdo stored4 stored3 stored2 stored1 stored0
-+         t4 t3 t2 t1 t0 vdd vss trim_register_cosim
-Cw_t4    t4   vss 10f
-Cw_t3    t3   vss 10f
-Cw_t2    t2   vss 10f
-Cw_t1    t1   vss 10f
-Cw_t0    t0   vss 10f
-.ends garlowpass_cosim

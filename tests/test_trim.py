@@ -232,8 +232,7 @@ def test_rc_trim_through_ngspice(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text("\n".join(spice.kit_lines(pdk_root, "sky130A", "tt")) + "\n" + (CASES / "rc_header.spice").read_text())
     cells = tmp_path / "cells.spice"
-    registers = [spice.ROOT / "netlist" / f"{name}.spice" for name in ("trim_register", "trim_register_cosim")]
-    cells.write_text((CASES / "rc_cells.spice").read_text() + "".join(path.read_text() for path in registers) +
+    cells.write_text((CASES / "rc_cells.spice").read_text() + (spice.ROOT / "netlist" / "trim_register.spice").read_text() +
                      f".include {pdk_root}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice\n")
     circuit = spice.Circuit(header, cells, CASES / "rc_plant.spice")
     figures = bench.trim_and_measure(circuit, tmp_path, spice.own_environment(tmp_path))

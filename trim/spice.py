@@ -64,25 +64,14 @@ def deck(title, circuit, code, trim_condition, stimulus, analysis, stored=None):
     # overrides both after it; the last definition is the one ngspice keeps.
     if trim_condition:
         lines += [f".temp {TRIM_TEMP}", f".param vdd={TRIM_VDD}"]
-    lines += [f'.include "{circuit.netlist}"', f'.include "{circuit.top}"', ""]
+    lines += [f'.include "{circuit.netlist}"', f'.include "{circuit.top}"', f'.include "{circuit.harness}"', ""]
 
-    # The harness names the compiled register under $ROOT, which only signoff
-    # replaces in its own decks, so it is typed in here with the root filled in.
-    try:
-        harness = Path(circuit.harness).read_text()
-    except OSError as error:
-        raise TrimError(f"cannot read the harness {circuit.harness}: {error}") from None
-    lines += [re.sub(r"\$ROOT\b|\$\{ROOT\}", str(ROOT), harness), ""]
-
-    # Either the code is stored and held by a reset, about an operating point
-    # where the register is simulated as its standard cells, or the tester
-    # writes it through the serial port into blank fuses during a transient,
-    # where the register's logic is co-simulated.
+    # Either the code is stored and held by a reset, about an operating point,
+    # or the tester writes it through the serial port into blank fuses.
     written = stored is None
     lines += [f".param code = {0 if written else stored}", ".param ramp = 0",
               f".param hold_reset = {0 if written else 1}", "",
-              "Xdut  iin iout vmid iref rst_n sclk sdi le sdo stored4 stored3 stored2 stored1 stored0 vdd 0 "
-              f"garlowpass{'_cosim' if written else ''}",
+              "Xdut  iin iout vmid iref rst_n sclk sdi le sdo stored4 stored3 stored2 stored1 stored0 vdd 0 garlowpass",
               ""]
     lines += serial_write(code) if written else [f'.include "{IDLE}"']
     lines += ["", *stimulus, ""]

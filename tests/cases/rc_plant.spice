@@ -35,7 +35,7 @@ Rbit0    c0    vmid  r = {v(t0) > vdd/2 ? 1m : 1e12}
 .ends rc_filter
 
 * ------------------------------------------------------------------------------
-* Plant behind the filter's own trim register, in both of its views
+* Plant behind the filter's own trim register
 * ------------------------------------------------------------------------------
 
 .subckt garlowpass iin iout vmid iref rst_n sclk sdi le sdo stored4 stored3 stored2 stored1 stored0 vdd vss
@@ -43,7 +43,3 @@ Xregister rst_n sclk sdi le sdo stored4 stored3 stored2 stored1 stored0 t4 t3 t2
 Xplant    iin iout vmid iref t4 t3 t2 t1 t0 vdd vss rc_filter
 .ends garlowpass
 
-.subckt garlowpass_cosim iin iout vmid iref rst_n sclk sdi le sdo stored4 stored3 stored2 stored1 stored0 vdd vss
-Xregister rst_n sclk sdi le sdo stored4 stored3 stored2 stored1 stored0 t4 t3 t2 t1 t0 vdd vss trim_register_cosim
-Xplant    iin iout vmid iref t4 t3 t2 t1 t0 vdd vss rc_filter
-.ends garlowpass_cosim

@@ -22,7 +22,7 @@ The ladder runs from the Norton input through the two simulated inductors into a
             midrail buffer ---> vmid o
 ```
 
-The cells are listed below. Each is a hand-written SPICE subcircuit in netlist/, except trimarray.spice, which netlist/trimarray.py types out, and trim_register.spice, which netlist/trim_register.py types out from the stock flow's synthesis of rtl/trim_register.sv. The DDCC and the current follower are drawn in layout/ and simulated in the filter from their extracted layouts.
+The cells are listed below. Each is a hand-written SPICE subcircuit in netlist/, except trimarray.spice, which netlist/trimarray.py types out, and trim_register.spice, which netlist/trim_register.py types out from the stock flow's synthesis of rtl/trim_register.sv, each standard cell as an XSPICE gate of its Liberty function. The DDCC and the current follower are drawn in layout/ and simulated in the filter from their extracted layouts.
 
 | Cell       | Ports                                          | Function                                               |
 |------------|------------------------------------------------|--------------------------------------------------------|
@@ -31,8 +31,7 @@ The cells are listed below. Each is a hand-written SPICE subcircuit in netlist/,
 | midrail    | vmid fb ib vdd vss                             | res_high_po divider and unity buffer                   |
 | bias       | iref ib_ddcc1 ib_ddcc2 ib_cf ib_mid vdd vss    | 10 µA mirrors from the reference current               |
 | trimarray  | n1 x1 m1 n2 x2 m2 t4 t3 t2 t1 t0 vdd vss        | four trimmed res_high_po strings and gate drivers      |
-| trim_register | rst_n sclk sdi le sdo stored4 … stored0 t4 … t0 vdd vss | trim register as the kit's standard cells              |
-| trim_register_cosim | same as trim_register                  | the same register's logic co-simulated through d_cosim, for transients |
+| trim_register | rst_n sclk sdi le sdo stored4 … stored0 t4 … t0 vdd vss | trim register, the flow's gates as XSPICE gates, with the kit's output buffers |
 | garlowpass | iin iout vmid iref rst_n sclk sdi le sdo stored4 … stored0 vdd vss | top cell: filter, register, ladder capacitors and a 2 pF shunt at n3 |
 
 The macro's pins are listed below.
@@ -60,7 +59,7 @@ After a reset or a power-up, and for as long as rst_n is low, the trim strings t
 | 1           | code              | the code is written and drives the strings            | 1, code                   |
 | 0           | any               | nothing is written                                    | written flag, code in force |
 
-The register is rtl/trim_register.sv. flow/ takes it through the stock OpenROAD flow on sky130hd (flow/config.mk, flow/constraint.sdc, flow/bench.py) with a 50 ns sclk period, the slow and fast corners and a 5 % derate. Inside the filter's benches, analyses about an operating point (ac, noise, dc) simulate its standard-cell netlist. Transients co-simulate its logic in Verilator through d_cosim (rtl/trim_register_cosim.sv), because the standard cells take half as much time again in every whole-filter transient and Icarus under d_cosim stopped on a time reversal when ngspice rejected a step.
+The register is rtl/trim_register.sv. flow/ takes it through the stock OpenROAD flow on sky130hd (flow/config.mk, flow/constraint.sdc, flow/bench.py) with a 50 ns sclk period, the slow and fast corners and a 5 % derate. Inside the filter's benches the register is the flow's synthesised netlist, each standard cell an event-driven XSPICE gate of its Liberty function, driving the strings through the kit's buffers. The cells as transistors took three and a half times as long in every ac and dc run of the filter, and Icarus under d_cosim gave no output at an operating point and stopped on a time reversal (design failures, notes 39 to 43).
 
 ## 2. Results
 
@@ -137,7 +136,7 @@ The DDCC and the current follower are drawn by short Magic Tcl scripts from the 
 
 ## 3. Getting started
 
-The project needs the sky130A kit under $PDK_ROOT, OpenROAD-flow-scripts under $FLOW_HOME, ngspice with its d_cosim model and vlnggen script, Magic, Yosys, OpenROAD, Icarus Verilog, Verilator, Python 3 with numpy, pytest and matplotlib, and the sign-off command `signoff`. Two commands set it to work:
+The project needs the sky130A kit under $PDK_ROOT, OpenROAD-flow-scripts under $FLOW_HOME, ngspice with its XSPICE digital models, Magic, Yosys, OpenROAD, Icarus Verilog, Verilator, Python 3 with numpy, pytest and matplotlib, and the sign-off command `signoff`. Two commands set it to work:
 
 ```
 make typ      # the whole filter at typical: every bench at tt

@@ -154,3 +154,35 @@ In the mismatch run of the stretch row, sample 8 at tt stopped the tester's trim
 ## 38. Flicker noise of the folded-cascode mirror
 
 The stretch noise row read 281 nA to 385 nA with the three-stage DDCC, against 42 nA to 55 nA for the first cut. A .noise run of the noise bench at tt with a summary for each device read 342 nA at the output, of which 311 nA came from the first DDCC, 125 nA from the second and 31 nA from the current follower. In each DDCC the eight fingers of the folded cascode's NMOS mirror (mirror_in and mirror_out, 8 µm by 0.5 µm at 34 µA) gave most of it, mainly flicker noise, since the degenerated pairs give little gain ahead of the mirror. The mirror was kept short for its pole. A longer mirror, whose flicker current noise falls as the square of its length at a fixed current, is the fix to try, and it has not been tried yet.
+
+## 39. Unknown state on every register input edge
+
+The first co-simulation bridged the register's inputs with an undefined band between 30 % and 70 % of the supply. Every sclk edge then passed 0, unknown and 1 to the logic in Icarus, which took the step into unknown as a rising edge of its own, so each edge shifted the frame twice. The input bridge now has one threshold at half the supply.
+
+## 40. Reset held low from time zero
+
+A reset held low from the start of a transient gave the register in Icarus no falling edge, so its flops stayed unknown after the release, and the strings read code 0 after power-up. The harness now lets rst_n rise with the supply and pulses it low for 100 ns once the supply is up, as a supervisor does. The register also drives the strings with the stored code for as long as rst_n is low, which holds the code about an operating point.
+
+## 41. No register output at an operating point
+
+Icarus under d_cosim gives no output at an operating point, so every ac deck sat at code 0. The trim decks' test plant read a trimmed corner of 6.68 MHz where 4.04 MHz was due.
+
+## 42. Time reversal in the Icarus co-simulation
+
+The power bench stopped at 1.0 µs of its supply ramp with "time reversal in Icarus Shim VPI": ngspice rejected a step after an input edge and called the logic at an earlier time.
+
+## 43. Standard cells as transistors in every ac run
+
+The register's synthesised netlist as the kit's transistors took 18 s against 5 s for one ac deck of the trim bench at tt, and 26 s against 8 s for its dc deck, and the clean-clone CI took 37.6 minutes. The same netlist now runs as event-driven XSPICE gates, each standard cell a lookup table of its Liberty function and each flip-flop an XSPICE flip-flop with its clear, typed out by netlist/trim_register.py. These gates hold at an operating point, take the rejected steps of a transient, and cost no more than the filter. Only the output buffers stay transistors. An earlier attempt of this cut, with the filter's transients on a Verilator co-simulation and its ac runs on the transistors, drew different mismatch for the filter in the two kinds of deck, since each device draws in netlist order, and sample 1 then read 4.668 MHz after a trim to code 10. The filter stays first in the macro's netlist.
+
+## 44. Switch element in the test plant
+
+The trim decks' RC test plant first closed its code capacitors with ngspice's switch element, which read open in an ac analysis whatever its control voltage. Each bit now closes through a resistor whose value follows its code line.
+
+## 45. Model defaults off the nominal code
+
+The logic bench's trim chose code 11 on the model's default parameters, which held ideal blocks but the capacitors fitted to the drawn blocks. Ideal blocks with those capacitors put the corner near 3.8 MHz at code 13. The defaults are now the ideal-element ladder synthesised for 4.0 MHz, and the bench's trim chooses code 13. The model bench gives every capacitor as built.
+
+## 46. String capacitance missing from the model
+
+The model's first cut at tt read 3.955 MHz at code 13 against 4.014 MHz on transistors (−1.47 %), and 52.1 dB at 16 MHz against 43.4 dB. Each SFI's strings load its nodes n, x and m, and the capacitance at x (113 fF at code 13) is copied to zn. The model bench now characterises each SFI's string capacitance as a three-by-three matrix at code 13, and the error fell to 0.14 % at tt. The matrix is taken at code 13 for every code, and its x entry runs from 165 fF at code 0 to 53 fF at code 31, which likely explains the larger error at slow_cold (code 6).
