@@ -92,7 +92,18 @@ signoff: netlist layout
 	  test "$$(cat build/logs/signoff_$$run.status)" = 0 || status=1; \
 	done; exit $$status
 
-check: test signoff
+# The pytest cases run beside the configurations and print first.
+check: netlist layout
+	@mkdir -p build/logs
+	@( $(PYTHON) -m pytest -q tests > build/logs/test.log 2>&1; echo $$? > build/logs/test.status ) & \
+	for run in $(SIGNOFF_RUNS); do \
+	  ( signoff run signoff/$$run.toml > build/logs/signoff_$$run.log 2>&1; \
+	    echo $$? > build/logs/signoff_$$run.status ) & \
+	done; wait
+	@status=0; for run in test $(addprefix signoff_,$(SIGNOFF_RUNS)); do \
+	  cat build/logs/$$run.log; \
+	  test "$$(cat build/logs/$$run.status)" = 0 || status=1; \
+	done; exit $$status
 
 # ------------------------------------------------------------------------------
 # Model and datasheet

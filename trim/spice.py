@@ -37,6 +37,11 @@ SERIAL_START  = 150e-9    # first edge, after the harness's reset pulse
 EDGE          = 1e-9
 
 TRAN_COLUMNS = ("time", "v(iout)", "v(vmid)", "v(vdd)", "v(sdo)")
+
+# The tone pair runs at ten times the sign-off configuration's reltol. At codes
+# 6, 7, 13, 14, 23 and 24 of the three corners its ratio moved by 0.0011 dB at
+# most, and each transient took 17 % less time.
+TONE_OPTIONS = "reltol=1e-3"
 INIT_LINES   = ["set num_threads=1", "set ng_nomodcheck", "set ngbehavior=hsa"]
 
 # Lines of an ngspice log that void its results
@@ -57,8 +62,10 @@ class Circuit:
 # Decks
 # ------------------------------------------------------------------------------
 
-def deck(title, circuit, code, trim_condition, stimulus, analysis, stored=None):
+def deck(title, circuit, code, trim_condition, stimulus, analysis, stored=None, options=""):
     lines = [f"* {title}", f'.include "{circuit.header}"']
+    if options:
+        lines.append(f".option {options}")
 
     # The header carries the run's own .temp and vdd, so the trim condition
     # overrides both after it; the last definition is the one ngspice keeps.
@@ -131,7 +138,8 @@ def tone_deck(circuit, code, waveform):
                 f"tran {TRAN_STEP:g} {TRAN_STOP:g} 0 {TRAN_STEP:g}",
                 f"linearize {vectors}",
                 f"wrdata {waveform} {vectors}"]
-    return deck(f"garlowpass trim, tone pair at code {code}", circuit, code, True, stimulus, analysis)
+    return deck(f"garlowpass trim, tone pair at code {code}", circuit, code, True, stimulus, analysis,
+                options=TONE_OPTIONS)
 
 
 def ac_deck(circuit, code, trim_condition, waveform):

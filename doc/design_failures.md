@@ -186,3 +186,7 @@ The logic bench's trim chose code 11 on the model's default parameters, which he
 ## 46. String capacitance missing from the model
 
 The model's first cut at tt read 3.955 MHz at code 13 against 4.014 MHz on transistors (−1.47 %), and 52.1 dB at 16 MHz against 43.4 dB. Each SFI's strings load its nodes n, x and m, and the capacitance at x (113 fF at code 13) is copied to zn. The model bench now characterises each SFI's string capacitance as a three-by-three matrix at code 13, and the error fell to 0.14 % at tt. The matrix is taken at code 13 for every code, and its x entry runs from 165 fF at code 0 to 53 fF at code 31, which likely explains the larger error at slow_cold (code 6).
+
+## 47. Clean-clone CI over 30 minutes
+
+With the model bench's three trims, the register's flow and logic benches, and the tone pairs 0.5 µs longer for the serial write, the clean-clone CI took 33.0 minutes (235.7 minutes of CPU) after the register's gates moved to XSPICE. The tone pairs now run at reltol 1e-3, a tenth of the sign-off configuration's tolerance: at codes 6, 7, 13, 14, 23 and 24 of the three corners the ratio moved by 0.0011 dB at most, and each transient took 17 % less time. The pytest cases now run beside the sign-off configurations.
