@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 from trim import bench, search
 
@@ -45,16 +46,23 @@ def parameter_figures(parameters, code):
 # Model trim, transistor trim, and the corner at the transistors' code
 # ------------------------------------------------------------------------------
 
+def model_side(circuit, folder, environment):
+    return characterise.characterise(circuit, folder, environment), simulate.build(folder / "verilator")
+
+
 def model_against_transistors(circuit, folder, environment):
-    parameters = characterise.characterise(circuit, folder, environment)
-    binary = simulate.build(folder / "verilator")
+
+    # The model's characterisation and build run beside the transistor trim.
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        model = pool.submit(model_side, circuit, folder, environment)
+        transistors = pool.submit(bench.trim_and_measure, circuit, folder, environment, held=False)
+        (parameters, binary), transistors = model.result(), transistors.result()
 
     # tester trim on the model
     model_trim = search.search(lambda code: simulate.tone_ratio(binary, parameters, folder, code))
     print(f"model  chose code {model_trim.code} at {model_trim.ratio_db:+.3f} dB", flush=True)
 
-    # tester trim on the transistors, then the model at their code
-    transistors = bench.trim_and_measure(circuit, folder, environment, held=False)
+    # the model at the transistors' code
     code = transistors["code"]
     f0_model = simulate.corner_mhz(binary, parameters, folder, code)
     f0_transistors = transistors["f0_trim_mhz"]

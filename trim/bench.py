@@ -4,6 +4,7 @@
 
 import os
 import resource
+from concurrent.futures import ThreadPoolExecutor
 import sys
 import time
 from pathlib import Path
@@ -83,17 +84,25 @@ def trim_and_measure(circuit, folder, environment, held=True):
 
     # tester trim at the trim condition
     start = cpu_seconds()
-    trim = search.search(lambda code: tone_ratio(circuit, folder, code, environment))
+    trim = search.search(lambda code: tone_ratio(circuit, folder, code, environment), workers=2)
     seconds = cpu_seconds() - start
     print(f"trim  chose code {trim.code} at {trim.ratio_db:+.3f} dB against {search.TARGET_DB} dB "
           f"after {len(trim.steps)} transients in {seconds:.1f} s of one core", flush=True)
 
-    # response at the trim condition, then at the run's own
-    trimmed = response(circuit, folder, trim.code, True, environment)
-    untrimmed = response(circuit, folder, search.RESET_CODE, True, environment)
+    # Responses at the trim condition and at the run's own, and the offset,
+    # run at once. The untrimmed response is the trimmed one at code 13.
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        jobs = {"trimmed": pool.submit(response, circuit, folder, trim.code, True, environment)}
+        jobs["untrimmed"] = (jobs["trimmed"] if trim.code == search.RESET_CODE else
+                             pool.submit(response, circuit, folder, search.RESET_CODE, True, environment))
+        if held:
+            jobs["run"] = pool.submit(response, circuit, folder, trim.code, False, environment)
+            jobs["offset"] = pool.submit(offset_current, circuit, folder, trim.code, environment)
+        results = {name: job.result() for name, job in jobs.items()}
+    trimmed, untrimmed = results["trimmed"], results["untrimmed"]
     figures = {"code": trim.code, "f0_trim_mhz": trimmed["f0_mhz"]}
     if held:
-        run = response(circuit, folder, trim.code, False, environment)
+        run = results["run"]
 
         # A die may leave the trim up to the worst residual off target, so the
         # held corner is the measured drift applied to that die, on the side
@@ -102,7 +111,7 @@ def trim_and_measure(circuit, folder, environment, held=True):
         worst = TARGET_MHZ * drift * (1 + WORST_RESIDUAL if drift >= 1 else 1 - WORST_RESIDUAL)
         figures |= {"f0_mhz": worst, "f0_run_mhz": run["f0_mhz"], "drift_pct": (drift - 1) * 100,
                     "ripple_db": run["ripple_db"], "atten_16m_db": run["atten_16m_db"],
-                    "offset_na": offset_current(circuit, folder, trim.code, environment) * 1e9}
+                    "offset_na": results["offset"] * 1e9}
     else:
         figures |= {"ripple_db": trimmed["ripple_db"], "atten_16m_db": trimmed["atten_16m_db"]}
     figures |= {f"f0_code{search.RESET_CODE}_mhz": untrimmed["f0_mhz"], "trim_seconds": seconds}

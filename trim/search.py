@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import math
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 
 from . import TrimError
@@ -23,22 +24,28 @@ class Trim:
     steps:    list = field(default_factory=list)     # (code, ratio_db) as measured
 
 
-def search(ratio_at, target_db=TARGET_DB, lowest=LOWEST_CODE, highest=HIGHEST_CODE):
+def search(ratio_at, target_db=TARGET_DB, lowest=LOWEST_CODE, highest=HIGHEST_CODE, workers=1):
     steps = []
 
-    def measure(code):
+    def reading(code):
         ratio = float(ratio_at(code))
         if not math.isfinite(ratio):
             raise TrimError(f"code {code} gave a tone ratio of {ratio}")
-        steps.append((code, ratio))
         return ratio
+
+    def measure(code):
+        steps.append((code, reading(code)))
+        return steps[-1][1]
 
     # ends of the range
     # A higher code makes the resistors larger and lowers the corner, so the
     # ratio must stand above the target at the lowest code and at or below it
     # at the highest. Anything else fails here rather than ending on an end code.
+    # The two ends do not depend on each other, so they may run at once.
     low, high = lowest, highest
-    ratio_low, ratio_high = measure(low), measure(high)
+    with ThreadPoolExecutor(max_workers=max(1, min(workers, 2))) as pool:
+        ratio_low, ratio_high = pool.map(reading, (low, high))
+    steps += [(low, ratio_low), (high, ratio_high)]
     if not ratio_low > target_db >= ratio_high:
         if ratio_low < ratio_high:
             reason = "the ratio rises with the code, the reverse of the trim law"
