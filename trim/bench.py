@@ -4,7 +4,6 @@
 
 import os
 import resource
-from concurrent.futures import ThreadPoolExecutor
 import sys
 import time
 from pathlib import Path
@@ -84,22 +83,19 @@ def trim_and_measure(circuit, folder, environment, held=True):
 
     # tester trim at the trim condition
     start = cpu_seconds()
-    trim = search.search(lambda code: tone_ratio(circuit, folder, code, environment), workers=2)
+    trim = search.search(lambda code: tone_ratio(circuit, folder, code, environment))
     seconds = cpu_seconds() - start
     print(f"trim  chose code {trim.code} at {trim.ratio_db:+.3f} dB against {search.TARGET_DB} dB "
           f"after {len(trim.steps)} transients in {seconds:.1f} s of one core", flush=True)
 
-    # Responses at the trim condition and at the run's own, and the offset,
-    # run at once. The untrimmed response is the trimmed one at code 13.
-    with ThreadPoolExecutor(max_workers=4) as pool:
-        jobs = {"trimmed": pool.submit(response, circuit, folder, trim.code, True, environment)}
-        jobs["untrimmed"] = (jobs["trimmed"] if trim.code == search.RESET_CODE else
-                             pool.submit(response, circuit, folder, search.RESET_CODE, True, environment))
-        if held:
-            jobs["run"] = pool.submit(response, circuit, folder, trim.code, False, environment)
-            jobs["offset"] = pool.submit(offset_current, circuit, folder, trim.code, environment)
-        results = {name: job.result() for name, job in jobs.items()}
-    trimmed, untrimmed = results["trimmed"], results["untrimmed"]
+    # response at the trim condition, then at the run's own
+    trimmed = response(circuit, folder, trim.code, True, environment)
+    untrimmed = trimmed if trim.code == search.RESET_CODE else response(circuit, folder, search.RESET_CODE, True,
+                                                                         environment)
+    results = {}
+    if held:
+        results = {"run": response(circuit, folder, trim.code, False, environment),
+                   "offset": offset_current(circuit, folder, trim.code, environment)}
     figures = {"code": trim.code, "f0_trim_mhz": trimmed["f0_mhz"]}
     if held:
         run = results["run"]

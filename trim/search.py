@@ -3,7 +3,6 @@
 # ------------------------------------------------------------------------------
 
 import math
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 
 from . import TrimError
@@ -24,7 +23,7 @@ class Trim:
     steps:    list = field(default_factory=list)     # (code, ratio_db) as measured
 
 
-def search(ratio_at, target_db=TARGET_DB, lowest=LOWEST_CODE, highest=HIGHEST_CODE, workers=1):
+def search(ratio_at, target_db=TARGET_DB, lowest=LOWEST_CODE, highest=HIGHEST_CODE):
     steps = []
 
     def reading(code):
@@ -41,11 +40,8 @@ def search(ratio_at, target_db=TARGET_DB, lowest=LOWEST_CODE, highest=HIGHEST_CO
     # A higher code makes the resistors larger and lowers the corner, so the
     # ratio must stand above the target at the lowest code and at or below it
     # at the highest. Anything else fails here rather than ending on an end code.
-    # The two ends do not depend on each other, so they may run at once.
     low, high = lowest, highest
-    with ThreadPoolExecutor(max_workers=max(1, min(workers, 2))) as pool:
-        ratio_low, ratio_high = pool.map(reading, (low, high))
-    steps += [(low, ratio_low), (high, ratio_high)]
+    ratio_low, ratio_high = measure(low), measure(high)
     if not ratio_low > target_db >= ratio_high:
         if ratio_low < ratio_high:
             reason = "the ratio rises with the code, the reverse of the trim law"
