@@ -3,7 +3,6 @@
 # ------------------------------------------------------------------------------
 
 import argparse
-import os
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -30,20 +29,6 @@ TARGET_MHZ   = 4.0
 # Runs
 # ------------------------------------------------------------------------------
 
-def grid_circuit(corner, temp, vdd, folder):
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise TrimError("PDK_ROOT is not set")
-    folder.mkdir(parents=True, exist_ok=True)
-    header = folder / "header.spice"
-    header.write_text(f"* model record at {corner['name']}, {temp:g} C, {vdd:g} V\n" +
-                      spice.header_text(pdk_root, KIT, corner["process"], corner.get("res", "typ"),
-                                        corner.get("cap", "typ"), temp, vdd, tester.spice_options()))
-    netlist = folder / "cells.spice"
-    netlist.write_text(tester.leaf_netlist())
-    return spice.Circuit(header, netlist)
-
-
 def trim_record(corner, binary):
     """Characterisation at the trim condition, the model's trim and its corner at every code."""
     folder = FOLDER / corner["name"] / "trim"
@@ -58,7 +43,7 @@ def held_point(corner, binary, code, temp, vdd):
     """Model corner at the held code, the blocks characterised at temp and vdd."""
     folder = FOLDER / corner["name"] / f"temp_{temp:g}_vdd_{vdd:g}"
     try:
-        circuit = grid_circuit(corner, temp, vdd, folder)
+        circuit = tester.prepare(corner, KIT, folder, temp, vdd, "model record")
         parameters = characterise.characterise(circuit, folder, spice.own_environment(folder), condition=None)
         return simulate.corner_mhz(binary, parameters, folder, code), None
     except TrimError as error:

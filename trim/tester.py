@@ -89,15 +89,15 @@ def leaf_netlist(path=CONFIG):
     return "\n".join(text)
 
 
-def prepare(corner, kit, folder):
+def prepare(corner, kit, folder, temp=spice.TRIM_TEMP, vdd=spice.TRIM_VDD, purpose="tester trim"):
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise TrimError("PDK_ROOT is not set")
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
-    header.write_text(f"* tester trim at {corner['name']}, {spice.TRIM_TEMP} C, {spice.TRIM_VDD} V\n" +
+    header.write_text(f"* {purpose} at {corner['name']}, {temp:g} C, {vdd:g} V\n" +
                       spice.header_text(pdk_root, KITS[kit], corner["process"], corner.get("res", "typ"),
-                                        corner.get("cap", "typ"), spice.TRIM_TEMP, spice.TRIM_VDD, spice_options()))
+                                        corner.get("cap", "typ"), temp, vdd, spice_options()))
     netlist = folder / "cells.spice"
     netlist.write_text(leaf_netlist())
     return spice.Circuit(header, netlist)
