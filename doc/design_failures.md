@@ -189,4 +189,6 @@ The model's first cut at tt read 3.955 MHz at code 13 against 4.014 MHz on trans
 
 ## 47. Clean-clone CI over 30 minutes
 
-With the model bench's three trims, the register's flow and logic benches, and the tone pairs 0.5 µs longer for the serial write, the clean-clone CI took 33.0 minutes (235.7 minutes of CPU) after the register's gates moved to XSPICE. The tone pairs now run at reltol 1e-3, a tenth of the sign-off configuration's tolerance: at codes 6, 7, 13, 14, 23 and 24 of the three corners the ratio moved by 0.0011 dB at most, and each transient took 17 % less time. The pytest cases now run beside the sign-off configurations, make builds the layouts and netlists with four jobs, and the model bench characterises its blocks beside its transistor trim, since its runs come last. The next clean-clone CI took 31.5 minutes. Running each trim's two end codes and its final ac runs at once as well put 15 runs on 8 cores, and each trim's CPU time rose from 245 s to 390 s, so that was taken back.
+With the model bench's three trims, the register's flow and logic benches, and the tone pairs 0.5 µs longer for the serial write, the clean-clone CI took 33.0 minutes (235.7 minutes of CPU) after the register's gates moved to XSPICE. The tone pairs now run at reltol 1e-3, a tenth of the sign-off configuration's tolerance: at codes 6, 7, 13, 14, 23 and 24 of the three corners the ratio moved by 0.0011 dB at most, and each transient took 17 % less time. The pytest cases now run beside the sign-off configurations, and the model bench characterises its blocks beside its transistor trim, since its runs come last. The next clean-clone CI took 31.5 minutes. Running each trim's two end codes and its final ac runs at once as well put 15 runs on 8 cores, and each trim's CPU time rose from 245 s to 390 s, so that was taken back.
+
+A clean-clone CI with `make -j4 check` passed the job count to the flow bench's own make of the stock flow, which then stopped with no rule for 2_1_floorplan.sdc, and the flow rows failed. .ci/run calls `make check` again.
