@@ -188,4 +188,4 @@ The block benches (ddcc, cf, midrail, bias, trimarray) and the review benches (s
 | doc/datasheet.md          | the datasheet, made by `make datasheet` from the latest sign-off runs |
 | doc/headroom_*.md         | every device's headroom at slow_cold, fast_hot and ff at 85 °C with 1.62 V, made by doc/headroom.py |
 
-Clean clones beside the project's shared folder ran `.ci/run` with an empty HOME on 8 cores, and every configuration ended SIGNOFF PASS in each. The first, with the register's gates as transistors in ac runs, took 37.6 minutes. With the gates in XSPICE it took 33.0 minutes, and with the tone pairs at reltol 1e-3 and the pytest cases beside the configurations 31.5 minutes (design failures, note 47), over the 30 minutes aimed at. The run of the last commit had not ended when this was written, and the figures above come from those runs and from `signoff sim` runs of the same benches, which gave the same values. The model's records in doc/model.md come from `python3 -m model.records --workers 6`, and the model bench at each corner from `signoff sim`.
+Clean clones beside the project's shared folder ran `.ci/run` with an empty HOME on 8 cores, and every configuration ended SIGNOFF PASS in each. The first, with the register's gates as transistors in ac runs, took 37.6 minutes. With the gates in XSPICE it took 33.0 minutes, and with the tone pairs at reltol 1e-3 and the pytest cases beside the configurations 31.5 minutes (design failures, note 47), over the 30 minutes aimed at. A fourth run, with `make -j4 check`, failed the flow rows because the job count reached the flow's own make, and .ci/run calls `make check` again; the last commit has not been through a clean-clone CI. The figures above come from those runs and from `signoff sim` runs of the same benches, which gave the same values. The model's records in doc/model.md come from `python3 -m model.records --workers 6`, and the model bench at each corner from `signoff sim`.
