@@ -92,13 +92,9 @@ def trim_and_measure(circuit, folder, environment, held=True):
     trimmed = response(circuit, folder, trim.code, True, environment)
     untrimmed = trimmed if trim.code == search.RESET_CODE else response(circuit, folder, search.RESET_CODE, True,
                                                                          environment)
-    results = {}
-    if held:
-        results = {"run": response(circuit, folder, trim.code, False, environment),
-                   "offset": offset_current(circuit, folder, trim.code, environment)}
     figures = {"code": trim.code, "f0_trim_mhz": trimmed["f0_mhz"]}
     if held:
-        run = results["run"]
+        run = response(circuit, folder, trim.code, False, environment)
 
         # A die may leave the trim up to the worst residual off target, so the
         # held corner is the measured drift applied to that die, on the side
@@ -107,7 +103,7 @@ def trim_and_measure(circuit, folder, environment, held=True):
         worst = TARGET_MHZ * drift * (1 + WORST_RESIDUAL if drift >= 1 else 1 - WORST_RESIDUAL)
         figures |= {"f0_mhz": worst, "f0_run_mhz": run["f0_mhz"], "drift_pct": (drift - 1) * 100,
                     "ripple_db": run["ripple_db"], "atten_16m_db": run["atten_16m_db"],
-                    "offset_na": results["offset"] * 1e9}
+                    "offset_na": offset_current(circuit, folder, trim.code, environment) * 1e9}
     else:
         figures |= {"ripple_db": trimmed["ripple_db"], "atten_16m_db": trimmed["atten_16m_db"]}
     figures |= {f"f0_code{search.RESET_CODE}_mhz": untrimmed["f0_mhz"], "trim_seconds": seconds}

@@ -26,15 +26,12 @@ class Trim:
 def search(ratio_at, target_db=TARGET_DB, lowest=LOWEST_CODE, highest=HIGHEST_CODE):
     steps = []
 
-    def reading(code):
+    def measure(code):
         ratio = float(ratio_at(code))
         if not math.isfinite(ratio):
             raise TrimError(f"code {code} gave a tone ratio of {ratio}")
+        steps.append((code, ratio))
         return ratio
-
-    def measure(code):
-        steps.append((code, reading(code)))
-        return steps[-1][1]
 
     # ends of the range
     # A higher code makes the resistors larger and lowers the corner, so the
