@@ -50,9 +50,14 @@ def make(work, target, log_path):
     if not flow_home or not Path(flow_home, "Makefile").is_file():
         raise FlowError(f"FLOW_HOME ({flow_home or 'unset'}) holds no OpenROAD-flow-scripts Makefile")
     command = ["make", "-C", flow_home, f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}", target]
+
+    # A parallel make of the project passes its job server down through these
+    # variables, and the stock flow's rules break under it (Design failures, note 47).
+    environment = {name: value for name, value in os.environ.items() if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
     try:
         with open(log_path, "w") as log:
-            done = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+            done = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
+                                  env=environment)
     except FileNotFoundError:
         raise FlowError("make is not on the PATH") from None
     if done.returncode != 0:

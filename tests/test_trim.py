@@ -226,16 +226,22 @@ def first_order_f0(corner_hz):
     return corner_hz * math.sqrt(10 ** (drop / 10) - 1)
 
 
-def test_rc_trim_through_ngspice(tmp_path):
-    # the project's harness around an RC plant in the filter's ports
+def rc_circuit(folder, header_text):
     pdk_root = os.environ.get("PDK_ROOT", "")
-    header = tmp_path / "header.spice"
-    header.write_text("\n".join(spice.kit_lines(pdk_root, "sky130A", "tt")) + "\n" + (CASES / "rc_header.spice").read_text())
-    cells = tmp_path / "cells.spice"
+    folder.mkdir(parents=True)
+    header = folder / "header.spice"
+    header.write_text("\n".join(spice.kit_lines(pdk_root, "sky130A", "tt")) + "\n" + header_text)
+    cells = folder / "cells.spice"
     cells.write_text((CASES / "rc_cells.spice").read_text() + (spice.ROOT / "netlist" / "trim_register.spice").read_text() +
                      f".include {pdk_root}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice\n")
-    circuit = spice.Circuit(header, cells, CASES / "rc_plant.spice")
-    figures = bench.trim_and_measure(circuit, tmp_path, spice.own_environment(tmp_path))
+    return spice.Circuit(header, cells, CASES / "rc_plant.spice")
+
+
+def test_rc_trim_through_ngspice(tmp_path):
+    # the project's harness around an RC plant in the filter's ports
+    cold = tmp_path / "cold"
+    circuit = rc_circuit(cold, (CASES / "rc_header.spice").read_text())
+    figures = bench.trim_and_measure(circuit, cold, spice.own_environment(cold))
 
     # code at 27 C and 1.8 V
     ratio = lambda code: first_order_level(4e6, rc_corner(code)) - first_order_level(200e3, rc_corner(code))
@@ -250,3 +256,37 @@ def test_rc_trim_through_ngspice(tmp_path):
     worst = 4.0 * drift * (1.02 if drift >= 1 else 0.98)
     assert figures["f0_mhz"] == pytest.approx(worst, rel=2e-3)
     assert figures["f0_code13_mhz"] == pytest.approx(first_order_f0(rc_corner(13)) / 1e6, rel=2e-3)
+
+
+def test_trim_shared_within_a_run(tmp_path):
+    # two conditions of one process corner inside a folder that signoff marks
+    (tmp_path / spice.SHARED_MARK).touch()
+    cold_header = (CASES / "rc_header.spice").read_text()
+    hot_header = cold_header.replace(".temp 0", ".temp 85").replace("vdd=1.62", "vdd=1.98")
+    assert hot_header != cold_header
+    cold, hot = tmp_path / "cold", tmp_path / "hot"
+    cold_figures = bench.trim_and_measure(rc_circuit(cold, cold_header), cold, spice.own_environment(cold))
+    hot_figures = bench.trim_and_measure(rc_circuit(hot, hot_header), hot, spice.own_environment(hot))
+
+    # the second bench copies every transient and the trim-condition response
+    steps = sorted(cold.glob("trim_code*.sp"))
+    assert len(steps) >= 6
+    assert all(hot / step.name in spice.shared_decks for step in steps)
+    assert not any(cold / step.name in spice.shared_decks for step in steps)
+    assert (hot / "ac_code16_trim.log").read_text().startswith("shared run:")
+    assert hot_figures["code"] == cold_figures["code"] == 16
+    assert hot_figures["f0_trim_mhz"] == cold_figures["f0_trim_mhz"]
+
+    # its own condition still runs
+    assert not (hot / "ac_code16_run.log").read_text().startswith("shared run:")
+    assert hot_figures["f0_run_mhz"] == pytest.approx(first_order_f0(rc_corner(16, temp=85)) / 1e6, rel=2e-3)
+
+
+def test_failed_shared_run_is_repeated(tmp_path):
+    (tmp_path / spice.SHARED_MARK).touch()
+    deck = "* broken\nR1 a 0 1k\n.control\nnosuchcommand\n.endc\n.end\n"
+    for name in ("first", "second"):
+        (tmp_path / name).mkdir()
+        with pytest.raises(TrimError, match="ngspice failed"):
+            spice.run(deck, tmp_path / name / "broken.sp", [], spice.own_environment(tmp_path / name))
+    assert not (tmp_path / "second" / "broken.log").read_text().startswith("shared run:")

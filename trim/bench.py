@@ -69,6 +69,11 @@ def offset_current(circuit, folder, code, environment):
     return measure.read_offset(waveform)
 
 
+def shared_steps(folder, trim):
+    """Transients of the search that another bench of the same sign-off run had made."""
+    return sum(1 for code, _ in trim.steps if Path(folder, f"trim_code{code:02d}.sp") in spice.shared_decks)
+
+
 def cpu_seconds():
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     return time.process_time() + children.ru_utime + children.ru_stime
@@ -86,7 +91,8 @@ def trim_and_measure(circuit, folder, environment, held=True):
     trim = search.search(lambda code: tone_ratio(circuit, folder, code, environment))
     seconds = cpu_seconds() - start
     print(f"trim  chose code {trim.code} at {trim.ratio_db:+.3f} dB against {search.TARGET_DB} dB "
-          f"after {len(trim.steps)} transients in {seconds:.1f} s of one core", flush=True)
+          f"after {len(trim.steps)} transients ({shared_steps(folder, trim)} shared) in {seconds:.1f} s of one core",
+          flush=True)
 
     # response at the trim condition, then at the run's own
     trimmed = response(circuit, folder, trim.code, True, environment)

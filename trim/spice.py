@@ -2,9 +2,13 @@
 # spice.py   Trim decks, kit header and ngspice runs
 # ------------------------------------------------------------------------------
 
+import fcntl
+import hashlib
 import os
 import re
+import shutil
 import subprocess
+import threading
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -38,16 +42,23 @@ EDGE          = 1e-9
 
 TRAN_COLUMNS = ("time", "v(iout)", "v(vmid)", "v(vdd)", "v(sdo)")
 
-# The tone pair runs at ten times the sign-off configuration's reltol. At codes
-# 6, 7, 13, 14, 23 and 24 of the three corners its ratio moved by 0.0011 dB at
-# most, and each transient took 17 % less time.
-TONE_OPTIONS = "reltol=1e-3"
+# The tone pair runs at ten times the sign-off configuration's reltol (0.0011 dB
+# at most on the ratio), and with trapezoidal steps of up to 4 ns in place of
+# Gear's 2 ns. Against Gear at 1 ns the ratio reads 0.017 to 0.021 dB low, where
+# Gear at 2 ns read 0.012 to 0.016 dB low, and each transient takes about half
+# the time (Design failures, note 47).
+TONE_OPTIONS  = "reltol=1e-3 method=trap"
+TONE_MAX_STEP = 4e-9
 INIT_LINES   = ["set num_threads=1", "set ng_nomodcheck", "set ngbehavior=hsa"]
 
 # Lines of an ngspice log that void its results
 ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|interrupted due to error|"
                    r"Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|"
                    r"Unable to open input file|^Too (few|many) parameters for subcircuit")
+
+
+# Header lines of the run's own temperature and supply
+CONDITION_LINE = re.compile(r"^\s*\.(temp\b|param\s+vdd\s*=)", re.I)
 
 
 @dataclass
@@ -62,15 +73,26 @@ class Circuit:
 # Decks
 # ------------------------------------------------------------------------------
 
+def trim_header(header):
+    """The run's header with the trim condition's temperature and supply in place of its own."""
+    header = Path(header)
+    kept = [line for line in header.read_text().split("\n")
+            if line.strip() and not CONDITION_LINE.match(line) and not line.startswith("*")]
+    text = "\n".join([f"* {header.name} at the trim condition", *kept, f".temp {TRIM_TEMP}",
+                      f".param vdd={TRIM_VDD}"]) + "\n"
+    path = header.with_name(f"{header.stem}_trim.spice")
+    if not path.is_file() or path.read_text() != text:
+        scratch = path.with_name(f"{path.name}.{os.getpid()}.{threading.get_ident()}")
+        scratch.write_text(text)
+        scratch.replace(path)
+    return path
+
+
 def deck(title, circuit, code, trim_condition, stimulus, analysis, stored=None, options=""):
-    lines = [f"* {title}", f'.include "{circuit.header}"']
+    header = trim_header(circuit.header) if trim_condition else circuit.header
+    lines = [f"* {title}", f'.include "{header}"']
     if options:
         lines.append(f".option {options}")
-
-    # The header carries the run's own .temp and vdd, so the trim condition
-    # overrides both after it; the last definition is the one ngspice keeps.
-    if trim_condition:
-        lines += [f".temp {TRIM_TEMP}", f".param vdd={TRIM_VDD}"]
     lines += [f'.include "{circuit.netlist}"', f'.include "{circuit.top}"', f'.include "{circuit.harness}"', ""]
 
     # Either the code is stored and held by a reset, about an operating point,
@@ -135,7 +157,7 @@ def tone_deck(circuit, code, waveform):
                 f"Itone_low   vmid  iin  sin(0 {TONE_AMPLITUDE:g} {LOW_TONE_HZ:g})"]
     vectors = " ".join(TRAN_COLUMNS[1:])
     analysis = [f"save {vectors}",
-                f"tran {TRAN_STEP:g} {TRAN_STOP:g} 0 {TRAN_STEP:g}",
+                f"tran {TRAN_STEP:g} {TRAN_STOP:g} 0 {TONE_MAX_STEP:g}",
                 f"linearize {vectors}",
                 f"wrdata {waveform} {vectors}"]
     return deck(f"garlowpass trim, tone pair at code {code}", circuit, code, True, stimulus, analysis,
@@ -211,15 +233,8 @@ def own_environment(folder):
     return os.environ | {"SPICE_USERINIT_DIR": str(folder)}
 
 
-def run(text, deck_path, outputs, environment=None):
-    deck_path = Path(deck_path)
+def simulate(deck_path, outputs, environment):
     log_path = deck_path.with_suffix(".log")
-    deck_path.write_text(text)
-
-    # stale outputs removed first, so a failed run cannot pass on old data
-    for output in outputs:
-        Path(output).unlink(missing_ok=True)
-
     try:
         with open(log_path, "w") as log:
             done = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=deck_path.parent, stdout=log,
@@ -231,4 +246,98 @@ def run(text, deck_path, outputs, environment=None):
     if errors or done.returncode != 0:
         reason = errors[0] if errors else f"exit code {done.returncode}"
         raise TrimError(f"ngspice failed on {deck_path.name}: {reason}; see {log_path}")
+    missing = [str(output) for output in outputs if not Path(output).is_file()]
+    if missing:
+        raise TrimError(f"ngspice wrote no {', '.join(missing)}; see {log_path}")
+    return log_path
+
+
+# ------------------------------------------------------------------------------
+# Runs shared within one sign-off run
+# ------------------------------------------------------------------------------
+
+# The tester's trim is the same simulation at every condition of one process
+# corner, and the trim, thd and model benches each start with it. The first
+# bench of a sign-off run to need a deck runs it and keeps its outputs; every
+# other bench of that run with the same deck waits for it and copies them.
+
+SHARED_MARK   = ".signoff"            # signoff's mark on the folder of one run
+SHARED_FOLDER = "shared_spice"
+KIT_INCLUDE   = re.compile(r'^\.include\s+"?([^"\s]+)"?\s*$', re.I)
+
+shared_decks = set()                  # decks of this process that copied another bench's run
+
+
+def run_folder(deck_path):
+    """The folder of the sign-off run that holds the deck, or None outside one."""
+    for folder in deck_path.resolve().parents:
+        if (folder / SHARED_MARK).is_file():
+            return folder
+    return None
+
+
+def deck_as_read(text, seen=()):
+    """The deck's lines with its own includes in place, comments and blank lines dropped."""
+    for line in text.split("\n"):
+        line = line.strip()
+        if not line or line.startswith("*"):
+            continue
+        included = KIT_INCLUDE.match(line)
+        path = Path(included[1]) if included else None
+        if path and path.is_file() and not str(path).startswith(os.environ.get("PDK_ROOT", "/nonexistent") + "/"):
+            if path.resolve() in seen:
+                raise TrimError(f"{path} includes itself")
+            yield from deck_as_read(path.read_text(errors="replace"), (*seen, path.resolve()))
+        else:
+            yield line
+
+
+def run_key(text, outputs, environment):
+    for output in outputs:
+        text = text.replace(str(output), Path(output).name)
+    digest = hashlib.sha256("\n".join(deck_as_read(text)).encode())
+    init = Path((environment or os.environ).get("SPICE_USERINIT_DIR", "/nonexistent"), ".spiceinit")
+    if init.is_file():
+        digest.update(init.read_bytes())
+    return digest.hexdigest()[:32]
+
+
+def run(text, deck_path, outputs, environment=None):
+    deck_path = Path(deck_path)
+    log_path = deck_path.with_suffix(".log")
+    deck_path.write_text(text)
+
+    # stale outputs removed first, so a failed run cannot pass on old data
+    for output in outputs:
+        Path(output).unlink(missing_ok=True)
+
+    folder = run_folder(deck_path)
+    if folder is None:
+        return simulate(deck_path, outputs, environment)
+
+    # One bench at a time holds a deck's lock, and only a run that ended
+    # without error leaves its outputs behind, so a failed run is repeated.
+    shared = folder / SHARED_FOLDER
+    shared.mkdir(exist_ok=True)
+    key = run_key(text, outputs, environment)
+    entry = shared / key
+    with open(shared / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if (entry / "deck").is_file():
+            for output in outputs:
+                shutil.copyfile(entry / Path(output).name, output)
+            first = (entry / "deck").read_text().strip()
+            log_path.write_text(f"shared run: this deck is the one run as {first}, whose log follows\n"
+                                + (entry / "log").read_text(errors="replace"))
+            shared_decks.add(deck_path)
+            return log_path
+
+        simulate(deck_path, outputs, environment)
+        scratch = shared / f"{key}.{os.getpid()}.{threading.get_ident()}"
+        scratch.mkdir()
+        for output in outputs:
+            shutil.copyfile(output, scratch / Path(output).name)
+        shutil.copyfile(log_path, scratch / "log")
+        (scratch / "deck").write_text(f"{deck_path}\n")
+        scratch.replace(entry)
     return log_path

@@ -7,7 +7,7 @@ import re
 import sys
 
 from . import TrimError, search, spice
-from .bench import cpu_seconds, run_under_signoff, tone_ratio
+from .bench import cpu_seconds, run_under_signoff, shared_steps, tone_ratio
 
 THD_DECK   = spice.ROOT / "bench" / "thd.sp"
 CODE_LINE  = re.compile(r"^\.param code = \d+$", re.M)
@@ -55,7 +55,8 @@ def trimmed_distortion(circuit, folder, environment):
     # swing and the switch share, so the tone runs there and not at code 13.
     start = cpu_seconds()
     trim = search.search(lambda code: tone_ratio(circuit, folder, code, environment))
-    print(f"thd  tester chose code {trim.code} in {cpu_seconds() - start:.1f} s of one core", flush=True)
+    print(f"thd  tester chose code {trim.code} after {len(trim.steps)} transients ({shared_steps(folder, trim)} shared) "
+          f"in {cpu_seconds() - start:.1f} s of one core", flush=True)
     return {"code": trim.code, "thd_dbc": distortion(circuit, folder, trim.code, environment)}
 
 
