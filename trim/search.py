@@ -23,33 +23,34 @@ class Trim:
     steps:    list = field(default_factory=list)     # (code, ratio_db) as measured
 
 
+def unbracketed(target_db, low, ratio_low, high, ratio_high):
+    if ratio_low < ratio_high:
+        reason = "the ratio rises with the code, the reverse of the trim law"
+    elif ratio_low == ratio_high:
+        reason = "the ratio does not move with the code"
+    elif ratio_high > target_db:
+        reason = "the corner stays high at the highest code"
+    else:
+        reason = "the corner stays low at the lowest code"
+    return TrimError(f"the target {target_db:.2f} dB is not bracketed: code {low} gives {ratio_low:.3f} dB "
+                     f"and code {high} gives {ratio_high:.3f} dB; {reason}")
+
+
 def search(ratio_at, target_db=TARGET_DB, lowest=LOWEST_CODE, highest=HIGHEST_CODE):
     steps = []
 
     def measure(code):
         ratio = float(ratio_at(code))
         if not math.isfinite(ratio):
-            raise TrimError(f"code {code} gave a tone ratio of {ratio}")
+            raise TrimError(f"code {code} gives a tone ratio of {ratio}")
         steps.append((code, ratio))
         return ratio
 
-    # ends of the range
     # A higher code makes the resistors larger and lowers the corner, so the
-    # ratio must stand above the target at the lowest code and at or below it
-    # at the highest. Anything else fails here rather than ending on an end code.
+    # ratio falls with the code. The end codes stand unmeasured, as readings
+    # above and below any target, until the bisection reaches one of them.
     low, high = lowest, highest
-    ratio_low, ratio_high = measure(low), measure(high)
-    if not ratio_low > target_db >= ratio_high:
-        if ratio_low < ratio_high:
-            reason = "the ratio rises with the code, the reverse of the trim law"
-        elif ratio_low == ratio_high:
-            reason = "the ratio does not move with the code"
-        elif ratio_high > target_db:
-            reason = "the corner stays high at the highest code"
-        else:
-            reason = "the corner stays low at the lowest code"
-        raise TrimError(f"the target {target_db:.2f} dB is not bracketed: code {low} gives {ratio_low:.3f} dB "
-                        f"and code {high} gives {ratio_high:.3f} dB; {reason}")
+    ratio_low, ratio_high = math.inf, -math.inf
 
     # bisection
     while high - low > 1:
@@ -63,12 +64,22 @@ def search(ratio_at, target_db=TARGET_DB, lowest=LOWEST_CODE, highest=HIGHEST_CO
         in_passband = ratio > PASSBAND_DB and ratio_low > PASSBAND_DB
         wiggle = ratio - ratio_low <= WIGGLE_DB and ratio_low > target_db + MARGIN_DB
         if (ratio > ratio_low and not (in_passband or wiggle)) or not ratio >= ratio_high:
-            raise TrimError(f"the ratio moves the wrong way: code {low} gives {ratio_low:.3f} dB, code {middle} "
-                            f"gives {ratio:.3f} dB and code {high} gives {ratio_high:.3f} dB")
+            bounds = [f"code {code} gives {reading:.3f} dB" for code, reading in sorted(steps)]
+            raise TrimError(f"the ratio moves the wrong way, against the trim law: {', '.join(bounds)}")
         if ratio > target_db:
             low, ratio_low = middle, ratio
         else:
             high, ratio_high = middle, ratio
+
+    # An end code is measured only when the bracket reaches it, and must then
+    # hold the target between it and its neighbour. Anything else fails here
+    # rather than ending on an end code.
+    if math.isinf(ratio_low):
+        ratio_low = measure(low)
+    if math.isinf(ratio_high):
+        ratio_high = measure(high)
+    if not ratio_low > target_db >= ratio_high:
+        raise unbracketed(target_db, low, ratio_low, high, ratio_high)
 
     # nearer of the bracketing codes
     if abs(ratio_high - target_db) < abs(ratio_low - target_db):
