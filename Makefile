@@ -6,6 +6,7 @@ CONFIG   := signoff/garlowpass.toml
 PYTHON   ?= python3
 CORNER   ?= tt
 CORNERS  := tt slow_cold fast_hot
+WORKERS  ?= $(shell nproc 2>/dev/null || echo 2)
 BLOCKS   := ddcc cf midrail bias trimarray
 FILTER   := tran thd stb power noise trim
 REVIEW   := sweep codestep
@@ -109,12 +110,18 @@ check: netlist layout
 # Model and datasheet
 # ------------------------------------------------------------------------------
 
-# The model bench at every corner, then the records too long for CI
+# The model bench at every corner at once, then the records too long for CI
 model: netlist pex
+	@mkdir -p build/model
 	@for corner in $(CORNERS); do \
-	  signoff sim $(CONFIG) model --corner $$corner --out build/model/signoff_$$corner || exit 1; \
-	done
-	$(PYTHON) -m model.records
+	  ( signoff sim $(CONFIG) model --corner $$corner --out build/model/signoff_$$corner \
+	      > build/model/signoff_$$corner.log 2>&1; echo $$? > build/model/signoff_$$corner.status ) & \
+	done; wait
+	@status=0; for corner in $(CORNERS); do \
+	  cat build/model/signoff_$$corner.log; \
+	  test "$$(cat build/model/signoff_$$corner.status)" = 0 || status=1; \
+	done; exit $$status
+	$(PYTHON) -m model.records --workers $(WORKERS)
 
 # From the latest sign-off runs in build/signoff
 datasheet:

@@ -210,7 +210,7 @@ CONDITIONS = """| Condition | Value |
 | Trim condition | 27 °C, 1.8 V |
 | Serial clock sclk | at most 20 MHz |"""
 
-TRIM = """The tester applies a 4.0 MHz and a 200 kHz tone of 10 µA each with the die at 27 °C and 1.8 V, writes each code through the serial port, reads it back on sdo, and fits both output amplitudes over whole periods after 3 µs of settling. A ratio above −3.01 dB means the corner is high, so the code goes up. The search bisects over codes 0 to 31 and keeps the nearer of the two codes that bracket the target. The chosen code is then stored in the die's fuses, and the register restores it at every reset and power-up.
+TRIM = """The tester applies a 4.0 MHz and a 200 kHz tone of 10 µA each with the die at 27 °C and 1.8 V, writes each code through the serial port, reads it back on sdo, and fits both output amplitudes over one period of the 200 kHz tone from 2.5 µs after the start, about 2 µs after the code is loaded. A ratio above −3.01 dB means the corner is high, so the code goes up. The search bisects over codes 0 to 31, measures code 0 or 31 only when its bracket reaches it, and keeps the nearer of the two codes that bracket the target, after five transients at a code inside the range. The chosen code is then stored in the die's fuses, and the register restores it at every reset and power-up.
 
 Every string follows R = R_nom·(0.63 + 0.0275·code), so a higher code lowers the corner and code 13 is nominal. The table below gives the law's factor and the model's corner at each code at 27 °C and 1.8 V, from the model's record in doc/model.md (made by `make model`)."""
 

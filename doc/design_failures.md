@@ -192,3 +192,9 @@ The model's first cut at tt read 3.955 MHz at code 13 against 4.014 MHz on trans
 With the model bench's three trims, the register's flow and logic benches, and the tone pairs 0.5 µs longer for the serial write, the clean-clone CI took 33.0 minutes (235.7 minutes of CPU) after the register's gates moved to XSPICE. The tone pairs now run at reltol 1e-3, a tenth of the sign-off configuration's tolerance: at codes 6, 7, 13, 14, 23 and 24 of the three corners the ratio moved by 0.0011 dB at most, and each transient took 17 % less time. The pytest cases now run beside the sign-off configurations, and the model bench characterises its blocks beside its transistor trim, since its runs come last. The next clean-clone CI took 31.5 minutes. Running each trim's two end codes and its final ac runs at once as well put 15 runs on 8 cores, and each trim's CPU time rose from 245 s to 390 s, so that was taken back.
 
 A clean-clone CI with `make -j4 check` passed the job count to the flow bench's own make of the stock flow, which then stopped with no rule for 2_1_floorplan.sdc, and the flow rows failed. .ci/run calls `make check` again.
+
+On the next machine a clean-clone CI of the same commit was stopped after 29 minutes with its trims at their fourth transient. One tone-pair transient took 61 s alone and about 90 s with the rest of the run beside it. The run folders showed the cause. The tester's trim at 27 °C and 1.8 V ran again at each of the five conditions of a process corner, and again in the thd and model benches, so 33 trims ran where 5 differ, beside the 10 mismatch samples of f0_trimmed_mismatch.
+
+The trim, thd and model benches now share their ngspice runs within one sign-off run (trim/spice.py). The deck as ngspice reads it, with its includes in place and its comments dropped, keys a folder in the run's build folder. The first bench to need a deck runs it, and the others wait on its lock and copy its outputs, so a failed run is never copied. The trim decks include a header written at the trim condition, so the five conditions of one corner give the same deck. The tone pair also moved from Gear at 2 ns to trapezoidal steps of up to 4 ns. Against Gear at 1 ns at the three corners' codes, Gear at 2 ns read the ratio 0.012 to 0.016 dB low and the trapezoidal run 0.017 to 0.021 dB low, in about half the time. The clean-clone CI then took 33.5 minutes, and the mismatch samples, which no other bench shares, formed its tail.
+
+The fit now starts at 2.5 µs instead of 3.5 µs. At every code of the ff_high trim and at the three corners' codes, fits from 1.5 µs on matched those from 3.5 µs within 0.0002 dB. The search also measures code 0 or 31 only when its bracket reaches it, so a trim inside the range takes five transients instead of seven. It then no longer sees a wrong-way reading between code 0 and the first middle code, which stands in signoff/pending as trim_search_first_step. The next clean-clone CI took 23.4 minutes, with every configuration SIGNOFF PASS and the same codes and figures as before.
