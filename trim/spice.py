@@ -49,7 +49,7 @@ TRAN_COLUMNS = ("time", "v(iout)", "v(vmid)", "v(vdd)", "v(sdo)")
 # the time (Design failures, note 47).
 TONE_OPTIONS  = "reltol=1e-3 method=trap"
 TONE_MAX_STEP = 4e-9
-INIT_LINES   = ["set num_threads=1", "set ng_nomodcheck", "set ngbehavior=hsa"]
+INIT_LINES    = ["set num_threads=1", "set ng_nomodcheck", "set ngbehavior=hsa"]
 
 # Lines of an ngspice log that void its results
 ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|interrupted due to error|"
