@@ -310,3 +310,17 @@ def test_failed_shared_run_is_repeated(tmp_path):
         with pytest.raises(TrimError, match="ngspice failed"):
             spice.run(deck, tmp_path / name / "broken.sp", [], spice.own_environment(tmp_path / name))
     assert not (tmp_path / "second" / "broken.log").read_text().startswith("shared run:")
+
+
+def test_relative_include_keeps_runs_apart(tmp_path):
+    # the same deck text, each folder's own plant.spice beside it
+    (tmp_path / spice.SHARED_MARK).touch()
+    deck = ('* relative include\n.include "plant.spice"\nV1 a 0 dc 1\n'
+            '.control\nop\nprint v(b)\n.endc\n.end\n')
+    for name, ohms in (("first", "1k"), ("second", "3k")):
+        folder = tmp_path / name
+        folder.mkdir()
+        (folder / "plant.spice").write_text(f"R1 a b 1k\nR2 b 0 {ohms}\n")
+        log = spice.run(deck, folder / "divider.sp", [], spice.own_environment(folder))
+        assert not log.read_text().startswith("shared run:")
+        assert (folder / "divider.sp") not in spice.shared_decks

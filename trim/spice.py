@@ -263,7 +263,7 @@ def simulate(deck_path, outputs, environment):
 
 SHARED_MARK   = ".signoff"            # signoff's mark on the folder of one run
 SHARED_FOLDER = "shared_spice"
-KIT_INCLUDE   = re.compile(r'^\.include\s+"?([^"\s]+)"?\s*$', re.I)
+INCLUDE_LINE  = re.compile(r'^\.include\s+"?([^"\s]+)"?\s*$', re.I)
 
 shared_decks = set()                  # decks of this process that copied another bench's run
 
@@ -276,26 +276,30 @@ def run_folder(deck_path):
     return None
 
 
-def deck_as_read(text, seen=()):
+def deck_as_read(text, folder, seen=()):
     """The deck's lines with its own includes in place, comments and blank lines dropped."""
+    kit = os.environ.get("PDK_ROOT", "/nonexistent").rstrip("/") + "/"
     for line in text.split("\n"):
         line = line.strip()
         if not line or line.startswith("*"):
             continue
-        included = KIT_INCLUDE.match(line)
-        path = Path(included[1]) if included else None
-        if path and path.is_file() and not str(path).startswith(os.environ.get("PDK_ROOT", "/nonexistent") + "/"):
-            if path.resolve() in seen:
+        included = INCLUDE_LINE.match(line)
+
+        # A relative include is read from the including file's folder, so the
+        # same line in two run folders may name two different files.
+        path = (folder / included[1]).resolve() if included else None
+        if path and path.is_file() and not str(path).startswith(kit):
+            if path in seen:
                 raise TrimError(f"{path} includes itself")
-            yield from deck_as_read(path.read_text(errors="replace"), (*seen, path.resolve()))
+            yield from deck_as_read(path.read_text(errors="replace"), path.parent, (*seen, path))
         else:
             yield line
 
 
-def run_key(text, outputs, environment):
+def run_key(text, deck_path, outputs, environment):
     for output in outputs:
         text = text.replace(str(output), Path(output).name)
-    digest = hashlib.sha256("\n".join(deck_as_read(text)).encode())
+    digest = hashlib.sha256("\n".join(deck_as_read(text, deck_path.parent)).encode())
     init = Path((environment or os.environ).get("SPICE_USERINIT_DIR", "/nonexistent"), ".spiceinit")
     if init.is_file():
         digest.update(init.read_bytes())
@@ -319,7 +323,7 @@ def run(text, deck_path, outputs, environment=None):
     # without error leaves its outputs behind, so a failed run is repeated.
     shared = folder / SHARED_FOLDER
     shared.mkdir(exist_ok=True)
-    key = run_key(text, outputs, environment)
+    key = run_key(text, deck_path, outputs, environment)
     entry = shared / key
     with open(shared / f"{key}.lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
