@@ -190,4 +190,4 @@ The block benches (ddcc, cf, midrail, bias, trimarray) and the review benches (s
 
 Within one sign-off run the trim, thd and model benches share their ngspice runs. The first bench to need a deck runs it, and any other bench of the run whose deck reads the same, includes and all, copies its outputs, so the tester's trim at 27 °C and 1.8 V runs once for each process corner and mismatch sample (design failures, note 47).
 
-Two clean clones beside the project's shared folder ran `.ci/run` with an empty HOME on 8 cores, in 23.4 minutes and, on the commit before doc/datasheet.md was added, in 25.4 minutes. Every configuration ended SIGNOFF PASS in both, with the same figures. The figures above and doc/datasheet.md come from the second run. Earlier clean-clone runs, on another machine and before the runs were shared, took 31.5 to 37.6 minutes. The model's records in doc/model.md come from `make model`.
+Three clean clones beside the project's shared folder ran `.ci/run` with an empty HOME on 8 cores, in 23.4, 25.4 and 23.0 minutes. Every configuration ended SIGNOFF PASS in each, with the same figures. The figures above and doc/datasheet.md come from the last run, on the commit before doc/datasheet.md was renewed from it. Earlier clean-clone runs, on another machine and before the runs were shared, took 31.5 to 37.6 minutes. The model's records in doc/model.md come from `make model`.

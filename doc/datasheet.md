@@ -1,6 +1,6 @@
 # garlowpass datasheet
 
-This datasheet is typed out by doc/datasheet.py from the latest sign-off runs in build/signoff (signoff/garlowpass.toml ended PASS at 2026-12-25 14:29 UTC), from the model's record and from the plots in doc/. Each table names the run that made it.
+This datasheet is typed out by doc/datasheet.py from the latest sign-off runs in build/signoff (signoff/garlowpass.toml ended PASS at 2026-12-25 14:54 UTC), from the model's record and from the plots in doc/. Each table names the run that made it.
 
 ## 1. Description
 
@@ -58,7 +58,7 @@ The filter is specified under the conditions below.
 
 ## 5. Electrical characteristics
 
-The table below gives the worst figure of each row at each corner, from `signoff run signoff/garlowpass.toml` (2026-12-25 14:29 UTC). Where a row is taken over supply and temperature or over mismatch samples, the corner's column holds the worst of them. The DDCCs and the current follower are simulated from their extracted layouts and the other cells from their schematics with estimated wire loads.
+The table below gives the worst figure of each row at each corner, from `signoff run signoff/garlowpass.toml` (2026-12-25 14:54 UTC). Where a row is taken over supply and temperature or over mismatch samples, the corner's column holds the worst of them. The DDCCs and the current follower are simulated from their extracted layouts and the other cells from their schematics with estimated wire loads.
 
 | Row | Parameter | Limit | tt | slow_cold | fast_hot | Unit | Source |
 |-----|-----------|-------|------|------|------|------|--------|
@@ -85,7 +85,7 @@ The table below gives the worst figure of each row at each corner, from `signoff
 
 ### 5.1 Passive crossings
 
-The project's own rows at the passive crossings are listed below, from `signoff run signoff/crossings.toml` (2026-12-25 14:16 UTC, PASS).
+The project's own rows at the passive crossings are listed below, from `signoff run signoff/crossings.toml` (2026-12-25 14:43 UTC, PASS).
 
 | Row | Parameter | Limit | ss_low | ff_high | Unit | Source |
 |-----|-----------|-------|------|------|------|--------|
