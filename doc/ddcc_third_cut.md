@@ -22,13 +22,15 @@ The second DDCC is summarised below, since the plan is stated against it.
 
 ### 2.1 Input pairs without degeneration
 
-Each pair's split tails are merged into one tail and the 38 kΩ resistor is removed, so each pair's transconductance is set by its own current. At 13 µA a device in moderate inversion the pair gives about 190 µS, and the pair's own white noise is about 11 nV/√Hz. The devices stay nfet_03v3_nvt at L ≥ 0.6 µm for the input range at slow_cold, and are made as large in area as the y capacitance allows, for flicker noise.
+The 38 kΩ resistor between each pair's split tails is removed, so each pair's transconductance is set by its own current. The four pair devices together set a white floor of about 22.6 nV/√Hz at 13 µA a device (11.3 nV/√Hz a device), so the pairs run at about 20 µA a device, which brings the floor near 18 nV/√Hz. The devices stay nfet_03v3_nvt at L ≥ 0.6 µm for the input range at slow_cold, and are made as large in area as the y capacitance allows, for flicker noise.
+
+An undegenerated pair at 13 µA loses half of its gm at 0.12 V of differential input. The largest y1 − y2 and y3 − xs of each DDCC inside the filter with a 20 µA peak input is therefore measured first, and the pairs are kept linear over it. A light degeneration of a few kΩ between split tails, or a higher pair Vov, is allowed where the THD needs it, and it is traded against the noise in the same run. The ddcc bench prints the copy distortion with a tone at that swing, and the filter's thd_1m is aimed at −50 dBc at slow_cold.
 
 ### 2.2 Constant-gm bias for the pair tails
 
-Without the resistor the pairs' gm would follow mobility over temperature and the X loop's crossing would move with it. The tails therefore take their current from a constant-gm bias inside the cell: a β-multiplier of two nfet_03v3_nvt devices of the pairs' length with a 4:1 width ratio, a res_high_po source resistor and a PMOS mirror, which sets gm to about 2·(1 − 1/√4)/R_s in the core and, by current density, in the pairs. The resistor is the same material as the ladder strings, so the loop's crossing moves with the ladder's resistors and not with temperature. The rest of the cell (cascode gates, folded sources, class-AB stacks, zn cascodes) stays on the 10 µA at ib.
+Without the resistor the pairs' gm would follow mobility over temperature and the X loop's crossing would move with it. The tails therefore take their current from a constant-gm bias inside the cell: a β-multiplier of two nfet_03v3_nvt devices of the pairs' length with a 4:1 width ratio, a res_high_po source resistor and a PMOS mirror. The core runs in weak to moderate inversion, where gm·R_s is near ln 4 and not 2·(1 − 1/√4), so R_s is sized from the simulated gm·R_s of the core at tt, and the ddcc bench prints the tail current at every corner. The tail current is highest at ff and 85 °C (about +22 % on tt), and the folded sources are sized against that corner. The resistor is the same material as the ladder strings, so the loop's crossing moves with the ladder's resistors and not with temperature. The rest of the cell (cascode gates, folded sources, class-AB stacks, zn cascodes) stays on the 10 µA at ib.
 
-The core is self-biased. It gets a start-up circuit of a weak long device that pulls the core's NMOS gate up while the PMOS mirror carries no current, and that is turned off by the core's own current once it runs. A start-up bench ramps the supply in 10 ns and in 100 µs at every locked corner and at ss, 0 °C, 1.62 V and ff, 85 °C, 1.62 V, and prints the time from a valid supply until the tail current and x are within 1 % and 1 mV of their final values. This time must be shorter than the rst_n low time that the datasheet requires after the supply is valid.
+The core is self-biased. It gets a start-up circuit of a weak long device that pulls the core's NMOS gate up while the PMOS mirror carries no current, and that is turned off by the core's own current once it runs, so that it draws nothing once the core runs. A start-up bench ramps the supply and ib together in 10 ns and in 100 µs at every locked corner and at ff, 85 °C, 1.62 V, and prints the time from the supply reaching its final value until the tail current and x are within 1 % and 1 mV of their final values. The limit is 2 µs, and the datasheet requires rst_n to stay low for at least that long after the supply is valid.
 
 ### 2.3 Folded stage at high Vdsat
 
@@ -36,15 +38,15 @@ Every current noise of the folded stage reaches the input through the pair's gm.
 
 ### 2.4 Re-compensation
 
-Without degeneration the X loop would cross near 450 MHz with 8° to 21° of margin. Both DDCCs are re-compensated to a crossing of 60 MHz to 100 MHz at tt in the ddcc bench (x loaded by 1.5 kΩ and the wire estimate), with a Miller capacitor and zero resistor of the same form as today. The crossing is above the β-pole budget (300 MHz at tt for the closed-loop β, which sits near the crossing of a loop with enough margin, so β1's −3 dB point is checked in the same run) and below the output poles. The margins must hold at tt, slow_cold and fast_hot in the ddcc bench and in the filter's stb bench (pm_ddcc ≥ 50° at slow_cold, pm_ddcc_crossing ≥ 45°, aimed at 55°) before any noise figure counts.
+Without degeneration the X loop would cross near 450 MHz with 8° to 21° of margin. Both DDCCs are re-compensated with a Miller capacitor and zero resistor of the same form as today. The crossing is set by two budgets. A loop gain of 60 dB at 100 kHz needs a crossing of at least 85 MHz to 95 MHz at tt, and a β1 pole of 300 MHz needs a crossing near 190 MHz, because a two-pole loop with 45° to 70° of margin closes at about 1.5 times its crossing. The crossing is aimed at 100 MHz to 150 MHz at tt in the ddcc bench (x loaded by 1.5 kΩ and the wire estimate), with the output and gate poles above 2.5 times it. The β1 pole that this gives is measured, and where it stays under 300 MHz it is listed with its figure, since the trim removes its error at 27 °C and only its drift over supply and temperature moves the held corner. The margins must hold at tt, slow_cold and fast_hot in the ddcc bench and in the filter's stb bench (pm_ddcc ≥ 50° at slow_cold, pm_ddcc_crossing ≥ 45°, aimed at 55°) before any noise figure counts.
 
 ### 2.5 Class-AB loop that fits 1.62 V
 
-The NMOS translinear stack of two low-Vt diodes is replaced by one diode and a source follower of the floating NMOS's replica, or by stacking a single low-Vt diode under a replica of width chosen so that the stack needs no more than 1.1 V at slow_cold. The output quiescent current stays within ±30 % of its tt value at every locked corner and at both passive crossings, and the ddcc bench prints it.
+The floating pair sits between pgate and ngate, so it has vdd − |Vgs_push| − Vgs_pull to work in, and the translinear stacks need the sum of an output device's and a floating device's Vgs. Both output devices are therefore low-Vt and in moderate inversion (gm/I of 12/V or more), which keeps |Vgs_push| + Vgs_pull under about 1.35 V at slow_cold. The NMOS stack of two low-Vt diodes is rebuilt so that its current source keeps at least 0.15 V at slow_cold, with devices sized for a low Vgs. The ddcc bench prints vdd − |Vgs_push| − Vgs_pull (at least 0.15 V at slow_cold) and the output quiescent current, which stays within ±30 % of its tt value at every locked corner and at both passive crossings.
 
 ### 2.6 Output devices and replicas for offset
 
-The output devices and their replicas run at a Vdsat of about 0.2 V (gm/I near 7/V, where the second DDCC ran near 20/V), with L of 0.5 µm or more, so that a threshold mismatch gives less current. Their gate capacitance at pgate and ngate is counted in the X loop and in the β and γ poles. Each output device and its replica are drawn common-centroid with dummies. The output offset over 30 mismatch samples at tt must stay within ±5 µA, aimed at ±2 µA.
+The output devices and their replicas cannot run at a low gm/I, because the class-AB loop must fit 1.62 V (2.5). Their offset is cut by area instead: longer and wider devices at the same gm/I (about 12/V, where the second DDCC's pull device ran near 15/V), so that the threshold mismatch between a device and its replica falls with the square root of the area. Their gate capacitance at pgate and ngate is counted in the X loop and in the β and γ poles, and the area is taken only as far as the margin allows. Each output device and its replica are drawn common-centroid with dummies. The output offset over 30 mismatch samples at tt must stay within ±5 µA, aimed at ±2 µA.
 
 ### 2.7 zn copy noise and linearity
 
@@ -56,15 +58,17 @@ The DDCC's budgets at tt are kept from the architecture and are listed below wit
 
 | Budget | Target | Second DDCC |
 |--------|--------|-------------|
-| Supply current | 250 µA to 345 µA | about 330 µA |
+| Supply current | 250 µA to 345 µA, more only where the filter stays within 1.8 mW | about 330 µA |
 | X loop gain at 100 kHz | ≥ 60 dB | 338 to 712 |
+| X loop crossing in the ddcc bench | 100 MHz to 150 MHz at tt | not measured in the block bench |
+| Class-AB room, vdd − \|Vgs_push\| − Vgs_pull | ≥ 0.15 V at slow_cold | not measured |
 | Rx at 100 kHz | ≤ 10 Ω | 2.1 Ω to 4.4 Ω |
 | β1 pole | ≥ 300 MHz tt, ≥ 200 MHz slow_cold | 213 MHz, 38.5 MHz |
 | γ at DC | 1 ± 0.5 % | 0.9932 worst |
 | Copy distortion, 16 µA peak | ≤ −57 dBc | −50.7 dBc at slow_cold |
 | x capacitance | ≤ 0.1 pF | met |
 | zn output resistance | ≥ 1 MΩ | met at tt |
-| DDCC1 input noise, band average | ≤ 20 nV/√Hz (goal 12) | about 370 |
+| DDCC1 input noise, band average | ≤ 20 nV/√Hz (the goal of 12 lies under the pairs' own floor) | about 370 |
 | DDCC1 zn copy noise | 10 nA at the output | 23.5 nA undegenerated |
 | DDCC2 zn copy noise | 12 nA at the output | 29.9 nA undegenerated |
 | Output quiescent current | within ±30 % of tt | 12.4 µA at slow_cold against 19.4 µA |
@@ -72,4 +76,4 @@ The DDCC's budgets at tt are kept from the architecture and are listed below wit
 
 ## 4. Verification
 
-The ddcc bench prints the gains, poles, Rx, capacitances, loop gain, crossing and margin, copy distortion, supply current and output quiescent current at every corner. The noise bench prints the filter's output noise at the trimmed code, and a committed script types out the per-device noise table at tt and slow_cold with each block's total against its budget line. An offset bench prints the output's DC current at the nominal code from a supply ramp, and a project row holds it within ±5 µA at 30 samples at tt. The start-up bench of 2.2 carries a project row at every locked corner with both ramps.
+The ddcc bench prints the gains, poles, Rx, capacitances, loop gain, crossing and margin, copy distortion, supply current and output quiescent current at every corner. The noise bench prints the filter's output noise at the trimmed code, and a committed script types out the per-device noise table at tt and slow_cold with each block's total against its budget line. An offset bench prints the output's DC current at the nominal code from a supply ramp, and a project row holds it within ±5 µA at 30 samples at tt. The start-up bench of 2.2 carries a project row at every locked corner with both ramps, and the ddcc bench prints the pairs' largest differential input in the filter beside the copy distortion at that swing.
