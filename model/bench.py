@@ -43,7 +43,7 @@ def parameter_figures(parameters, code):
 
 
 # ------------------------------------------------------------------------------
-# Model trim, transistor trim, and the corner at the transistors' code
+# Model trim, transistors' code, and the corner at that code
 # ------------------------------------------------------------------------------
 
 def model_side(circuit, folder, environment):
@@ -52,10 +52,12 @@ def model_side(circuit, folder, environment):
 
 def model_against_transistors(circuit, folder, environment):
 
-    # The model's characterisation and build run beside the transistor trim.
+    # The model's characterisation and build run beside the transistors' code
+    # search, the tester's bisection on their small-signal ratio.
     with ThreadPoolExecutor(max_workers=2) as pool:
         model = pool.submit(model_side, circuit, folder, environment)
-        transistors = pool.submit(bench.trim_and_measure, circuit, folder, environment, held=False)
+        transistors = pool.submit(bench.trim_and_measure, circuit, folder, environment, held=False,
+                                  tester=False)
         (parameters, binary), transistors = model.result(), transistors.result()
 
     # tester trim on the model

@@ -266,6 +266,7 @@ def test_rc_trim_through_ngspice(tmp_path):
     # code at 27 C and 1.8 V
     ratio = lambda code: first_order_level(4e6, rc_corner(code)) - first_order_level(200e3, rc_corner(code))
     assert figures["code"] == min(range(32), key=lambda code: abs(ratio(code) - TARGET)) == 16
+    assert figures["code_small_signal"] == 16 and figures["code_difference"] == 0
 
     # f0 at 27 C, and at the header's 0 C with the code held
     assert figures["f0_trim_mhz"] == pytest.approx(first_order_f0(rc_corner(16)) / 1e6, rel=2e-3)
@@ -278,49 +279,27 @@ def test_rc_trim_through_ngspice(tmp_path):
     assert figures["f0_code13_mhz"] == pytest.approx(first_order_f0(rc_corner(13)) / 1e6, rel=2e-3)
 
 
-def test_trim_shared_within_a_run(tmp_path):
-    # two conditions of one process corner inside a folder that signoff marks
-    (tmp_path / spice.SHARED_MARK).touch()
-    cold_header = (CASES / "rc_header.spice").read_text()
-    hot_header = cold_header.replace(".temp 0", ".temp 85").replace("vdd=1.62", "vdd=1.98")
-    assert hot_header != cold_header
-    cold, hot = tmp_path / "cold", tmp_path / "hot"
-    cold_figures = bench.trim_and_measure(rc_circuit(cold, cold_header), cold, spice.own_environment(cold))
-    hot_figures = bench.trim_and_measure(rc_circuit(hot, hot_header), hot, spice.own_environment(hot))
-
-    # the second bench copies every transient and the trim-condition response
-    steps = sorted(cold.glob("trim_code*.sp"))
-    assert len(steps) == 5
-    assert all(hot / step.name in spice.shared_decks for step in steps)
-    assert not any(cold / step.name in spice.shared_decks for step in steps)
-    assert (hot / "ac_code16_trim.log").read_text().startswith("shared run:")
-    assert hot_figures["code"] == cold_figures["code"] == 16
-    assert hot_figures["f0_trim_mhz"] == cold_figures["f0_trim_mhz"]
-
-    # its own condition still runs
-    assert not (hot / "ac_code16_run.log").read_text().startswith("shared run:")
-    assert hot_figures["f0_run_mhz"] == pytest.approx(first_order_f0(rc_corner(16, temp=85)) / 1e6, rel=2e-3)
+def test_small_signal_code_away_from_the_trim_condition(tmp_path):
+    # a run away from the trim condition runs no tone pair
+    cold = tmp_path / "cold"
+    circuit = rc_circuit(cold, (CASES / "rc_header.spice").read_text())
+    figures = bench.trim_and_measure(circuit, cold, spice.own_environment(cold), tester=False)
+    assert not list(cold.glob("trim_code*.sp"))
+    assert figures["code"] == figures["code_small_signal"] == 16
+    assert "code_difference" not in figures
+    assert figures["f0_run_mhz"] == pytest.approx(first_order_f0(rc_corner(16, temp=0)) / 1e6, rel=2e-3)
 
 
-def test_failed_shared_run_is_repeated(tmp_path):
-    (tmp_path / spice.SHARED_MARK).touch()
-    deck = "* broken\nR1 a 0 1k\n.control\nnosuchcommand\n.endc\n.end\n"
-    for name in ("first", "second"):
-        (tmp_path / name).mkdir()
-        with pytest.raises(TrimError, match="ngspice failed"):
-            spice.run(deck, tmp_path / name / "broken.sp", [], spice.own_environment(tmp_path / name))
-    assert not (tmp_path / "second" / "broken.log").read_text().startswith("shared run:")
+@pytest.mark.parametrize("temp, vdd, expected", [("27", "1.8", True), ("0", "1.8", False), ("27", "1.62", False),
+                                                 ("85", "1.98", False)])
+def test_trim_condition_from_the_run(monkeypatch, temp, vdd, expected):
+    monkeypatch.setenv("SIGNOFF_TEMP", temp)
+    monkeypatch.setenv("SIGNOFF_VDD", vdd)
+    assert bench.at_trim_condition() is expected
 
 
-def test_relative_include_keeps_runs_apart(tmp_path):
-    # the same deck text, each folder's own plant.spice beside it
-    (tmp_path / spice.SHARED_MARK).touch()
-    deck = ('* relative include\n.include "plant.spice"\nV1 a 0 dc 1\n'
-            '.control\nop\nprint v(b)\n.endc\n.end\n')
-    for name, ohms in (("first", "1k"), ("second", "3k")):
-        folder = tmp_path / name
-        folder.mkdir()
-        (folder / "plant.spice").write_text(f"R1 a b 1k\nR2 b 0 {ohms}\n")
-        log = spice.run(deck, folder / "divider.sp", [], spice.own_environment(folder))
-        assert not log.read_text().startswith("shared run:")
-        assert (folder / "divider.sp") not in spice.shared_decks
+def test_trim_condition_unknown_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    with pytest.raises(TrimError, match="SIGNOFF_TEMP"):
+        bench.at_trim_condition()

@@ -56,22 +56,35 @@ def tone_ratio(circuit, folder, code, environment):
 # Response figures at one code
 # ------------------------------------------------------------------------------
 
-def response(circuit, folder, code, trim_condition, environment):
+def response_level(circuit, folder, code, trim_condition, environment):
     name = f"ac_code{code:02d}_{'trim' if trim_condition else 'run'}"
     waveform = folder / f"{name}.txt"
     spice.run(spice.ac_deck(circuit, code, trim_condition, waveform), folder / f"{name}.sp", [waveform], environment)
-    return measure.response_figures(*measure.read_ac_response(waveform))
+    return measure.read_ac_response(waveform)
+
+
+def response(circuit, folder, code, trim_condition, environment):
+    return measure.response_figures(*response_level(circuit, folder, code, trim_condition, environment))
+
+
+def small_signal_ratio(circuit, folder, code, environment):
+    """The tone pair's ratio read off the small-signal response at the trim condition."""
+    frequency, level = response_level(circuit, folder, code, True, environment)
+    ratio = (measure.level_at(frequency, level, spice.HIGH_TONE_HZ)
+             - measure.level_at(frequency, level, spice.LOW_TONE_HZ))
+    print(f"trim  code {code:2d}   small-signal ratio {ratio:+.3f} dB", flush=True)
+    return ratio
+
+
+def small_signal_code(circuit, folder, environment):
+    """The tester's bisection run on the small-signal ratio, for runs away from the trim condition."""
+    return search.search(lambda code: small_signal_ratio(circuit, folder, code, environment))
 
 
 def offset_current(circuit, folder, code, environment):
     waveform = folder / f"offset_code{code:02d}.txt"
     spice.run(spice.offset_deck(circuit, code, waveform), folder / f"offset_code{code:02d}.sp", [waveform], environment)
     return measure.read_offset(waveform)
-
-
-def shared_steps(folder, trim):
-    """Transients of the search that another bench of the same sign-off run had made."""
-    return sum(1 for code, _ in trim.steps if Path(folder, f"trim_code{code:02d}.sp") in spice.shared_decks)
 
 
 def cpu_seconds():
@@ -83,24 +96,38 @@ def cpu_seconds():
 # Trim, then response
 # ------------------------------------------------------------------------------
 
-def trim_and_measure(circuit, folder, environment, held=True):
+def trim_and_measure(circuit, folder, environment, held=True, tester=True):
     folder = Path(folder)
 
-    # tester trim at the trim condition
+    # The tester's tone pair runs only where the run stands at the trim
+    # condition. A run at another condition takes its code from the same
+    # bisection on the small-signal ratio at the trim condition, and the
+    # trim-condition run prints both codes so that a row can hold them equal.
     start = cpu_seconds()
-    trim = search.search(lambda code: tone_ratio(circuit, folder, code, environment))
-    seconds = cpu_seconds() - start
-    print(f"trim  chose code {trim.code} at {trim.ratio_db:+.3f} dB against {search.TARGET_DB} dB "
-          f"after {len(trim.steps)} transients ({shared_steps(folder, trim)} shared) in {seconds:.1f} s of one core",
-          flush=True)
+    small_signal = small_signal_code(circuit, folder, environment)
+    figures = {"code_small_signal": small_signal.code}
+    if tester:
+        trim = search.search(lambda code: tone_ratio(circuit, folder, code, environment))
+        seconds = cpu_seconds() - start
+        print(f"trim  chose code {trim.code} at {trim.ratio_db:+.3f} dB against {search.TARGET_DB} dB "
+              f"after {len(trim.steps)} transients, small-signal search code {small_signal.code}, "
+              f"in {seconds:.1f} s of one core", flush=True)
+        code = trim.code
+        figures |= {"code": code, "code_difference": abs(code - small_signal.code)}
+    else:
+        seconds = cpu_seconds() - start
+        print(f"trim  code {small_signal.code} from the small-signal search at the trim condition "
+              f"in {seconds:.1f} s of one core", flush=True)
+        code = small_signal.code
+        figures |= {"code": code}
 
     # response at the trim condition, then at the run's own
-    trimmed = response(circuit, folder, trim.code, True, environment)
-    untrimmed = trimmed if trim.code == search.RESET_CODE else response(circuit, folder, search.RESET_CODE, True,
-                                                                         environment)
-    figures = {"code": trim.code, "f0_trim_mhz": trimmed["f0_mhz"]}
+    trimmed = response(circuit, folder, code, True, environment)
+    untrimmed = trimmed if code == search.RESET_CODE else response(circuit, folder, search.RESET_CODE, True,
+                                                                    environment)
+    figures |= {"f0_trim_mhz": trimmed["f0_mhz"]}
     if held:
-        run = response(circuit, folder, trim.code, False, environment)
+        run = response(circuit, folder, code, False, environment)
 
         # A die may leave the trim up to the worst residual off target, so the
         # held corner is the measured drift applied to that die, on the side
@@ -109,11 +136,24 @@ def trim_and_measure(circuit, folder, environment, held=True):
         worst = TARGET_MHZ * drift * (1 + WORST_RESIDUAL if drift >= 1 else 1 - WORST_RESIDUAL)
         figures |= {"f0_mhz": worst, "f0_run_mhz": run["f0_mhz"], "drift_pct": (drift - 1) * 100,
                     "ripple_db": run["ripple_db"], "atten_16m_db": run["atten_16m_db"],
-                    "offset_na": offset_current(circuit, folder, trim.code, environment) * 1e9}
+                    "offset_na": offset_current(circuit, folder, code, environment) * 1e9}
     else:
         figures |= {"ripple_db": trimmed["ripple_db"], "atten_16m_db": trimmed["atten_16m_db"]}
     figures |= {f"f0_code{search.RESET_CODE}_mhz": untrimmed["f0_mhz"], "trim_seconds": seconds}
     return figures
+
+
+def at_trim_condition():
+    """Whether the sign-off run stands at the trim condition."""
+    try:
+        temp, vdd = float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        raise TrimError("SIGNOFF_TEMP and SIGNOFF_VDD must give the run's temperature and supply") from None
+    return abs(temp - spice.TRIM_TEMP) < 1e-6 and abs(vdd - spice.TRIM_VDD) < 1e-6
+
+
+def signoff_trim(circuit, folder, environment):
+    return trim_and_measure(circuit, folder, environment, tester=at_trim_condition())
 
 
 def print_figures(figures):
@@ -148,7 +188,7 @@ def run_under_signoff(name, figures_of):
 
 
 def main():
-    return run_under_signoff("trim", trim_and_measure)
+    return run_under_signoff("trim", signoff_trim)
 
 
 if __name__ == "__main__":

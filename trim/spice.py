@@ -2,11 +2,8 @@
 # spice.py   Trim decks, kit header and ngspice runs
 # ------------------------------------------------------------------------------
 
-import fcntl
-import hashlib
 import os
 import re
-import shutil
 import subprocess
 import threading
 from dataclasses import dataclass
@@ -253,95 +250,14 @@ def simulate(deck_path, outputs, environment):
 
 
 # ------------------------------------------------------------------------------
-# Runs shared within one sign-off run
+# One run
 # ------------------------------------------------------------------------------
-
-# The tester's trim is the same simulation at every condition of one process
-# corner, and the trim, thd and model benches each start with it. The first
-# bench of a sign-off run to need a deck runs it and keeps its outputs; every
-# other bench of that run with the same deck waits for it and copies them.
-
-SHARED_MARK   = ".signoff"            # signoff's mark on the folder of one run
-SHARED_FOLDER = "shared_spice"
-INCLUDE_LINE  = re.compile(r'^\.include\s+"?([^"\s]+)"?\s*$', re.I)
-
-shared_decks = set()                  # decks of this process that copied another bench's run
-
-
-def run_folder(deck_path):
-    """The folder of the sign-off run that holds the deck, or None outside one."""
-    for folder in deck_path.resolve().parents:
-        if (folder / SHARED_MARK).is_file():
-            return folder
-    return None
-
-
-def deck_as_read(text, folder, seen=()):
-    """The deck's lines with its own includes in place, comments and blank lines dropped."""
-    kit = os.environ.get("PDK_ROOT", "/nonexistent").rstrip("/") + "/"
-    for line in text.split("\n"):
-        line = line.strip()
-        if not line or line.startswith("*"):
-            continue
-        included = INCLUDE_LINE.match(line)
-
-        # A relative include is read from the including file's folder, so the
-        # same line in two run folders may name two different files.
-        path = (folder / included[1]).resolve() if included else None
-        if path and path.is_file() and not str(path).startswith(kit):
-            if path in seen:
-                raise TrimError(f"{path} includes itself")
-            yield from deck_as_read(path.read_text(errors="replace"), path.parent, (*seen, path))
-        else:
-            yield line
-
-
-def run_key(text, deck_path, outputs, environment):
-    for output in outputs:
-        text = text.replace(str(output), Path(output).name)
-    digest = hashlib.sha256("\n".join(deck_as_read(text, deck_path.parent)).encode())
-    init = Path((environment or os.environ).get("SPICE_USERINIT_DIR", "/nonexistent"), ".spiceinit")
-    if init.is_file():
-        digest.update(init.read_bytes())
-    return digest.hexdigest()[:32]
-
 
 def run(text, deck_path, outputs, environment=None):
     deck_path = Path(deck_path)
-    log_path = deck_path.with_suffix(".log")
     deck_path.write_text(text)
 
     # stale outputs removed first, so a failed run cannot pass on old data
     for output in outputs:
         Path(output).unlink(missing_ok=True)
-
-    folder = run_folder(deck_path)
-    if folder is None:
-        return simulate(deck_path, outputs, environment)
-
-    # One bench at a time holds a deck's lock, and only a run that ended
-    # without error leaves its outputs behind, so a failed run is repeated.
-    shared = folder / SHARED_FOLDER
-    shared.mkdir(exist_ok=True)
-    key = run_key(text, deck_path, outputs, environment)
-    entry = shared / key
-    with open(shared / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if (entry / "deck").is_file():
-            for output in outputs:
-                shutil.copyfile(entry / Path(output).name, output)
-            first = (entry / "deck").read_text().strip()
-            log_path.write_text(f"shared run: this deck is the one run as {first}, whose log follows\n"
-                                + (entry / "log").read_text(errors="replace"))
-            shared_decks.add(deck_path)
-            return log_path
-
-        simulate(deck_path, outputs, environment)
-        scratch = shared / f"{key}.{os.getpid()}.{threading.get_ident()}"
-        scratch.mkdir()
-        for output in outputs:
-            shutil.copyfile(output, scratch / Path(output).name)
-        shutil.copyfile(log_path, scratch / "log")
-        (scratch / "deck").write_text(f"{deck_path}\n")
-        scratch.replace(entry)
-    return log_path
+    return simulate(deck_path, outputs, environment)

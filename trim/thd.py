@@ -7,7 +7,7 @@ import re
 import sys
 
 from . import TrimError, search, spice
-from .bench import cpu_seconds, run_under_signoff, shared_steps, tone_ratio
+from .bench import cpu_seconds, run_under_signoff, small_signal_code
 
 THD_DECK   = spice.ROOT / "bench" / "thd.sp"
 CODE_LINE  = re.compile(r"^\.param code = \d+$", re.M)
@@ -53,9 +53,11 @@ def distortion(circuit, folder, code, environment):
 def trimmed_distortion(circuit, folder, environment):
     # A trimmed die ships at its own code, whose strings and switches set the
     # swing and the switch share, so the tone runs there and not at code 13.
+    # The code comes from the tester's bisection on the small-signal ratio at
+    # the trim condition, which the trim bench holds equal to the tester's.
     start = cpu_seconds()
-    trim = search.search(lambda code: tone_ratio(circuit, folder, code, environment))
-    print(f"thd  tester chose code {trim.code} after {len(trim.steps)} transients ({shared_steps(folder, trim)} shared) "
+    trim = small_signal_code(circuit, folder, environment)
+    print(f"thd  code {trim.code} from the small-signal search at the trim condition "
           f"in {cpu_seconds() - start:.1f} s of one core", flush=True)
     return {"code": trim.code, "thd_dbc": distortion(circuit, folder, trim.code, environment)}
 
