@@ -26,6 +26,7 @@ ROUT_HZ      = 1e6        # output resistances
 BAND_HZ      = 4e6        # gain poles and input inductance, fitted in the band
 CAP_HZ       = 10e6       # parasitic capacitances
 STRING_HZ    = 4e6        # string end capacitances
+NOMINAL_CODE = 13
 
 # Ladder capacitors of the top cell by the nodes they join; vmid and vss are
 # both the model's reference.
@@ -207,20 +208,38 @@ def ddcc_parameters(path):
 CF_VECTORS = ("cfgain", "zin", "yout")
 
 
-def cf_deck(circuit, condition, waveform):
+def second_inductor(parameters, capacitors, code=NOMINAL_CODE):
+    """The second SFI's string ends and capacitors as the follower sees them on n3, from the netlist."""
+    elements = {"r1b": parameters["r1b"][code], "r2b": parameters["r2b"][code], "c2": [], "cn3": []}
+    for name, a, b, element in capacitors:
+        if MIM_MODEL in element and {a, b} == {"m2", "n3"}:
+            elements["c2"].append((name, "n3" if a == "n3" else "m2", element))
+        elif MIM_MODEL in element and {a, b} == {"n3", "vss"}:
+            elements["cn3"].append((name, element))
+    if not elements["c2"]:
+        raise ModelError("the top cell holds no capacitor between m2 and n3")
+    return elements
+
+
+def cf_deck(circuit, condition, waveform, second):
     lines = head("cf characterisation for the model", circuit, condition)
     lines += ["Vsupply  vdd  0    {vdd}", "Vhalf    half 0    {vdd/2}", ""]
 
-    # The x input sits on n3 with the second SFI's in-circuit elements.
+    # The x input sits on n3 with the second SFI's own string ends at the
+    # nominal code and its capacitors from the top cell. The zn output of the
+    # DDCC stays a 1 Mohm estimate.
     for name in ("s", "o"):
         lines += [f"Ib_{name}     ib_{name}  0      10u",
                   f"Xcf_{name}    x_{name} x_{name} half z_{name} ib_{name} vdd 0 cf",
                   f"Vx_{name}     n3_{name}  x_{name}  0",
                   f"Rzn_{name}    n3_{name}  half   1meg",
-                  f"Rr1b_{name}   n3_{name}  half   1.7k",
-                  f"Cc2_{name}    n3_{name}  m2_{name}  13p",
-                  f"Rr2b_{name}   m2_{name}  half   2.97k",
-                  f"Cnode_{name}  n3_{name}  0      2p"]
+                  f"Rr1b_{name}   n3_{name}  half   {second['r1b']:.6g}",
+                  f"Rr2b_{name}   m2_{name}  half   {second['r2b']:.6g}"]
+        for element, top, text in second["c2"]:
+            first, other = ("n3", "m2") if top == "n3" else ("m2", "n3")
+            lines.append(f"{element}_{name}  {first}_{name}  {other}_{name}  {text}")
+        for element, text in second["cn3"]:
+            lines.append(f"{element}_{name}  n3_{name}  0  {text}")
     lines += ["Isig     half   n3_s   dc 0 ac 1",
               "Vz_s     z_s    out_s  0",
               "Rload    out_s  half   1k",
@@ -288,7 +307,7 @@ def string_parameters(path):
 
 # The strings' own capacitance as a matrix on each SFI's three string nodes,
 # taken at the nominal code: the model carries no table but the resistances.
-CAPACITANCE_CODE = 13
+CAPACITANCE_CODE = NOMINAL_CODE
 STRING_NODES     = {"sa": ("n1", "x1", "m1"), "sb": ("n2", "x2", "m2")}
 NODE_ROLES       = ("n", "x", "m")
 
@@ -398,9 +417,12 @@ def characterise(circuit, folder, environment, condition=(spice.TRIM_TEMP, spice
     """Model parameters from block simulations in folder; condition None keeps the header's."""
     parameters = dict(HARNESS)
     capacitors = top_capacitors()
-    runs = (("ddcc", ddcc_deck, ddcc_parameters),
-            ("cf", cf_deck, cf_parameters),
-            ("strings", strings_deck, string_parameters),
+
+    # The strings run first, since the follower's deck takes the second
+    # SFI's string ends from them.
+    runs = (("strings", strings_deck, string_parameters),
+            ("ddcc", ddcc_deck, ddcc_parameters),
+            ("cf", lambda c, k, w: cf_deck(c, k, w, second_inductor(parameters, capacitors)), cf_parameters),
             ("string_capacitance", string_capacitance_deck, string_capacitance_parameters),
             ("capacitors", lambda c, k, w: capacitor_deck(c, k, capacitors, w),
              lambda path: capacitor_parameters(path, capacitors)))

@@ -60,13 +60,13 @@ def spice_options(path=CONFIG):
     return str(read_toml(path).get("spice", {}).get("options", ""))
 
 
-def leaf_netlist(path=CONFIG):
+def leaf_netlist(path=CONFIG, extracted=True):
     config = read_toml(path)
     library = config.get("library", {})
     cells, pattern = library.get("cells", []), library.get("schematic", "")
     if not cells or "{cell}" not in pattern:
         raise TrimError(f"{path} names no leaf cells in [library]")
-    drawn = {cell["name"] for cell in config.get("cell", []) if "layout" in cell}
+    drawn = {cell["name"] for cell in config.get("cell", []) if "layout" in cell} if extracted else set()
     text = []
     for cell in cells:
         source = spice.ROOT / pattern.format(cell=cell)
@@ -89,7 +89,7 @@ def leaf_netlist(path=CONFIG):
     return "\n".join(text)
 
 
-def prepare(corner, kit, folder, temp=spice.TRIM_TEMP, vdd=spice.TRIM_VDD, purpose="tester trim"):
+def prepare(corner, kit, folder, temp=spice.TRIM_TEMP, vdd=spice.TRIM_VDD, purpose="tester trim", extracted=True):
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise TrimError("PDK_ROOT is not set")
@@ -99,7 +99,7 @@ def prepare(corner, kit, folder, temp=spice.TRIM_TEMP, vdd=spice.TRIM_VDD, purpo
                       spice.header_text(pdk_root, KITS[kit], corner["process"], corner.get("res", "typ"),
                                         corner.get("cap", "typ"), temp, vdd, spice_options()))
     netlist = folder / "cells.spice"
-    netlist.write_text(leaf_netlist())
+    netlist.write_text(leaf_netlist(extracted=extracted))
     return spice.Circuit(header, netlist)
 
 
