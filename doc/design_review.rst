@@ -306,3 +306,70 @@ cell was built.
      - Cosmetic
      - No series resistor remains after X1.
      - None needed.
+
+7. Review of the third DDCC's plan
+==================================
+
+The plan of the third DDCC (doc/ddcc_third_cut.md, before its fixes) was
+reviewed before it was built by a reviewer who had only the specification
+and the plan. The reviewer ran 21 ngspice runs of single kit devices, a
+native pair, a constant-gm core and a two-pair loop closed by an ideal
+integrator, at tt, 27 °C, 1.8 V and at ss, 0 °C, 1.62 V, and computed the
+rest. Offset over mismatch was not simulated. The plan adopted every fix
+below before the cell was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 9 30 29
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered here by
+   * - D1
+     - An undegenerated native pair at 13 µA loses half of its gm at
+       0.12 V of differential input. In the two-pair loop, x distorted by
+       1.40 % at tt and 1.67 % at slow_cold with 0.2 V on one input.
+     - Serious
+     - The pairs' largest differential input in the filter is measured
+       first, and the pairs are kept linear over it, with light
+       degeneration or a higher Vov where the THD needs it.
+     - The thd_1m row at every corner and crossing, and the ddcc bench's
+       copy distortion.
+   * - D2
+     - Output devices at gm/I of 7 leave the floating pair −0.47 V (regular
+       push device) or +0.025 V (low-Vt) at slow_cold, and the NMOS stack
+       cannot fit 1.1 V.
+     - Serious
+     - Both output devices low-Vt and at gm/I of about 12, the offset cut by
+       area and common-centroid drawing, and the class-AB room printed.
+     - The ddcc bench's classab_room_v and iq_out_ua at every corner.
+   * - D3
+     - A loop that crosses at 60 MHz to 100 MHz closes β1 at 90 MHz to
+       162 MHz, against 300 MHz, and has 56 dB to 62 dB of gain at 100 kHz.
+       No crossing in the window met both budgets.
+     - Serious
+     - Crossing aimed at 100 MHz to 150 MHz at tt, the β1 pole measured and
+       listed where it stays under 300 MHz.
+     - The ddcc bench's loop gain, crossing and β poles, and the pending
+       list.
+   * - D4
+     - The four pair devices at 13 µA give 22.6 nV/√Hz white, 26 to 28
+       nV/√Hz over the band, against the 20 nV/√Hz line.
+     - Moderate
+     - Pairs at about 20 µA a device, folded stage at high Vdsat.
+     - The noise row at every corner and doc/noise.md.
+   * - D5
+     - The start-up acceptance named no limit.
+     - Minor
+     - Settled within 2 µs of a valid supply, with both ramps.
+     - The start-up row.
+   * - D6
+     - The core runs in weak to moderate inversion, where gm·R is near
+       ln 4, so the plan's formula set gm 30 % to 39 % high. The tail's
+       highest corner is ff at 85 °C, not ss.
+     - Minor
+     - R sized from the simulated core, folded sources sized at ff and
+       85 °C.
+     - The ddcc bench's tail current at every corner.
