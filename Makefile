@@ -7,8 +7,8 @@ PYTHON   ?= python3
 CORNER   ?= tt
 CORNERS  := tt slow_cold fast_hot
 WORKERS  ?= $(shell nproc 2>/dev/null || echo 2)
-BLOCKS   := ddcc cf midrail bias trimarray
-FILTER   := tran thd stb power noise trim
+BLOCKS   := ddcc ddcc_start cf midrail bias trimarray
+FILTER   := tran thd stb power offset noise trim
 REVIEW   := sweep codestep
 BENCHES  := $(BLOCKS) $(FILTER) $(REVIEW)
 
