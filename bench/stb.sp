@@ -29,10 +29,10 @@ Iprobe4  0   fb   dc 0 ac 0
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 set outs   = ( x1  x2  n3  vmid )
 set senses = ( xs1 xs2 xs3 fb   )
-set margins = ( )
-set crossings = ( )
 
 foreach loop 1 2 3 4
   set out = $outs[$loop]
@@ -47,39 +47,14 @@ foreach loop 1 2 3 4
   ac dec 40 10k 10g
   alter iprobe$loop ac = 0
 
-  * Loop gain and its margin
+  * Loop gain
   let tv = -{$voltage_run}.v($out)/{$voltage_run}.v($sense)
   let j = i(vprobe$loop)
   let ti = j/(1 - j)
-  let t = (tv*ti - 1)/(tv + ti + 2)
-  let tdb = db(t)
-  let tph = 180/pi*cph(t)
-  meas ac ugf when tdb=0 fall=last
-  meas ac phase_ugf find tph at=ugf
+  let loop_gain = (tv*ti - 1)/(tv + ti + 2)
 
-  * Margin at the last unity crossing. The X-follower loops enclose the
-  * ladder, whose own loops turn the phase up through +180 degrees below the
-  * crossing, so the phase is wrapped into one turn before it is read.
-  let wrapped = phase_ugf - 360*floor((phase_ugf + 180)/360)
-  let margin = 180 - abs(wrapped)
-  let crossing = ugf/1e6
-  set margins = ( $margins $&margin )
-  set crossings = ( $crossings $&crossing )
+  * python3 -m trim.post stb reads the margin from this file
+  wrdata stb_loop{$loop}.txt loop_gain
 end
-
-* A DDCC margin is the smaller of the two inductors'
-let pm_ddcc = $margins[1]
-if $margins[2] < $margins[1]
-  let pm_ddcc = $margins[2]
-end
-echo "pm_ddcc1_deg = $margins[1]"
-echo "pm_ddcc2_deg = $margins[2]"
-echo "pm_ddcc_deg = $&pm_ddcc"
-echo "pm_cf_deg = $margins[3]"
-echo "pm_midrail_deg = $margins[4]"
-echo "ugf_ddcc1_mhz = $crossings[1]"
-echo "ugf_ddcc2_mhz = $crossings[2]"
-echo "ugf_cf_mhz = $crossings[3]"
-echo "ugf_midrail_mhz = $crossings[4]"
 .endc
 .end

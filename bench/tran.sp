@@ -21,34 +21,13 @@ Bsignal  vmid iin  I = time < 10u ? amplitude*sin(2*pi*1e6*time) : amplitude*sin
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 save v(iout) v(vmid) v(vdd) v(xdut.xcore.t4) v(xdut.xcore.t3) v(xdut.xcore.t2) v(xdut.xcore.t1) v(xdut.xcore.t0)
 tran 2n 14u 0 2n
 linearize v(iout) v(vmid) v(vdd) v(xdut.xcore.t4) v(xdut.xcore.t3) v(xdut.xcore.t2) v(xdut.xcore.t1) v(xdut.xcore.t0)
-let current = (v(iout) - v(vmid))/1k
 
-* Amplitude by correlation over whole periods
-let passband = current[3500,4999]
-let time_pass = time[3500,4999]
-let cos_pass = 2*mean(passband*cos(2*pi*1e6*time_pass))
-let sin_pass = 2*mean(passband*sin(2*pi*1e6*time_pass))
-let amp_pass = sqrt(cos_pass^2 + sin_pass^2)
-
-let stopband = current[6000,6999]
-let time_stop = time[6000,6999]
-let cos_stop = 2*mean(stopband*cos(2*pi*16e6*time_stop))
-let sin_stop = 2*mean(stopband*sin(2*pi*16e6*time_stop))
-let amp_stop = sqrt(cos_stop^2 + sin_stop^2)
-
-* Code in force after the supply ramp and the reset, read at the strings
-let half = v(vdd)[2500]/2
-let loaded = 16*(v(xdut.xcore.t4)[2500] gt half) + 8*(v(xdut.xcore.t3)[2500] gt half)
-let loaded = loaded + 4*(v(xdut.xcore.t2)[2500] gt half) + 2*(v(xdut.xcore.t1)[2500] gt half)
-let loaded = loaded + (v(xdut.xcore.t0)[2500] gt half)
-
-let pass_db = 20*log10(amp_pass/20u)
-let selectivity = 20*log10(amp_pass/amp_stop)
-echo "pass_1m_db = $&pass_db"
-echo "selectivity_db = $&selectivity"
-echo "loaded_code = $&loaded"
+* python3 -m trim.post tran reads the tones and the loaded code from this file
+wrdata tran_waveform.txt v(iout) v(vmid) v(vdd) v(xdut.xcore.t4) v(xdut.xcore.t3) v(xdut.xcore.t2) v(xdut.xcore.t1) v(xdut.xcore.t0)
 .endc
 .end

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# measure.py   Tone amplitudes and response figures of the filter
+# measure.py   Tone, response and loop figures of the filter
 # ------------------------------------------------------------------------------
 
 import math
@@ -16,6 +16,10 @@ CORNER_DROP_DB = 3.01
 RIPPLE_BAND_HZ = (10e3, 2e6)
 STOP_HZ        = 16e6
 AC_COLUMNS     = ("frequency", "v(iout)", "v(iout)", "v(vmid)", "v(vmid)")
+TONE_PEAK      = 20e-6        # input tone of the tran and thd benches
+HARMONICS      = range(2, 10)
+LOOP_COLUMNS   = ("frequency", "loop_gain", "loop_gain")
+LOOPS          = ("ddcc1", "ddcc2", "cf", "midrail")
 
 
 # ------------------------------------------------------------------------------
@@ -163,3 +167,115 @@ def response_figures(frequency, level):
     return {"f0_mhz":       corner_frequency(frequency, level) / 1e6,
             "ripple_db":    ripple(frequency, level),
             "atten_16m_db": attenuation(frequency, level)}
+
+
+# ------------------------------------------------------------------------------
+# Tone figures of the whole filter
+# ------------------------------------------------------------------------------
+
+def distortion_dbc(time, signal, fundamental_hz, start, stop):
+    """Harmonics 2 to 9 over the fundamental, fitted jointly over whole periods."""
+    orders = [1, *HARMONICS]
+    amplitudes = fit_tones(time, signal, [order * fundamental_hz for order in orders], start, stop)
+    fundamental, harmonic_power = amplitudes[0], float(np.sum(amplitudes[1:] ** 2))
+    if not (fundamental > 0 and harmonic_power > 0):
+        raise TrimError(f"the fundamental ({fundamental:.4g}) or the harmonic power ({harmonic_power:.4g}) "
+                        f"of the {fundamental_hz / 1e6:g} MHz tone is not positive")
+    return 10 * math.log10(harmonic_power / fundamental ** 2)
+
+
+def pass_level_db(time, signal, tone):
+    """Output amplitude of one tone over the 20 uA input peak; tone is (Hz, start, stop)."""
+    frequency, start, stop = tone
+    amplitude, = fit_tones(time, signal, [frequency], start, stop)
+    return ratio_db(amplitude, TONE_PEAK)
+
+
+def selectivity_db(time, signal, passed_tone, stopped_tone):
+    passed, = fit_tones(time, signal, [passed_tone[0]], *passed_tone[1:])
+    stopped, = fit_tones(time, signal, [stopped_tone[0]], *stopped_tone[1:])
+    return ratio_db(passed, stopped)
+
+
+def loaded_code(time, supply, bits, instant):
+    """Code held at the strings, most significant bit first, read against half the supply."""
+    time = np.asarray(time, float)
+    if not time[0] <= instant <= time[-1]:
+        raise TrimError(f"the waveform from {time[0] * 1e6:g} us to {time[-1] * 1e6:g} us does not reach "
+                        f"{instant * 1e6:g} us, where the code is read")
+    level = float(np.interp(instant, time, supply))
+    if not level > 0:
+        raise TrimError(f"the supply is {level:.4g} V at {instant * 1e6:g} us, where the code is read")
+
+    # A bit between a quarter and three quarters of the supply is no logic level.
+    code = 0
+    for position, bit in enumerate(bits):
+        share = float(np.interp(instant, time, bit)) / level
+        if 0.25 < share < 0.75:
+            raise TrimError(f"bit {len(bits) - 1 - position} of the code sits at {share:.2f} of the supply "
+                            f"at {instant * 1e6:g} us")
+        code = 2 * code + (share >= 0.5)
+    return int(code)
+
+
+# ------------------------------------------------------------------------------
+# Loop gain
+# ------------------------------------------------------------------------------
+
+def read_loop_gain(path):
+    data = read_waveform(path, LOOP_COLUMNS)
+    return data[:, 0], data[:, 1] + 1j * data[:, 2]
+
+
+def loop_margin(frequency, gain):
+    """Phase margin in degrees and crossing in Hz at the last fall of |T| through unity."""
+    frequency, gain = np.asarray(frequency, float), np.asarray(gain, complex)
+    magnitude = np.abs(gain)
+    if np.any(magnitude <= 0):
+        raise TrimError(f"the loop gain is zero at {frequency[magnitude <= 0][0]:.4g} Hz")
+    level = 20 * np.log10(magnitude)
+
+    # last fall through 0 dB, with the sweep's top below unity
+    falls = np.nonzero((level[:-1] > 0) & (level[1:] <= 0))[0]
+    if not falls.size:
+        raise TrimError(f"the loop gain never falls through unity from {frequency[0]:.4g} Hz "
+                        f"to {frequency[-1]:.4g} Hz")
+    if level[-1] > 0:
+        raise TrimError(f"the loop gain is still above unity at {frequency[-1]:.4g} Hz, the top of the sweep")
+    index = falls[-1]
+
+    # crossing and phase interpolated on log frequency
+    share = level[index] / (level[index] - level[index + 1])
+    low, high = math.log10(frequency[index]), math.log10(frequency[index + 1])
+    crossing = 10 ** (low + share * (high - low))
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    crossing_phase = phase[index] + share * (phase[index + 1] - phase[index])
+
+    # The X-follower loops enclose the ladder, whose own loops turn the phase
+    # up through +180 degrees below the crossing, so the phase is wrapped into
+    # one turn before the margin is read.
+    wrapped = crossing_phase - 360 * math.floor((crossing_phase + 180) / 360)
+    return 180 - abs(wrapped), crossing
+
+
+def margin_figures(loops):
+    """Margin and crossing of each follower loop, given as name: (frequency, gain)."""
+    margins, crossings = {}, {}
+    for name in LOOPS:
+        if name not in loops:
+            raise TrimError(f"there is no loop gain of loop {name}")
+        try:
+            margins[name], crossings[name] = loop_margin(*loops[name])
+        except TrimError as error:
+            raise TrimError(f"loop {name}: {error}") from None
+
+    # A DDCC margin is the smaller of the two inductors'
+    return {"pm_ddcc1_deg":    margins["ddcc1"],
+            "pm_ddcc2_deg":    margins["ddcc2"],
+            "pm_ddcc_deg":     min(margins["ddcc1"], margins["ddcc2"]),
+            "pm_cf_deg":       margins["cf"],
+            "pm_midrail_deg":  margins["midrail"],
+            "ugf_ddcc1_mhz":   crossings["ddcc1"] / 1e6,
+            "ugf_ddcc2_mhz":   crossings["ddcc2"] / 1e6,
+            "ugf_cf_mhz":      crossings["cf"] / 1e6,
+            "ugf_midrail_mhz": crossings["midrail"] / 1e6}

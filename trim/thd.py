@@ -2,28 +2,33 @@
 # thd.py   Distortion bench at the code the tester chose
 # ------------------------------------------------------------------------------
 
-import math
 import re
 import sys
 
-from . import TrimError, search, spice
+from . import TrimError, measure, search, spice
 from .bench import cpu_seconds, run_under_signoff, shared_steps, tone_ratio
 
-THD_DECK   = spice.ROOT / "bench" / "thd.sp"
-CODE_LINE  = re.compile(r"^\.param code = \d+$", re.M)
-INCLUDE    = re.compile(r"^\.include (\S+)$", re.M)
-FIGURE     = re.compile(r"^thd_dbc = (\S+)$", re.M)
+THD_DECK      = spice.ROOT / "bench" / "thd.sp"
+CODE_LINE     = re.compile(r"^\.param code = \d+$", re.M)
+INCLUDE       = re.compile(r"^\.include (\S+)$", re.M)
+WAVEFORM_LINE = re.compile(r"^wrdata \S+ ", re.M)
+THD_COLUMNS   = ("time", "v(iout)", "v(vmid)")
+TONE_HZ       = 1e6
+WINDOW        = (5e-6, 10e-6)     # five whole periods after settling
 
 
 # ------------------------------------------------------------------------------
 # Deck at a chosen code
 # ------------------------------------------------------------------------------
 
-def thd_deck(circuit, code):
+def thd_deck(circuit, code, waveform):
     text = THD_DECK.read_text()
     if len(CODE_LINE.findall(text)) != 1:
         raise TrimError(f"{THD_DECK} must set the code once, as '.param code = N'")
+    if len(WAVEFORM_LINE.findall(text)) != 1:
+        raise TrimError(f"{THD_DECK} must write its waveform once, as 'wrdata FILE VECTORS'")
     text = CODE_LINE.sub(f".param code = {code}", text)
+    text = WAVEFORM_LINE.sub(lambda found: f"wrdata {waveform} ", text)
 
     # The bench's own includes are relative to the project root, and the
     # deck runs in the run folder, so they are made absolute.
@@ -33,17 +38,12 @@ def thd_deck(circuit, code):
 
 
 def distortion(circuit, folder, code, environment):
-    log = spice.run(thd_deck(circuit, code), folder / f"thd_code{code:02d}.sp", [], environment)
-    found = FIGURE.findall(log.read_text(errors="replace"))
-    if len(found) != 1:
-        raise TrimError(f"{log} holds {len(found)} lines of thd_dbc, not one")
-    try:
-        value = float(found[0])
-    except ValueError:
-        value = math.nan
-    if not math.isfinite(value):
-        raise TrimError(f"{log} gives thd_dbc as '{found[0]}', not a number")
-    return value
+    name = f"thd_code{code:02d}"
+    waveform = folder / f"{name}.txt"
+    spice.run(thd_deck(circuit, code, waveform), folder / f"{name}.sp", [waveform], environment)
+    data = measure.read_waveform(waveform, THD_COLUMNS)
+    current = (data[:, 1] - data[:, 2]) / measure.LOAD_OHMS
+    return measure.distortion_dbc(data[:, 0], current, TONE_HZ, *WINDOW)
 
 
 # ------------------------------------------------------------------------------
