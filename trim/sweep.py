@@ -2,6 +2,7 @@
 # sweep.py   f0 over every code at the run's conditions
 # ------------------------------------------------------------------------------
 
+import math
 import sys
 import time
 from multiprocessing.pool import ThreadPool
@@ -21,10 +22,18 @@ HIGH_CODE  = 29
 # ------------------------------------------------------------------------------
 
 def percent_steps(corners):
+    if len(corners) < 2:
+        raise TrimError(f"{len(corners)} corner frequencies give no step")
+    bad = [f"{corner!r}" for corner in corners if not (math.isfinite(corner) and corner > 0)]
+    if bad:
+        raise TrimError(f"a corner frequency of the sweep is not a positive number: {', '.join(bad)}")
     return [100 * (after - before) / before for before, after in zip(corners, corners[1:])]
 
 
 def step_figures(steps):
+    if not steps or not all(math.isfinite(step) for step in steps):
+        raise TrimError(f"the steps of f0 are not a list of numbers: {steps!r}")
+
     # The law is linear in R, so f0 falls by a near-constant share per code and
     # not by a constant number of MHz; the ratio therefore compares percentages.
     mean = sum(steps) / len(steps)
