@@ -21,6 +21,8 @@ VARIANT  = "base"
 CORNERS  = ("slow", "fast")
 DERATES  = {"early": 0.95, "late": 1.05}
 
+ELECTRICAL = ("finish__timing__drv__max_slew", "finish__timing__drv__max_cap", "finish__timing__drv__max_fanout")
+
 LIBERTY_LINE = re.compile(r"^read_liberty -corner (\S+) (\S+)$", re.M)
 DERATE_LINE  = re.compile(r"^set_timing_derate\b(.*)$", re.M)
 EXTRACTED    = re.compile(r"^\[INFO RCX-0045\] Extract \d+ nets", re.M)
@@ -149,9 +151,11 @@ def figures(work):
     check_derates(read_text(results / "6_final.sdc"), results / "6_final.sdc")
 
     # Violations are the detailed router's DRC markers after its last
-    # iteration plus the pins that check_antennas flags after routing.
+    # iteration, the pins that check_antennas flags after routing, and the
+    # final report's max slew, capacitance and fanout violations.
     violations = (count(route, "detailedroute__route__drc_errors", route_path)
-                  + count(route, "detailedroute__antenna__violating__pins", route_path))
+                  + count(route, "detailedroute__antenna__violating__pins", route_path)
+                  + sum(count(final, key, final_path) for key in ELECTRICAL))
 
     # The instance count leaves fillers out, and the well taps come off too.
     cells = (count(final, "finish__design__instance__count", final_path)

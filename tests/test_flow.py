@@ -53,6 +53,17 @@ def test_known_reports_give_their_figures(tmp_path):
     assert isinstance(figures["route_violations"], int) and isinstance(figures["cell_count"], int)
 
 
+def test_electrical_violations_are_counted(tmp_path):
+    # 1 max slew, 10 max capacitance and 100 max fanout on top of the route's 5
+    figures = bench.figures(work_tree(tmp_path, "flow_report_electrical.json"))
+    assert figures["route_violations"] == 116
+
+
+def test_report_without_a_fanout_count_fails(tmp_path):
+    with pytest.raises(bench.FlowError, match="no finite number for finish__timing__drv__max_fanout "):
+        bench.figures(work_tree(tmp_path, "flow_report_no_fanout.json"))
+
+
 def test_figures_print_as_name_and_number(tmp_path, capsys):
     bench.print_figures(bench.figures(work_tree(tmp_path)))
     lines = capsys.readouterr().out.splitlines()
@@ -93,6 +104,10 @@ def test_report_that_is_no_table_fails(tmp_path):
     ("finish__timing__hold__ws",                       True,           "no finite number"),
     ("finish__design__instance__count__class:tap_cell", 2.5,           "not a count"),
     ("finish__design__instance__count",                -1,             "not a count"),
+    ("finish__timing__drv__max_slew",                  None,           "no finite number"),
+    ("finish__timing__drv__max_cap",                   None,           "no finite number"),
+    ("finish__timing__drv__max_cap",                   1.5,            "not a count"),
+    ("finish__timing__drv__max_slew",                  "N/A",          "no finite number"),
 ])
 def test_bad_metric_fails(tmp_path, key, value, message):
     work_tree(tmp_path)
