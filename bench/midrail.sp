@@ -63,15 +63,17 @@ print vmid_err_mv idd_ua
 * Output impedance
 * ------------------------------------------------------------------------------
 
+* The sweep starts at 1 Hz, so the worst figure covers the budget's band
+* from DC to 20 MHz and not only the loop's roll-off.
 alter @Itest[acmag] = 1
-ac dec 40 10k 100meg
+ac dec 40 1 100meg
 let zmag = abs(v(vmid))
 let zout_ohm = -1
 let zout_20m_ohm = -1
 let zout_max_ohm = -1
 meas ac zout_ohm find zmag at=100k
 meas ac zout_20m_ohm find zmag at=20meg
-meas ac zout_max_ohm max zmag from=10k to=20meg
+meas ac zout_max_ohm max zmag from=1 to=20meg
 if zout_ohm < 0 or zout_20m_ohm < 0 or zout_max_ohm < 0
   echo "midrail bench: impedance measurement failed"
 else

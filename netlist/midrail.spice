@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------------------
-* midrail.spice   Mid-rail divider and class-AB unity buffer
+* midrail.spice   Filtered mid-rail divider and class-AB unity buffer
 * ------------------------------------------------------------------------------
 
 .subckt midrail vmid fb ib vdd vss
@@ -8,84 +8,137 @@
 * Bias
 * ------------------------------------------------------------------------------
 
-* bias diode, 10 uA from the bias block
-Xbias_diode  ib   ib  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10  l=1    ad=2.9   as=2.9   pd=20.58 ps=20.58
-
-* tail source, 40 uA
-Xtail        tail ib  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40  l=1    ad=11.6  as=11.6  pd=80.58 ps=80.58
+* Diode and tail run at a low Vdsat (0.12 V at slow_cold), because the long
+* pair's source sits high and leaves the tail 0.18 V there.
+Xbias_diode     ib    ib    vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=20   l=1    ad=5.8   as=5.8   pd=40.58 ps=40.58  $ 10 uA from the bias block
+Xtail           tail  ib    vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=72   l=1    ad=20.88 as=20.88 pd=144.58 ps=144.58 $ 3.6 times the diode, 34.6 uA
 
 * ------------------------------------------------------------------------------
 * Divider
 * ------------------------------------------------------------------------------
 
-* The two halves are identical long strips, so vdd/2 holds over the
-* sheet-resistance corners. About 3 uA flows at 1.8 V.
-Xdivider_top vdd ref vss sky130_fd_pr__res_high_po w=0.35 l=300
-Xdivider_bot ref vss vss sky130_fd_pr__res_high_po w=0.35 l=300
+* Fourteen identical strips, so both taps hold their ratio over the sheet and
+* head corners. The tap at seven is vdd/2, and the tap at four from vss
+* (0.286 vdd) biases the cascodes so that pair and cascode share the headroom
+* at ff, 85 C and 1.62 V. About 3 uA flows at 1.8 V.
+Xdivider_1      vdd   t1    vss  sky130_fd_pr__res_high_po w=0.35 l=43
+Xdivider_2      t1    t2    vss  sky130_fd_pr__res_high_po w=0.35 l=43
+Xdivider_3      t2    t3    vss  sky130_fd_pr__res_high_po w=0.35 l=43
+Xdivider_4      t3    t4    vss  sky130_fd_pr__res_high_po w=0.35 l=43
+Xdivider_5      t4    t5    vss  sky130_fd_pr__res_high_po w=0.35 l=43
+Xdivider_6      t5    t6    vss  sky130_fd_pr__res_high_po w=0.35 l=43
+Xdivider_7      t6    tap   vss  sky130_fd_pr__res_high_po w=0.35 l=43
+Xdivider_8      tap   t8    vss  sky130_fd_pr__res_high_po w=0.35 l=43
+Xdivider_9      t8    t9    vss  sky130_fd_pr__res_high_po w=0.35 l=43
+Xdivider_10     t9    casg  vss  sky130_fd_pr__res_high_po w=0.35 l=43
+Xdivider_11     casg  t11   vss  sky130_fd_pr__res_high_po w=0.35 l=43
+Xdivider_12     t11   t12   vss  sky130_fd_pr__res_high_po w=0.35 l=43
+Xdivider_13     t12   t13   vss  sky130_fd_pr__res_high_po w=0.35 l=43
+Xdivider_14     t13   vss   vss  sky130_fd_pr__res_high_po w=0.35 l=43
 
 * ------------------------------------------------------------------------------
-* Input pair
+* Reference filter
 * ------------------------------------------------------------------------------
 
-* low-Vt PMOS pair, wide for gm at 20 uA a side
-Xpair_ref    a    ref tail vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 ad=29  as=29  pd=200.58 ps=200.58
-Xpair_fb     b    fb  tail vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 ad=29  as=29  pd=200.58 ps=200.58
+* The filtered noise is kT/C whatever the resistance, so the capacitor is
+* sized first (5 pF gives about 14 nV/rtHz averaged over the 4 MHz band) and
+* the resistor only sets the time constant. With the tap's 139 kOhm the pole is
+* near 100 kHz and ref settles within 10 us of a supply ramp.
+Xfilter_r       tap   ref   vss  sky130_fd_pr__res_high_po w=0.35 l=170        $ 160 kOhm in series with the tap
+Xfilter_c_1     ref   vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87         $ top plate on ref
+Xfilter_c_2     ref   vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
+Xfilter_c_3     ref   vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
+
+* ------------------------------------------------------------------------------
+* Input pair and cascodes
+* ------------------------------------------------------------------------------
+
+* The cascodes keep the pair's drain capacitance off the gain nodes and lift
+* their resistance, which the short pair alone held near 25 kOhm.
+Xpair_ref       sa    ref   tail vdd sky130_fd_pr__pfet_01v8_lvt w=60   l=0.5  ad=17.4  as=17.4  pd=120.58 ps=120.58 $ wide for gm, 16.9 uA
+Xpair_fb        sb    fb    tail vdd sky130_fd_pr__pfet_01v8_lvt w=60   l=0.5  ad=17.4  as=17.4  pd=120.58 ps=120.58 $ 17.8 uA
+Xcascode_a      a     casg  sa   vdd sky130_fd_pr__pfet_01v8_lvt w=12   l=0.5  ad=3.48  as=3.48  pd=24.58 ps=24.58  $ narrow for a small drain on a
+Xcascode_b      b     casg  sb   vdd sky130_fd_pr__pfet_01v8_lvt w=12   l=0.5  ad=3.48  as=3.48  pd=24.58 ps=24.58
 
 * ------------------------------------------------------------------------------
 * Gain nodes
 * ------------------------------------------------------------------------------
 
-* Each load is a current source gated from the midpoint of a resistor pair
-* between the two nodes. The nodes are then diode-like for common mode, which
-* sets the output quiescent current by ratio, and see about 140 kOhm
-* differentially in parallel with the device outputs, for a gain near six.
-Xload_a      a    cm  vss vss sky130_fd_pr__nfet_01v8 w=12  l=0.5  ad=3.48  as=3.48  pd=24.58 ps=24.58
-Xload_b      b    cm  vss vss sky130_fd_pr__nfet_01v8 w=12  l=0.5  ad=3.48  as=3.48  pd=24.58 ps=24.58
-Xsense_a     a    cm  vss sky130_fd_pr__res_high_po w=0.35 l=50
-Xsense_b     b    cm  vss sky130_fd_pr__res_high_po w=0.35 l=50
+* Each load is a current source gated from the midpoint of a strip pair between
+* the two nodes, so the nodes are diode-like for common mode and see about
+* 70 kOhm each for difference. Each node drives one gate of under 3 fF.
+Xload_a         a     cm    vss  vss sky130_fd_pr__nfet_01v8_lvt w=4    l=0.3  ad=1.16  as=1.16  pd=8.58  ps=8.58   $ 17.2 uA
+Xload_b         b     cm    vss  vss sky130_fd_pr__nfet_01v8_lvt w=4    l=0.3  ad=1.16  as=1.16  pd=8.58  ps=8.58   $ 17.5 uA
+Xsense_a        a     cm    vss  sky130_fd_pr__res_high_po w=0.35 l=120       $ sets the gain, 112 kOhm
+Xsense_b        b     cm    vss  sky130_fd_pr__res_high_po w=0.35 l=120
 
 * ------------------------------------------------------------------------------
-* Push-pull output
+* Sink path
 * ------------------------------------------------------------------------------
 
-* sink device, 2.5 times a load
-Xout_n       vmid a   vss vss sky130_fd_pr__nfet_01v8 w=30  l=0.5  ad=8.7   as=8.7   pd=60.58 ps=60.58
+* Node a reaches the sink device through two mirrors, so the large gate of
+* out_n hangs on a diode node instead of on the gain node.
+Xsink_drive     pd2   a     vss  vss sky130_fd_pr__nfet_01v8_lvt w=2    l=0.3  ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 4.2 uA
+Xsink_pmir_in   pd2   pd2   vdd  vdd sky130_fd_pr__pfet_01v8     w=2    l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58   $ long for a 1 to 1 copy
+Xsink_pmir_out  ngate pd2   vdd  vdd sky130_fd_pr__pfet_01v8     w=2    l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 4.3 uA
+Xsink_diode     ngate ngate vss  vss sky130_fd_pr__nfet_01v8_lvt w=1.5  l=0.3  ad=0.435 as=0.435 pd=3.58  ps=3.58   $ one eighth of out_n
+Xout_n          vmid  ngate vss  vss sky130_fd_pr__nfet_01v8_lvt w=12   l=0.3  ad=3.48  as=3.48  pd=24.58 ps=24.58  $ 50 uA, 0.83 mS
 
-* source device, driven through a PMOS mirror from node b
-Xdrive_n     pgate b   vss vss sky130_fd_pr__nfet_01v8 w=2   l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58
-Xdrive_p     pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=3   l=0.3  ad=0.87  as=0.87  pd=6.58  ps=6.58
-Xout_p       vmid pgate vdd vdd sky130_fd_pr__pfet_01v8 w=45  l=0.3  ad=13.05 as=13.05 pd=90.58 ps=90.58
+* ------------------------------------------------------------------------------
+* Source path
+* ------------------------------------------------------------------------------
+
+Xdrive_n        pgate b     vss  vss sky130_fd_pr__nfet_01v8_lvt w=1.2  l=0.3  ad=0.348 as=0.348 pd=2.98  ps=2.98   $ 7.5 uA
+Xdrive_p        pgate pgate vdd  vdd sky130_fd_pr__pfet_01v8     w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58   $ short for a fast pgate
+Xout_p          vmid  pgate vdd  vdd sky130_fd_pr__pfet_01v8     w=12   l=0.15 ad=3.48  as=3.48  pd=24.58 ps=24.58  $ 50 uA, eight times drive_p
 
 * ------------------------------------------------------------------------------
 * Decoupling
 * ------------------------------------------------------------------------------
 
-* 20 pF, the largest allowed, because the buffer's gain falls before 20 MHz
-* and the capacitor carries the output impedance from there on. Twelve units
-* of at most 30 um, the kit generator's limit.
-Xdecouple_1  vmid vss sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
-Xdecouple_2  vmid vss sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
-Xdecouple_3  vmid vss sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
-Xdecouple_4  vmid vss sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
-Xdecouple_5  vmid vss sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
-Xdecouple_6  vmid vss sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
-Xdecouple_7  vmid vss sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
-Xdecouple_8  vmid vss sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
-Xdecouple_9  vmid vss sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
-Xdecouple_10 vmid vss sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
-Xdecouple_11 vmid vss sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
-Xdecouple_12 vmid vss sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
+* 40 pF. Inside the filter the ladder capacitors add only about 7 pF near the
+* loop's crossing, so the crossing is G/(2 pi (C + 7 pF)); at 20 pF an earlier
+* sizing crossed at 77 MHz with 32 degrees in the stb bench at tt. Units of at
+* most 30 um, the kit generator's limit.
+Xdecouple_1     vmid  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
+Xdecouple_2     vmid  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
+Xdecouple_3     vmid  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
+Xdecouple_4     vmid  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
+Xdecouple_5     vmid  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
+Xdecouple_6     vmid  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
+Xdecouple_7     vmid  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
+Xdecouple_8     vmid  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
+Xdecouple_9     vmid  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
+Xdecouple_10    vmid  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
+Xdecouple_11    vmid  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
+Xdecouple_12    vmid  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
+Xdecouple_13    vmid  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
+Xdecouple_14    vmid  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
+Xdecouple_15    vmid  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
+Xdecouple_16    vmid  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
+Xdecouple_17    vmid  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
+Xdecouple_18    vmid  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
+Xdecouple_19    vmid  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
+Xdecouple_20    vmid  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
+Xdecouple_21    vmid  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
+Xdecouple_22    vmid  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
+Xdecouple_23    vmid  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
+Xdecouple_24    vmid  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
 
 * ------------------------------------------------------------------------------
 * Wire loads
 * ------------------------------------------------------------------------------
 
-* wire-load estimates
-Cwire_a      a    vss 5f
-Cwire_b      b    vss 5f
-Cwire_cm     cm   vss 3f
-Cwire_pgate  pgate vss 5f
-Cwire_tail   tail vss 5f
-Cwire_ref    ref  vss 3f
+Cwire_a         a     vss   5f
+Cwire_b         b     vss   5f
+Cwire_cm        cm    vss   3f
+Cwire_sa        sa    vss   5f
+Cwire_sb        sb    vss   5f
+Cwire_pd2       pd2   vss   5f
+Cwire_ngate     ngate vss   5f
+Cwire_pgate     pgate vss   5f
+Cwire_tail      tail  vss   5f
+Cwire_ref       ref   vss   3f
+Cwire_casg      casg  vss   3f
 
 .ends midrail
