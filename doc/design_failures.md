@@ -198,3 +198,23 @@ On the next machine a clean-clone CI of the same commit was stopped after 29 min
 The trim, thd and model benches now share their ngspice runs within one sign-off run (trim/spice.py). The deck as ngspice reads it, with its includes in place and its comments dropped, keys a folder in the run's build folder. The first bench to need a deck runs it, and the others wait on its lock and copy its outputs, so a failed run is never copied. The trim decks include a header written at the trim condition, so the five conditions of one corner give the same deck. The tone pair also moved from Gear at 2 ns to trapezoidal steps of up to 4 ns. Against Gear at 1 ns at the three corners' codes, Gear at 2 ns read the ratio 0.012 to 0.016 dB low and the trapezoidal run 0.017 to 0.021 dB low, in about half the time. The clean-clone CI then took 33.5 minutes, and the mismatch samples, which no other bench shares, formed its tail.
 
 The fit now starts at 2.5 µs instead of 3.5 µs. At every code of the ff_high trim and at the three corners' codes, fits from 1.5 µs on matched those from 3.5 µs within 0.0002 dB. The search also measures code 0 or 31 only when its bracket reaches it, so a trim inside the range takes five transients instead of seven. It then no longer sees a wrong-way reading between code 0 and the first middle code, which stands in signoff/pending as trim_search_first_step. The next clean-clone CI took 23.4 minutes, with every configuration SIGNOFF PASS and the same codes and figures as before.
+
+## 60. Output devices shorter than their loads
+
+In the mid-rail buffer's redesign the sink device went to L = 0.15 µm for a small gate while the gain-node loads stayed at L = 0.5 µm. The sink device's quiescent current is set by its ratio to the loads, and with unequal lengths it ran 25 µA at slow_cold and 70 µA at fast_hot (midrail op at each corner, schematic). Every NMOS that shares a gate level with the loads (loads, sink drive, sink diode, sink device and source drive) is now nfet_01v8_lvt at L = 0.3 µm.
+
+## 61. One-to-one PMOS mirror at L = 0.15 µm
+
+The sink path's PMOS mirror at L = 0.15 µm copied 2.4 µA as 5.0 µA, because its two devices sat at 0.71 V and 1.18 V of Vds. At L = 0.5 µm it copies 4.23 µA as 4.26 µA at tt.
+
+## 62. Cascode bias from a fixed tap of the divider
+
+The cascodes take their gate from the divider, so the room between the pair's source and the gain node (vmid plus the pair's Vsg less the load's Vgs) is split by a ratio of vdd. At ff, 85 °C and 1.62 V that room is only 0.46 V, and a tap at 0.25 vdd put the cascodes in triode while a tap at 0.33 vdd put the pair there. The midrail bench read 102 Ω to 130 Ω there in those trials. The tap now sits at 4/14 of vdd, the pair is long (L = 0.5 µm) for a lower gds, and the cascodes are L = 0.5 µm, which gives 60 mV to 167 mV of margin there in doc/headroom_midrail.md.
+
+## 63. Mid-rail margin in its own bench against the filter
+
+With 20 pF of decoupling a sizing of the buffer showed 54° in the midrail bench and 32° in the stb bench at tt, where its loop crossed at 77 MHz against 45 MHz. The bench's ladder capacitors return to an ideal vdd/2, but in the filter they add only about 7 pF near the crossing, so the loop crosses higher there. The decoupling is now 40 pF (24 units), and the stb bench reads 50.0° to 59.0° over tt, slow_cold and fast_hot, under the aim of 55° at tt and fast_hot.
+
+## 64. Tail headroom under the long pair
+
+The long pair raised its source, and the tail held 18 mV at slow_cold with −100 µA at vmid in doc/headroom.py. The bias diode and the tail were widened together (W = 20 µm and 72 µm, L = 1 µm), which lowers their Vdsat from 0.16 V to 0.12 V at slow_cold. The tail now holds 59 mV there. The bias block's mid output gains 60 mV of compliance from the lower diode voltage.

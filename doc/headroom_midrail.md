@@ -16,54 +16,72 @@ Each row gives the case with the smallest margin, which is |Vds| − |Vdsat| wit
 
 ## 2. Margins at slow_cold
 
-The worst case of each device at slow_cold is listed below. Over the cases vmid ranged from 0.789 V to 0.822 V.
+The worst case of each device at slow_cold is listed below. Over the cases vmid ranged from 0.796 V to 0.813 V.
 
 | Device | Vds (V) | Vdsat (V) | Margin (mV) | Worst case |
 |--------|---------|-----------|-------------|------------|
-| bias_diode | 0.769 | 0.161 | 607 | every case |
-| tail | 0.218 | 0.162 | 55 | -100 µA |
-| pair_ref | 0.654 | 0.059 | 595 | -100 µA |
-| pair_fb | 0.597 | 0.061 | 537 | +100 µA |
-| load_a | 0.605 | 0.074 | 531 | +100 µA |
-| load_b | 0.648 | 0.074 | 573 | -100 µA |
-| out_n | 0.821 | 0.101 | 720 | -100 µA |
-| drive_n | 0.492 | 0.121 | 372 | +100 µA |
-| drive_p | 0.957 | 0.065 | 892 | -100 µA |
-| out_p | 0.830 | 0.139 | 692 | +100 µA |
+| bias_diode | 0.708 | 0.121 | 588 | every case |
+| tail | 0.180 | 0.121 | 59 | -100 µA |
+| pair_ref | 0.213 | 0.075 | 137 | -100 µA |
+| pair_fb | 0.197 | 0.078 | 119 | +100 µA |
+| cascode_a | 0.542 | 0.126 | 416 | -100 µA |
+| cascode_b | 0.451 | 0.134 | 317 | +100 µA |
+| load_a | 0.529 | 0.085 | 443 | +100 µA |
+| load_b | 0.628 | 0.085 | 543 | -100 µA |
+| sink_drive | 0.362 | 0.097 | 265 | -100 µA |
+| sink_pmir_in | 1.002 | 0.068 | 934 | +100 µA |
+| sink_pmir_out | 0.917 | 0.239 | 678 | -100 µA |
+| sink_diode | 0.547 | 0.045 | 502 | +100 µA |
+| out_n | 0.812 | 0.111 | 701 | -100 µA |
+| drive_n | 0.587 | 0.152 | 435 | +100 µA |
+| drive_p | 0.831 | 0.096 | 735 | -100 µA |
+| out_p | 0.820 | 0.195 | 625 | +100 µA |
 
 ## 3. Margins at fast_hot
 
-The worst case of each device at fast_hot is listed below. Over the cases vmid ranged from 0.970 V to 1.004 V.
+The worst case of each device at fast_hot is listed below. Over the cases vmid ranged from 0.981 V to 0.995 V.
 
 | Device | Vds (V) | Vdsat (V) | Margin (mV) | Worst case |
 |--------|---------|-----------|-------------|------------|
-| bias_diode | 0.484 | 0.218 | 266 | every case |
-| tail | 0.653 | 0.218 | 434 | -100 µA |
-| pair_ref | 0.644 | 0.086 | 557 | -100 µA |
-| pair_fb | 0.605 | 0.088 | 517 | +100 µA |
-| load_a | 0.550 | 0.100 | 450 | +100 µA |
-| load_b | 0.575 | 0.100 | 475 | -100 µA |
-| out_n | 1.004 | 0.132 | 872 | -100 µA |
-| drive_n | 1.045 | 0.146 | 899 | +100 µA |
-| drive_p | 0.772 | 0.091 | 681 | -100 µA |
-| out_p | 1.009 | 0.159 | 850 | +100 µA |
+| bias_diode | 0.410 | 0.165 | 245 | every case |
+| tail | 0.611 | 0.165 | 446 | -100 µA |
+| pair_ref | 0.259 | 0.109 | 150 | -100 µA |
+| pair_fb | 0.250 | 0.110 | 139 | +100 µA |
+| cascode_a | 0.498 | 0.189 | 309 | -100 µA |
+| cascode_b | 0.468 | 0.193 | 276 | +100 µA |
+| load_a | 0.505 | 0.115 | 390 | +100 µA |
+| load_b | 0.539 | 0.115 | 424 | -100 µA |
+| sink_drive | 0.807 | 0.136 | 671 | -100 µA |
+| sink_pmir_in | 0.967 | 0.167 | 800 | +100 µA |
+| sink_pmir_out | 1.337 | 0.325 | 1012 | -100 µA |
+| sink_diode | 0.534 | 0.093 | 441 | +100 µA |
+| out_n | 0.993 | 0.157 | 836 | -100 µA |
+| drive_n | 1.272 | 0.157 | 1115 | +100 µA |
+| drive_p | 0.562 | 0.152 | 411 | -100 µA |
+| out_p | 0.994 | 0.271 | 723 | +100 µA |
 
 ## 4. Margins at ff_85c_1v62
 
-The worst case of each device at ff_85c_1v62 is listed below. Over the cases vmid ranged from 0.787 V to 0.825 V.
+The worst case of each device at ff_85c_1v62 is listed below. Over the cases vmid ranged from 0.797 V to 0.815 V.
 
 | Device | Vds (V) | Vdsat (V) | Margin (mV) | Worst case |
 |--------|---------|-----------|-------------|------------|
-| bias_diode | 0.484 | 0.218 | 266 | every case |
-| tail | 0.493 | 0.218 | 274 | -100 µA |
-| pair_ref | 0.444 | 0.091 | 353 | -100 µA |
-| pair_fb | 0.400 | 0.093 | 307 | +100 µA |
-| load_a | 0.543 | 0.099 | 444 | +100 µA |
-| load_b | 0.572 | 0.099 | 473 | -100 µA |
-| out_n | 0.825 | 0.132 | 693 | -100 µA |
-| drive_n | 0.684 | 0.148 | 536 | +100 µA |
-| drive_p | 0.765 | 0.088 | 677 | -100 µA |
-| out_p | 0.832 | 0.160 | 672 | +100 µA |
+| bias_diode | 0.410 | 0.165 | 245 | every case |
+| tail | 0.455 | 0.165 | 289 | -100 µA |
+| pair_ref | 0.188 | 0.113 | 75 | -100 µA |
+| pair_fb | 0.175 | 0.115 | 60 | +100 µA |
+| cascode_a | 0.365 | 0.197 | 167 | -100 µA |
+| cascode_b | 0.323 | 0.203 | 120 | +100 µA |
+| load_a | 0.486 | 0.114 | 372 | +100 µA |
+| load_b | 0.534 | 0.114 | 421 | -100 µA |
+| sink_drive | 0.461 | 0.137 | 324 | -100 µA |
+| sink_pmir_in | 0.927 | 0.140 | 787 | +100 µA |
+| sink_pmir_out | 0.985 | 0.313 | 672 | -100 µA |
+| sink_diode | 0.508 | 0.082 | 426 | +100 µA |
+| out_n | 0.814 | 0.152 | 662 | -100 µA |
+| drive_n | 0.898 | 0.167 | 731 | +100 µA |
+| drive_p | 0.550 | 0.144 | 407 | -100 µA |
+| out_p | 0.818 | 0.256 | 563 | +100 µA |
 
 ## 5. Devices under 50 mV
 
