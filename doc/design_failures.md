@@ -199,6 +199,8 @@ The trim, thd and model benches now share their ngspice runs within one sign-off
 
 The fit now starts at 2.5 µs instead of 3.5 µs. At every code of the ff_high trim and at the three corners' codes, fits from 1.5 µs on matched those from 3.5 µs within 0.0002 dB. The search also measures code 0 or 31 only when its bracket reaches it, so a trim inside the range takes five transients instead of seven. It then no longer sees a wrong-way reading between code 0 and the first middle code, which stands in signoff/pending as trim_search_first_step. The next clean-clone CI took 23.4 minutes, with every configuration SIGNOFF PASS and the same codes and figures as before.
 
+Sharing runs between benches was then taken out, because a bench's figures must come from simulations that the bench itself ran. The trim bench runs the tester's tone pair only at the trim condition of its process corner or sample. Everywhere else, and in the thd, noise and model benches, the code comes from the tester's bisection on the small-signal ratio at the trim condition, which takes about a second a code, and the trim bench at the trim condition prints both codes for the trim_code_agreement rows. A clean-clone CI of the old cells with this change took 18.1 minutes for make check (1083 s), with three designers' simulations beside it, and read code_difference 0 at every trim condition.
+
 ## 60. Output devices shorter than their loads
 
 In the mid-rail buffer's redesign the sink device went to L = 0.15 µm for a small gate while the gain-node loads stayed at L = 0.5 µm. The sink device's quiescent current is set by its ratio to the loads, and with unequal lengths it ran 25 µA at slow_cold and 70 µA at fast_hot (midrail op at each corner, schematic). Every NMOS that shares a gate level with the loads (loads, sink drive, sink diode, sink device and source drive) is now nfet_01v8_lvt at L = 0.3 µm.
