@@ -72,21 +72,28 @@ ac dec 40 10k 100meg
 let gain = i(Vz_pin)/i(Vx_pin)
 let gmag = abs(gain)
 let zin = abs(v(x)/i(Vx_pin))
+let zin_re = real(v(x)/i(Vx_pin))
+let lin_uh = imag(v(x)/i(Vx_pin))/(2*pi*frequency)*1e6
 let cf_gain = -1
 let g4m = -1
 let cf_zin_ohm = -1
 let cf_zin_16m_ohm = -1
 let zin_max = -1
+let cf_zin_4m_ohm = -1
+let cf_lin_4m_uh = -1000
 meas ac cf_gain find gmag at=10k
 meas ac g4m find gmag at=4meg
 meas ac cf_zin_ohm find zin at=100k
 meas ac cf_zin_16m_ohm find zin at=16meg
 meas ac zin_max max zin from=10k to=16meg
+meas ac cf_zin_4m_ohm find zin_re at=4meg
+meas ac cf_lin_4m_uh find lin_uh at=4meg
 let cf_gain_4m_err_pct = (g4m - 1)*100
-if cf_gain < 0 or g4m < 0 or cf_zin_ohm < 0 or cf_zin_16m_ohm < 0 or zin_max < 0
+if cf_gain < 0 or g4m < 0 or cf_zin_ohm < 0 or cf_zin_16m_ohm < 0 or zin_max < 0 or cf_lin_4m_uh < -900
   echo "cf bench: gain or impedance measurement failed"
 else
   print cf_gain cf_gain_4m_err_pct cf_zin_ohm cf_zin_16m_ohm zin_max
+  print cf_zin_4m_ohm cf_lin_4m_uh
 end
 
 * ------------------------------------------------------------------------------

@@ -1,6 +1,18 @@
 * ------------------------------------------------------------------------------
-* cf.spice   Current follower with class-AB input and cascoded copy
+* cf.spice   Current follower: regulated class-AB source followers at x,
+*            folded-cascode error amplifier, cascoded mirror copies to z
 * ------------------------------------------------------------------------------
+* x is the joined source of a native NMOS follower (fol_n, sources current
+* into x) and a low-Vt PMOS follower (fol_p, sinks current from x). Their
+* gates ng and pg are one floating battery apart (chain_n and chain_p, a
+* scaled replica of the two followers), so the followers' quiescent current is
+* set by ratio and both gates move together. A folded-cascode amplifier
+* compares xs with ref and drives ng. The followers' own conductance holds x
+* low-impedance above the loop's crossing, which keeps the x-node pole well
+* above the crossing with the ladder's 2 pF at n3. The follower drain currents
+* are copied to z by wide-swing cascoded mirrors, so z = Ip - In = the x
+* current; follower and amplifier noise is common to both copies and cancels.
+* Currents in the comments are tt operating-point values.
 
 .subckt cf x xs ref z ib vdd vss
 
@@ -9,91 +21,70 @@
 * ------------------------------------------------------------------------------
 
 * bias diode, 10 uA from the bias block
-Xbias_diode  ib    ib    vdd   vdd sky130_fd_pr__pfet_01v8_lvt     w=10  l=1 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
-
-* tail source, 40 uA
-Xtail        tail  ib    vdd   vdd sky130_fd_pr__pfet_01v8_lvt     w=40  l=1 nf=8 ad=7.25 as=7.25 pd=52.9 ps=52.9
-
-* ------------------------------------------------------------------------------
-* Input pair
-* ------------------------------------------------------------------------------
-
-* low-Vt PMOS pair, wide for gm at 20 uA a side
-Xpair_ref    a     ref   tail  vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 nf=16 ad=16.312 as=16.312 pd=117.72 ps=117.72
-Xpair_sense  b     xs    tail  vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 nf=16 ad=16.312 as=16.312 pd=117.72 ps=117.72
+Xbias_diode    ib     ib     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=10 l=1 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+* NMOS bias, 10.6 uA into a diode
+Xnb_source     nb     ib     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=10 l=1 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+Xnb_diode      nb     nb     vss    vss  sky130_fd_pr__nfet_01v8      w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* NMOS cascode bias of the z mirror, 5.2 uA into a long low-Vt diode
+Xvbcn_source   vbcn   ib     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xvbcn_diode    vbcn   vbcn   vss    vss  sky130_fd_pr__nfet_01v8_lvt  w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* PMOS cascode bias of the fold and the z mirror, 4.9 uA into a long diode
+Xvbcp_sink     vbcp   nb     vss    vss  sky130_fd_pr__nfet_01v8      w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xvbcp_diode    vbcp   vbcp   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=1.6 l=2 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
 
 * ------------------------------------------------------------------------------
-* Gain nodes
+* Error amplifier
 * ------------------------------------------------------------------------------
 
-* Each load is a current source gated from the midpoint of a resistor pair
-* between the two nodes. The nodes are then diode-like for common mode, which
-* sets the output quiescent current by ratio, and see about 65 kOhm
-* differentially. The strips are kept this short for loop margin, because a
-* longer strip lowers the input impedance but costs margin at fast_hot.
-Xload_a      a     cm    vss   vss sky130_fd_pr__nfet_01v8     w=12  l=0.5 nf=4 ad=2.61 as=2.61 pd=19.74 ps=19.74
-Xload_b      b     cm    vss   vss sky130_fd_pr__nfet_01v8     w=12  l=0.5 nf=4 ad=2.61 as=2.61 pd=19.74 ps=19.74
-Xsense_a     a     cm    vss   sky130_fd_pr__res_high_po w=0.35 l=70
-Xsense_b     b     cm    vss   sky130_fd_pr__res_high_po w=0.35 l=70
-
-* Loop compensation across the gain nodes. The load at x is the ladder's
-* C2, so the loop already has one integrator there and the gain nodes must
-* not add a second below crossover. Above about 10 MHz the branch flattens
-* the gain-node impedance to 4.6 kOhm, while the full 130 kOhm holds to 1 MHz
-* for a low input impedance across the passband.
-Xcomp_r      a     az    vss   sky130_fd_pr__res_high_po w=0.35 l=4
-
-* The 40 um square is drawn as four 20 um units, since the kit's generator
-* stops at 30 um. The top plate takes b, so the bottom plate's substrate
-* capacitance lands on az behind the resistor and not on the gain node.
-Xcomp_c0     b     az    sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-Xcomp_c1     b     az    sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-Xcomp_c2     b     az    sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-Xcomp_c3     b     az    sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* tail, 21 uA
+Xtail          tail   nb     vss    vss  sky130_fd_pr__nfet_01v8      w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+* native pair, 10.5 uA a side; xs on the output side for negative feedback
+Xpair_ref      fa     ref    tail   vss  sky130_fd_pr__nfet_03v3_nvt  w=10 l=0.9 nf=4 ad=2.175 as=2.175 pd=16.74 ps=16.74
+Xpair_sense    fb     xs     tail   vss  sky130_fd_pr__nfet_03v3_nvt  w=10 l=0.9 nf=4 ad=2.175 as=2.175 pd=16.74 ps=16.74
+* fold sources, 18 uA each, and their cascodes, 7.5 uA each
+Xfold_a        fa     ib     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=20 l=1 nf=3 ad=3.867 as=3.867 pd=27.83 ps=27.83
+Xfold_b        fb     ib     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=20 l=1 nf=3 ad=3.867 as=3.867 pd=27.83 ps=27.83
+Xfcas_a        na     vbcp   fa     vdd  sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.35 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+Xfcas_b        ng     vbcp   fb     vdd  sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.35 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+* mirror of the reference side into pg. Its output sits at pg, below the
+* diode's voltage at slow_cold and above it at fast_hot, which sets the
+* x offset (-1 mV at tt, +2 mV at slow_cold, -4 mV at fast_hot).
+Xnmir_a        na     na     vss    vss  sky130_fd_pr__nfet_01v8_lvt  w=6 l=1 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
+Xnmir_b        pg     na     vss    vss  sky130_fd_pr__nfet_01v8_lvt  w=6 l=1 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
 
 * ------------------------------------------------------------------------------
-* Push-pull output at x
+* Class-AB followers at x
 * ------------------------------------------------------------------------------
 
-* sink device and cascode, low-Vt so the cascode gate can sit at ref
-Xout_n       xn    a     vss   vss sky130_fd_pr__nfet_01v8     w=20  l=0.5 nf=8 ad=3.625 as=3.625 pd=27.9 ps=27.9
-Xcas_n       x     ref   xn    vss sky130_fd_pr__nfet_01v8_lvt     w=20  l=0.15 nf=4 ad=4.35 as=4.35 pd=31.74 ps=31.74
-
-* source device, driven through a PMOS mirror from node b
-Xdrive_n     pgate b     vss   vss sky130_fd_pr__nfet_01v8     w=2   l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xdrive_p     pgate pgate vdd   vdd sky130_fd_pr__pfet_01v8     w=3   l=0.3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xout_p       xp    pgate vdd   vdd sky130_fd_pr__pfet_01v8     w=30  l=0.3 nf=8 ad=5.438 as=5.438 pd=40.4 ps=40.4
-* low-Vt cascode, since a regular PMOS gated at ref leaves the source device
-* in triode at slow_cold
-Xcas_p       x     ref   xp    vdd sky130_fd_pr__pfet_01v8_lvt     w=40  l=0.35 nf=8 ad=7.25 as=7.25 pd=52.9 ps=52.9
-
-* ------------------------------------------------------------------------------
-* Replica devices
-* ------------------------------------------------------------------------------
-
-* Same sizes, gates and cascodes as the output devices. The cascodes of both
-* take their gate from ref, so each replica sees the drain voltage of its
-* output device and the copy does not depend on the mirror diode voltages.
-Xcopy_n      pmc   a     vss   vss sky130_fd_pr__nfet_01v8     w=20  l=0.5 nf=8 ad=3.625 as=3.625 pd=27.9 ps=27.9
-Xcopy_cas_n  pm    ref   pmc   vss sky130_fd_pr__nfet_01v8_lvt     w=20  l=0.15 nf=4 ad=4.35 as=4.35 pd=31.74 ps=31.74
-Xcopy_p      nmc   pgate vdd   vdd sky130_fd_pr__pfet_01v8     w=30  l=0.3 nf=8 ad=5.438 as=5.438 pd=40.4 ps=40.4
-Xcopy_cas_p  nm    ref   nmc   vdd sky130_fd_pr__pfet_01v8_lvt     w=40  l=0.35 nf=8 ad=7.25 as=7.25 pd=52.9 ps=52.9
+* battery from ng down to pg, 7.4 uA, replica of the followers at 1/3.5
+* scale; the PMOS takes its body from its source like fol_p
+Xchain_n       ng     ng     mc     vss  sky130_fd_pr__nfet_03v3_nvt  w=10 l=0.9 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xchain_p       pg     pg     mc     mc   sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* followers, 24 uA each at tt, 17 to 18 uA at slow_cold and 31 to 34 uA at
+* fast_hot. fol_p has its own n-well on x, which removes its body effect and
+* leaves pg 0.27 V above vss at slow_cold.
+Xfol_n         g      ng     x      vss  sky130_fd_pr__nfet_03v3_nvt  w=35 l=0.9 nf=4 ad=7.612 as=7.612 pd=54.24 ps=54.24
+Xfol_p         h      pg     x      x    sky130_fd_pr__pfet_01v8_lvt  w=35 l=0.5 nf=4 ad=7.612 as=7.612 pd=54.24 ps=54.24
+* 1 pF across the battery, so pg follows ng above the chain's own pole
+Xbat_c ng pg sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* dominant-pole trim at ng, 32 fF
+Xcomp_c ng vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * ------------------------------------------------------------------------------
-* Cascoded mirrors to z
+* Cascoded copies to z
 * ------------------------------------------------------------------------------
 
-* Each mirror side is a self-cascode pair on one gate. The device at the rail
-* is narrow and runs in triode, so it biases the wide upper device as a
-* cascode without a separate bias branch.
-Xpmir_in_lo  pmi   pm    vdd   vdd sky130_fd_pr__pfet_01v8_lvt     w=8  l=1 nf=4 ad=1.74 as=1.74 pd=13.74 ps=13.74
-Xpmir_in_hi  pm    pm    pmi   vdd sky130_fd_pr__pfet_01v8_lvt     w=64  l=1 nf=8 ad=11.6 as=11.6 pd=82.9 ps=82.9
-Xpmir_out_lo pmo   pm    vdd   vdd sky130_fd_pr__pfet_01v8_lvt     w=8  l=1 nf=4 ad=1.74 as=1.74 pd=13.74 ps=13.74
-Xpmir_out_hi z     pm    pmo   vdd sky130_fd_pr__pfet_01v8_lvt     w=64  l=1 nf=8 ad=11.6 as=11.6 pd=82.9 ps=82.9
-
-Xnmir_in_hi  nm    nm    nmi   vss sky130_fd_pr__nfet_01v8     w=20  l=0.5 nf=4 ad=4.35 as=4.35 pd=31.74 ps=31.74
-Xnmir_in_lo  nmi   nm    vss   vss sky130_fd_pr__nfet_01v8     w=5  l=1 nf=4 ad=1.087 as=1.087 pd=9.24 ps=9.24
-Xnmir_out_hi z     nm    nmo   vss sky130_fd_pr__nfet_01v8     w=20  l=0.5 nf=4 ad=4.35 as=4.35 pd=31.74 ps=31.74
-Xnmir_out_lo nmo   nm    vss   vss sky130_fd_pr__nfet_01v8     w=5  l=1 nf=4 ad=1.087 as=1.087 pd=9.24 ps=9.24
+* PMOS mirror of fol_n's drain current, wide-swing cascode. The rail devices
+* are wide and long so that g (the fol_n drain) stays high at slow_cold. At
+* fast_hot the input cascode is in triode, which sets the gain error there.
+Xpmir_in       d1     g      vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=60 l=1.5 nf=8 ad=10.88 as=10.88 pd=77.9 ps=77.9
+Xpmir_in_cas   g      vbcp   d1     vdd  sky130_fd_pr__pfet_01v8_lvt  w=32 l=1 nf=2 ad=9.28 as=9.28 pd=65.16 ps=65.16
+Xpmir_out      d3     g      vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=60 l=1.5 nf=8 ad=10.88 as=10.88 pd=77.9 ps=77.9
+Xpmir_out_cas  z      vbcp   d3     vdd  sky130_fd_pr__pfet_01v8_lvt  w=32 l=1 nf=2 ad=9.28 as=9.28 pd=65.16 ps=65.16
+* NMOS mirror of fol_p's drain current, wide-swing cascode
+Xnmir_in       e1     h      vss    vss  sky130_fd_pr__nfet_01v8_lvt  w=10 l=1 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+Xnmir_in_cas   h      vbcn   e1     vss  sky130_fd_pr__nfet_01v8_lvt  w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xnmir_out      e3     h      vss    vss  sky130_fd_pr__nfet_01v8_lvt  w=10 l=1 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+Xnmir_out_cas  z      vbcn   e3     vss  sky130_fd_pr__nfet_01v8_lvt  w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 .ends cf

@@ -198,3 +198,23 @@ On the next machine a clean-clone CI of the same commit was stopped after 29 min
 The trim, thd and model benches now share their ngspice runs within one sign-off run (trim/spice.py). The deck as ngspice reads it, with its includes in place and its comments dropped, keys a folder in the run's build folder. The first bench to need a deck runs it, and the others wait on its lock and copy its outputs, so a failed run is never copied. The trim decks include a header written at the trim condition, so the five conditions of one corner give the same deck. The tone pair also moved from Gear at 2 ns to trapezoidal steps of up to 4 ns. Against Gear at 1 ns at the three corners' codes, Gear at 2 ns read the ratio 0.012 to 0.016 dB low and the trapezoidal run 0.017 to 0.021 dB low, in about half the time. The clean-clone CI then took 33.5 minutes, and the mismatch samples, which no other bench shares, formed its tail.
 
 The fit now starts at 2.5 µs instead of 3.5 µs. At every code of the ff_high trim and at the three corners' codes, fits from 1.5 µs on matched those from 3.5 µs within 0.0002 dB. The search also measures code 0 or 31 only when its bracket reaches it, so a trim inside the range takes five transients instead of seven. It then no longer sees a wrong-way reading between code 0 and the first middle code, which stands in signoff/pending as trim_search_first_step. The next clean-clone CI took 23.4 minutes, with every configuration SIGNOFF PASS and the same codes and figures as before.
+
+## 48. Current-follower loop held back by the x node
+
+The cf cell's common-source push-pull put x on the cascodes' drains, so x had no conductance of its own and the ladder (1.08 kΩ above 4 MHz with 2 pF at n3) set a pole near 60 MHz inside the loop. A crossing at ten times f0 was then out of reach with margin. The cell was rebuilt with x on the sources of a native NMOS and a low-Vt PMOS follower, regulated by a folded-cascode amplifier through a replica battery, with the follower drain currents copied to z by wide-swing cascoded mirrors. The followers' conductance adds to the ladder's at x, and the cf bench reads 41 to 61 MHz with 54° to 71° of margin, and 20 Ω to 58 Ω plus 1.7 µH to 2.8 µH at 4 MHz over tt, slow_cold and fast_hot (schematic).
+
+## 49. Body effect of the PMOS follower at slow_cold
+
+With its body on vdd the PMOS follower's threshold was 0.66 V at slow_cold with x at 0.81 V, so its gate pg sat 0.15 V above vss and the sink under the battery was near triode. Copy distortion was −39.6 dBc there. fol_p and the battery's PMOS now take their bodies from their sources (fol_p's n-well on x). pg rose to 0.27 V and the distortion to −54.8 dBc, still short of −57 dBc; the x input current itself distorts (−53.5 dBc in the cf bench), so the follower's conductance on its weak half-cycle is the next suspect.
+
+## 50. Quiescent spread from the short replica devices
+
+With the native devices at L = 0.6 µm and the PMOS at 0.35 µm, the followers ran 14 µA at slow_cold and 35 µA at fast_hot for a ratio of 3, because each follower's drain sits far from its diode-connected replica and both short devices have strong drain-induced barrier lowering. L = 0.9 µm (the native model's longest bin) and 0.5 µm narrowed this to 18 µA to 34 µA at a ratio of 3.5. A cascode on each replica would match the drains and is not yet tried.
+
+## 51. No room for the PMOS mirror's cascode at fast_hot
+
+The wide-swing PMOS mirror needs the low-Vt threshold to exceed both devices' Vdsat plus their margins. At fast_hot the threshold is 0.26 V and the devices carry 31 µA to 34 µA at 85 °C, so the input cascode ran in triode (Vds 0.17 V against Vdsat 0.22 V) and the copy read 1.0125 against 1 ± 0.5 %. A separate cascode bias only moved the shortfall between the two devices. The rail device must stay low-Vt for the native follower's drain room at slow_cold (g = vdd − Vsg). A flatter quiescent current (note 50) is the first remedy.
+
+## 52. Current-follower loop meets the second DDCC at n3
+
+In the filter's stb bench the new follower's loop crosses at 56 MHz to 72 MHz with only 19° to 27° of margin, although the cf bench shows 54° to 71°. The loop gain in the filter is flat near 15 dB from 10 MHz to 25 MHz and falls with a phase dip from 25 MHz to 40 MHz, where the second DDCC's X loop (its y3 and zn on n3) crosses. The cf bench's stand-in for that DDCC (1 MΩ at n3) does not carry it. Lowering the cf bench's crossing to 38 MHz, or doubling the followers' width, left the filter's crossing above 50 MHz and its margin below 27°. The cf bench needs a stand-in for the second DDCC's loop at n3 before the crossing is chosen.
