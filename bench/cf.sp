@@ -7,9 +7,14 @@ cf block bench
 * Supplies, bias and reference
 * ------------------------------------------------------------------------------
 
-Vdd      vdd   0     dc {vdd}   pwl(0 0 1u {vdd})
-Vhalf    half  0     dc {vdd/2} pwl(0 0 1u {vdd/2})
-Ibias    ib    0     dc 10u pwl(0 0 1u 10u)
+* The DDCC has a supply of its own, so idd is the follower's alone.
+.include netlist/ddcc.spice
+
+Vdd      vdd      0     dc {vdd}   pwl(0 0 1u {vdd})
+Vhalf    half     0     dc {vdd/2} pwl(0 0 1u {vdd/2})
+Ibias    ib       0     dc 10u pwl(0 0 1u 10u)
+Vdd2     vdd2     0     dc {vdd}   pwl(0 0 1u {vdd})
+Iddcc    ib_ddcc  0     dc 10u pwl(0 0 1u 10u)
 
 * ------------------------------------------------------------------------------
 * Device under test
@@ -23,21 +28,45 @@ Vprobe   x     xs    dc 0 ac 0
 Vz_pin   z     nout  dc 0 ac 0
 
 * ------------------------------------------------------------------------------
-* In-circuit source at x
+* Second DDCC and its ladder elements at n3
 * ------------------------------------------------------------------------------
 
-* zn output of the second DDCC
-Rzn      n3    half  1meg
-* R1b to the DDCC x node
-Rr1b     n3    half  1.7k
-* C2 through R2b
-Cc2      n3    m2    13p
-Rr2b     m2    half  2.97k
-* node parasitics, upper estimate
-Cnode    n3    0     2p
+* The second DDCC's y3 and zn sit on n3 as in the filter. Its zn returns most
+* of the current that R1b and R2b draw from x2, so n3 sees a few kilohms and
+* the ladder's capacitance, not the 1.08 kOhm of the two resistors alone.
+Xddcc    n2    m2    n3    x2  x2  n3  ib_ddcc vdd2 0 ddcc
+Rr1b     x2    n2    1.69k
+Rr2b     x2    m2    2.97k
+
+* C2 3.56 pF and the 2 pF shunt at n3, kit units as in the ladder
+XC2_1    m2    n3    sky130_fd_pr__cap_mim_m3_1 w=21.10 l=21.10
+XC2_2    m2    n3    sky130_fd_pr__cap_mim_m3_1 w=21.10 l=21.10
+XC2_3    m2    n3    sky130_fd_pr__cap_mim_m3_1 w=21.10 l=21.10
+XC2_4    m2    n3    sky130_fd_pr__cap_mim_m3_1 w=21.10 l=21.10
+XCn3_1   n3    0     sky130_fd_pr__cap_mim_m3_1 w=22.40 l=22.40
+XCn3_2   n3    0     sky130_fd_pr__cap_mim_m3_1 w=22.40 l=22.40
+
+* C_B 13 pF holds n2 above a few megahertz. The first DDCC's zn drives n2 in
+* the filter, and 1 MOhm stands in for its resistance at DC.
+XCb_1    n2    half  sky130_fd_pr__cap_mim_m3_1 w=26.83 l=26.83
+XCb_2    n2    half  sky130_fd_pr__cap_mim_m3_1 w=26.83 l=26.83
+XCb_3    n2    half  sky130_fd_pr__cap_mim_m3_1 w=26.83 l=26.83
+XCb_4    n2    half  sky130_fd_pr__cap_mim_m3_1 w=26.83 l=26.83
+XCb_5    n2    half  sky130_fd_pr__cap_mim_m3_1 w=26.83 l=26.83
+XCb_6    n2    half  sky130_fd_pr__cap_mim_m3_1 w=26.83 l=26.83
+XCb_7    n2    half  sky130_fd_pr__cap_mim_m3_1 w=26.83 l=26.83
+XCb_8    n2    half  sky130_fd_pr__cap_mim_m3_1 w=26.83 l=26.83
+XCb_9    n2    half  sky130_fd_pr__cap_mim_m3_1 w=26.83 l=26.83
+Rn2      n2    half  1meg
+
+* wire loads as in the filter
+Cw_n2    n2    0     241f
+Cw_n3    n3    0     52f
+Cw_m2    m2    0     20f
+Cw_x2    x2    0     20f
 
 * test current into n3
-Isig     half  n3    dc 0 ac 0 sin(0 17.5u 1meg 0 0)
+Isig     half  n3    dc 0 ac 0 sin(0 16.1u 1meg 0 0)
 
 * ------------------------------------------------------------------------------
 * Load at z
@@ -144,7 +173,7 @@ end
 * The source is set so that about 16 uA peak enters x. Harmonics come from a
 * direct Fourier sum over the last four periods.
 alter @Vprobe[acmag] = 0
-alter @Isig[sin] = [ 0 17.5u 1meg 0 0 ]
+alter @Isig[sin] = [ 0 16.1u 1meg 0 0 ]
 tran 1n 10u 0 1n
 linearize i(Vz_pin) i(Vx_pin)
 let t = time

@@ -37,13 +37,13 @@ Xvbcp_diode    vbcp   vbcp   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=1.6 l=2 
 * ------------------------------------------------------------------------------
 
 * tail, 21 uA
-Xtail          tail   nb     vss    vss  sky130_fd_pr__nfet_01v8      w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+Xtail          tail   nb     vss    vss  sky130_fd_pr__nfet_01v8      w=16 l=2 nf=4 ad=3.48 as=3.48 pd=25.74 ps=25.74
 * native pair, 10.5 uA a side; xs on the output side for negative feedback
-Xpair_ref      fa     ref    tail   vss  sky130_fd_pr__nfet_03v3_nvt  w=10 l=0.9 nf=4 ad=2.175 as=2.175 pd=16.74 ps=16.74
-Xpair_sense    fb     xs     tail   vss  sky130_fd_pr__nfet_03v3_nvt  w=10 l=0.9 nf=4 ad=2.175 as=2.175 pd=16.74 ps=16.74
+Xpair_ref      fa     ref    tail   vss  sky130_fd_pr__nfet_03v3_nvt  w=40 l=0.9 nf=8 ad=7.25 as=7.25 pd=52.9 ps=52.9
+Xpair_sense    fb     xs     tail   vss  sky130_fd_pr__nfet_03v3_nvt  w=40 l=0.9 nf=8 ad=7.25 as=7.25 pd=52.9 ps=52.9
 * fold sources, 18 uA each, and their cascodes, 7.5 uA each
-Xfold_a        fa     ib     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=20 l=1 nf=3 ad=3.867 as=3.867 pd=27.83 ps=27.83
-Xfold_b        fb     ib     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=20 l=1 nf=3 ad=3.867 as=3.867 pd=27.83 ps=27.83
+Xfold_a        fa     ib     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=32 l=1 nf=4 ad=6.96 as=6.96 pd=49.74 ps=49.74
+Xfold_b        fb     ib     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=32 l=1 nf=4 ad=6.96 as=6.96 pd=49.74 ps=49.74
 Xfcas_a        na     vbcp   fa     vdd  sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.35 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 Xfcas_b        ng     vbcp   fb     vdd  sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.35 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 * mirror of the reference side into pg. Its output sits at pg, below the
@@ -58,17 +58,18 @@ Xnmir_b        pg     na     vss    vss  sky130_fd_pr__nfet_01v8_lvt  w=6 l=1 nf
 
 * battery from ng down to pg, 7.4 uA, replica of the followers at 1/3.5
 * scale; the PMOS takes its body from its source like fol_p
-Xchain_n       ng     ng     mc     vss  sky130_fd_pr__nfet_03v3_nvt  w=10 l=0.9 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xchain_p       pg     pg     mc     mc   sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xchain_n       ng     ng     mc     vss  sky130_fd_pr__nfet_03v3_nvt  w=17 l=0.9 nf=2 ad=4.93 as=4.93 pd=35.16 ps=35.16
+Xchain_p       pg     pg     mc     mc   sky130_fd_pr__pfet_01v8_lvt  w=29 l=0.5 nf=2 ad=8.41 as=8.41 pd=59.16 ps=59.16
 * followers, 24 uA each at tt, 17 to 18 uA at slow_cold and 31 to 34 uA at
 * fast_hot. fol_p has its own n-well on x, which removes its body effect and
 * leaves pg 0.27 V above vss at slow_cold.
-Xfol_n         g      ng     x      vss  sky130_fd_pr__nfet_03v3_nvt  w=35 l=0.9 nf=4 ad=7.612 as=7.612 pd=54.24 ps=54.24
-Xfol_p         h      pg     x      x    sky130_fd_pr__pfet_01v8_lvt  w=35 l=0.5 nf=4 ad=7.612 as=7.612 pd=54.24 ps=54.24
+Xfol_n         g      ng     x      vss  sky130_fd_pr__nfet_03v3_nvt  w=70 l=0.9 nf=8 ad=12.6875 as=12.6875 pd=90.4 ps=90.4
+Xfol_p         h      pg     x      x    sky130_fd_pr__pfet_01v8_lvt  w=120 l=0.5 nf=12 ad=20.3 as=20.3 pd=144.06 ps=144.06
 * 1 pF across the battery, so pg follows ng above the chain's own pole
 Xbat_c ng pg sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * dominant-pole trim at ng, 32 fF
-Xcomp_c ng vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+Xcomp_c ng rz sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+Xcomp_r rz vss vss sky130_fd_pr__res_high_po w=0.35 l=4.7
 
 * ------------------------------------------------------------------------------
 * Cascoded copies to z
