@@ -31,6 +31,9 @@ Xvbcn_diode    vbcn   vbcn   vss    vss  sky130_fd_pr__nfet_01v8_lvt  w=0.5 l=2 
 * PMOS cascode bias of the fold and the z mirror, 4.9 uA into a long diode
 Xvbcp_sink     vbcp   nb     vss    vss  sky130_fd_pr__nfet_01v8      w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xvbcp_diode    vbcp   vbcp   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=1.6 l=2 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+* PMOS cascode bias of the z mirror
+Xvbcm_sink     vbcm   nb     vss    vss  sky130_fd_pr__nfet_01v8      w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xvbcm_diode    vbcm   vbcm   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ------------------------------------------------------------------------------
 * Error amplifier
@@ -44,8 +47,8 @@ Xpair_sense    fb     xs     tail   vss  sky130_fd_pr__nfet_03v3_nvt  w=40 l=0.9
 * fold sources, 18 uA each, and their cascodes, 7.5 uA each
 Xfold_a        fa     ib     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=32 l=1 nf=4 ad=6.96 as=6.96 pd=49.74 ps=49.74
 Xfold_b        fb     ib     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=32 l=1 nf=4 ad=6.96 as=6.96 pd=49.74 ps=49.74
-Xfcas_a        na     vbcp   fa     vdd  sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.35 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
-Xfcas_b        ng     vbcp   fb     vdd  sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.35 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+Xfcas_a        na     vbcp   fa     vdd  sky130_fd_pr__pfet_01v8_lvt  w=12 l=0.5 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
+Xfcas_b        ng     vbcp   fb     vdd  sky130_fd_pr__pfet_01v8_lvt  w=12 l=0.5 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
 * mirror of the reference side into pg. Its output sits at pg, below the
 * diode's voltage at slow_cold and above it at fast_hot, which sets the
 * x offset (-1 mV at tt, +2 mV at slow_cold, -4 mV at fast_hot).
@@ -78,14 +81,14 @@ Xcomp_r rz vss vss sky130_fd_pr__res_high_po w=0.35 l=4.7
 * PMOS mirror of fol_n's drain current, wide-swing cascode. The rail devices
 * are wide and long so that g (the fol_n drain) stays high at slow_cold. At
 * fast_hot the input cascode is in triode, which sets the gain error there.
-Xpmir_in       d1     g      vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=60 l=1.5 nf=8 ad=10.88 as=10.88 pd=77.9 ps=77.9
-Xpmir_in_cas   g      vbcp   d1     vdd  sky130_fd_pr__pfet_01v8_lvt  w=32 l=1 nf=2 ad=9.28 as=9.28 pd=65.16 ps=65.16
-Xpmir_out      d3     g      vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=60 l=1.5 nf=8 ad=10.88 as=10.88 pd=77.9 ps=77.9
-Xpmir_out_cas  z      vbcp   d3     vdd  sky130_fd_pr__pfet_01v8_lvt  w=32 l=1 nf=2 ad=9.28 as=9.28 pd=65.16 ps=65.16
+Xpmir_in       d1     g      vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=80 l=1.5 nf=8 ad=14.5 as=14.5 pd=102.9 ps=102.9
+Xpmir_in_cas   g      vbcm   d1     vdd  sky130_fd_pr__pfet_01v8_lvt  w=120 l=1 nf=8 ad=21.75 as=21.75 pd=152.9 ps=152.9
+Xpmir_out      d3     g      vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=80 l=1.5 nf=8 ad=14.5 as=14.5 pd=102.9 ps=102.9
+Xpmir_out_cas  z      vbcm   d3     vdd  sky130_fd_pr__pfet_01v8_lvt  w=120 l=1 nf=8 ad=21.75 as=21.75 pd=152.9 ps=152.9
 * NMOS mirror of fol_p's drain current, wide-swing cascode
-Xnmir_in       e1     h      vss    vss  sky130_fd_pr__nfet_01v8_lvt  w=10 l=1 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
-Xnmir_in_cas   h      vbcn   e1     vss  sky130_fd_pr__nfet_01v8_lvt  w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-Xnmir_out      e3     h      vss    vss  sky130_fd_pr__nfet_01v8_lvt  w=10 l=1 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
-Xnmir_out_cas  z      vbcn   e3     vss  sky130_fd_pr__nfet_01v8_lvt  w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xnmir_in       e1     h      vss    vss  sky130_fd_pr__nfet_01v8_lvt  w=20 l=1 nf=4 ad=4.35 as=4.35 pd=31.74 ps=31.74
+Xnmir_in_cas   h      vbcn   e1     vss  sky130_fd_pr__nfet_01v8_lvt  w=12 l=0.5 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
+Xnmir_out      e3     h      vss    vss  sky130_fd_pr__nfet_01v8_lvt  w=20 l=1 nf=4 ad=4.35 as=4.35 pd=31.74 ps=31.74
+Xnmir_out_cas  z      vbcn   e3     vss  sky130_fd_pr__nfet_01v8_lvt  w=12 l=0.5 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
 
 .ends cf
