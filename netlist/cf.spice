@@ -47,8 +47,8 @@ Xpair_sense    fb     xs     tail   vss  sky130_fd_pr__nfet_03v3_nvt  w=40 l=0.9
 * fold sources, 18 uA each, and their cascodes, 7.5 uA each
 Xfold_a        fa     ib     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=32 l=1 nf=4 ad=6.96 as=6.96 pd=49.74 ps=49.74
 Xfold_b        fb     ib     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=32 l=1 nf=4 ad=6.96 as=6.96 pd=49.74 ps=49.74
-Xfcas_a        na     vbcp   fa     vdd  sky130_fd_pr__pfet_01v8_lvt  w=12 l=0.5 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
-Xfcas_b        ng     vbcp   fb     vdd  sky130_fd_pr__pfet_01v8_lvt  w=12 l=0.5 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
+Xfcas_a        na     vbcp   fa     vdd  sky130_fd_pr__pfet_01v8_lvt  w=16 l=0.7 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
+Xfcas_b        ng     vbcp   fb     vdd  sky130_fd_pr__pfet_01v8_lvt  w=16 l=0.7 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
 * mirror of the reference side into pg. Its output sits at pg, below the
 * diode's voltage at slow_cold and above it at fast_hot, which sets the
 * x offset (-1 mV at tt, +2 mV at slow_cold, -4 mV at fast_hot).
