@@ -440,14 +440,25 @@ SELF_CASCODE = ("It is the rail device of a self-cascode pair and runs in triode
                 "that has its own bias branch in place of the pair.")
 
 REASONS = {
-    ("cf", "copy_n"):
-        "Its cascode takes its gate from ref, so its Vds is ref less the gate-source drop of the low-Vt cascode, "
-        "and at 40 µA into x its Vdsat takes most of that. Wider sink devices (out_n and copy_n together) would "
-        "lower the Vdsat, and a wider cascode would lower its gate-source drop.",
-    ("cf", "pmir_in_lo"):  SELF_CASCODE,
-    ("cf", "pmir_out_lo"): SELF_CASCODE,
-    ("cf", "nmir_in_lo"):  SELF_CASCODE,
-    ("cf", "nmir_out_lo"): SELF_CASCODE,
+    ("cf", "fol_n"):
+        "Its drain is the gate of the PMOS z mirror, one low-Vt gate-source drop under vdd, and x sits at vdd/2. "
+        "With 40 µA leaving x the mirror carries about 60 µA, its drop takes all of the 0.81 V at 1.62 V, and the "
+        "follower enters triode. At the 16 µA signal peak its margin is about 1 mV, and the cf bench still reads a "
+        "copy THD of -72 dBc at slow_cold. A wider mirror would lower the drop but slow the copy at 4 MHz.",
+    ("cf", "chain_n"):
+        "It is the native diode of the battery, so its Vds equals its Vgs and it cannot leave saturation. The "
+        "model's Vdsat of a native device in weak inversion exceeds its small Vgs.",
+    ("cf", "pmir_in"):
+        "The wide-swing PMOS mirror has only the low-Vt gate-source drop for the rail device and the cascode "
+        "together. With 40 µA leaving x the rail device carries about 60 µA and its Vdsat rises to meet its Vds. "
+        "At ±16 µA, the signal peak, its margin stays above 50 mV at every corner.",
+    ("cf", "pmir_out"):
+        "It matches pmir_in, and its Vds follows pmir_in's through the cascodes.",
+    ("cf", "pmir_in_cas"):
+        "With 40 µA into x the PMOS follower takes the current and fol_n nearly turns off, so the mirror's "
+        "gate-source drop falls towards the threshold, and the input cascode gets what is left after the rail "
+        "device. At the 16 µA signal peak the margin is -26 mV at fast_hot. The copy then carries little current, "
+        "and the cf bench reads a copy THD of -68 dBc at fast_hot.",
     ("bias", "ref_lo"):    SELF_CASCODE,
     ("bias", "ddcc1_lo"):  SELF_CASCODE,
     ("bias", "ddcc2_lo"):  SELF_CASCODE,

@@ -52,8 +52,8 @@ Xfcas_b        ng     vbcp   fb     vdd  sky130_fd_pr__pfet_01v8_lvt  w=16 l=0.7
 * mirror of the reference side into pg. Its output sits at pg, below the
 * diode's voltage at slow_cold and above it at fast_hot, which sets the
 * x offset (-1 mV at tt, +2 mV at slow_cold, -4 mV at fast_hot).
-Xnmir_a        na     na     vss    vss  sky130_fd_pr__nfet_01v8_lvt  w=6 l=1 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
-Xnmir_b        pg     na     vss    vss  sky130_fd_pr__nfet_01v8_lvt  w=6 l=1 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
+Xmirror_ref    na     na     vss    vss  sky130_fd_pr__nfet_01v8_lvt  w=6 l=1 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
+Xmirror_pg     pg     na     vss    vss  sky130_fd_pr__nfet_01v8_lvt  w=6 l=1 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
 
 * ------------------------------------------------------------------------------
 * Class-AB followers at x

@@ -16,112 +16,127 @@ Each row gives the case with the smallest margin, which is |Vds| − |Vdsat| wit
 
 ## 2. Margins at slow_cold
 
-The worst case of each device at slow_cold is listed below. Over the cases x ranged from 0.799 V to 0.818 V.
+The worst case of each device at slow_cold is listed below. Over the cases x ranged from 0.810 V to 0.811 V.
 
 | Device | Vds (V) | Vdsat (V) | Margin (mV) | Worst case |
 |--------|---------|-----------|-------------|------------|
 | bias_diode | 0.759 | 0.160 | 599 | every case |
-| tail | 0.222 | 0.161 | 61 | z 0.71 V, -40 µA |
-| pair_ref | 0.649 | 0.059 | 590 | z 0.71 V, -40 µA |
-| pair_sense | 0.626 | 0.059 | 567 | z 0.71 V, +40 µA |
-| load_a | 0.654 | 0.077 | 577 | z 0.71 V, +40 µA |
-| load_b | 0.669 | 0.076 | 592 | z 0.71 V, -40 µA |
-| out_n | 0.139 | 0.096 | 43 | z 0.71 V, -40 µA |
-| cas_n | 0.598 | 0.049 | 549 | z 0.71 V, +40 µA |
-| drive_n | 0.525 | 0.104 | 421 | z 0.71 V, +40 µA |
-| drive_p | 0.982 | 0.074 | 908 | z 0.71 V, -40 µA |
-| out_p | 0.214 | 0.130 | 84 | z 0.71 V, +40 µA |
-| cas_p | 0.496 | 0.056 | 440 | z 0.71 V, -40 µA |
-| copy_n | 0.128 | 0.096 | 31 | z 0.71 V, -40 µA |
-| copy_cas_n | 0.417 | 0.065 | 351 | z 0.71 V, -40 µA |
-| copy_p | 0.205 | 0.130 | 75 | z 0.71 V, +40 µA |
-| copy_cas_p | 0.467 | 0.106 | 361 | z 0.71 V, +40 µA |
-| pmir_in_lo | 0.270 | 0.414 | -144 | z 0.71 V, -40 µA |
-| pmir_in_hi | 0.654 | 0.072 | 582 | z 0.71 V, +40 µA |
-| pmir_out_lo | 0.266 | 0.414 | -148 | z 0.91 V, -40 µA |
-| pmir_out_hi | 0.441 | 0.142 | 299 | z 0.91 V, -40 µA |
-| nmir_in_hi | 0.663 | 0.053 | 609 | z 0.71 V, -40 µA |
-| nmir_in_lo | 0.179 | 0.264 | -85 | z 0.71 V, +40 µA |
-| nmir_out_hi | 0.531 | 0.091 | 440 | z 0.71 V, +40 µA |
-| nmir_out_lo | 0.177 | 0.264 | -87 | z 0.71 V, +40 µA |
+| nb_source | 0.836 | 0.160 | 675 | every case |
+| nb_diode | 0.783 | 0.169 | 615 | every case |
+| vbcn_source | 0.692 | 0.160 | 532 | every case |
+| vbcn_diode | 0.926 | 0.348 | 578 | every case |
+| vbcp_sink | 0.601 | 0.163 | 438 | every case |
+| vbcp_diode | 1.018 | 0.364 | 654 | every case |
+| vbcm_sink | 0.674 | 0.163 | 511 | every case |
+| vbcm_diode | 0.945 | 0.315 | 630 | every case |
+| tail | 0.646 | 0.169 | 477 | every case |
+| pair_ref | 0.671 | 0.064 | 607 | every case |
+| pair_sense | 0.675 | 0.064 | 611 | z 0.71 V, -40 µA |
+| fold_a | 0.301 | 0.155 | 146 | z 0.71 V, -40 µA |
+| fold_b | 0.291 | 0.155 | 136 | z 0.71 V, +40 µA |
+| fcas_a | 0.728 | 0.090 | 638 | every case |
+| fcas_b | 0.243 | 0.096 | 147 | z 0.71 V, +40 µA |
+| mirror_ref | 0.589 | 0.087 | 502 | every case |
+| mirror_pg | 0.196 | 0.088 | 108 | z 0.71 V, -40 µA |
+| chain_n | 0.191 | 0.069 | 122 | z 0.71 V, -40 µA |
+| chain_p | 0.554 | 0.063 | 491 | every case |
+| fol_n | 0.038 | 0.110 | -72 | z 0.71 V, +40 µA |
+| fol_p | 0.177 | 0.089 | 87 | z 0.71 V, -40 µA |
+| pmir_in | 0.207 | 0.166 | 41 | z 0.71 V, +40 µA |
+| pmir_in_cas | 0.297 | 0.053 | 244 | z 0.71 V, -40 µA |
+| pmir_out | 0.206 | 0.166 | 40 | z 0.91 V, +40 µA |
+| pmir_out_cas | 0.396 | 0.053 | 343 | z 0.91 V, -40 µA |
+| nmir_in | 0.236 | 0.114 | 122 | z 0.71 V, -40 µA |
+| nmir_in_cas | 0.196 | 0.058 | 139 | z 0.71 V, +40 µA |
+| nmir_out | 0.237 | 0.114 | 123 | z 0.71 V, -40 µA |
+| nmir_out_cas | 0.382 | 0.057 | 326 | z 0.71 V, +40 µA |
 
 ## 3. Margins at fast_hot
 
-The worst case of each device at fast_hot is listed below. Over the cases x ranged from 0.981 V to 0.999 V.
+The worst case of each device at fast_hot is listed below. Over the cases x sat at 0.988 V.
 
 | Device | Vds (V) | Vdsat (V) | Margin (mV) | Worst case |
 |--------|---------|-----------|-------------|------------|
 | bias_diode | 0.474 | 0.221 | 253 | every case |
-| tail | 0.658 | 0.221 | 437 | z 0.89 V, -40 µA |
-| pair_ref | 0.645 | 0.086 | 559 | z 0.89 V, -40 µA |
-| pair_sense | 0.637 | 0.086 | 551 | z 0.89 V, +40 µA |
-| load_a | 0.597 | 0.102 | 495 | z 0.89 V, +40 µA |
-| load_b | 0.598 | 0.102 | 495 | z 0.89 V, -40 µA |
-| out_n | 0.424 | 0.124 | 301 | z 0.89 V, -40 µA |
-| cas_n | 0.501 | 0.068 | 432 | z 0.89 V, +40 µA |
-| drive_n | 1.081 | 0.127 | 955 | z 0.89 V, +40 µA |
-| drive_p | 0.800 | 0.102 | 698 | z 0.89 V, -40 µA |
-| out_p | 0.638 | 0.150 | 489 | z 0.89 V, +40 µA |
-| cas_p | 0.264 | 0.107 | 157 | z 0.89 V, -40 µA |
-| copy_n | 0.430 | 0.124 | 306 | z 0.89 V, -40 µA |
-| copy_cas_n | 0.655 | 0.084 | 571 | z 0.89 V, -40 µA |
-| copy_p | 0.643 | 0.150 | 493 | z 0.89 V, +40 µA |
-| copy_cas_p | 0.406 | 0.159 | 246 | z 0.89 V, +40 µA |
-| pmir_in_lo | 0.345 | 0.563 | -218 | z 0.89 V, -40 µA |
-| pmir_in_hi | 0.406 | 0.128 | 278 | z 0.89 V, +40 µA |
-| pmir_out_lo | 0.345 | 0.563 | -218 | z 1.09 V, -40 µA |
-| pmir_out_hi | 0.541 | 0.202 | 339 | z 1.09 V, -40 µA |
-| nmir_in_hi | 0.617 | 0.083 | 534 | z 0.89 V, -40 µA |
-| nmir_in_lo | 0.220 | 0.335 | -116 | z 0.89 V, +40 µA |
-| nmir_out_hi | 0.669 | 0.123 | 546 | z 0.89 V, +40 µA |
-| nmir_out_lo | 0.219 | 0.335 | -116 | z 0.89 V, +40 µA |
+| nb_source | 1.249 | 0.221 | 1028 | every case |
+| nb_diode | 0.730 | 0.220 | 511 | every case |
+| vbcn_source | 1.112 | 0.222 | 891 | every case |
+| vbcn_diode | 0.865 | 0.415 | 451 | every case |
+| vbcp_sink | 1.140 | 0.213 | 927 | every case |
+| vbcp_diode | 0.838 | 0.508 | 330 | every case |
+| vbcm_sink | 1.210 | 0.217 | 993 | every case |
+| vbcm_diode | 0.769 | 0.463 | 305 | every case |
+| tail | 0.913 | 0.219 | 694 | every case |
+| pair_ref | 0.638 | 0.086 | 552 | every case |
+| pair_sense | 0.654 | 0.085 | 569 | z 0.89 V, -40 µA |
+| fold_a | 0.427 | 0.210 | 217 | every case |
+| fold_b | 0.410 | 0.210 | 199 | z 0.89 V, +40 µA |
+| fcas_a | 1.049 | 0.119 | 930 | every case |
+| fcas_b | 0.452 | 0.132 | 320 | z 0.89 V, +40 µA |
+| mirror_ref | 0.503 | 0.112 | 391 | every case |
+| mirror_pg | 0.706 | 0.112 | 594 | z 0.89 V, -40 µA |
+| chain_n | 0.101 | 0.095 | 6 | z 0.89 V, -40 µA |
+| chain_p | 0.235 | 0.103 | 131 | every case |
+| fol_n | 0.463 | 0.106 | 357 | z 0.89 V, +40 µA |
+| fol_p | 0.408 | 0.130 | 278 | z 0.89 V, -40 µA |
+| pmir_in | 0.280 | 0.258 | 22 | z 0.89 V, +40 µA |
+| pmir_in_cas | 0.065 | 0.134 | -69 | z 0.89 V, -40 µA |
+| pmir_out | 0.287 | 0.258 | 29 | z 1.09 V, +40 µA |
+| pmir_out_cas | 0.523 | 0.107 | 416 | z 1.09 V, -40 µA |
+| nmir_in | 0.236 | 0.162 | 75 | z 0.89 V, -40 µA |
+| nmir_in_cas | 0.225 | 0.116 | 109 | z 0.89 V, +40 µA |
+| nmir_out | 0.241 | 0.162 | 79 | z 0.89 V, -40 µA |
+| nmir_out_cas | 0.597 | 0.112 | 485 | z 0.89 V, +40 µA |
 
 ## 4. Margins at ff_85c_1v62
 
-The worst case of each device at ff_85c_1v62 is listed below. Over the cases x ranged from 0.800 V to 0.820 V.
+The worst case of each device at ff_85c_1v62 is listed below. Over the cases x ranged from 0.809 V to 0.809 V.
 
 | Device | Vds (V) | Vdsat (V) | Margin (mV) | Worst case |
 |--------|---------|-----------|-------------|------------|
 | bias_diode | 0.474 | 0.221 | 253 | every case |
-| tail | 0.498 | 0.221 | 277 | z 0.71 V, -40 µA |
-| pair_ref | 0.445 | 0.090 | 355 | z 0.71 V, -40 µA |
-| pair_sense | 0.433 | 0.091 | 343 | z 0.71 V, +40 µA |
-| load_a | 0.591 | 0.101 | 490 | z 0.71 V, +40 µA |
-| load_b | 0.594 | 0.101 | 493 | z 0.71 V, -40 µA |
-| out_n | 0.259 | 0.123 | 135 | z 0.71 V, -40 µA |
-| cas_n | 0.481 | 0.066 | 415 | z 0.71 V, +40 µA |
-| drive_n | 0.721 | 0.128 | 594 | z 0.71 V, +40 µA |
-| drive_p | 0.793 | 0.099 | 694 | z 0.71 V, -40 µA |
-| out_p | 0.483 | 0.149 | 334 | z 0.71 V, +40 µA |
-| cas_p | 0.233 | 0.104 | 129 | z 0.71 V, -40 µA |
-| copy_n | 0.253 | 0.123 | 130 | z 0.71 V, -40 µA |
-| copy_cas_n | 0.484 | 0.083 | 401 | z 0.71 V, -40 µA |
-| copy_p | 0.469 | 0.149 | 320 | z 0.71 V, +40 µA |
-| copy_cas_p | 0.228 | 0.176 | 53 | z 0.71 V, +40 µA |
-| pmir_in_lo | 0.339 | 0.554 | -215 | z 0.71 V, -40 µA |
-| pmir_in_hi | 0.392 | 0.121 | 271 | z 0.71 V, +40 µA |
-| pmir_out_lo | 0.337 | 0.554 | -217 | z 0.91 V, -40 µA |
-| pmir_out_hi | 0.370 | 0.201 | 169 | z 0.91 V, -40 µA |
-| nmir_in_hi | 0.608 | 0.080 | 528 | z 0.71 V, -40 µA |
-| nmir_in_lo | 0.215 | 0.330 | -115 | z 0.71 V, +40 µA |
-| nmir_out_hi | 0.495 | 0.122 | 373 | z 0.71 V, +40 µA |
-| nmir_out_lo | 0.213 | 0.330 | -116 | z 0.71 V, +40 µA |
+| nb_source | 0.893 | 0.221 | 672 | every case |
+| nb_diode | 0.726 | 0.216 | 510 | every case |
+| vbcn_source | 0.762 | 0.222 | 541 | every case |
+| vbcn_diode | 0.855 | 0.406 | 449 | every case |
+| vbcp_sink | 0.795 | 0.209 | 586 | every case |
+| vbcp_diode | 0.823 | 0.496 | 327 | every case |
+| vbcm_sink | 0.863 | 0.213 | 650 | every case |
+| vbcm_diode | 0.755 | 0.453 | 302 | every case |
+| tail | 0.751 | 0.215 | 535 | every case |
+| pair_ref | 0.471 | 0.088 | 383 | every case |
+| pair_sense | 0.480 | 0.087 | 393 | z 0.71 V, -40 µA |
+| fold_a | 0.397 | 0.210 | 187 | every case |
+| fold_b | 0.385 | 0.210 | 175 | z 0.71 V, +40 µA |
+| fcas_a | 0.710 | 0.132 | 578 | every case |
+| fcas_b | 0.310 | 0.141 | 169 | z 0.71 V, +40 µA |
+| mirror_ref | 0.512 | 0.117 | 395 | every case |
+| mirror_pg | 0.517 | 0.118 | 399 | z 0.71 V, -40 µA |
+| chain_n | 0.085 | 0.099 | -14 | z 0.71 V, -40 µA |
+| chain_p | 0.242 | 0.107 | 135 | every case |
+| fol_n | 0.284 | 0.111 | 173 | z 0.71 V, +40 µA |
+| fol_p | 0.231 | 0.136 | 95 | z 0.71 V, -40 µA |
+| pmir_in | 0.271 | 0.256 | 14 | z 0.71 V, +40 µA |
+| pmir_in_cas | 0.064 | 0.130 | -66 | z 0.71 V, -40 µA |
+| pmir_out | 0.275 | 0.256 | 19 | z 0.91 V, +40 µA |
+| pmir_out_cas | 0.352 | 0.106 | 246 | z 0.91 V, -40 µA |
+| nmir_in | 0.230 | 0.160 | 69 | z 0.71 V, -40 µA |
+| nmir_in_cas | 0.226 | 0.113 | 112 | z 0.71 V, +40 µA |
+| nmir_out | 0.232 | 0.160 | 72 | z 0.71 V, -40 µA |
+| nmir_out_cas | 0.424 | 0.111 | 313 | z 0.71 V, +40 µA |
 
 ## 5. Devices under 50 mV
 
-The target is not met. 14 rows fall below 50 mV, and each is listed below with its reason.
+The target is not met. 11 rows fall below 50 mV, and each is listed below with its reason.
 
-- out_n holds 43.1 mV at slow_cold at z 0.71 V, -40 µA. The reason for this miss has not been analysed.
-- copy_n holds 31.3 mV at slow_cold at z 0.71 V, -40 µA. Its cascode takes its gate from ref, so its Vds is ref less the gate-source drop of the low-Vt cascode, and at 40 µA into x its Vdsat takes most of that. Wider sink devices (out_n and copy_n together) would lower the Vdsat, and a wider cascode would lower its gate-source drop.
-- pmir_in_lo holds -143.8 mV at slow_cold at z 0.71 V, -40 µA. It is the rail device of a self-cascode pair and runs in triode by design, as the cell's own comment says, so its Vds stays below its Vdsat in every case. The row can pass only with a cascode that has its own bias branch in place of the pair.
-- pmir_out_lo holds -147.8 mV at slow_cold at z 0.91 V, -40 µA. It is the rail device of a self-cascode pair and runs in triode by design, as the cell's own comment says, so its Vds stays below its Vdsat in every case. The row can pass only with a cascode that has its own bias branch in place of the pair.
-- nmir_in_lo holds -85.4 mV at slow_cold at z 0.71 V, +40 µA. It is the rail device of a self-cascode pair and runs in triode by design, as the cell's own comment says, so its Vds stays below its Vdsat in every case. The row can pass only with a cascode that has its own bias branch in place of the pair.
-- nmir_out_lo holds -86.8 mV at slow_cold at z 0.71 V, +40 µA. It is the rail device of a self-cascode pair and runs in triode by design, as the cell's own comment says, so its Vds stays below its Vdsat in every case. The row can pass only with a cascode that has its own bias branch in place of the pair.
-- pmir_in_lo holds -217.8 mV at fast_hot at z 0.89 V, -40 µA. It is the rail device of a self-cascode pair and runs in triode by design, as the cell's own comment says, so its Vds stays below its Vdsat in every case. The row can pass only with a cascode that has its own bias branch in place of the pair.
-- pmir_out_lo holds -217.8 mV at fast_hot at z 1.09 V, -40 µA. It is the rail device of a self-cascode pair and runs in triode by design, as the cell's own comment says, so its Vds stays below its Vdsat in every case. The row can pass only with a cascode that has its own bias branch in place of the pair.
-- nmir_in_lo holds -115.8 mV at fast_hot at z 0.89 V, +40 µA. It is the rail device of a self-cascode pair and runs in triode by design, as the cell's own comment says, so its Vds stays below its Vdsat in every case. The row can pass only with a cascode that has its own bias branch in place of the pair.
-- nmir_out_lo holds -116.1 mV at fast_hot at z 0.89 V, +40 µA. It is the rail device of a self-cascode pair and runs in triode by design, as the cell's own comment says, so its Vds stays below its Vdsat in every case. The row can pass only with a cascode that has its own bias branch in place of the pair.
-- pmir_in_lo holds -214.7 mV at ff_85c_1v62 at z 0.71 V, -40 µA. It is the rail device of a self-cascode pair and runs in triode by design, as the cell's own comment says, so its Vds stays below its Vdsat in every case. The row can pass only with a cascode that has its own bias branch in place of the pair.
-- pmir_out_lo holds -217.4 mV at ff_85c_1v62 at z 0.91 V, -40 µA. It is the rail device of a self-cascode pair and runs in triode by design, as the cell's own comment says, so its Vds stays below its Vdsat in every case. The row can pass only with a cascode that has its own bias branch in place of the pair.
-- nmir_in_lo holds -114.7 mV at ff_85c_1v62 at z 0.71 V, +40 µA. It is the rail device of a self-cascode pair and runs in triode by design, as the cell's own comment says, so its Vds stays below its Vdsat in every case. The row can pass only with a cascode that has its own bias branch in place of the pair.
-- nmir_out_lo holds -116.3 mV at ff_85c_1v62 at z 0.71 V, +40 µA. It is the rail device of a self-cascode pair and runs in triode by design, as the cell's own comment says, so its Vds stays below its Vdsat in every case. The row can pass only with a cascode that has its own bias branch in place of the pair.
+- fol_n holds -71.8 mV at slow_cold at z 0.71 V, +40 µA. Its drain is the gate of the PMOS z mirror, one low-Vt gate-source drop under vdd, and x sits at vdd/2. With 40 µA leaving x the mirror carries about 60 µA, its drop takes all of the 0.81 V at 1.62 V, and the follower enters triode. At the 16 µA signal peak its margin is about 1 mV, and the cf bench still reads a copy THD of -72 dBc at slow_cold. A wider mirror would lower the drop but slow the copy at 4 MHz.
+- pmir_in holds 40.9 mV at slow_cold at z 0.71 V, +40 µA. The wide-swing PMOS mirror has only the low-Vt gate-source drop for the rail device and the cascode together. With 40 µA leaving x the rail device carries about 60 µA and its Vdsat rises to meet its Vds. At ±16 µA, the signal peak, its margin stays above 50 mV at every corner.
+- pmir_out holds 40.2 mV at slow_cold at z 0.91 V, +40 µA. It matches pmir_in, and its Vds follows pmir_in's through the cascodes.
+- chain_n holds 6.2 mV at fast_hot at z 0.89 V, -40 µA. It is the native diode of the battery, so its Vds equals its Vgs and it cannot leave saturation. The model's Vdsat of a native device in weak inversion exceeds its small Vgs.
+- pmir_in holds 21.6 mV at fast_hot at z 0.89 V, +40 µA. The wide-swing PMOS mirror has only the low-Vt gate-source drop for the rail device and the cascode together. With 40 µA leaving x the rail device carries about 60 µA and its Vdsat rises to meet its Vds. At ±16 µA, the signal peak, its margin stays above 50 mV at every corner.
+- pmir_in_cas holds -68.5 mV at fast_hot at z 0.89 V, -40 µA. With 40 µA into x the PMOS follower takes the current and fol_n nearly turns off, so the mirror's gate-source drop falls towards the threshold, and the input cascode gets what is left after the rail device. At the 16 µA signal peak the margin is -26 mV at fast_hot. The copy then carries little current, and the cf bench reads a copy THD of -68 dBc at fast_hot.
+- pmir_out holds 29.0 mV at fast_hot at z 1.09 V, +40 µA. It matches pmir_in, and its Vds follows pmir_in's through the cascodes.
+- chain_n holds -13.9 mV at ff_85c_1v62 at z 0.71 V, -40 µA. It is the native diode of the battery, so its Vds equals its Vgs and it cannot leave saturation. The model's Vdsat of a native device in weak inversion exceeds its small Vgs.
+- pmir_in holds 14.4 mV at ff_85c_1v62 at z 0.71 V, +40 µA. The wide-swing PMOS mirror has only the low-Vt gate-source drop for the rail device and the cascode together. With 40 µA leaving x the rail device carries about 60 µA and its Vdsat rises to meet its Vds. At ±16 µA, the signal peak, its margin stays above 50 mV at every corner.
+- pmir_in_cas holds -65.6 mV at ff_85c_1v62 at z 0.71 V, -40 µA. With 40 µA into x the PMOS follower takes the current and fol_n nearly turns off, so the mirror's gate-source drop falls towards the threshold, and the input cascode gets what is left after the rail device. At the 16 µA signal peak the margin is -26 mV at fast_hot. The copy then carries little current, and the cf bench reads a copy THD of -68 dBc at fast_hot.
+- pmir_out holds 19.0 mV at ff_85c_1v62 at z 0.91 V, +40 µA. It matches pmir_in, and its Vds follows pmir_in's through the cascodes.
