@@ -218,3 +218,27 @@ The wide-swing PMOS mirror needs the low-Vt threshold to exceed both devices' Vd
 ## 52. Current-follower loop meets the second DDCC at n3
 
 In the filter's stb bench the new follower's loop crosses at 56 MHz to 72 MHz with only 19° to 27° of margin, although the cf bench shows 54° to 71°. The loop gain in the filter is flat near 15 dB from 10 MHz to 25 MHz and falls with a phase dip from 25 MHz to 40 MHz, where the second DDCC's X loop (its y3 and zn on n3) crosses. The cf bench's stand-in for that DDCC (1 MΩ at n3) does not carry it. Lowering the cf bench's crossing to 38 MHz, or doubling the followers' width, left the filter's crossing above 50 MHz and its margin below 27°. The cf bench needs a stand-in for the second DDCC's loop at n3 before the crossing is chosen.
+
+## 53. The cf bench's stand-in at n3 hid the x pole
+
+The cf bench loaded n3 with R1b and R2b to vdd/2, about 1.08 kΩ, with 2 pF. In the filter the second DDCC's zn returns most of the current that those resistors draw from x2, and n3 sees 2 kΩ to 5 kΩ from 10 MHz to 40 MHz beside the 2 pF shunt (admittance measured with the follower replaced by a source, tt). The followers' own conductance, 0.34 mS at tt, then put the x pole near 22 MHz inside a loop that crossed at 66 MHz, which the 1.08 kΩ stand-in had pushed to about 80 MHz. The cf bench now instantiates the second DDCC with R1b, R2b, C2, the n3 shunt and C_B as the ladder has them, and reads the loop within 5° of the stb bench.
+
+## 54. Follower gates carried along by x
+
+With 32 fF from ng to vss, the follower gates followed x through their gate-source capacitance by about a quarter, so the followers gave x 0.34 mS where their transconductance was 0.8 mS. Adding capacitance at ng alone (0.58 pF) brought the margin in the filter to 58° but the input inductance to 6.8 µH at tt. The fix is comp_c of about 0.6 pF at ng through comp_r of 5.6 kΩ to vss, a zero near 47 MHz that gives back the phase of the x pole, with a wider native pair at twice the current (21 µA a side) and wider followers for the integrator's gain. pm_cf in the stb bench rose from 19° to 27° to 52° to 54° at tt, slow_cold and fast_hot.
+
+## 55. Fold cascodes starved by a stronger shared cascode bias
+
+To give the PMOS z mirror's rail devices more room, the vbcp diode was widened from 1.6 µm to 4 µm. vbcp also biases the fold cascodes, and the fold sources fell to 0.18 V at slow_cold against a Vdsat of 0.155 V. The battery current fell with them and the followers ran at 13 µA at slow_cold. The z mirror cascodes now take their gate from vbcm, a bias branch of their own of 2.3 µA, and vbcp is back at 1.6 µm.
+
+## 56. Short PMOS cascodes in the z mirror
+
+With the PMOS mirror's cascodes at L = 0.5 µm, their drains sat 0.34 V apart (g against z), and drain-induced barrier lowering moved their sources 14 mV apart. The rail devices, near the edge of saturation at 20 µS, then gave a gain of 1.0088 at tt and 1.0172 at fast_hot. The cascodes are now 120 µm by 1 µm and the rail devices 80 µm by 1.5 µm, and the gain reads 1.0014, 1.0003 and 1.0033 at tt, slow_cold and fast_hot.
+
+## 57. Fold cascodes of 1 µm against the loop margin
+
+The x offset at fast_hot was −2.4 mV with the fold cascodes at L = 0.5 µm, because their drains (na near 0.56 V and ng near 1.05 V) differ and their sources, and so the pair's drains, moved apart with them. At L = 1 µm the offset fell to −1.4 mV, but the fold nodes' pole took 6° from pm_cf in the filter (47° at fast_hot), and a larger or smaller comp_r did not recover it. L = 0.7 µm gives −1.9 mV and 52°.
+
+## 58. Follower quiescent current still spreads by two
+
+The followers run 19.6 µA at slow_cold, 27.6 µA at tt and 38.7 µA at fast_hot, since fol_n's drain sits 0.1 V to 0.6 V above x while its replica chain_n is a diode at about 0.15 V. The spread sets the supply current at fast_hot (173 µA against 144 µA at tt) and the wide-swing PMOS mirror's room there (note 51). A cascode on chain_n with its gate on g would give the replica fol_n's drain voltage and has not been tried.
