@@ -221,7 +221,7 @@ In the filter's stb bench the new follower's loop crosses at 56 MHz to 72 MHz wi
 
 ## 53. The cf bench's stand-in at n3 hid the x pole
 
-The cf bench loaded n3 with R1b and R2b to vdd/2, about 1.08 kΩ, with 2 pF. In the filter the second DDCC's zn returns most of the current that those resistors draw from x2, and n3 sees 2 kΩ to 5 kΩ from 10 MHz to 40 MHz beside the 2 pF shunt (admittance measured with the follower replaced by a source, tt). The followers' own conductance, 0.34 mS at tt, then put the x pole near 22 MHz inside a loop that crossed at 66 MHz, which the 1.08 kΩ stand-in had pushed to about 80 MHz. The cf bench now instantiates the second DDCC with R1b, R2b, C2, the n3 shunt and C_B as the ladder has them, and reads the loop within 5° of the stb bench.
+The cf bench loaded n3 with R1b and R2b to vdd/2, about 1.08 kΩ, with 2 pF. In the filter the second DDCC's zn returns most of the current that those resistors draw from x2, and n3 sees 2 kΩ to 5 kΩ from 10 MHz to 40 MHz beside the 2 pF shunt (admittance measured with the follower replaced by a source, tt). The followers' own conductance, 0.34 mS at tt, then put the x pole near 22 MHz inside a loop that crossed at 66 MHz, which the 1.08 kΩ stand-in had pushed to about 80 MHz. The cf bench now instantiates the second DDCC with R1b, R2b, C2, the n3 shunt and C_B as the ladder has them, and its margins read 1° to 7° above those of the stb bench.
 
 ## 54. Follower gates carried along by x
 
@@ -233,7 +233,7 @@ To give the PMOS z mirror's rail devices more room, the vbcp diode was widened f
 
 ## 56. Short PMOS cascodes in the z mirror
 
-With the PMOS mirror's cascodes at L = 0.5 µm, their drains sat 0.34 V apart (g against z), and drain-induced barrier lowering moved their sources 14 mV apart. The rail devices, near the edge of saturation at 20 µS, then gave a gain of 1.0088 at tt and 1.0172 at fast_hot. The cascodes are now 120 µm by 1 µm and the rail devices 80 µm by 1.5 µm, and the gain reads 1.0014, 1.0003 and 1.0033 at tt, slow_cold and fast_hot.
+With the PMOS mirror's cascodes at 48 µm by 0.5 µm over rail devices of 100 µm by 1 µm, the cascode drains sat 0.34 V apart (g against z), and drain-induced barrier lowering moved their sources 14 mV apart. The rail devices, near the edge of saturation at 20 µS, then gave a gain of about 1.008 at tt and 1.017 at fast_hot. The cascodes are now 120 µm by 1 µm and the rail devices 80 µm by 1.5 µm, and the gain reads 1.0014, 1.0003 and 1.0033 at tt, slow_cold and fast_hot.
 
 ## 57. Fold cascodes of 1 µm against the loop margin
 
