@@ -1,0 +1,97 @@
+# Current follower, second cut as built
+
+## 1. Design
+
+The follower keeps the first redesign's form (note 48): a native NMOS follower and a low-Vt PMOS follower share x, a replica battery holds their gates ng and pg apart, a folded-cascode amplifier compares xs with ref and drives ng, and wide-swing cascoded mirrors copy both follower drain currents to z.
+
+Inside the filter, n3 carries the ladder's 2 pF and only 2 kΩ to 5 kΩ from 10 MHz to 40 MHz, because the second DDCC's zn returns most of the current that R1b and R2b draw from x2 (note 53). The x node is damped by the followers' own conductance alone. The second cut therefore holds the follower gates to vss with comp_c, so that they do not ride on x, and puts a zero near 47 MHz into the loop with comp_r, which gives back the phase of the x pole at the crossing. The z mirrors were rebuilt for the higher follower current at fast_hot, with cascodes on a bias of their own.
+
+## 2. Sizes
+
+The devices that changed from the first redesign are listed below, with their currents from a schematic operating point at tt.
+
+| Device | First redesign | Second cut | Current at tt |
+|--------|----------------|------------|---------------|
+| tail | 8 µm / 2 µm | 16 µm / 2 µm | 42.4 µA |
+| pair_ref, pair_sense (native) | 10 µm / 0.9 µm | 40 µm / 0.9 µm | 21.2 µA |
+| fold_a, fold_b | 20 µm / 1 µm | 32 µm / 1 µm | 27.7 µA |
+| fcas_a, fcas_b | 10 µm / 0.35 µm | 16 µm / 0.7 µm | 6.5 µA |
+| chain_n (native) | 10 µm / 0.9 µm | 17 µm / 0.9 µm | 6.5 µA |
+| chain_p | 10 µm / 0.5 µm | 29 µm / 0.5 µm | 6.5 µA |
+| fol_n (native) | 35 µm / 0.9 µm | 70 µm / 0.9 µm | 27.6 µA |
+| fol_p | 35 µm / 0.5 µm | 120 µm / 0.5 µm | 28.1 µA |
+| comp_c | 4 µm MIM to vss | 17 µm MIM to comp_r | |
+| comp_r | none | res_high_po 0.35 µm / 4.7 µm, 5.6 kΩ | |
+| pmir_in, pmir_out | 60 µm / 1.5 µm | 80 µm / 1.5 µm | 27.6 µA |
+| pmir_in_cas, pmir_out_cas | 32 µm / 1 µm on vbcp | 120 µm / 1 µm on vbcm | 27.6 µA |
+| nmir_in, nmir_out | 10 µm / 1 µm | 20 µm / 1 µm | 28.1 µA |
+| nmir_in_cas, nmir_out_cas | 5 µm / 0.5 µm | 12 µm / 0.5 µm | 28.1 µA |
+| vbcm_sink, vbcm_diode | none | 1 µm / 2 µm each | 2.3 µA |
+| mirror_ref, mirror_pg | named nmir_a, nmir_b | renamed, sizes kept | 6.5 µA |
+
+The amplifier's mirror was renamed so that doc/noise_table.py, which counts cf instances named pmir* and nmir* as the z copy, counts it as follower input noise.
+
+## 3. Block figures
+
+The cf bench now carries the second DDCC at n3 with R1b (1.69 kΩ), R2b (2.97 kΩ), C2, the 2 pF shunt and C_B as the ladder has them (note 53). The figures below come from `signoff sim signoff/cf.toml cf --corner CORNER --schematic`.
+
+| Figure | tt | slow_cold | fast_hot |
+|--------|----|-----------|----------|
+| Loop crossing (MHz) | 61.9 | 47.5 | 68.4 |
+| Loop margin (°) | 56.0 | 60.6 | 52.6 |
+| Input resistance at 4 MHz (Ω) | 17.9 | 32.4 | 12.4 |
+| Input inductance at 4 MHz (µH) | 3.18 | 4.66 | 2.62 |
+| Input impedance at 100 kHz (Ω) | 7.0 | 11.7 | 5.3 |
+| Gain at 10 kHz | 1.0014 | 1.0003 | 1.0033 |
+| Gain error at 4 MHz (%) | −0.11 | −0.28 | +0.10 |
+| z output resistance at 1 MHz (MΩ) | 2.78 | 2.82 | 2.58 |
+| Supply current (µA) | 144.5 | 123.0 | 172.8 |
+| Copy THD at 16.1 µA peak (dBc) | −76.0 | −71.8 | −68.0 |
+| x offset (mV) | −0.52 | +0.71 | −1.88 |
+
+The same bench at the crossings of signoff/crossings.toml (schematic) read a margin of 48.6° at 58.0 MHz at ss_low and 58.6° at 70.4 MHz at ff_high, with 3.63 µH and 2.84 µH at 4 MHz, gains of 1.0009 and 1.0023, and copy THD of −78.2 dBc and −73.6 dBc.
+
+## 4. In the filter
+
+The margins below come from `signoff sim signoff/garlowpass.toml stb --corner CORNER --schematic` with the present DDCC and mid-rail buffer.
+
+| Figure | tt | slow_cold | fast_hot |
+|--------|----|-----------|----------|
+| pm_cf (°) | 52.8 | 53.6 | 51.8 |
+| Follower crossing (MHz) | 54.9 | 43.2 | 60.8 |
+| pm_ddcc (°) | 61.8 | 61.1 | 62.6 |
+| pm_midrail (°) | 46.2 | 47.6 | 46.6 |
+
+Before the second cut the same bench read pm_cf of 20.8°, 26.5° and 19.2°, pm_ddcc of 55.5°, 56.5° and 57.1°, and pm_midrail of 46.2°, 47.5° and 46.0°. The tran bench (`signoff sim signoff/garlowpass.toml tran --corner CORNER --schematic`) read a pass level at 1 MHz of −2.58 dB, −2.90 dB and −2.25 dB and a selectivity of 46.3 dB, 56.4 dB and 38.8 dB at tt, slow_cold and fast_hot, all at code 13.
+
+## 5. With the third DDCC
+
+The third DDCC's netlist/ddcc.spice at commit 6d2196d of branch ddcc was copied into a scratch copy of this tree and not committed here. Its own notes report that the filter oscillates after its power-up ramp (its note 53), so these figures judge the small-signal loops only. The figures below come from the stb bench and the cf bench on the schematic in that scratch copy.
+
+| Figure | tt | slow_cold | fast_hot |
+|--------|----|-----------|----------|
+| stb pm_cf (°) | 52.0 | 52.9 | 51.4 |
+| stb follower crossing (MHz) | 59.0 | 46.1 | 66.5 |
+| stb pm_ddcc (°) | 62.6 | 70.7 | 56.9 |
+| stb pm_midrail (°) | 47.1 | 48.5 | 47.3 |
+| cf bench margin (°) | 51.8 | 56.1 | 49.1 |
+| cf bench crossing (MHz) | 65.7 | 50.7 | 73.1 |
+
+## 6. Noise
+
+The output noise from 1 kHz to 4 MHz, from `python3 doc/noise_table.py --corners tt slow_cold` (doc/noise.md, schematic), is listed below against the budget.
+
+| Item | Budget | Goal | tt | slow_cold |
+|------|--------|------|----|-----------|
+| Current follower input | 6 | 4 | 5.11 nA | 5.11 nA |
+| Current follower z copy | 12 | 8 | 11.67 nA | 9.65 nA |
+
+Both lines are within budget and above goal. The z copy is led by the NMOS mirror (7.0 nA each for nmir_in and nmir_out at tt) and the PMOS mirror (4.3 nA each), mostly channel noise. A lower gm/I in the mirrors would lower it, but their gate drops already take the room that fol_n and fol_p need at slow_cold.
+
+## 7. Headroom
+
+doc/headroom_cf.md gives the margins at slow_cold, fast_hot and ff_85c_1v62 with ±40 µA at x. Five devices fall under 50 mV. fol_n reaches triode at slow_cold with 40 µA leaving x, and holds about 1 mV at 16 µA. The PMOS mirror's rail devices hold 14 mV to 41 mV at 40 µA, and its input cascode enters triode at fast_hot when fol_n nearly turns off. chain_n is a native diode and is flagged only by the model's Vdsat. Each is explained in the document.
+
+## 8. Open items
+
+The follower quiescent current spreads from 19.6 µA at slow_cold to 38.7 µA at fast_hot (note 58), which sets the supply current of 173 µA at fast_hot. pm_cf in the filter is 52° to 54° against the 55° aim. The drawn layout in layout/cf.tcl is still the follower before the first redesign.
