@@ -10,86 +10,248 @@ load cf
 source [file join [file dirname [info script]] draw.tcl]
 
 # ------------------------------------------------------------------------------
-# Channel tracks
+# Sizes
 # ------------------------------------------------------------------------------
 
-set nets {vss nmi nmo nm pmc xn cm pgate b az a ref xs x tail ib xp nmc pm pmi pmo z vdd}
-set channel_y0 0.0
-set channel_y1 [channel $nets $channel_y0 0.8]
+# w is the total width and nf the finger count, as in netlist/cf.spice. Each
+# device is drawn as split units of nf/split fingers, and the groups below
+# place the units. A resistor's nets are its two ends, a capacitor's its top
+# and bottom plates.
+set devices {
+    bias_diode         pfet_01v8_lvt     10     1      2    1    ib          ib          vdd
+    nb_source          pfet_01v8_lvt     10     1      2    1    nb          ib          vdd
+    vbcn_source        pfet_01v8_lvt     5      1      1    1    vbcn        ib          vdd
+    vbcp_diode         pfet_01v8_lvt     1.6    2      1    1    vbcp        vbcp        vdd
+    vbcm_diode         pfet_01v8_lvt     1      2      1    1    vbcm        vbcm        vdd
+    fold_a             pfet_01v8_lvt     32     1      4    2    fa          ib          vdd
+    fold_b             pfet_01v8_lvt     32     1      4    2    fb          ib          vdd
+    fcas_a             pfet_01v8_lvt     16     0.7    2    2    na          vbcp        fa
+    fcas_b             pfet_01v8_lvt     16     0.7    2    2    ng          vbcp        fb
+    pmir_in            pfet_01v8_lvt     80     1.5    8    4    d1          g           vdd
+    pmir_out           pfet_01v8_lvt     80     1.5    8    4    d3          g           vdd
+    pmir_in_cas        pfet_01v8_lvt     120    1      8    2    g           vbcm        d1
+    pmir_out_cas       pfet_01v8_lvt     120    1      8    2    z           vbcm        d3
+    fol_p              pfet_01v8_lvt     120    0.5    12   1    h           pg          x
+    chain_p            pfet_01v8_lvt     29     0.5    2    1    pg          pg          mc
+    nb_diode           nfet_01v8         4      2      1    1    nb          nb          vss
+    tail               nfet_01v8         16     2      4    1    tail        nb          vss
+    vbcp_sink          nfet_01v8         2      2      1    1    vbcp        nb          vss
+    vbcm_sink          nfet_01v8         1      2      1    1    vbcm        nb          vss
+    vbcn_diode         nfet_01v8_lvt     0.5    2      1    1    vbcn        vbcn        vss
+    mirror_ref         nfet_01v8_lvt     6      1      2    2    na          na          vss
+    mirror_pg          nfet_01v8_lvt     6      1      2    2    pg          na          vss
+    nmir_in            nfet_01v8_lvt     20     1      4    2    e1          h           vss
+    nmir_out           nfet_01v8_lvt     20     1      4    2    e3          h           vss
+    nmir_in_cas        nfet_01v8_lvt     12     0.5    2    2    h           vbcn        e1
+    nmir_out_cas       nfet_01v8_lvt     12     0.5    2    2    z           vbcn        e3
+    pair_ref           nfet_03v3_nvt     40     0.9    8    4    fa          ref         tail
+    pair_sense         nfet_03v3_nvt     40     0.9    8    4    fb          xs          tail
+    fol_n              nfet_03v3_nvt     70     0.9    8    1    g           ng          x
+    chain_n            nfet_03v3_nvt     17     0.9    2    1    ng          ng          mc
+    bat_c              cap_mim_m3_1      22     22     1    1    ng          -           pg
+    comp_c             cap_mim_m3_1      17     17     1    1    ng          -           rz
+    comp_r             res_high_po_0p35  0.35   4.7    1    1    rz          -           vss
+}
+foreach {name type w l nf split drain gate source} $devices {
+    set size($name) [list $type $w $l $nf $split $drain $gate $source]
+    set placed($name) 0
+}
 
 # ------------------------------------------------------------------------------
 # Groups
 # ------------------------------------------------------------------------------
 
-# The pair is two rows in common centroid, ABBAABBA over BAABBAAB, with a dummy
-# finger at each end. Mirrors and replicas are interdigitated in one diffusion
-# where they share a source, and placed ABBA as separate cells where they do not.
-set pair_top    {tail tail a tail b tail b tail a tail a tail b tail b tail a tail tail}
-set pair_bottom {tail tail b tail a tail a tail b tail b tail a tail a tail b tail tail}
-set spec(pair_top)    [group pfet_01v8_lvt 6.25 0.5 [list 18 $pair_top]    {a ref b xs}]
-set spec(pair_bottom) [group pfet_01v8_lvt 6.25 0.5 [list 18 $pair_bottom] {a ref b xs}]
-set spec(bias)        [group pfet_01v8_lvt 5 1 {12 {vdd vdd tail vdd tail vdd ib vdd tail vdd tail vdd vdd}} {tail ib ib ib}]
-set spec(source_p)    [group pfet_01v8 3.75 0.3 {18 {vdd vdd xp vdd nmc vdd nmc vdd xp vdd xp vdd nmc vdd nmc vdd xp vdd vdd}} {xp pgate nmc pgate}]
-set spec(drive_p)     [group pfet_01v8 3 0.3 {1 {vdd pgate}} {pgate pgate}]
-set spec(cascode_p)   [group pfet_01v8_lvt 5 0.35 {4 {xp x xp x xp} 4 {nmc nm nmc nm nmc} 4 {nmc nm nmc nm nmc} 4 {xp x xp x xp}} {x ref nm ref}]
-set spec(mirror_lo_p) [group pfet_01v8_lvt 2 1 {10 {vdd vdd pmi vdd pmo vdd pmo vdd pmi vdd vdd}} {pmi pm pmo pm}]
-set spec(mirror_hi_p) [group pfet_01v8_lvt 8 1 {4 {pmi pm pmi pm pmi} 4 {pmo z pmo z pmo} 4 {pmo z pmo z pmo} 4 {pmi pm pmi pm pmi}} {pm pm z pm}]
+# Each group is a row of cells, and each cell lists its units in order, one
+# diffusion a cell. Devices that share a source are interdigitated in one
+# diffusion, and matched devices that do not are placed ABBA as separate
+# cells, with a dummy finger at each end of every shared diffusion.
+set group(p_bias)    {{dummy bias_diode nb_source vbcn_source dummy} {vbcp_diode} {vbcm_diode}}
+set group(p_fold)    {{dummy fold_a fold_b fold_b fold_a dummy} {fcas_a} {fcas_b} {fcas_b} {fcas_a}}
+set group(p_mirror)  {{dummy pmir_in pmir_out pmir_out pmir_in pmir_in pmir_out pmir_out pmir_in dummy}}
+set group(p_mircas)  {{pmir_in_cas} {pmir_out_cas} {pmir_out_cas} {pmir_in_cas}}
 
-set spec(load_n)      [group nfet_01v8 3 0.5 {10 {vss vss a vss b vss b vss a vss vss}} {a cm b cm}]
-set spec(drive_n)     [group nfet_01v8 2 0.5 {1 {vss pgate}} {pgate b}]
-set spec(sink_n)      [group nfet_01v8 2.5 0.5 {18 {vss vss xn vss pmc vss pmc vss xn vss xn vss pmc vss pmc vss xn vss vss}} {xn a pmc a}]
-set spec(cascode_n)   [group nfet_01v8_lvt 5 0.15 {1 {xn x} 1 {pmc pm} 1 {pmc pm} 1 {xn x} 1 {xn x} 1 {pmc pm} 1 {pmc pm} 1 {xn x}} {x ref pm ref}]
-set spec(mirror_hi_n) [group nfet_01v8 5 0.5 {2 {nmi nm nmi} 2 {nmo z nmo} 2 {nmo z nmo} 2 {nmi nm nmi}} {nm nm z nm}]
-set spec(mirror_lo_n) [group nfet_01v8 1.25 1 {10 {vss vss nmi vss nmo vss nmo vss nmi vss vss}} {nmi nm nmo nm}]
+set group(n_pair)    {{dummy pair_ref pair_sense pair_sense pair_ref pair_ref pair_sense pair_sense pair_ref dummy}}
+set group(n_tail)    {{dummy tail nb_diode dummy} {vbcp_sink} {vbcm_sink} {vbcn_diode}
+                      {mirror_ref} {mirror_pg} {mirror_pg} {mirror_ref}}
+set group(n_mirror)  {{dummy nmir_in nmir_out nmir_out nmir_in dummy}
+                      {nmir_in_cas} {nmir_out_cas} {nmir_out_cas} {nmir_in_cas}}
+set group(n_follow)  {{dummy fol_n dummy} {dummy chain_n dummy}}
+
+# fol_p and chain_p take their bodies from their sources, so each sits in an
+# n-well of its own, right of the PMOS ring.
+set group(w_fol)     {{dummy fol_p dummy}}
+set group(w_chain)   {{dummy chain_p dummy}}
+
+# Stripes and gates of units chained in one diffusion, the first unit
+# starting on its source or on its drain
+proc chain {units first} {
+    global size
+    set stripes {}
+    set gates {}
+    foreach unit $units {
+        lassign $size($unit) type w l nf split drain gate source
+        if {$stripes eq ""} {
+            set start [expr {$first eq "source" ? $source : $drain}]
+            lappend stripes $start
+        } elseif {[lindex $stripes end] eq $source} {
+            set start $source
+        } elseif {[lindex $stripes end] eq $drain} {
+            set start $drain
+        } else {
+            return ""
+        }
+        set other [expr {$start eq $source ? $drain : $source}]
+        for {set f 1} {$f <= $nf / $split} {incr f} {
+            lappend stripes [expr {$f % 2 ? $other : $start}]
+            lappend gates $gate
+        }
+    }
+    return [list $stripes $gates]
+}
+
+# Cells of a group in the form row draws
+proc cells {name} {
+    global group size placed
+    set out {}
+    foreach cell $group($name) {
+        set units [lsearch -all -inline -not -exact $cell dummy]
+        lassign $size([lindex $units 0]) type w l nf split
+        set finger [expr {double($w) / $nf}]
+        foreach unit $units {
+            lassign $size($unit) utype uw ul unf usplit
+            if {$unf % $usplit} { error "$unit: nf $unf is not a multiple of split $usplit" }
+            if {$utype ne $type || abs(double($uw) / $unf - $finger) > 1e-9 || $ul != $l} {
+                error "cell $cell of $name mixes sizes"
+            }
+            incr placed($unit)
+        }
+        set result [chain $units source]
+        if {$result eq ""} { set result [chain $units drain] }
+        if {$result eq ""} { error "units $units of $name share no diffusion net" }
+        lassign $result stripes gates
+        if {[lindex $cell 0] eq "dummy"} {
+            set stripes [linsert $stripes 0 [lindex $stripes 0]]
+            set gates [linsert $gates 0 ""]
+        }
+        if {[lindex $cell end] eq "dummy"} {
+            lappend stripes [lindex $stripes end]
+            lappend gates ""
+        }
+        lappend out [list $type $finger $l $stripes $gates]
+    }
+    return $out
+}
+
+foreach name [array names group] {
+    set spec($name) [cells $name]
+}
+foreach name [array names placed] {
+    lassign $size($name) type w l nf split
+    if {[string match *fet* $type] && $placed($name) != $split} {
+        error "$name is placed as $placed($name) units, not $split"
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Channel tracks
+# ------------------------------------------------------------------------------
+
+# x sits mid-channel with xs beside it, which the level above joins to x.
+set ports {x xs ref z ib vdd vss}
+set order {
+    vss vbcn e1 e3 h tail nb vbcp vbcm na fa fb ref xs x mc pg ng rz g z d1 d3 ib vdd
+}
+
+# A net on a single rail stays there and gets no track.
+set used {vdd vss}
+foreach {name type w l nf split drain gate source} $devices {
+    foreach net [list $drain $gate $source] {
+        if {$net ne "-" && $net ni $used} { lappend used $net }
+    }
+}
+if {[lsort $used] ne [lsort $order]} { error "the track order does not match the nets of the table" }
+foreach net $used { set count($net) 0 }
+foreach name [array names spec] {
+    foreach net [concat {*}[row_nets $spec($name)]] { incr count($net) }
+}
+set local {}
+foreach net $used {
+    if {$count($net) == 1 && $net ni $ports} { lappend local $net }
+}
+set nets [lmap net $order { if {$net in $local} continue; set net }]
+set channel_y0 0.0
+set channel_y1 [channel $nets $channel_y0 0.8]
 
 # ------------------------------------------------------------------------------
 # Placement
 # ------------------------------------------------------------------------------
 
-# Rows of each region, nearest the channel first, each with its x offset
+# Rows of each region, nearest the channel first
 set p_rows {
-    0    {pair_bottom cascode_p source_p drive_p}
-    0    {pair_top bias mirror_lo_p}
-    17   {mirror_hi_p}
+    {p_bias p_fold}
+    {p_mirror}
+    {p_mircas}
 }
 set n_rows {
-    0    {load_n drive_n sink_n cascode_n}
-    0    {mirror_hi_n mirror_lo_n}
+    {n_mirror}
+    {n_pair n_follow}
+    {n_tail}
 }
 set x_devices 12.0
-set gap       2.0
 
-# PMOS rows upwards from the channel, NMOS rows downwards
+# Each row spreads over the width of the widest, which leaves every stub a
+# column of its own.
+proc row_width {row} {
+    global spec
+    set total 0.0
+    foreach name $row {
+        set total [expr {$total + [lindex [row_plan $spec($name)] 0]}]
+    }
+    return $total
+}
+set span 0.0
+foreach row [concat $p_rows $n_rows] {
+    set span [expr {max($span, [row_width $row] + 2.0 * ([llength $row] - 1))}]
+}
+proc row_start {row} {
+    global span x_devices
+    set spare [expr {$span - [row_width $row]}]
+    if {[llength $row] == 1} { return [list [expr {$x_devices + $spare / 2.0}] 0.0] }
+    return [list $x_devices [expr {$spare / ([llength $row] - 1)}]]
+}
+
+# PMOS rows upwards from the channel, NMOS rows downwards, a tap strip
+# between every two rows
+set x_right [expr {$x_devices + $span}]
 set p_ring_y [expr {$channel_y1 + 1.2}]
 set p_taps {}
 set y [expr {$p_ring_y + 1.5}]
-set x_right 0
-foreach {offset row} $p_rows {
+foreach row $p_rows {
     lassign [row_size $row] below above
-    set x [expr {$x_devices + $offset}]
+    lassign [row_start $row] x gap
     foreach name $row {
         row $name $spec($name) $x [expr {$y + $below}]
         set x [expr {$x + $width($name) + $gap}]
     }
-    set x_right [expr {max($x_right, $x - $gap)}]
     set y [expr {$y + $below + $above + 2.4}]
     lappend p_taps [expr {$y - 1.2}]
 }
 set p_top [expr {$y - 2.4 + 1.5}]
 
 set n_ring_y [expr {$channel_y0 - 1.2}]
+set n_taps {}
 set y [expr {$n_ring_y - 1.5}]
-foreach {offset row} $n_rows {
+foreach row $n_rows {
     lassign [row_size $row] below above
-    set x [expr {$x_devices + $offset}]
+    lassign [row_start $row] x gap
     foreach name $row {
         row $name $spec($name) $x [expr {$y - $above}]
         set x [expr {$x + $width($name) + $gap}]
     }
-    set x_right [expr {max($x_right, $x - $gap)}]
-    set y [expr {$y - $above - $below - 1.2}]
+    set y [expr {$y - $above - $below - 2.4}]
+    lappend n_taps [expr {$y + 1.2}]
 }
-set n_bottom [expr {$y + 1.2 - 1.5}]
+set n_bottom [expr {$y + 2.4 - 1.5}]
 
 # ------------------------------------------------------------------------------
 # Guard rings
@@ -99,60 +261,98 @@ set ring_x1 [expr {$x_devices - 1.5}]
 set ring_x2 [expr {$x_right + 1.5}]
 rect nwell [expr {$ring_x1 - 0.4}] [expr {$p_ring_y - 0.4}] [expr {$ring_x2 + 0.4}] [expr {$p_top + 0.4}]
 ring nsc nsd $ring_x1 $p_ring_y $ring_x2 $p_top
+ring psc psd $ring_x1 $n_bottom $ring_x2 $n_ring_y
 
-# Taps across the PMOS region between rows keep every p-diffusion within
-# 15 um of an n-tap (LU.3). Their contacts stop short of the ring's.
+# Strips across both regions keep every diffusion within 15 um of a tap of
+# the other kind (LU.3 on the PMOS side). Their contacts stop short of the
+# ring's.
 foreach y [lrange $p_taps 0 end-1] {
     tap nsc nsd $ring_x1 $y $ring_x2 $y 0.5
 }
-ring psc psd $ring_x1 $n_bottom $ring_x2 $n_ring_y
+foreach y [lrange $n_taps 0 end-1] {
+    tap psc psd $ring_x1 $y $ring_x2 $y 0.5
+}
 
 # ------------------------------------------------------------------------------
-# Resistors
+# PMOS in wells of their own
 # ------------------------------------------------------------------------------
 
+# Each well has its own n-tap ring on the device's body net, and keeps
+# 2.5 um of well spacing from its neighbours, more than the 1.27 um that
+# wells on different nets need.
+proc island {name body x} {
+    global spec width channel_y1
+    lassign [row_size [list $name]] below above
+    set ring_y1 [expr {$channel_y1 + 1.2}]
+    set row_x [expr {$x + 1.5}]
+    row $name $spec($name) $row_x [expr {$ring_y1 + 1.5 + $below}]
+    set ring_x2 [expr {$row_x + $width($name) + 1.5}]
+    set ring_y2 [expr {$ring_y1 + 1.5 + $below + $above + 1.5}]
+    rect nwell [expr {$x - 0.4}] [expr {$ring_y1 - 0.4}] [expr {$ring_x2 + 0.4}] [expr {$ring_y2 + 0.4}]
+    ring nsc nsd $x $ring_y1 $ring_x2 $ring_y2
+    return [list $ring_x2 $ring_y1]
+}
+# One stub from a well ring's side nearest the channel
+proc island_stub {net y x1 x2} {
+    global track
+    for {set x [expr {$x1 + 0.6}]} {$x < $x2 - 0.6} {set x [expr {$x + 0.4}]} {
+        if {[free $x [expr {min($y, $track($net))}] [expr {max($y, $track($net))}]]} {
+            mcon $x $y x
+            via1 $x $y
+            stub $net $x $y
+            return
+        }
+    }
+    error "no room for the well stub of $net"
+}
+
+set well_x1 [expr {$ring_x2 + 3.3}]
+lassign [island w_fol x $well_x1] fol_x2 well_y
+set well_x2 [expr {$fol_x2 + 3.3}]
+lassign [island w_chain mc $well_x2] chain_x2 well_y
+
+# ------------------------------------------------------------------------------
+# Capacitors and zero resistor
+# ------------------------------------------------------------------------------
+
+# Right of the wells above the channel. The bottom plate (metal3) drops
+# straight to its track, and the top plate leaves in metal4 to the left of
+# the bottom plate before it drops, clear of it by the 1.34 um that unrelated
+# metal3 keeps from a MIM capacitor.
+proc capacitor {name cap_x} {
+    global size channel_y1
+    lassign $size($name) type w l nf split top gate bottom
+    set cap_y [expr {$channel_y1 + 2.0 + $l / 2.0}]
+    device $name sky130_fd_pr__$type $cap_x $cap_y w $w l $l nx 1 ny 1
+    set plate_y [expr {$cap_y - $l / 2.0 - 0.2}]
+    stub $bottom [expr {$cap_x}] $plate_y m3
+    set drop_x [expr {$cap_x - $w / 2.0 - 3.0}]
+    set rise_y [expr {$cap_y + $l / 2.0 + 1.2}]
+    rect m4 [expr {$cap_x - 1.0}] [expr {$cap_y}] [expr {$cap_x - 0.6}] [expr {$rise_y + 0.2}]
+    rect m4 [expr {$drop_x - 0.2}] [expr {$rise_y - 0.2}] [expr {$cap_x - 0.6}] [expr {$rise_y + 0.2}]
+    stub $top $drop_x $rise_y m4
+    return [expr {$cap_x + $w / 2.0}]
+}
+lassign $size(bat_c) type w
+set cap_right [capacitor bat_c [expr {$chain_x2 + 6.0 + $w / 2.0}]]
+lassign $size(comp_c) type w
+set cap_right [capacitor comp_c [expr {$cap_right + 6.0 + $w / 2.0}]]
+
+# Zero resistor right of the capacitors, across the channel
 set middle [expr {($channel_y0 + $channel_y1) / 2.0}]
-set x 1.5
-foreach {name l upper lower} {sense_a 70 a cm  sense_b 70 b cm  comp_r 4 a az} {
-    resistor $name res_high_po_0p35 $l $x $middle $upper $lower
-    set x [expr {$x + 3.0}]
-}
+lassign $size(comp_r) type w l nf split upper gate lower
+resistor comp_r $type $l [expr {$cap_right + 3.0}] $middle $upper $lower
 
 # ------------------------------------------------------------------------------
-# Compensation capacitor
+# Stubs, tracks and port labels
 # ------------------------------------------------------------------------------
 
-# Four 20 um units in two generator columns. The bottom plates (az) are joined
-# in metal3 between the columns, and the top plates (b) by a metal4 strap above.
-set column_1 [expr {$ring_x2 + 3.0 + 10.93}]
-set column_2 [expr {$column_1 + 22.86}]
-set cap_y    [expr {$channel_y1 + 2.0 + 21.6}]
-device comp_c_0 sky130_fd_pr__cap_mim_m3_1 $column_1 $cap_y w 20 l 20 nx 1 ny 2
-device comp_c_1 sky130_fd_pr__cap_mim_m3_1 $column_2 $cap_y w 20 l 20 nx 1 ny 2
-rect m3 [expr {$column_1 + 10.9}] [expr {$cap_y - 21.0}] [expr {$column_2 - 10.9}] [expr {$cap_y + 21.0}]
-foreach column [list $column_1 $column_2] {
-    rect m4 [expr {$column - 0.99}] [expr {$cap_y + 21.0}] [expr {$column - 0.47}] [expr {$cap_y + 23.0}]
-}
-set strap_x [expr {$column_1 - 10.93 - 1.5}]
-rect m4 [expr {$strap_x - 0.2}] [expr {$cap_y + 22.2}] [expr {$column_2 - 0.47}] [expr {$cap_y + 23.0}]
-stub b $strap_x [expr {$cap_y + 22.6}] m4
-rect m3 [expr {$column_1 - 5.2}] [expr {$cap_y - 21.6}] [expr {$column_1 - 4.8}] [expr {$cap_y - 20.5}]
-stub az [expr {$column_1 - 5.0}] [expr {$cap_y - 21.6}] m3
-
-# ------------------------------------------------------------------------------
-# Stubs from rails to tracks
-# ------------------------------------------------------------------------------
-
-rail_stubs
-foreach {net y} [list vdd $p_ring_y vss $n_ring_y] {
-    ring_stubs $net $y $ring_x1 $ring_x2
-}
-
-# ------------------------------------------------------------------------------
-# Tracks and port labels
-# ------------------------------------------------------------------------------
-
-tracks $nets {x xs ref z ib vdd vss}
+rail_stubs $local
+ring_stubs vdd $p_ring_y $ring_x1 $ring_x2
+ring_stubs vss $n_ring_y $ring_x1 $ring_x2
+island_stub x $well_y $well_x1 $fol_x2
+island_stub mc $well_y $well_x2 $chain_x2
+tracks $nets $ports
 
 # ------------------------------------------------------------------------------
 # Output
