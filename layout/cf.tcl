@@ -66,13 +66,14 @@ foreach {name type w l nf split drain gate source} $devices {
 # diffusion, and matched devices that do not are placed ABBA as separate
 # cells, with a dummy finger at each end of every shared diffusion.
 set group(p_bias)    {{dummy bias_diode nb_source vbcn_source dummy} {vbcp_diode} {vbcm_diode}}
-set group(p_fold)    {{dummy fold_a fold_b fold_b fold_a dummy} {fcas_a} {fcas_b} {fcas_b} {fcas_a}}
+set group(p_fold)    {{dummy fold_a fold_b fold_b fold_a dummy}}
+set group(p_fcas)    {{fcas_a} {fcas_b} {fcas_b} {fcas_a}}
 set group(p_mirror)  {{dummy pmir_in pmir_out pmir_out pmir_in pmir_in pmir_out pmir_out pmir_in dummy}}
 set group(p_mircas)  {{pmir_in_cas} {pmir_out_cas} {pmir_out_cas} {pmir_in_cas}}
 
 set group(n_pair)    {{dummy pair_ref pair_sense pair_sense pair_ref pair_ref pair_sense pair_sense pair_ref dummy}}
-set group(n_tail)    {{dummy tail nb_diode dummy} {vbcp_sink} {vbcm_sink} {vbcn_diode}
-                      {mirror_ref} {mirror_pg} {mirror_pg} {mirror_ref}}
+set group(n_tail)    {{dummy tail nb_diode dummy} {vbcp_sink} {vbcm_sink} {vbcn_diode}}
+set group(n_turn)    {{mirror_ref} {mirror_pg} {mirror_pg} {mirror_ref}}
 set group(n_mirror)  {{dummy nmir_in nmir_out nmir_out nmir_in dummy}
                       {nmir_in_cas} {nmir_out_cas} {nmir_out_cas} {nmir_in_cas}}
 set group(n_follow)  {{dummy fol_n dummy} {dummy chain_n dummy}}
@@ -159,7 +160,7 @@ foreach name [array names placed] {
 # x sits mid-channel with xs beside it, which the level above joins to x.
 set ports {x xs ref z ib vdd vss}
 set order {
-    vss vbcn e1 e3 h tail nb vbcp vbcm na fa fb ref xs x mc pg ng rz g z d1 d3 ib vdd
+    vss vbcn e1 e3 h tail fa nb fb vbcp na vbcm ref xs x mc pg ng rz g z d1 d3 ib vdd
 }
 
 # A net on a single rail stays there and gets no track.
@@ -188,13 +189,13 @@ set channel_y1 [channel $nets $channel_y0 0.8]
 
 # Rows of each region, nearest the channel first
 set p_rows {
-    {p_bias p_fold}
+    {p_fold p_fcas p_bias}
     {p_mirror}
     {p_mircas}
 }
 set n_rows {
+    {n_pair n_turn n_follow}
     {n_mirror}
-    {n_pair n_follow}
     {n_tail}
 }
 set x_devices 12.0
