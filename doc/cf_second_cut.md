@@ -92,6 +92,26 @@ Both lines are within budget and above goal. The z copy is led by the NMOS mirro
 
 doc/headroom_cf.md gives the margins at slow_cold, fast_hot and ff_85c_1v62 with ±40 µA at x. Five devices fall under 50 mV. fol_n reaches triode at slow_cold with 40 µA leaving x, and holds about 1 mV at 16 µA. The PMOS mirror's rail devices hold 14 mV to 41 mV at 40 µA, and its input cascode enters triode at fast_hot when fol_n nearly turns off. chain_n is a native diode and is flagged only by the model's Vdsat. Each is explained in the document.
 
-## 8. Open items
+## 8. Layout
 
-The follower quiescent current spreads from 19.6 µA at slow_cold to 38.7 µA at fast_hot (note 58), which sets the supply current of 173 µA at fast_hot. pm_cf in the filter is 52° to 54° against the 55° aim. The drawn layout in layout/cf.tcl is still the follower before the first redesign.
+layout/cf.tcl now draws the second cut from a device table, as layout/ddcc.tcl does, with the helpers of layout/draw.tcl unchanged. Each device is split into units and each group places them in one diffusion where they share a source and ABBA as separate cells where they do not, with a dummy finger at each end of every shared diffusion. The input pair is one row ABBAABBA, the fold sources and both z mirrors' rail devices are interdigitated, and the fold cascodes, z mirror cascodes and the pg mirror are placed ABBA. fol_p and chain_p take their bodies from their sources, so each sits right of the PMOS ring in an n-well of its own with an n-tap ring on x and on mc. bat_c and comp_c sit right of those wells above the channel, and comp_r crosses the channel beyond them. The cell is about 16,200 µm².
+
+`signoff run signoff/cf.toml` ends in SIGNOFF PASS: Magic and KLayout DRC clean, LVS matched (33 devices and 7 ports), and the planted fault cf_dummy_on_signal caught by LVS. The extracted cell's figures from that run's cf bench are listed below.
+
+| Figure | tt | slow_cold | fast_hot |
+|--------|----|-----------|----------|
+| Loop crossing (MHz) | 51.8 | 40.9 | 56.4 |
+| Loop margin (°) | 50.1 | 54.6 | 47.7 |
+| Input resistance at 4 MHz (Ω) | 19.4 | 35.1 | 13.5 |
+| Input inductance at 4 MHz (µH) | 3.70 | 5.33 | 3.09 |
+| Gain at 10 kHz | 1.0014 | 1.0003 | 1.0033 |
+| z output resistance at 1 MHz (MΩ) | 1.93 | 1.92 | 1.88 |
+| Copy THD at 16.1 µA peak (dBc) | −76.9 | −72.1 | −67.6 |
+
+The wiring costs the loop about 6° against the schematic, mostly at the fold nodes fa and fb and the pg mirror's gate na (note 59). The filter's stb bench with both drawn cells extracted (`signoff sim signoff/garlowpass.toml stb --corner CORNER`) read pm_cf of 47.1°, 48.4° and 47.0°, pm_ddcc of 66.9°, 65.3° and 64.9°, and pm_midrail of 45.6°, 46.9° and 46.2° at tt, slow_cold and fast_hot. The tran bench on the same cells read a pass level at 1 MHz of −2.58 dB, −2.88 dB and −2.25 dB at code 13.
+
+tests/faults/cf_copy_cascode_off.patch now ties the gate of nmir_out_cas to vss in the device table. In a scratch copy with the patch applied, `make layout` drew the cell and `signoff sim signoff/garlowpass.toml tran --corner tt` read a pass level of −7.32 dB against the −6 dB limit of function_tt, where the unpatched cell reads −2.58 dB. `make pex` stops in that copy, since `signoff extract` refuses a layout that does not match its schematic. The tran run extracts the drawn cell itself.
+
+## 9. Open items
+
+The follower quiescent current spreads from 19.6 µA at slow_cold to 38.7 µA at fast_hot (note 58), which sets the supply current of 173 µA at fast_hot. pm_cf in the filter is 52° to 54° on the schematic and 47° to 48° with the drawn cells extracted, against the 55° aim.
