@@ -245,4 +245,4 @@ The followers run 19.6 µA at slow_cold, 27.6 µA at tt and 38.7 µA at fast_hot
 
 ## 59. Wiring at the fold nodes of the drawn follower
 
-The first drawing of the second cut passed DRC and LVS, but its extracted cell read a margin of 48.4° at tt and 46.5° at fast_hot in the cf bench against 56.0° and 52.6° on the schematic, and pm_cf in the filter fell to 45.3° to 46.5°. With each node's wiring capacitance removed in turn, the fold nodes fa and fb and the pg mirror's gate na gave back 3° to 4° each. Their tracks ran side by side in the channel, and the pg mirror shared rails with the bias devices across a whole row. The fold sources, fold cascodes and pg mirror now form groups of their own beside the pair, and the channel puts a bias track between fa, fb and na. The extracted margins rose to 50.1°, 54.6° and 47.7°, and pm_cf in the filter to 47.0° to 48.4°.
+The first drawing of the second cut passed DRC and LVS, but its extracted cell read a margin of 48.4° at tt and 46.5° at fast_hot in the cf bench against 56.0° and 52.6° on the schematic, and pm_cf in the filter fell to 45.3° to 46.5°. With each node's wiring capacitance removed in turn, the fold nodes fa and fb and the pg mirror's gate na gave back 3° to 4° each. Their tracks ran side by side in the channel, and the pg mirror shared rails with the bias devices across a whole row. The fold sources, fold cascodes and pg mirror now form groups of their own, the pg mirror beside the pair, and the channel puts a bias track between fa, fb and na. The extracted margins rose to 50.1°, 54.6° and 47.7°, and pm_cf in the filter to 47.0° to 48.4°.
