@@ -108,7 +108,7 @@ layout/cf.tcl now draws the second cut from a device table, as layout/ddcc.tcl d
 | z output resistance at 1 MHz (MΩ) | 1.93 | 1.92 | 1.88 |
 | Copy THD at 16.1 µA peak (dBc) | −76.9 | −72.1 | −67.6 |
 
-The wiring costs the loop about 6° against the schematic, mostly at the fold nodes fa and fb and the pg mirror's gate na (note 59). The filter's stb bench with both drawn cells extracted (`signoff sim signoff/garlowpass.toml stb --corner CORNER`) read pm_cf of 47.1°, 48.4° and 47.0°, pm_ddcc of 66.9°, 65.3° and 64.9°, and pm_midrail of 45.6°, 46.9° and 46.2° at tt, slow_cold and fast_hot. The tran bench on the same cells read a pass level at 1 MHz of −2.58 dB, −2.88 dB and −2.25 dB at code 13.
+The wiring costs the loop about 6° against the schematic, mostly at the fold nodes fa and fb and the pg mirror's gate na (note 59). The filter's stb bench with both drawn cells extracted (`signoff sim signoff/garlowpass.toml stb --corner CORNER`) read pm_cf of 47.1°, 48.4° and 47.0°, pm_ddcc of 66.9°, 65.3° and 64.9°, and pm_midrail of 45.6°, 46.9° and 46.2° at tt, slow_cold and fast_hot. The tran bench on the same cells read a pass level at 1 MHz of −2.58 dB, −2.88 dB and −2.25 dB at code 13. The power bench read 1.44 mW at tt and 1.81 mW at fast_hot against 2 mW, and the offset bench an output offset of 0.36 µA at tt and 0.59 µA at fast_hot without mismatch.
 
 tests/faults/cf_copy_cascode_off.patch now ties the gate of nmir_out_cas to vss in the device table. In a scratch copy with the patch applied, `make layout` drew the cell and `signoff sim signoff/garlowpass.toml tran --corner tt` read a pass level of −7.32 dB against the −6 dB limit of function_tt, where the unpatched cell reads −2.58 dB. `make pex` stops in that copy, since `signoff extract` refuses a layout that does not match its schematic. The tran run extracts the drawn cell itself.
 
