@@ -201,6 +201,54 @@ The fit now starts at 2.5 µs instead of 3.5 µs. At every code of the ff_high t
 
 Sharing runs between benches was then taken out, because a bench's figures must come from simulations that the bench itself ran. The trim bench runs the tester's tone pair only at the trim condition of its process corner or sample. Everywhere else, and in the thd, noise and model benches, the code comes from the tester's bisection on the small-signal ratio at the trim condition, which takes about a second a code, and the trim bench at the trim condition prints both codes for the trim_code_agreement rows. A clean-clone CI of the old cells with this change took 18.1 minutes for make check (1083 s), with three designers' simulations beside it, and read code_difference 0 at every trim condition.
 
+## 48. Current-follower loop held back by the x node
+
+The cf cell's common-source push-pull put x on the cascodes' drains, so x had no conductance of its own and the ladder (1.08 kΩ above 4 MHz with 2 pF at n3) set a pole near 60 MHz inside the loop. A crossing at ten times f0 was then out of reach with margin. The cell was rebuilt with x on the sources of a native NMOS and a low-Vt PMOS follower, regulated by a folded-cascode amplifier through a replica battery, with the follower drain currents copied to z by wide-swing cascoded mirrors. The followers' conductance adds to the ladder's at x, and the cf bench reads 41 to 61 MHz with 54° to 71° of margin, and 20 Ω to 58 Ω plus 1.7 µH to 2.8 µH at 4 MHz over tt, slow_cold and fast_hot (schematic).
+
+## 49. Body effect of the PMOS follower at slow_cold
+
+With its body on vdd the PMOS follower's threshold was 0.66 V at slow_cold with x at 0.81 V, so its gate pg sat 0.15 V above vss and the sink under the battery was near triode. Copy distortion was −39.6 dBc there. fol_p and the battery's PMOS now take their bodies from their sources (fol_p's n-well on x). pg rose to 0.27 V and the distortion to −54.8 dBc, still short of −57 dBc; the x input current itself distorts (−53.5 dBc in the cf bench), so the follower's conductance on its weak half-cycle is the next suspect.
+
+## 50. Quiescent spread from the short replica devices
+
+With the native devices at L = 0.6 µm and the PMOS at 0.35 µm, the followers ran 14 µA at slow_cold and 35 µA at fast_hot for a ratio of 3, because each follower's drain sits far from its diode-connected replica and both short devices have strong drain-induced barrier lowering. L = 0.9 µm (the native model's longest bin) and 0.5 µm narrowed this to 18 µA to 34 µA at a ratio of 3.5. A cascode on each replica would match the drains and is not yet tried.
+
+## 51. No room for the PMOS mirror's cascode at fast_hot
+
+The wide-swing PMOS mirror needs the low-Vt threshold to exceed both devices' Vdsat plus their margins. At fast_hot the threshold is 0.26 V and the devices carry 31 µA to 34 µA at 85 °C, so the input cascode ran in triode (Vds 0.17 V against Vdsat 0.22 V) and the copy read 1.0125 against 1 ± 0.5 %. A separate cascode bias only moved the shortfall between the two devices. The rail device must stay low-Vt for the native follower's drain room at slow_cold (g = vdd − Vsg). A flatter quiescent current (note 50) is the first remedy.
+
+## 52. Current-follower loop meets the second DDCC at n3
+
+In the filter's stb bench the new follower's loop crosses at 56 MHz to 72 MHz with only 19° to 27° of margin, although the cf bench shows 54° to 71°. The loop gain in the filter is flat near 15 dB from 10 MHz to 25 MHz and falls with a phase dip from 25 MHz to 40 MHz, where the second DDCC's X loop (its y3 and zn on n3) crosses. The cf bench's stand-in for that DDCC (1 MΩ at n3) does not carry it. Lowering the cf bench's crossing to 38 MHz, or doubling the followers' width, left the filter's crossing above 50 MHz and its margin below 27°. The cf bench needs a stand-in for the second DDCC's loop at n3 before the crossing is chosen.
+
+## 53. The cf bench's stand-in at n3 hid the x pole
+
+The cf bench loaded n3 with R1b and R2b to vdd/2, about 1.08 kΩ, with 2 pF. In the filter the second DDCC's zn returns most of the current that those resistors draw from x2, and n3 sees 2 kΩ to 5 kΩ from 10 MHz to 40 MHz beside the 2 pF shunt (admittance measured with the follower replaced by a source, tt). The followers' own conductance, 0.34 mS at tt, then put the x pole near 22 MHz inside a loop that crossed at 66 MHz, which the 1.08 kΩ stand-in had pushed to about 80 MHz. The cf bench now instantiates the second DDCC with R1b, R2b, C2, the n3 shunt and C_B as the ladder has them, and its margins read 1° to 7° above those of the stb bench.
+
+## 54. Follower gates carried along by x
+
+With 32 fF from ng to vss, the follower gates followed x through their gate-source capacitance by about a quarter, so the followers gave x 0.34 mS where their transconductance was 0.8 mS. Adding capacitance at ng alone (0.58 pF) brought the margin in the filter to 58° but the input inductance to 6.8 µH at tt. The fix is comp_c of about 0.6 pF at ng through comp_r of 5.6 kΩ to vss, a zero near 47 MHz that gives back the phase of the x pole, with a wider native pair at twice the current (21 µA a side) and wider followers for the integrator's gain. pm_cf in the stb bench rose from 19° to 27° to 52° to 54° at tt, slow_cold and fast_hot.
+
+## 55. Fold cascodes starved by a stronger shared cascode bias
+
+To give the PMOS z mirror's rail devices more room, the vbcp diode was widened from 1.6 µm to 4 µm. vbcp also biases the fold cascodes, and the fold sources fell to 0.18 V at slow_cold against a Vdsat of 0.155 V. The battery current fell with them and the followers ran at 13 µA at slow_cold. The z mirror cascodes now take their gate from vbcm, a bias branch of their own of 2.3 µA, and vbcp is back at 1.6 µm.
+
+## 56. Short PMOS cascodes in the z mirror
+
+With the PMOS mirror's cascodes at 48 µm by 0.5 µm over rail devices of 100 µm by 1 µm, the cascode drains sat 0.34 V apart (g against z), and drain-induced barrier lowering moved their sources 14 mV apart. The rail devices, near the edge of saturation at 20 µS, then gave a gain of about 1.008 at tt and 1.017 at fast_hot. The cascodes are now 120 µm by 1 µm and the rail devices 80 µm by 1.5 µm, and the gain reads 1.0014, 1.0003 and 1.0033 at tt, slow_cold and fast_hot.
+
+## 57. Fold cascodes of 1 µm against the loop margin
+
+The x offset at fast_hot was −2.4 mV with the fold cascodes at L = 0.5 µm, because their drains (na near 0.56 V and ng near 1.05 V) differ and their sources, and so the pair's drains, moved apart with them. At L = 1 µm the offset fell to −1.4 mV, but the fold nodes' pole took 6° from pm_cf in the filter (47° at fast_hot), and a larger or smaller comp_r did not recover it. L = 0.7 µm gives −1.9 mV and 52°.
+
+## 58. Follower quiescent current still spreads by two
+
+The followers run 19.6 µA at slow_cold, 27.6 µA at tt and 38.7 µA at fast_hot, since fol_n's drain sits 0.1 V to 0.6 V above x while its replica chain_n is a diode at about 0.15 V. The spread sets the supply current at fast_hot (173 µA against 144 µA at tt) and the wide-swing PMOS mirror's room there (note 51). A cascode on chain_n with its gate on g would give the replica fol_n's drain voltage and has not been tried.
+
+## 59. Wiring at the fold nodes of the drawn follower
+
+The first drawing of the second cut passed DRC and LVS, but its extracted cell read a margin of 48.4° at tt and 46.5° at fast_hot in the cf bench against 56.0° and 52.6° on the schematic, and pm_cf in the filter fell to 45.3° to 46.5°. With each node's wiring capacitance removed in turn, the fold nodes fa and fb and the pg mirror's gate na gave back 3° to 4° each. Their tracks ran side by side in the channel, and the pg mirror shared rails with the bias devices across a whole row. The fold sources, fold cascodes and pg mirror now form groups of their own, the pg mirror beside the pair, and the channel puts a bias track between fa, fb and na. The extracted margins rose to 50.1°, 54.6° and 47.7°, and pm_cf in the filter to 47.0° to 48.4°.
+
 ## 60. Output devices shorter than their loads
 
 In the mid-rail buffer's redesign the sink device went to L = 0.15 µm for a small gate while the gain-node loads stayed at L = 0.5 µm. The sink device's quiescent current is set by its ratio to the loads, and with unequal lengths it ran 25 µA at slow_cold and 70 µA at fast_hot (midrail op at each corner, schematic). Every NMOS that shares a gate level with the loads (loads, sink drive, sink diode, sink device and source drive) is now nfet_01v8_lvt at L = 0.3 µm.
