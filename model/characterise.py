@@ -245,8 +245,10 @@ def cf_deck(circuit, condition, waveform, second):
               "Rload    out_s  half   1k",
               "Cload    out_s  half   2p",
               "Vz_o     z_o    half   dc 0 ac 1", ""]
+    # The follower returns the current into x as a current into z, so its gain
+    # is taken with both currents into their pins and reads +1.
     analysis = [f"ac dec {AC_POINTS} {AC_START:g} {AC_STOP:g}",
-                "let cfgain = i(vz_s)/i(vx_s)",
+                "let cfgain = -i(vz_s)/i(vx_s)",
                 "let zin = v(x_s)/i(vx_s)",
                 "let yout = -i(vz_o)/v(z_o)"]
     return "\n".join(lines + control(analysis, CF_VECTORS, waveform)) + "\n"
