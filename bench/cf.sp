@@ -38,13 +38,11 @@ Xddcc    n2    m2    n3    x2  x2  n3  ib_ddcc vdd2 0 ddcc
 Rr1b     x2    n2    1.69k
 Rr2b     x2    m2    2.97k
 
-* C2 3.56 pF and the 2 pF shunt at n3, kit units as in the ladder
+* C2 3.56 pF at n3, kit units as in the ladder
 XC2_1    m2    n3    sky130_fd_pr__cap_mim_m3_1 w=21.10 l=21.10
 XC2_2    m2    n3    sky130_fd_pr__cap_mim_m3_1 w=21.10 l=21.10
 XC2_3    m2    n3    sky130_fd_pr__cap_mim_m3_1 w=21.10 l=21.10
 XC2_4    m2    n3    sky130_fd_pr__cap_mim_m3_1 w=21.10 l=21.10
-XCn3_1   n3    0     sky130_fd_pr__cap_mim_m3_1 w=22.40 l=22.40
-XCn3_2   n3    0     sky130_fd_pr__cap_mim_m3_1 w=22.40 l=22.40
 
 * C_B 13 pF holds n2 above a few megahertz. The first DDCC's zn drives n2 in
 * the filter, and 1 MOhm stands in for its resistance at DC.

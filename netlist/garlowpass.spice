@@ -70,12 +70,10 @@ XC2_2  m2    n3    sky130_fd_pr__cap_mim_m3_1 w=21.10 l=21.10
 XC2_3  m2    n3    sky130_fd_pr__cap_mim_m3_1 w=21.10 l=21.10
 XC2_4  m2    n3    sky130_fd_pr__cap_mim_m3_1 w=21.10 l=21.10
 
-* Shunt at the current follower's input. The second DDCC's zn and y3 sit on
-* n3 with the follower's input, and their loops cross near 60 MHz at fast_hot.
-* 2 pF to ground lowers n3's impedance there, and the ladder fit takes up
-* its small effect in the band.
-XCn3_1  n3    vss   sky130_fd_pr__cap_mim_m3_1 w=22.40 l=22.40
-XCn3_2  n3    vss   sky130_fd_pr__cap_mim_m3_1 w=22.40 l=22.40
+* n3 carries no shunt capacitor. An earlier 2 pF to vss there put the
+* follower's x pole and its closed-loop peak near 50 MHz, where the mid-rail
+* buffer crosses, and the two loops took margin from each other through vmid.
+* The follower's own conductance now holds n3 for the second DDCC's loops.
 
 * Current follower closing the ladder
 Xcf      n3 xs3 vmid iout ib_cf vdd vss                   cf

@@ -96,10 +96,12 @@ Xout_p          vmid  pgate vdd  vdd sky130_fd_pr__pfet_01v8     w=12   l=0.15 a
 * Decoupling
 * ------------------------------------------------------------------------------
 
-* 40 pF. Inside the filter the ladder capacitors add only about 7 pF near the
-* loop's crossing, so the crossing is G/(2 pi (C + 7 pF)); at 20 pF an earlier
-* sizing crossed at 77 MHz with 32 degrees in the stb bench at tt. Units of at
-* most 30 um, the kit generator's limit.
+* 50 pF. Inside the filter the ladder capacitors add only about 7 pF near the
+* loop's crossing, so the crossing is G/(2 pi (C + 7 pF)). At 40 pF the buffer
+* crossed at 45 MHz to 55 MHz, beside the current follower, whose ref is vmid
+* and whose z copy returns to vmid, and each loop lost margin to the other.
+* 50 pF puts it at 38 MHz to 47 MHz. Units of at most 30 um, the kit
+* generator's limit.
 Xdecouple_1     vmid  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
 Xdecouple_2     vmid  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
 Xdecouple_3     vmid  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
@@ -124,6 +126,12 @@ Xdecouple_21    vmid  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
 Xdecouple_22    vmid  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
 Xdecouple_23    vmid  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
 Xdecouple_24    vmid  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
+Xdecouple_25    vmid  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
+Xdecouple_26    vmid  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
+Xdecouple_27    vmid  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
+Xdecouple_28    vmid  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
+Xdecouple_29    vmid  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
+Xdecouple_30    vmid  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
 
 * ------------------------------------------------------------------------------
 * Wire loads
