@@ -8,10 +8,10 @@
 * ref and drives ng and pg. The follower drain currents are copied to z by
 * wide-swing cascoded mirrors, so z carries the x current.
 *
-* n3 holds the ladder's 2 pF and little conductance above 10 MHz, because the
-* second DDCC's zn returns most of the current that R1b and R2b draw from x2.
-* The x node is therefore damped only by the followers' own conductance, 0.7
-* mS to 0.78 mS at tt. comp_c holds ng to vss, so the follower gates do not
+* n3 holds C2 and little conductance above 10 MHz, because the second DDCC's
+* zn returns most of the current that R1b and R2b draw from x2. The x node is
+* therefore damped only by the followers' own conductance, 0.7 mS to 0.78 mS
+* at tt. comp_c holds ng to vss, so the follower gates do not
 * ride on x through their gate-source capacitance and lose that conductance,
 * and comp_r puts a zero near 47 MHz into the loop, which restores the phase
 * that the x pole takes at the crossing.

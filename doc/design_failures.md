@@ -268,3 +268,13 @@ With 20 pF of decoupling a sizing of the buffer showed 54° in the midrail bench
 ## 64. Tail headroom under the long pair
 
 The long pair raised its source, and the tail held 18 mV at slow_cold with −100 µA at vmid in doc/headroom.py. The bias diode and the tail were widened together (W = 20 µm and 72 µm, L = 1 µm), which lowers their Vdsat from 0.16 V to 0.12 V at slow_cold. The tail now holds 59 mV there. The bias block's mid output gains 60 mV of compliance from the lower diode voltage.
+
+## 65. Follower and mid-rail loops crossing together at vmid
+
+With the 40 pF mid-rail buffer and the drawn follower, the stb bench read pm_cf of 45.9°, 50.4° and 43.0° at tt, slow_cold and fast_hot, and 39.5° at ss_low. Both loops crossed near 50 MHz, and each met the other's closed-loop peak there. The follower's ref is vmid and its z copy returns to vmid through the load, so a current into n3 moved vmid by 133 Ω at 50 MHz at tt, more than the buffer's own 97 Ω. The 2 pF shunt from n3 to vss held the follower's x pole inside its loop and made n3 peak at 1.29 kΩ and 1.38 kΩ near 60 MHz at tt and fast_hot (current injected at each node of the closed filter, extracted follower). With vmid held by 1 µF, pm_cf was still only 48.1° and 44.6° at tt and fast_hot, and with n3 held, pm_midrail rose from 50.5° and 48.4° to 58.6° and 55.1°.
+
+The shunt is gone. It was added for the second DDCC's loops when the old follower left x without conductance, and the drawn follower's own conductance now holds n3. pm_ddcc2 moved by under 1.5° at every corner. Without the shunt pm_cf reads 65° to 80°, and the buffer's decoupling grew from 24 to 30 units (40 pF to 50 pF), which moves its crossing down to 38 MHz at tt and 47 MHz at fast_hot. At 28 units pm_midrail read 54.4° at fast_hot. The cf bench drops the shunt as the ladder does.
+
+## 66. The n3 shunt and the third DDCC
+
+In a scratch copy with the third DDCC of branch ddcc (commit 3214fc4) on the schematic, the second DDCC's X loop crosses near 100 MHz and read 63.3° and 56.1° at tt and fast_hot with the 2 pF shunt, but 56.0° and 48.3° without it. Its pm_ddcc still meets the locked row at slow_cold (65.4°). The third DDCC therefore wants a lower n3 impedance near 100 MHz, where the follower now crosses on the schematic, and a smaller shunt or a series resistor with it is to be chosen when that DDCC is merged.
