@@ -32,7 +32,7 @@ The cells are listed below. Each is a hand-written SPICE subcircuit in netlist/,
 | bias       | iref ib_ddcc1 ib_ddcc2 ib_cf ib_mid vdd vss    | 10 µA mirrors from the reference current               |
 | trimarray  | n1 x1 m1 n2 x2 m2 t4 t3 t2 t1 t0 vdd vss        | four trimmed res_high_po strings and gate drivers      |
 | trim_register | rst_n sclk sdi le sdo stored4 … stored0 t4 … t0 vdd vss | trim register, the flow's gates as XSPICE gates, with the kit's output buffers |
-| garlowpass | iin iout vmid iref rst_n sclk sdi le sdo stored4 … stored0 vdd vss | top cell: filter, register, ladder capacitors and a 2 pF shunt at n3 |
+| garlowpass | iin iout vmid iref rst_n sclk sdi le sdo stored4 … stored0 vdd vss | top cell: filter, register and ladder capacitors |
 
 The macro's pins are listed below.
 

@@ -110,7 +110,7 @@ layout/cf.tcl now draws the second cut from a device table, as layout/ddcc.tcl d
 | z output resistance at 1 MHz (MΩ) | 1.93 | 1.92 | 1.88 |
 | Copy THD at 16.1 µA peak (dBc) | −75.6 | −72.0 | −67.4 |
 
-The figures above are those of the bench without the n3 shunt (note 65), from `signoff run signoff/cf.toml` and `signoff sim signoff/cf.toml cf --corner CORNER --out build/signoff/new_cf_CORNER`. With the shunt the extracted cell read a margin of 50.1°, 54.6° and 47.7° at 51.8 MHz, 40.9 MHz and 56.4 MHz, and copy THD of −76.9 dBc, −72.1 dBc and −67.6 dBc. The wiring costs the loop about 6° against the schematic, mostly at the fold nodes fa and fb and the pg mirror's gate na (note 59). With the shunt and the 40 pF buffer, the filter's stb bench with both drawn cells extracted (`signoff sim signoff/garlowpass.toml stb --corner CORNER`) read pm_cf of 47.1°, 48.4° and 47.0°, pm_ddcc of 66.9°, 65.3° and 64.9°, and pm_midrail of 45.6°, 46.9° and 46.2° at tt, slow_cold and fast_hot. The tran bench on the same cells read a pass level at 1 MHz of −2.58 dB, −2.88 dB and −2.25 dB at code 13. The power bench read 1.44 mW at tt and 1.81 mW at fast_hot against 2 mW, and the offset bench an output offset of 0.36 µA at tt and 0.59 µA at fast_hot without mismatch.
+The figures above are those of the bench without the n3 shunt (note 65), from `signoff run signoff/cf.toml` and `signoff sim signoff/cf.toml cf --corner CORNER --out build/signoff/new_cf_CORNER`. With the shunt the extracted cell read a margin of 50.1°, 54.6° and 47.7° at 51.8 MHz, 40.9 MHz and 56.4 MHz, and copy THD of −76.9 dBc, −72.1 dBc and −67.6 dBc. The wiring costs the loop about 6° against the schematic, mostly at the fold nodes fa and fb and the pg mirror's gate na (note 59). With the shunt and the first mid-rail buffer, the filter's stb bench with both drawn cells extracted (`signoff sim signoff/garlowpass.toml stb --corner CORNER`) read pm_cf of 47.1°, 48.4° and 47.0°, pm_ddcc of 66.9°, 65.3° and 64.9°, and pm_midrail of 45.6°, 46.9° and 46.2° at tt, slow_cold and fast_hot. The tran bench on the same cells read a pass level at 1 MHz of −2.58 dB, −2.88 dB and −2.25 dB at code 13. The power bench read 1.44 mW at tt and 1.81 mW at fast_hot against 2 mW, and the offset bench an output offset of 0.36 µA at tt and 0.59 µA at fast_hot without mismatch.
 
 tests/faults/cf_copy_cascode_off.patch now ties the gate of nmir_out_cas to vss in the device table. In a scratch copy with the patch applied, `make layout` drew the cell and `signoff sim signoff/garlowpass.toml tran --corner tt` read a pass level of −7.32 dB against the −6 dB limit of function_tt, where the unpatched cell reads −2.58 dB. `make pex` stops in that copy, since `signoff extract` refuses a layout that does not match its schematic. The tran run extracts the drawn cell itself.
 
@@ -120,7 +120,7 @@ The follower quiescent current spreads from 19.6 µA at slow_cold to 38.7 µA at
 
 ## 10. Separated from the mid-rail buffer
 
-The 2 pF shunt at n3 put the follower's closed-loop peak near 50 MHz, where the 40 pF mid-rail buffer crossed, and each loop took margin from the other through vmid (note 65). The shunt is removed and the buffer's decoupling is 50 pF. The table below gives the filter's stb bench with both drawn cells extracted, from `signoff sim signoff/garlowpass.toml stb --corner CORNER` and `signoff sim signoff/crossings.toml stb --corner CORNER`.
+The 2 pF shunt at n3 put the follower's closed-loop peak near 50 MHz, where the 40 pF mid-rail buffer crossed, and each loop took margin from the other through vmid (note 65). With the shunt and the 40 pF buffer the extracted stb bench read pm_cf of 45.9°, 50.4° and 43.0° and pm_midrail of 50.5°, 54.7° and 48.2° at tt, slow_cold and fast_hot, and pm_cf of 39.5° at ss_low. The shunt is removed and the buffer's decoupling is 50 pF. The table below gives the filter's stb bench with both drawn cells extracted, from `signoff sim signoff/garlowpass.toml stb --corner CORNER` and `signoff sim signoff/crossings.toml stb --corner CORNER`.
 
 | Figure | tt | slow_cold | fast_hot | ss_low | ff_high |
 |--------|----|-----------|----------|--------|---------|
