@@ -1,3 +1,0 @@
-set ngbehavior=hsa
-set ng_nomodcheck
-set num_threads=1
