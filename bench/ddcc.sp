@@ -296,6 +296,40 @@ if phase_unity < 1e8
 end
 
 * ------------------------------------------------------------------------------
+* Operating point of the output stage and the tails
+* ------------------------------------------------------------------------------
+
+* Device currents exist only in the schematic, where each device keeps its
+* name. An extracted cell leaves them at -1 and prints none of them.
+op
+let iq = -1
+let iq = @m.xdut.xout_n.msky130_fd_pr__nfet_01v8_lvt[id]
+let tail = -1
+let tail = @m.xdut.xtail1.msky130_fd_pr__nfet_01v8[id]
+let core = -1
+let core = @m.xdut.xcgm_wide.msky130_fd_pr__nfet_03v3_nvt[id]
+let gm_pair = -1
+let gm_pair = @m.xdut.xpair1_y1.msky130_fd_pr__nfet_03v3_nvt[gm]
+if iq > 0
+  let iq_ua = 1e6*iq
+  echo "iq_out_ua = $&iq_ua"
+end
+if tail > 0
+  let tail_ua = 1e6*tail
+  echo "tail_ua = $&tail_ua"
+end
+if core > 0
+  let core_ua = 1e6*core
+  let gmr = gm_pair*v(xdut.cgm_rs)/core
+  echo "core_ua = $&core_ua"
+  echo "gmr_core = $&gmr"
+end
+
+* vdd - |Vgs_push| - Vgs_pull is the floating pair's drain-source voltage
+let room = v(xdut.pgate) - v(xdut.ngate)
+echo "classab_room_v = $&room"
+
+* ------------------------------------------------------------------------------
 * Idle supply current
 * ------------------------------------------------------------------------------
 
