@@ -129,15 +129,15 @@ Xout_n                 nsource    ngate      vss        vss  sky130_fd_pr__nfet_
 * ------------------------------------------------------------------------------
 
 * Output replicas
-Xcopy_p                pcopy      pgate      vdd        vdd  sky130_fd_pr__pfet_01v8_lvt w=8      l=0.35  nf=4  ad=1.74 as=1.74 pd=13.74 ps=13.74            $ replica of the push device, 23.9 uA
-Xcopy_pcas             nmirror    pcas       pcopy      vdd  sky130_fd_pr__pfet_01v8_lvt w=12     l=0.35  nf=8  ad=2.175 as=2.175 pd=17.9 ps=17.9            $ replica of its cascode, 23.9 uA
+Xcopy_p                pcopy      pgate      vdd        vdd  sky130_fd_pr__pfet_01v8_lvt w=8      l=0.35  nf=4  ad=1.74 as=1.74 pd=13.74 ps=13.74            $ replica of the push device, 23.8 uA
+Xcopy_pcas             nmirror    pcas       pcopy      vdd  sky130_fd_pr__pfet_01v8_lvt w=12     l=0.35  nf=8  ad=2.175 as=2.175 pd=17.9 ps=17.9            $ replica of its cascode, 23.8 uA
 Xcopy_ncas             pmirror    ncas       ncopy      vss  sky130_fd_pr__nfet_01v8_lvt w=4      l=0.15  nf=4  ad=0.87 as=0.87 pd=7.74 ps=7.74              $ replica of its cascode, 23.7 uA
 Xcopy_n                ncopy      ngate      vss        vss  sky130_fd_pr__nfet_01v8_lvt w=4      l=0.4   nf=4  ad=0.87 as=0.87 pd=7.74 ps=7.74              $ replica of the pull device, 23.7 uA
 
 * NMOS mirror, push current turned round into zn
-Xnmirror_in            nmid_in    nmirror    vss        vss  sky130_fd_pr__nfet_01v8     w=4      l=0.5   nf=4  ad=0.87 as=0.87 pd=7.74 ps=7.74              $ regular threshold leaves room for the cascode, 23.9 uA
-Xnmirror_icas          nmirror    zncas      nmid_in    vss  sky130_fd_pr__nfet_01v8_lvt w=4      l=0.5   nf=2  ad=1.16 as=1.16 pd=9.16 ps=9.16              $ low-voltage cascode, 23.9 uA
-Xnmirror_out           nmid_out   nmirror    vss        vss  sky130_fd_pr__nfet_01v8     w=4      l=0.5   nf=4  ad=0.87 as=0.87 pd=7.74 ps=7.74              $ matched to nmirror_in, 23.9 uA
+Xnmirror_in            nmid_in    nmirror    vss        vss  sky130_fd_pr__nfet_01v8     w=4      l=1     nf=2  ad=1.16 as=1.16 pd=9.16 ps=9.16              $ regular threshold leaves room for the cascode, 23.8 uA
+Xnmirror_icas          nmirror    zncas      nmid_in    vss  sky130_fd_pr__nfet_01v8_lvt w=4      l=0.5   nf=2  ad=1.16 as=1.16 pd=9.16 ps=9.16              $ low-voltage cascode, 23.8 uA
+Xnmirror_out           nmid_out   nmirror    vss        vss  sky130_fd_pr__nfet_01v8     w=4      l=1     nf=2  ad=1.16 as=1.16 pd=9.16 ps=9.16              $ matched to nmirror_in, 23.9 uA
 Xnmirror_ocas          zn         zncas      nmid_out   vss  sky130_fd_pr__nfet_01v8_lvt w=4      l=0.5   nf=2  ad=1.16 as=1.16 pd=9.16 ps=9.16              $ cascode for the zn resistance, 23.9 uA
 
 * PMOS mirror, pull current turned round into zn
