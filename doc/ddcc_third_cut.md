@@ -77,3 +77,52 @@ The DDCC's budgets at tt are kept from the architecture and are listed below wit
 ## 4. Verification
 
 The ddcc bench prints the gains, poles, Rx, capacitances, loop gain, crossing and margin, copy distortion, supply current and output quiescent current at every corner. The noise bench prints the filter's output noise at the trimmed code, and a committed script types out the per-device noise table at tt and slow_cold with each block's total against its budget line. An offset bench prints the output's DC current at the nominal code from a supply ramp, and a project row holds it within ±5 µA at 30 samples at tt. The start-up bench of 2.2 carries a project row at every locked corner with both ramps, and the ddcc bench prints the pairs' largest differential input in the filter beside the copy distortion at that swing.
+
+## 5. As built
+
+The schematic of netlist/ddcc.spice follows sections 2.1 to 2.3 with three departures. The folded sources copy the constant-gm core current instead of ib, because the tails rose 47 % from tt to fast_hot and starved sources that were fixed (Design failures, note 49). The Miller capacitor runs from s1 to ngate across the driver with a zero resistor in series, because a capacitor into fold_b large enough for the new crossing gave a feedforward path through the folded node (note 48). The class-AB stacks lost their cascoded sources for room at slow_cold (note 50). The layout was not redrawn, because the filter oscillates after its power-up ramp (note 53).
+
+The sizes chosen are listed below, with the currents of the tt operating point.
+
+| Device | Type | W / L (µm) | Current at tt |
+|--------|------|------------|---------------|
+| pair1_y1 to pair2_xs | nfet_03v3_nvt | 20 / 0.9, 4 fingers | 20.4 µA, gm/Id 16.6 |
+| tail1, tail2 | nfet_01v8 | 8 / 2, Vdsat 0.25 V | 40.7 µA |
+| cgm_unit, cgm_wide | nfet_03v3_nvt | 10 / 0.9 and 40 / 0.9 | 10.3 µA |
+| cgm_res | res_high_po | 0.69 / 16 | gm·R of a pair device 2.72 |
+| fold_source_a, fold_source_b | pfet_01v8 | 13.2 / 1, Vdsat 0.33 V | 53.6 µA |
+| fold_cas_a, fold_cas_b | pfet_01v8_lvt | 12 / 0.5 | 12.9 µA |
+| mirror_in, mirror_out | nfet_01v8 | 4 / 1 | 12.9 µA |
+| driver_source | pfet_01v8_lvt | 60 / 2 | 28 µA |
+| float_p, float_n | pfet_01v8_lvt, nfet_01v8_lvt | 8 / 0.35 and 6 / 0.5 | 15.1 µA and 12.9 µA |
+| out_p, copy_p | pfet_01v8_lvt | 8 / 0.35, 4 fingers | 23.7 µA, gm/Id 7.7 |
+| out_n, copy_n | nfet_01v8_lvt | 4 / 0.4, 4 fingers | 23.8 µA, gm/Id 12.7 |
+| nmirror_in, nmirror_out | nfet_01v8 | 4 / 1 | 23.9 µA |
+| comp_miller | cap_mim_m3_1 | 11 / 11 | about 250 fF |
+| comp_zero | res_high_po | 0.35 / 5 | about 6 kΩ |
+
+The ddcc bench figures (signoff sim signoff/ddcc.toml ddcc --schematic) are listed below.
+
+| Figure | tt | slow_cold | fast_hot | Budget |
+|--------|----|-----------|----------|--------|
+| Loop gain at 100 kHz | 1326 | 827 | 1727 | ≥ 1000 |
+| Loop crossing (MHz) | 130 | 87 | 161 | 100 to 150 at tt |
+| pm_x (°) | 59.2 | 73.5 | 47.2 | ≥ 50 at slow_cold |
+| β1, β2, β3 poles (MHz) | 274, 275, 261 | 152, 152, 138 | 328, 331, 321 | ≥ 300 tt, ≥ 200 slow_cold |
+| γ at DC | 0.99695 | 0.99342 | 1.00104 | 1 ± 0.005 |
+| γ pole (MHz) | 644 | 553 | 666 | ≥ 300 tt, ≥ 200 slow_cold |
+| Rx at 100 kHz (Ω) | 1.13 | 1.81 | 0.87 | ≤ 10 |
+| x capacitance (fF) | 41.8 | 37.3 | 49.8 | ≤ 100 |
+| zn resistance at 1 MHz (MΩ) | 4.24 | 6.23 | 2.73 | ≥ 1 |
+| Copy distortion, 16 µA peak (dBc) | −58.8 | −52.6 | −63.2 | ≤ −57 |
+| Supply current (µA) | 326 | 248 | 464 | 250 to 345 at tt |
+| iq_out_ua | 23.8 | 16.6 | 33.0 | tt ± 30 % |
+| classab_room_v | 0.633 | 0.335 | 0.973 | ≥ 0.15 at slow_cold |
+| tail_ua | 40.7 | 27.6 | 68.3 | |
+| gmr_core | 2.72 | 2.34 | 3.18 | |
+
+In the filter on the schematic, the stb bench reads pm_ddcc of 62.5° at tt, 70.7° at slow_cold and 56.8° at fast_hot, with the X loops crossing at 92 MHz to 111 MHz. The noise bench reads 49.3 nA at tt (code 12) and 46.8 nA at slow_cold (code 5) against the 30 nA stretch row. At tt the first DDCC gives 28.1 nA, the second 24.7 nA and the current follower 31.2 nA, so the follower alone stays above the row. The leading DDCC devices are the zn NMOS copy mirrors (13.5 nA each in the second DDCC, 10.7 nA in the first) and the first DDCC's folded mirror (9.7 nA each), then its four pair devices at 7.1 nA each.
+
+The start-up bench (signoff sim signoff/garlowpass.toml ddcc_start --schematic --at ramp=10n,100u) reads start_settle_us of 0.052 at tt, 0.082 at slow_cold, 0.037 at fast_hot and 0.040 at fast_hot with 1.62 V for the 10 ns ramp, and 0 at every corner for the 100 µs ramp, where the core and x track within 1 mV by the end of the ramp. The start-up injector is off in the tt operating point, and its pull-down draws 0.15 µA.
+
+The misses are the loop gain and β poles at slow_cold, γ at slow_cold, the copy distortion at slow_cold, the output quiescent current (−30 % at slow_cold and +39 % at fast_hot), the supply current at fast_hot and the output noise. The blocking fault is the large-signal oscillation of the filter after its power-up ramp (note 53), which the power bench (2.16 mW at tt) and the tran bench (pass_1m_db +6.6 dB at tt) show. The output offset was not measured, because that tran run oscillated.

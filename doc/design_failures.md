@@ -198,3 +198,27 @@ On the next machine a clean-clone CI of the same commit was stopped after 29 min
 The trim, thd and model benches now share their ngspice runs within one sign-off run (trim/spice.py). The deck as ngspice reads it, with its includes in place and its comments dropped, keys a folder in the run's build folder. The first bench to need a deck runs it, and the others wait on its lock and copy its outputs, so a failed run is never copied. The trim decks include a header written at the trim condition, so the five conditions of one corner give the same deck. The tone pair also moved from Gear at 2 ns to trapezoidal steps of up to 4 ns. Against Gear at 1 ns at the three corners' codes, Gear at 2 ns read the ratio 0.012 to 0.016 dB low and the trapezoidal run 0.017 to 0.021 dB low, in about half the time. The clean-clone CI then took 33.5 minutes, and the mismatch samples, which no other bench shares, formed its tail.
 
 The fit now starts at 2.5 µs instead of 3.5 µs. At every code of the ff_high trim and at the three corners' codes, fits from 1.5 µs on matched those from 3.5 µs within 0.0002 dB. The search also measures code 0 or 31 only when its bracket reaches it, so a trim inside the range takes five transients instead of seven. It then no longer sees a wrong-way reading between code 0 and the first middle code, which stands in signoff/pending as trim_search_first_step. The next clean-clone CI took 23.4 minutes, with every configuration SIGNOFF PASS and the same codes and figures as before.
+
+## 48. Miller capacitor into fold_b at ten times its size
+
+The third DDCC first kept the second DDCC's compensation form with a capacitor of 14 µm by 14 µm from ngate into fold_b. The ddcc bench read a loop gain flat at 2 dB to 3 dB from 50 MHz to 500 MHz, a crossing at 577 MHz and a margin of −75° at tt. The folded cascode carries only 16 µA, so fold_b sits at about 4.5 kΩ, which is not low against the capacitor above a few tens of megahertz, and the pair's current reached ngate through the capacitor directly. The capacitor (11 µm by 11 µm) now runs from s1 to ngate across the driver, with about 6 kΩ of res_high_po in series, whose left-half-plane zero sits above the crossing.
+
+## 49. Folded sources from ib starved by the constant-gm tails at fast_hot
+
+With the folded sources copied from ib and the tails from the constant-gm core, the tails drew 59.7 µA a pair at fast_hot against 40.7 µA at tt, as much as a folded source gave. The folded nodes fell to 0.3 V and the operating point settled with ngate and pgate at vdd. The folded sources now copy the core current through fold_ref, so they carry about 1.3 times the tail current at every corner. The same run showed each folded source at the edge of triode at tt (0.31 V across it against a Vdsat of 0.31 V), since its cascode shared pcas, so the folded cascodes have a gate of their own, fcas, from a regular-threshold diode.
+
+## 50. Cascoded stack sources at slow_cold
+
+The class-AB stacks of the first sizing kept their cascoded current sources. At slow_cold the two NMOS diodes took 1.43 V, and stackn_source_cas held −162 mV and stackp_sink_cas −94 mV. Both cascodes were removed and the floating NMOS and its replica lengthened to 0.5 µm, which leaves stackn_source 0.195 V at slow_cold.
+
+## 51. Start-up pull-down at full gate drive
+
+The start-up node's pull-down, 0.42 µm by 20 µm with its gate at vdd, drew 2.9 µA at tt, more than the rest of the start-up circuit needs. Its gate now sits on nbias at 0.42 µm by 8 µm, and it draws 0.15 µA.
+
+## 52. Longer folded-cascode mirror against the margin
+
+Lengthening the folded cascode's NMOS mirror from 1 µm to 2 µm for its flicker noise dropped pm_x at fast_hot from 47.2° to 40.3° in the ddcc bench, and lengthening the zn NMOS mirror to 1.2 µm at a Vdsat near 0.25 V moved γ at slow_cold from 0.9934 to 0.9908. The folded mirror stays at 1 µm and the zn NMOS mirror is 4 µm by 1 µm.
+
+## 53. The filter oscillates after its power-up ramp
+
+With the third DDCC in the filter at tt, the stb bench reads 62.5° of margin on both X loops, yet the power bench reads 2.16 mW and the tran bench a gain of +6.6 dB at 1 MHz. After the 2 µs supply ramp of the power bench, x1 swings 1.57 V peak to peak at about 0.8 MHz, with s1 and pgate of the first DDCC from rail to rail and its bias (cgm_n, ntail, start) steady. From a steady supply the same deck stays quiet and draws 0.911 mA (1.64 mW). The X loop therefore holds a large-signal limit cycle that the small-signal margins do not show. A degeneration of about 4 kΩ between split tails did not remove it. The cause has not been found, and the layout was not redrawn while the filter fails.

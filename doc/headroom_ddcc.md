@@ -30,55 +30,64 @@ The worst case of each device at slow_cold is listed below. Over the cases x ran
 | nref_source_cas | 0.622 | 0.113 | 509 | every case |
 | nref_cas | 0.425 | 0.126 | 298 | every case |
 | nref_diode | 0.302 | 0.127 | 175 | every case |
+| fcas_sink | 0.463 | 0.122 | 340 | every case |
+| fcas_diode | 1.157 | 0.125 | 1032 | every case |
 | zpcas_sink | 0.639 | 0.460 | 179 | every case |
 | zpcas_diode | 0.976 | 0.364 | 612 | every case |
 | zncas_source | 0.458 | 0.169 | 289 | every case |
 | zncas_diode | 1.160 | 0.460 | 700 | every case |
-| tail1a | 0.442 | 0.123 | 319 | y 0.61 V, zn 0.61 V, -40 µA |
-| tail1b | 0.442 | 0.123 | 319 | y 0.61 V, zn 0.61 V, -40 µA |
-| tail2a | 0.442 | 0.123 | 319 | y 0.61 V, zn 0.61 V, +40 µA |
-| tail2b | 0.442 | 0.123 | 319 | y 0.61 V, zn 0.61 V, +40 µA |
-| pair1_y1 | 0.575 | 0.088 | 487 | y 1.01 V, zn 0.61 V, +40 µA |
-| pair1_y2 | 0.575 | 0.088 | 487 | y 1.01 V, zn 0.61 V, -40 µA |
-| pair2_y3 | 0.575 | 0.088 | 487 | y 1.01 V, zn 0.61 V, +40 µA |
-| pair2_xs | 0.576 | 0.088 | 487 | y 1.01 V, zn 0.61 V, -40 µA |
-| fold_source_a | 0.268 | 0.170 | 98 | y 0.61 V, zn 0.61 V, -40 µA |
-| fold_source_b | 0.268 | 0.170 | 98 | y 0.61 V, zn 0.61 V, +40 µA |
-| fold_cas_a | 0.561 | 0.119 | 442 | y 0.61 V, zn 0.61 V, -40 µA |
-| fold_cas_b | 0.555 | 0.118 | 437 | y 1.01 V, zn 0.61 V, +40 µA |
-| mirror_in | 0.309 | 0.121 | 189 | y 0.61 V, zn 0.61 V, -40 µA |
-| mirror_in_cas | 0.477 | 0.121 | 356 | y 1.01 V, zn 0.61 V, +40 µA |
-| mirror_out | 0.310 | 0.121 | 189 | y 0.61 V, zn 0.61 V, -40 µA |
-| mirror_out_cas | 0.483 | 0.121 | 362 | y 1.01 V, zn 0.61 V, -40 µA |
-| driver | 0.271 | 0.125 | 147 | y 1.01 V, zn 0.61 V, +40 µA |
-| driver_cas | 0.342 | 0.150 | 192 | y 1.01 V, zn 0.61 V, +40 µA |
-| driver_source | 0.558 | 0.166 | 391 | y 0.61 V, zn 0.61 V, -40 µA |
-| stackp_top | 0.636 | 0.177 | 459 | every case |
-| stackp_float | 0.701 | 0.137 | 564 | every case |
-| stackp_sink_cas | 0.057 | 0.180 | -123 | every case |
-| stackp_sink | 0.223 | 0.126 | 97 | every case |
-| stackn_source | 0.106 | 0.169 | -62 | every case |
-| stackn_source_cas | 0.022 | 0.254 | -232 | every case |
-| stackn_float | 0.787 | 0.081 | 706 | every case |
-| stackn_bottom | 0.703 | 0.090 | 614 | every case |
-| float_p | 0.260 | 0.192 | 68 | y 0.61 V, zn 0.61 V, -40 µA |
-| float_n | 0.208 | 0.142 | 66 | y 1.01 V, zn 0.61 V, +40 µA |
-| out_p | 0.264 | 0.295 | -31 | y 1.01 V, zn 0.61 V, +40 µA |
-| out_pcas | 0.221 | 0.102 | 120 | y 1.01 V, zn 0.61 V, -40 µA |
-| out_ncas | 0.162 | 0.053 | 109 | y 0.61 V, zn 0.61 V, +40 µA |
-| out_n | 0.323 | 0.146 | 178 | y 0.61 V, zn 0.61 V, -40 µA |
-| copy_p | 0.273 | 0.295 | -22 | y 1.01 V, zn 0.61 V, +40 µA |
-| copy_pcas | 0.458 | 0.192 | 266 | y 1.01 V, zn 0.61 V, +40 µA |
-| copy_ncas | 0.139 | 0.112 | 27 | y 0.61 V, zn 0.61 V, -40 µA |
-| copy_n | 0.310 | 0.146 | 164 | y 0.61 V, zn 0.61 V, -40 µA |
-| nmirror_in | 0.350 | 0.176 | 173 | y 1.01 V, zn 0.61 V, +40 µA |
-| nmirror_icas | 0.283 | 0.093 | 190 | y 0.61 V, zn 0.61 V, -40 µA |
-| nmirror_out | 0.344 | 0.176 | 168 | y 1.01 V, zn 0.61 V, +40 µA |
-| nmirror_ocas | 0.153 | 0.095 | 58 | y 0.61 V, zn 0.61 V, -40 µA |
-| pmirror_in | 0.198 | 0.153 | 45 | y 0.61 V, zn 0.61 V, -40 µA |
-| pmirror_icas | 0.605 | 0.059 | 546 | y 1.01 V, zn 0.61 V, +40 µA |
-| pmirror_out | 0.179 | 0.153 | 26 | y 0.61 V, zn 1.01 V, -40 µA |
-| pmirror_ocas | 0.250 | 0.065 | 185 | y 1.01 V, zn 1.01 V, +40 µA |
+| cgm_unit | 0.110 | 0.085 | 25 | every case |
+| cgm_wide | 0.186 | 0.057 | 129 | every case |
+| cgm_mirror_in | 1.371 | 0.269 | 1102 | every case |
+| cgm_mirror_out | 1.509 | 0.269 | 1239 | every case |
+| start_pull | 1.611 | 0.141 | 1469 | every case |
+| start_sense | 0.009 | 0.323 | -313 | every case |
+| start_inject | 1.509 | 0.037 | 1473 | every case |
+| tail_ref_source | 0.790 | 0.269 | 521 | every case |
+| tail_ref_diode | 0.829 | 0.196 | 632 | every case |
+| fold_ref_sink | 0.339 | 0.196 | 143 | every case |
+| fold_ref | 1.279 | 0.260 | 1019 | every case |
+| tail1 | 0.460 | 0.198 | 263 | y 0.61 V, zn 0.61 V, -40 µA |
+| tail2 | 0.460 | 0.198 | 263 | y 0.61 V, zn 0.61 V, +40 µA |
+| pair1_y1 | 0.373 | 0.078 | 295 | y 1.01 V, zn 0.61 V, +40 µA |
+| pair1_y2 | 0.375 | 0.078 | 297 | y 1.01 V, zn 0.61 V, -40 µA |
+| pair2_y3 | 0.373 | 0.078 | 295 | y 1.01 V, zn 0.61 V, -40 µA |
+| pair2_xs | 0.375 | 0.078 | 298 | y 1.01 V, zn 0.61 V, -40 µA |
+| fold_source_a | 0.448 | 0.261 | 187 | y 0.61 V, zn 0.61 V, -40 µA |
+| fold_source_b | 0.446 | 0.261 | 185 | y 0.61 V, zn 0.61 V, +40 µA |
+| fold_cas_a | 0.427 | 0.108 | 319 | y 0.61 V, zn 0.61 V, -40 µA |
+| fold_cas_b | 0.372 | 0.106 | 266 | y 1.01 V, zn 0.61 V, +40 µA |
+| mirror_in | 0.352 | 0.122 | 230 | y 0.61 V, zn 0.61 V, -40 µA |
+| mirror_in_cas | 0.382 | 0.089 | 292 | y 1.01 V, zn 0.61 V, +40 µA |
+| mirror_out | 0.352 | 0.122 | 231 | y 0.61 V, zn 0.61 V, -40 µA |
+| mirror_out_cas | 0.438 | 0.089 | 349 | y 1.01 V, zn 0.61 V, -40 µA |
+| driver | 0.272 | 0.125 | 147 | y 1.01 V, zn 0.61 V, +40 µA |
+| driver_cas | 0.369 | 0.149 | 219 | y 1.01 V, zn 0.61 V, +40 µA |
+| driver_source | 0.539 | 0.166 | 373 | y 0.61 V, zn 0.61 V, -40 µA |
+| stackp_top | 0.606 | 0.152 | 455 | every case |
+| stackp_float | 0.698 | 0.138 | 560 | every case |
+| stackp_sink | 0.313 | 0.126 | 187 | every case |
+| stackn_source | 0.195 | 0.169 | 26 | every case |
+| stackn_float | 0.735 | 0.094 | 640 | every case |
+| stackn_bottom | 0.689 | 0.116 | 574 | every case |
+| float_p | 0.304 | 0.184 | 120 | y 0.61 V, zn 0.61 V, -40 µA |
+| float_n | 0.207 | 0.130 | 77 | y 1.01 V, zn 0.61 V, +40 µA |
+| out_p | 0.251 | 0.270 | -19 | y 1.01 V, zn 0.61 V, +40 µA |
+| out_pcas | 0.225 | 0.104 | 121 | y 1.01 V, zn 0.61 V, -40 µA |
+| out_ncas | 0.204 | 0.066 | 138 | y 0.61 V, zn 0.61 V, +40 µA |
+| out_n | 0.323 | 0.173 | 150 | y 0.61 V, zn 0.61 V, -40 µA |
+| copy_p | 0.256 | 0.270 | -13 | y 1.01 V, zn 0.61 V, +40 µA |
+| copy_pcas | 0.419 | 0.206 | 213 | y 1.01 V, zn 0.61 V, +40 µA |
+| copy_ncas | 0.139 | 0.113 | 26 | y 0.61 V, zn 0.61 V, -40 µA |
+| copy_n | 0.309 | 0.173 | 136 | y 0.61 V, zn 0.61 V, -40 µA |
+| nmirror_in | 0.338 | 0.255 | 83 | y 1.01 V, zn 0.61 V, +40 µA |
+| nmirror_icas | 0.287 | 0.095 | 192 | y 0.61 V, zn 0.61 V, -40 µA |
+| nmirror_out | 0.332 | 0.255 | 77 | y 1.01 V, zn 0.61 V, +40 µA |
+| nmirror_ocas | 0.156 | 0.097 | 59 | y 0.61 V, zn 0.61 V, -40 µA |
+| pmirror_in | 0.197 | 0.154 | 43 | y 0.61 V, zn 0.61 V, -40 µA |
+| pmirror_icas | 0.728 | 0.087 | 641 | y 1.01 V, zn 0.61 V, +40 µA |
+| pmirror_out | 0.178 | 0.154 | 24 | y 0.61 V, zn 1.01 V, -40 µA |
+| pmirror_ocas | 0.308 | 0.097 | 211 | y 1.01 V, zn 1.01 V, +40 µA |
 
 ## 3. Margins at fast_hot
 
@@ -96,55 +105,64 @@ The worst case of each device at fast_hot is listed below. Over the cases x rang
 | nref_source_cas | 0.960 | 0.149 | 811 | every case |
 | nref_cas | 0.330 | 0.159 | 172 | every case |
 | nref_diode | 0.326 | 0.160 | 165 | every case |
+| fcas_sink | 0.965 | 0.156 | 809 | every case |
+| fcas_diode | 1.015 | 0.152 | 863 | every case |
 | zpcas_sink | 1.232 | 0.527 | 705 | every case |
 | zpcas_diode | 0.743 | 0.480 | 264 | every case |
 | zncas_source | 0.863 | 0.227 | 636 | every case |
 | zncas_diode | 1.115 | 0.527 | 588 | every case |
-| tail1a | 0.707 | 0.154 | 554 | y 0.79 V, zn 0.79 V, -40 µA |
-| tail1b | 0.707 | 0.154 | 554 | y 0.79 V, zn 0.79 V, -40 µA |
-| tail2a | 0.707 | 0.154 | 554 | y 0.79 V, zn 0.79 V, +40 µA |
-| tail2b | 0.707 | 0.154 | 554 | y 0.79 V, zn 0.79 V, +40 µA |
-| pair1_y1 | 0.575 | 0.114 | 461 | y 1.19 V, zn 0.79 V, +40 µA |
-| pair1_y2 | 0.575 | 0.114 | 461 | y 1.19 V, zn 0.79 V, -40 µA |
-| pair2_y3 | 0.575 | 0.114 | 461 | y 1.19 V, zn 0.79 V, +40 µA |
-| pair2_xs | 0.574 | 0.114 | 461 | y 1.19 V, zn 0.79 V, -40 µA |
-| fold_source_a | 0.362 | 0.226 | 137 | y 0.79 V, zn 0.79 V, -40 µA |
-| fold_source_b | 0.362 | 0.226 | 137 | y 0.79 V, zn 0.79 V, +40 µA |
-| fold_cas_a | 0.901 | 0.153 | 748 | every case |
-| fold_cas_b | 0.904 | 0.152 | 752 | y 1.19 V, zn 0.79 V, +40 µA |
-| mirror_in | 0.333 | 0.148 | 185 | y 0.79 V, zn 0.79 V, -40 µA |
-| mirror_in_cas | 0.379 | 0.150 | 229 | y 1.19 V, zn 0.79 V, +40 µA |
-| mirror_out | 0.333 | 0.148 | 185 | y 0.79 V, zn 0.79 V, -40 µA |
-| mirror_out_cas | 0.374 | 0.150 | 224 | y 1.19 V, zn 0.79 V, -40 µA |
-| driver | 0.300 | 0.147 | 153 | y 1.19 V, zn 0.79 V, +40 µA |
-| driver_cas | 0.261 | 0.178 | 83 | y 1.19 V, zn 0.79 V, +40 µA |
-| driver_source | 0.347 | 0.215 | 132 | y 0.79 V, zn 0.79 V, -40 µA |
-| stackp_top | 0.336 | 0.271 | 64 | every case |
-| stackp_float | 0.350 | 0.228 | 121 | every case |
-| stackp_sink_cas | 0.962 | 0.156 | 806 | every case |
-| stackp_sink | 0.329 | 0.160 | 168 | every case |
-| stackn_source | 0.339 | 0.227 | 113 | every case |
-| stackn_source_cas | 0.353 | 0.169 | 184 | every case |
-| stackn_float | 0.678 | 0.111 | 566 | every case |
-| stackn_bottom | 0.607 | 0.122 | 485 | every case |
-| float_p | 0.901 | 0.201 | 701 | y 0.79 V, zn 0.79 V, -40 µA |
-| float_n | 0.894 | 0.147 | 747 | y 1.19 V, zn 0.79 V, +40 µA |
-| out_p | 0.334 | 0.401 | -67 | y 1.19 V, zn 0.79 V, +40 µA |
-| out_pcas | 0.369 | 0.198 | 171 | y 1.19 V, zn 0.79 V, -40 µA |
-| out_ncas | 0.271 | 0.077 | 194 | y 0.79 V, zn 0.79 V, +40 µA |
-| out_n | 0.404 | 0.186 | 218 | y 0.79 V, zn 0.79 V, -40 µA |
-| copy_p | 0.356 | 0.400 | -44 | y 1.19 V, zn 0.79 V, +40 µA |
-| copy_pcas | 0.781 | 0.251 | 531 | y 1.19 V, zn 0.79 V, +40 µA |
-| copy_ncas | 0.533 | 0.128 | 405 | y 0.79 V, zn 0.79 V, -40 µA |
-| copy_n | 0.415 | 0.186 | 230 | y 0.79 V, zn 0.79 V, -40 µA |
-| nmirror_in | 0.361 | 0.226 | 135 | y 1.19 V, zn 0.79 V, +40 µA |
-| nmirror_icas | 0.311 | 0.168 | 143 | y 0.79 V, zn 0.79 V, -40 µA |
-| nmirror_out | 0.361 | 0.226 | 134 | y 1.19 V, zn 0.79 V, +40 µA |
-| nmirror_ocas | 0.355 | 0.168 | 188 | y 0.79 V, zn 0.79 V, -40 µA |
-| pmirror_in | 0.215 | 0.193 | 23 | y 0.79 V, zn 0.79 V, -40 µA |
-| pmirror_icas | 0.455 | 0.130 | 325 | y 1.19 V, zn 0.79 V, +40 µA |
-| pmirror_out | 0.207 | 0.193 | 14 | y 0.79 V, zn 1.19 V, -40 µA |
-| pmirror_ocas | 0.396 | 0.132 | 263 | y 1.19 V, zn 1.19 V, +40 µA |
+| cgm_unit | 0.074 | 0.168 | -94 | every case |
+| cgm_wide | 0.392 | 0.083 | 309 | every case |
+| cgm_mirror_in | 1.461 | 0.476 | 985 | every case |
+| cgm_mirror_out | 1.903 | 0.475 | 1428 | every case |
+| start_pull | 1.971 | 0.183 | 1788 | every case |
+| start_sense | 0.009 | 0.536 | -527 | every case |
+| start_inject | 1.905 | 0.047 | 1858 | every case |
+| tail_ref_source | 1.050 | 0.476 | 574 | every case |
+| tail_ref_diode | 0.927 | 0.362 | 566 | every case |
+| fold_ref_sink | 0.651 | 0.362 | 290 | every case |
+| fold_ref | 1.324 | 0.447 | 877 | every case |
+| tail1 | 0.679 | 0.360 | 319 | y 0.79 V, zn 0.79 V, -40 µA |
+| tail2 | 0.680 | 0.360 | 319 | y 0.79 V, zn 0.79 V, +40 µA |
+| pair1_y1 | 0.424 | 0.134 | 290 | y 1.19 V, zn 0.79 V, +40 µA |
+| pair1_y2 | 0.422 | 0.134 | 288 | y 1.19 V, zn 0.79 V, -40 µA |
+| pair2_y3 | 0.424 | 0.134 | 290 | y 1.19 V, zn 0.79 V, +40 µA |
+| pair2_xs | 0.422 | 0.134 | 288 | y 1.19 V, zn 0.79 V, -40 µA |
+| fold_source_a | 0.536 | 0.446 | 89 | y 0.79 V, zn 0.79 V, -40 µA |
+| fold_source_b | 0.538 | 0.446 | 91 | y 0.79 V, zn 0.79 V, +40 µA |
+| fold_cas_a | 0.670 | 0.214 | 455 | y 0.79 V, zn 0.79 V, -40 µA |
+| fold_cas_b | 0.722 | 0.208 | 514 | y 1.19 V, zn 0.79 V, +40 µA |
+| mirror_in | 0.319 | 0.222 | 97 | y 0.79 V, zn 0.79 V, -40 µA |
+| mirror_in_cas | 0.441 | 0.160 | 281 | y 1.19 V, zn 0.79 V, +40 µA |
+| mirror_out | 0.318 | 0.222 | 96 | y 0.79 V, zn 0.79 V, -40 µA |
+| mirror_out_cas | 0.386 | 0.160 | 226 | y 1.19 V, zn 0.79 V, -40 µA |
+| driver | 0.301 | 0.147 | 154 | y 1.19 V, zn 0.79 V, +40 µA |
+| driver_cas | 0.275 | 0.177 | 98 | y 1.19 V, zn 0.79 V, +40 µA |
+| driver_source | 0.332 | 0.215 | 117 | y 0.79 V, zn 0.79 V, -40 µA |
+| stackp_top | 0.311 | 0.245 | 66 | every case |
+| stackp_float | 0.354 | 0.235 | 119 | every case |
+| stackp_sink | 1.311 | 0.160 | 1151 | every case |
+| stackn_source | 0.743 | 0.227 | 516 | every case |
+| stackn_float | 0.640 | 0.124 | 516 | every case |
+| stackn_bottom | 0.595 | 0.149 | 447 | every case |
+| float_p | 0.924 | 0.199 | 725 | y 0.79 V, zn 0.79 V, -40 µA |
+| float_n | 0.906 | 0.137 | 769 | y 1.19 V, zn 0.79 V, +40 µA |
+| out_p | 0.316 | 0.375 | -58 | y 1.19 V, zn 0.79 V, +40 µA |
+| out_pcas | 0.384 | 0.211 | 173 | y 1.19 V, zn 0.79 V, -40 µA |
+| out_ncas | 0.301 | 0.089 | 212 | y 0.79 V, zn 0.79 V, +40 µA |
+| out_n | 0.400 | 0.231 | 169 | y 0.79 V, zn 0.79 V, -40 µA |
+| copy_p | 0.333 | 0.375 | -42 | y 1.19 V, zn 0.79 V, +40 µA |
+| copy_pcas | 0.706 | 0.272 | 433 | y 1.19 V, zn 0.79 V, +40 µA |
+| copy_ncas | 0.530 | 0.131 | 400 | y 0.79 V, zn 0.79 V, -40 µA |
+| copy_n | 0.411 | 0.231 | 180 | y 0.79 V, zn 0.79 V, -40 µA |
+| nmirror_in | 0.348 | 0.335 | 13 | y 1.19 V, zn 0.79 V, +40 µA |
+| nmirror_icas | 0.373 | 0.178 | 195 | y 0.79 V, zn 0.79 V, -40 µA |
+| nmirror_out | 0.345 | 0.335 | 10 | y 1.19 V, zn 0.79 V, +40 µA |
+| nmirror_ocas | 0.368 | 0.178 | 190 | y 0.79 V, zn 0.79 V, -40 µA |
+| pmirror_in | 0.207 | 0.199 | 9 | y 0.79 V, zn 0.79 V, -40 µA |
+| pmirror_icas | 0.542 | 0.164 | 378 | y 1.19 V, zn 0.79 V, +40 µA |
+| pmirror_out | 0.199 | 0.199 | 0 | y 0.79 V, zn 1.19 V, -40 µA |
+| pmirror_ocas | 0.440 | 0.168 | 272 | y 1.19 V, zn 1.19 V, +40 µA |
 
 ## 4. Margins at ff_85c_1v62
 
@@ -162,80 +180,96 @@ The worst case of each device at ff_85c_1v62 is listed below. Over the cases x r
 | nref_source_cas | 0.623 | 0.158 | 465 | every case |
 | nref_cas | 0.342 | 0.158 | 184 | every case |
 | nref_diode | 0.314 | 0.160 | 154 | every case |
+| fcas_sink | 0.607 | 0.156 | 451 | every case |
+| fcas_diode | 1.013 | 0.151 | 862 | every case |
 | zpcas_sink | 0.886 | 0.516 | 369 | every case |
 | zpcas_diode | 0.730 | 0.469 | 260 | every case |
 | zncas_source | 0.518 | 0.227 | 290 | every case |
 | zncas_diode | 1.100 | 0.516 | 584 | every case |
-| tail1a | 0.545 | 0.154 | 391 | y 0.61 V, zn 0.61 V, -40 µA |
-| tail1b | 0.545 | 0.154 | 391 | y 0.61 V, zn 0.61 V, -40 µA |
-| tail2a | 0.545 | 0.154 | 391 | y 0.61 V, zn 0.61 V, +40 µA |
-| tail2b | 0.545 | 0.154 | 391 | y 0.61 V, zn 0.61 V, +40 µA |
-| pair1_y1 | 0.405 | 0.118 | 286 | y 1.01 V, zn 0.61 V, +40 µA |
-| pair1_y2 | 0.405 | 0.118 | 286 | y 1.01 V, zn 0.61 V, -40 µA |
-| pair2_y3 | 0.405 | 0.118 | 286 | y 1.01 V, zn 0.61 V, +40 µA |
-| pair2_xs | 0.405 | 0.119 | 286 | y 1.01 V, zn 0.61 V, -40 µA |
-| fold_source_a | 0.338 | 0.226 | 112 | y 0.61 V, zn 0.61 V, -40 µA |
-| fold_source_b | 0.338 | 0.226 | 112 | y 0.61 V, zn 0.61 V, +40 µA |
-| fold_cas_a | 0.565 | 0.164 | 401 | y 0.61 V, zn 0.61 V, -40 µA |
-| fold_cas_b | 0.567 | 0.163 | 404 | y 1.01 V, zn 0.61 V, +40 µA |
-| mirror_in | 0.321 | 0.148 | 173 | y 0.61 V, zn 0.61 V, -40 µA |
-| mirror_in_cas | 0.392 | 0.150 | 242 | y 1.01 V, zn 0.61 V, +40 µA |
-| mirror_out | 0.321 | 0.148 | 173 | y 0.61 V, zn 0.61 V, -40 µA |
-| mirror_out_cas | 0.387 | 0.150 | 237 | y 1.01 V, zn 0.61 V, -40 µA |
-| driver | 0.287 | 0.148 | 140 | y 1.01 V, zn 0.61 V, +40 µA |
-| driver_cas | 0.255 | 0.178 | 77 | y 1.01 V, zn 0.61 V, +40 µA |
-| driver_source | 0.322 | 0.216 | 106 | y 0.61 V, zn 0.61 V, -40 µA |
-| stackp_top | 0.335 | 0.271 | 64 | every case |
-| stackp_float | 0.349 | 0.228 | 121 | every case |
-| stackp_sink_cas | 0.619 | 0.157 | 462 | every case |
-| stackp_sink | 0.313 | 0.160 | 153 | every case |
-| stackn_source | 0.258 | 0.227 | 30 | every case |
-| stackn_source_cas | 0.082 | 0.232 | -149 | every case |
-| stackn_float | 0.674 | 0.109 | 565 | every case |
-| stackn_bottom | 0.603 | 0.120 | 484 | every case |
-| float_p | 0.572 | 0.222 | 350 | y 0.61 V, zn 0.61 V, -40 µA |
-| float_n | 0.555 | 0.154 | 401 | y 1.01 V, zn 0.61 V, +40 µA |
-| out_p | 0.307 | 0.399 | -93 | y 1.01 V, zn 0.61 V, +40 µA |
-| out_pcas | 0.208 | 0.204 | 4 | y 1.01 V, zn 0.61 V, -40 µA |
-| out_ncas | 0.106 | 0.075 | 31 | y 0.61 V, zn 0.61 V, +40 µA |
-| out_n | 0.379 | 0.183 | 197 | y 0.61 V, zn 0.61 V, -40 µA |
-| copy_p | 0.326 | 0.399 | -74 | y 1.01 V, zn 0.61 V, +40 µA |
-| copy_pcas | 0.459 | 0.268 | 191 | y 1.01 V, zn 0.61 V, +40 µA |
-| copy_ncas | 0.218 | 0.131 | 86 | y 0.61 V, zn 0.61 V, -40 µA |
-| copy_n | 0.378 | 0.183 | 196 | y 0.61 V, zn 0.61 V, -40 µA |
-| nmirror_in | 0.354 | 0.221 | 133 | y 1.01 V, zn 0.61 V, +40 µA |
-| nmirror_icas | 0.296 | 0.158 | 138 | y 0.61 V, zn 0.61 V, -40 µA |
-| nmirror_out | 0.347 | 0.221 | 125 | y 1.01 V, zn 0.61 V, +40 µA |
-| nmirror_ocas | 0.181 | 0.162 | 20 | y 0.61 V, zn 0.61 V, -40 µA |
-| pmirror_in | 0.212 | 0.188 | 24 | y 0.61 V, zn 0.61 V, -40 µA |
-| pmirror_icas | 0.423 | 0.116 | 307 | y 1.01 V, zn 0.61 V, +40 µA |
-| pmirror_out | 0.194 | 0.188 | 7 | y 0.61 V, zn 1.01 V, -40 µA |
-| pmirror_ocas | 0.217 | 0.125 | 92 | y 1.01 V, zn 1.01 V, +40 µA |
+| cgm_unit | 0.065 | 0.162 | -97 | every case |
+| cgm_wide | 0.101 | 0.088 | 12 | every case |
+| cgm_mirror_in | 1.413 | 0.436 | 976 | every case |
+| cgm_mirror_out | 1.553 | 0.436 | 1117 | every case |
+| start_pull | 1.610 | 0.183 | 1428 | every case |
+| start_sense | 0.010 | 0.495 | -485 | every case |
+| start_inject | 1.555 | 0.047 | 1507 | every case |
+| tail_ref_source | 0.730 | 0.436 | 294 | every case |
+| tail_ref_diode | 0.887 | 0.332 | 555 | every case |
+| fold_ref_sink | 0.347 | 0.332 | 14 | every case |
+| fold_ref | 1.270 | 0.401 | 869 | every case |
+| tail1 | 0.526 | 0.331 | 195 | y 0.61 V, zn 0.61 V, -40 µA |
+| tail2 | 0.526 | 0.331 | 195 | y 0.61 V, zn 0.61 V, +40 µA |
+| pair1_y1 | 0.207 | 0.134 | 74 | y 1.01 V, zn 0.61 V, +40 µA |
+| pair1_y2 | 0.207 | 0.134 | 73 | y 1.01 V, zn 0.61 V, -40 µA |
+| pair2_y3 | 0.207 | 0.134 | 74 | y 1.01 V, zn 0.61 V, +40 µA |
+| pair2_xs | 0.206 | 0.134 | 72 | y 1.01 V, zn 0.61 V, -40 µA |
+| fold_source_a | 0.550 | 0.400 | 150 | y 0.61 V, zn 0.61 V, -40 µA |
+| fold_source_b | 0.551 | 0.400 | 151 | y 0.61 V, zn 0.61 V, +40 µA |
+| fold_cas_a | 0.336 | 0.200 | 136 | y 0.61 V, zn 0.61 V, -40 µA |
+| fold_cas_b | 0.347 | 0.193 | 154 | y 1.01 V, zn 0.61 V, +40 µA |
+| mirror_in | 0.330 | 0.193 | 137 | y 0.61 V, zn 0.61 V, -40 µA |
+| mirror_in_cas | 0.387 | 0.140 | 247 | y 1.01 V, zn 0.61 V, +40 µA |
+| mirror_out | 0.330 | 0.193 | 137 | y 0.61 V, zn 0.61 V, -40 µA |
+| mirror_out_cas | 0.373 | 0.140 | 233 | y 1.01 V, zn 0.61 V, -40 µA |
+| driver | 0.288 | 0.147 | 141 | y 1.01 V, zn 0.61 V, +40 µA |
+| driver_cas | 0.273 | 0.177 | 95 | y 1.01 V, zn 0.61 V, +40 µA |
+| driver_source | 0.305 | 0.216 | 89 | y 0.61 V, zn 0.61 V, -40 µA |
+| stackp_top | 0.309 | 0.243 | 65 | every case |
+| stackp_float | 0.351 | 0.233 | 118 | every case |
+| stackp_sink | 0.957 | 0.160 | 797 | every case |
+| stackn_source | 0.392 | 0.227 | 164 | every case |
+| stackn_float | 0.636 | 0.122 | 514 | every case |
+| stackn_bottom | 0.591 | 0.145 | 445 | every case |
+| float_p | 0.600 | 0.218 | 382 | y 0.61 V, zn 0.61 V, -40 µA |
+| float_n | 0.564 | 0.142 | 422 | y 1.01 V, zn 0.61 V, +40 µA |
+| out_p | 0.290 | 0.373 | -82 | y 1.01 V, zn 0.61 V, +40 µA |
+| out_pcas | 0.220 | 0.215 | 5 | y 1.01 V, zn 0.61 V, -40 µA |
+| out_ncas | 0.139 | 0.087 | 52 | y 0.61 V, zn 0.61 V, +40 µA |
+| out_n | 0.377 | 0.226 | 151 | y 0.61 V, zn 0.61 V, -40 µA |
+| copy_p | 0.301 | 0.373 | -72 | y 1.01 V, zn 0.61 V, +40 µA |
+| copy_pcas | 0.392 | 0.291 | 101 | y 1.01 V, zn 0.61 V, +40 µA |
+| copy_ncas | 0.216 | 0.134 | 82 | y 0.61 V, zn 0.61 V, -40 µA |
+| copy_n | 0.375 | 0.226 | 149 | y 0.61 V, zn 0.61 V, -40 µA |
+| nmirror_in | 0.342 | 0.326 | 16 | y 1.01 V, zn 0.61 V, +40 µA |
+| nmirror_icas | 0.345 | 0.166 | 179 | y 0.61 V, zn 0.61 V, -40 µA |
+| nmirror_out | 0.333 | 0.326 | 7 | y 1.01 V, zn 0.61 V, +40 µA |
+| nmirror_ocas | 0.192 | 0.170 | 21 | y 0.61 V, zn 0.61 V, -40 µA |
+| pmirror_in | 0.206 | 0.192 | 14 | y 0.61 V, zn 0.61 V, -40 µA |
+| pmirror_icas | 0.521 | 0.151 | 370 | y 1.01 V, zn 0.61 V, +40 µA |
+| pmirror_out | 0.188 | 0.192 | -4 | y 0.61 V, zn 1.01 V, -40 µA |
+| pmirror_ocas | 0.265 | 0.162 | 102 | y 1.01 V, zn 1.01 V, +40 µA |
 
 ## 5. Devices under 50 mV
 
-The target is not met. 23 rows fall below 50 mV, and each is listed below with its reason.
+The target is not met. 30 rows fall below 50 mV, and each is listed below with its reason.
 
-- stackp_sink_cas holds -123.3 mV at slow_cold in every case. The reason for this miss has not been analysed.
-- stackn_source holds -62.4 mV at slow_cold in every case. The reason for this miss has not been analysed.
-- stackn_source_cas holds -231.6 mV at slow_cold in every case. The reason for this miss has not been analysed.
-- out_p holds -31.3 mV at slow_cold at y 1.01 V, zn 0.61 V, +40 µA. The reason for this miss has not been analysed.
-- copy_p holds -22.3 mV at slow_cold at y 1.01 V, zn 0.61 V, +40 µA. The reason for this miss has not been analysed.
-- copy_ncas holds 26.7 mV at slow_cold at y 0.61 V, zn 0.61 V, -40 µA. The reason for this miss has not been analysed.
-- pmirror_in holds 44.7 mV at slow_cold at y 0.61 V, zn 0.61 V, -40 µA. The reason for this miss has not been analysed.
-- pmirror_out holds 26.2 mV at slow_cold at y 0.61 V, zn 1.01 V, -40 µA. The reason for this miss has not been analysed.
+- cgm_unit holds 25.2 mV at slow_cold in every case. The reason for this miss has not been analysed.
+- start_sense holds -313.4 mV at slow_cold in every case. The reason for this miss has not been analysed.
+- stackn_source holds 25.9 mV at slow_cold in every case. The reason for this miss has not been analysed.
+- out_p holds -18.5 mV at slow_cold at y 1.01 V, zn 0.61 V, +40 µA. The reason for this miss has not been analysed.
+- copy_p holds -13.2 mV at slow_cold at y 1.01 V, zn 0.61 V, +40 µA. The reason for this miss has not been analysed.
+- copy_ncas holds 25.9 mV at slow_cold at y 0.61 V, zn 0.61 V, -40 µA. The reason for this miss has not been analysed.
+- pmirror_in holds 42.6 mV at slow_cold at y 0.61 V, zn 0.61 V, -40 µA. The reason for this miss has not been analysed.
+- pmirror_out holds 24.0 mV at slow_cold at y 0.61 V, zn 1.01 V, -40 µA. The reason for this miss has not been analysed.
 - bias_refcas holds -23.8 mV at fast_hot in every case. The reason for this miss has not been analysed.
-- out_p holds -66.8 mV at fast_hot at y 1.19 V, zn 0.79 V, +40 µA. The reason for this miss has not been analysed.
-- copy_p holds -44.5 mV at fast_hot at y 1.19 V, zn 0.79 V, +40 µA. The reason for this miss has not been analysed.
-- pmirror_in holds 22.7 mV at fast_hot at y 0.79 V, zn 0.79 V, -40 µA. The reason for this miss has not been analysed.
-- pmirror_out holds 14.2 mV at fast_hot at y 0.79 V, zn 1.19 V, -40 µA. The reason for this miss has not been analysed.
+- cgm_unit holds -93.9 mV at fast_hot in every case. The reason for this miss has not been analysed.
+- start_sense holds -526.6 mV at fast_hot in every case. The reason for this miss has not been analysed.
+- out_p holds -58.4 mV at fast_hot at y 1.19 V, zn 0.79 V, +40 µA. The reason for this miss has not been analysed.
+- copy_p holds -41.9 mV at fast_hot at y 1.19 V, zn 0.79 V, +40 µA. The reason for this miss has not been analysed.
+- nmirror_in holds 12.7 mV at fast_hot at y 1.19 V, zn 0.79 V, +40 µA. The reason for this miss has not been analysed.
+- nmirror_out holds 10.1 mV at fast_hot at y 1.19 V, zn 0.79 V, +40 µA. The reason for this miss has not been analysed.
+- pmirror_in holds 8.7 mV at fast_hot at y 0.79 V, zn 0.79 V, -40 µA. The reason for this miss has not been analysed.
+- pmirror_out holds 0.1 mV at fast_hot at y 0.79 V, zn 1.19 V, -40 µA. The reason for this miss has not been analysed.
 - bias_refcas holds -11.8 mV at ff_85c_1v62 in every case. The reason for this miss has not been analysed.
-- stackn_source holds 30.3 mV at ff_85c_1v62 in every case. The reason for this miss has not been analysed.
-- stackn_source_cas holds -149.3 mV at ff_85c_1v62 in every case. The reason for this miss has not been analysed.
-- out_p holds -92.5 mV at ff_85c_1v62 at y 1.01 V, zn 0.61 V, +40 µA. The reason for this miss has not been analysed.
-- out_pcas holds 3.8 mV at ff_85c_1v62 at y 1.01 V, zn 0.61 V, -40 µA. The reason for this miss has not been analysed.
-- out_ncas holds 31.4 mV at ff_85c_1v62 at y 0.61 V, zn 0.61 V, +40 µA. The reason for this miss has not been analysed.
-- copy_p holds -73.7 mV at ff_85c_1v62 at y 1.01 V, zn 0.61 V, +40 µA. The reason for this miss has not been analysed.
-- nmirror_ocas holds 19.5 mV at ff_85c_1v62 at y 0.61 V, zn 0.61 V, -40 µA. The reason for this miss has not been analysed.
-- pmirror_in holds 24.5 mV at ff_85c_1v62 at y 0.61 V, zn 0.61 V, -40 µA. The reason for this miss has not been analysed.
-- pmirror_out holds 6.8 mV at ff_85c_1v62 at y 0.61 V, zn 1.01 V, -40 µA. The reason for this miss has not been analysed.
+- cgm_unit holds -96.6 mV at ff_85c_1v62 in every case. The reason for this miss has not been analysed.
+- cgm_wide holds 12.5 mV at ff_85c_1v62 in every case. The reason for this miss has not been analysed.
+- start_sense holds -485.5 mV at ff_85c_1v62 in every case. The reason for this miss has not been analysed.
+- fold_ref_sink holds 14.3 mV at ff_85c_1v62 in every case. The reason for this miss has not been analysed.
+- out_p holds -82.2 mV at ff_85c_1v62 at y 1.01 V, zn 0.61 V, +40 µA. The reason for this miss has not been analysed.
+- out_pcas holds 5.1 mV at ff_85c_1v62 at y 1.01 V, zn 0.61 V, -40 µA. The reason for this miss has not been analysed.
+- copy_p holds -71.8 mV at ff_85c_1v62 at y 1.01 V, zn 0.61 V, +40 µA. The reason for this miss has not been analysed.
+- nmirror_in holds 16.2 mV at ff_85c_1v62 at y 1.01 V, zn 0.61 V, +40 µA. The reason for this miss has not been analysed.
+- nmirror_out holds 7.3 mV at ff_85c_1v62 at y 1.01 V, zn 0.61 V, +40 µA. The reason for this miss has not been analysed.
+- nmirror_ocas holds 21.3 mV at ff_85c_1v62 at y 0.61 V, zn 0.61 V, -40 µA. The reason for this miss has not been analysed.
+- pmirror_in holds 13.5 mV at ff_85c_1v62 at y 0.61 V, zn 0.61 V, -40 µA. The reason for this miss has not been analysed.
+- pmirror_out holds -4.0 mV at ff_85c_1v62 at y 0.61 V, zn 1.01 V, -40 µA. The reason for this miss has not been analysed.
