@@ -81,21 +81,21 @@ Xpair2_xs              fold_b     xs         src2       vss  sky130_fd_pr__nfet_
 * each other their currents cancel and x is left without control, which made the
 * filter's first DDCC an astable multivibrator through R1 and R2 (design failures,
 * note 54). A degenerated pair beside each main pair keeps its transconductance
-* out to about 0.4 V and 0.5 V, and the feedback pair's one carries a third more
+* out to about 0.35 V and 0.75 V, and the feedback pair's one carries twice the
 * tail current, so that y3 against xs can always outdrive y1 against y2.
 
 * Range pair 1, y1 against y2
-Xrange1_tail_a         range1_a   ntail      vss        vss  sky130_fd_pr__nfet_01v8     w=1.05   l=2           ad=0.3045 as=0.3045 pd=2.68 ps=2.68          $ three quarters of range2's capacity, 5.3 uA
+Xrange1_tail_a         range1_a   ntail      vss        vss  sky130_fd_pr__nfet_01v8     w=1.05   l=2           ad=0.3045 as=0.3045 pd=2.68 ps=2.68          $ half of range2's capacity, 5.3 uA
 Xrange1_tail_b         range1_b   ntail      vss        vss  sky130_fd_pr__nfet_01v8     w=1.05   l=2           ad=0.3045 as=0.3045 pd=2.68 ps=2.68          $ matched to range1_tail_a, 5.3 uA
 Xrange1_y1             fold_a     y1         range1_a   vss  sky130_fd_pr__nfet_03v3_nvt w=2      l=0.9         ad=0.58 as=0.58 pd=4.58 ps=4.58              $ native like the main pair, 5.3 uA
 Xrange1_y2             fold_b     y2         range1_b   vss  sky130_fd_pr__nfet_03v3_nvt w=2      l=0.9         ad=0.58 as=0.58 pd=4.58 ps=4.58              $ matched to range1_y1, 5.3 uA
-Xrange1_res            range1_a   range1_b   vss        sky130_fd_pr__res_high_po   w=0.35 l=69.5                                                    $ shorter than range2_res by the two devices' 1/gm difference, so both pairs add the same gm
+Xrange1_res            range1_a   range1_b   vss        sky130_fd_pr__res_high_po   w=0.35 l=64.4                                                    $ shorter than range2_res by the two devices' 1/gm difference, so both pairs add the same gm
 
 * Range pair 2, y3 against xs
-Xrange2_tail_a         range2_a   ntail      vss        vss  sky130_fd_pr__nfet_01v8     w=1.4    l=2           ad=0.406 as=0.406 pd=3.38 ps=3.38            $ 0.7 of the tail reference, 7.1 uA
-Xrange2_tail_b         range2_b   ntail      vss        vss  sky130_fd_pr__nfet_01v8     w=1.4    l=2           ad=0.406 as=0.406 pd=3.38 ps=3.38            $ matched to range2_tail_a, 7.1 uA
-Xrange2_y3             fold_a     y3         range2_a   vss  sky130_fd_pr__nfet_03v3_nvt w=2      l=0.9         ad=0.58 as=0.58 pd=4.58 ps=4.58              $ matched to range1_y1, 7.1 uA
-Xrange2_xs             fold_b     xs         range2_b   vss  sky130_fd_pr__nfet_03v3_nvt w=2      l=0.9         ad=0.58 as=0.58 pd=4.58 ps=4.58              $ feedback side, 7.1 uA
+Xrange2_tail_a         range2_a   ntail      vss        vss  sky130_fd_pr__nfet_01v8     w=2.1    l=2           ad=0.609 as=0.609 pd=4.78 ps=4.78            $ the steered pairs' net restoring current, 10.6 uA
+Xrange2_tail_b         range2_b   ntail      vss        vss  sky130_fd_pr__nfet_01v8     w=2.1    l=2           ad=0.609 as=0.609 pd=4.78 ps=4.78            $ matched to range2_tail_a, 10.6 uA
+Xrange2_y3             fold_a     y3         range2_a   vss  sky130_fd_pr__nfet_03v3_nvt w=2      l=0.9         ad=0.58 as=0.58 pd=4.58 ps=4.58              $ matched to range1_y1, 10.6 uA
+Xrange2_xs             fold_b     xs         range2_b   vss  sky130_fd_pr__nfet_03v3_nvt w=2      l=0.9         ad=0.58 as=0.58 pd=4.58 ps=4.58              $ feedback side, 10.6 uA
 Xrange2_res            range2_a   range2_b   vss        sky130_fd_pr__res_high_po   w=0.35 l=74.6                                                    $ about 70 kOhm, adds about 25 uS to the 340 uS of the main pair
 
 * ------------------------------------------------------------------------------
@@ -103,8 +103,8 @@ Xrange2_res            range2_a   range2_b   vss        sky130_fd_pr__res_high_p
 * ------------------------------------------------------------------------------
 
 * Sources
-Xfold_source_a         fold_a     fold_ref   vdd        vdd  sky130_fd_pr__pfet_01v8     w=15.6   l=1     nf=13 ad=2.436 as=2.436 pd=20.86 ps=20.86          $ high Vdsat for noise, carries the range pairs too, 65 uA
-Xfold_source_b         fold_b     fold_ref   vdd        vdd  sky130_fd_pr__pfet_01v8     w=15.6   l=1     nf=13 ad=2.436 as=2.436 pd=20.86 ps=20.86          $ matched to fold_source_a, 65 uA
+Xfold_source_a         fold_a     fold_ref   vdd        vdd  sky130_fd_pr__pfet_01v8     w=16.8   l=1     nf=14 ad=2.784 as=2.784 pd=23.84 ps=23.84          $ high Vdsat for noise, carries the range pairs too, 70 uA
+Xfold_source_b         fold_b     fold_ref   vdd        vdd  sky130_fd_pr__pfet_01v8     w=16.8   l=1     nf=14 ad=2.784 as=2.784 pd=23.84 ps=23.84          $ matched to fold_source_a, 70 uA
 
 * Cascodes
 Xfold_cas_a            mirror_in  fcas       fold_a     vdd  sky130_fd_pr__pfet_01v8_lvt w=12     l=0.5   nf=4  ad=2.61 as=2.61 pd=19.74 ps=19.74            $ same density as the bias cascodes, 12.9 uA

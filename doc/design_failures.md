@@ -221,4 +221,47 @@ Lengthening the folded cascode's NMOS mirror from 1 µm to 2 µm for its flicker
 
 ## 53. The filter oscillates after its power-up ramp
 
-With the third DDCC in the filter at tt, the stb bench reads 62.5° of margin on both X loops, yet the power bench reads 2.16 mW and the tran bench a gain of +6.6 dB at 1 MHz. After the 2 µs supply ramp of the power bench, x1 swings 1.57 V peak to peak at about 0.8 MHz, with s1 and pgate of the first DDCC from rail to rail and its bias (cgm_n, ntail, start) steady. From a steady supply the same deck stays quiet and draws 0.911 mA (1.64 mW). The X loop therefore holds a large-signal limit cycle that the small-signal margins do not show. A degeneration of about 4 kΩ between split tails did not remove it. The cause has not been found, and the layout was not redrawn while the filter fails.
+With the third DDCC in the filter at tt, the stb bench reads 62.5° of margin on both X loops, yet the power bench reads 2.16 mW and the tran bench a gain of +6.6 dB at 1 MHz. After the 2 µs supply ramp of the power bench, x1 swings 1.57 V peak to peak at about 0.8 MHz, with s1 and pgate of the first DDCC from rail to rail and its bias (cgm_n, ntail, start) steady. From a steady supply the same deck stays quiet and draws 0.911 mA (1.64 mW). The X loop therefore holds a large-signal limit cycle that the small-signal margins do not show. A degeneration of about 4 kΩ between split tails did not remove it. Note 54 gives the cause and the fix.
+
+## 54. Steered input pairs leave x without control
+
+The limit cycle of note 53 is an astable multivibrator made of the first DDCC and the ladder around it. Its waveforms at tt show iin − m1 and n2 − x1 swinging ±1 V in opposite senses, about seven times the 0.15 V that steers an undegenerated pair fully. With pair 1 steered one way and pair 2 the other, the two tails cancel at the folded nodes, s1 receives no net current, and x1 runs to a rail. iin follows x1 through R1, since the input sees 20 kΩ of source, so pair 1 stays steered while m1 charges towards x1 through R2 and C1. When iin − m1 has decayed into the linear range, pair 2 is still steered, the balance tips and x1 crosses to the other rail in about 50 ns, which steers pair 1 the other way again. The cell's bias does not take part.
+
+The cycle is a second stable state of the filter and not a fault of the power-up alone. The table below lists the runs that showed it, each on the schematic at tt unless stated.
+
+| Run | Result |
+|-----|--------|
+| Steady supply, 20 µA for 200 ns into iin | quiet |
+| Steady supply, 100 µA for 200 ns into iin | the same cycle |
+| Third DDCC as DDCC1, second DDCC as DDCC2, 2 µs ramp | the same cycle |
+| Second DDCC as DDCC1, third DDCC as DDCC2, 2 µs ramp | quiet |
+| Second DDCC in both places, 300 µA for 1 µs into iin and out of it, fast_hot | quiet |
+
+The fix gives each main pair a range pair beside it, a degenerated native pair on split tails with a res_high_po between its sources, which keeps its transconductance while the main pair is steered. The two rules that the trials below set are a transconductance of about 25 µS a range pair, so that the follower stays fast while the main pairs are steered, and more tail current in the feedback pair's one (y3 against xs) than in the input pair's one (y1 against y2), so that the steered pairs never cancel. The kick in this table is 300 µA for 1 µs into iin and then out of it, from a steady supply.
+
+| Range pairs | Result |
+|-------------|--------|
+| Equal, 5 µA a side, about 9 µS | cycle at tt |
+| 2.5 µA and 5 µA a side, about 9 µS | quiet at tt, cycle at fast_hot |
+| Equal, 3.6 µA a side, about 22 µS | cycle at tt, slow_cold and fast_hot |
+| Equal, 7.1 µA a side, about 25 µS | quiet at tt and fast_hot |
+| 3.6 µA and 7.1 µA a side, about 25 µS | quiet at all three corners |
+| Equal 3.6 µA pairs and a third pair on y3 and xs coupled by two low-Vt diodes | cycle at slow_cold |
+| 5.3 µA and 7.1 µA a side, about 25 µS | quiet at all three corners, also with 1 mA for 2 µs, but 1 of 30 mismatch samples held a 2.6 MHz cycle of ±50 µA at iout after the power-up ramp |
+| 5.3 µA and 10.6 µA a side, about 25 µS | quiet in all 30 mismatch samples at tt after the power-up ramp |
+
+The last row is built. The range pairs draw their current from the folded sources, which grew from 53.6 µA to 70 µA, and the filter's power at tt rose from 1.64 mW to 1.75 mW. The two range pairs must add the same transconductance, or β1 moves off β3. At different currents their devices' 1/gm differ by about 6 kΩ, so range1_res is about 10 kΩ shorter than range2_res. That difference follows the devices and not the resistors over the corners, and β1 − β3 reads +0.006 % at tt, −0.22 % at slow_cold and +0.14 % at fast_hot, and moves from −0.03 % at 0 °C to +0.075 % at 85 °C at tt. With 3.6 µA and 7.1 µA the same spread was −0.28 % to +0.19 % over the corners.
+
+## 55. Output offset against the output stage's poles
+
+The offset bench (bench/offset.sp) reads the output's DC current after the power-up ramp. Over 30 mismatch samples at tt it reads −8.76 µA to +7.10 µA (σ 3.62 µA) against ±5 µA. A change of 1 % in the width of one device at a time gave the output currents below, at tt.
+
+| Device | DDCC1 | DDCC2 | Current follower |
+|--------|-------|-------|------------------|
+| Pull device out_n | −0.245 µA | −0.282 µA | −0.286 µA |
+| Push device out_p | +0.176 µA | +0.205 µA | +0.164 µA |
+| zn NMOS mirror output | −0.216 µA | −0.251 µA | |
+| zn PMOS mirror output | +0.139 µA | +0.160 µA | |
+| Pair device y1 | −0.022 µA | −0.023 µA | |
+
+Each copy therefore reaches the output at about unity, and the pairs' offset hardly at all. Doubling the area of out_n, out_p and their replicas at the same W/L cut σ to 2.91 µA, but pm_x in the ddcc bench fell from 57° to 27° at tt, because the gate capacitance at pgate and ngate lowers the driver's pole. Four times the area with the zn mirrors enlarged as well gave σ 2.38 µA and pm_x of 11° to 16°. The cell keeps the devices of the first cut, and the offset row stays missed until the output stage is re-compensated for larger devices.
