@@ -42,6 +42,29 @@ Cwire     x        0        50f                    $ wire-load estimate of the x
 Iprobe    0        x        dc 0 ac 0
 
 * ------------------------------------------------------------------------------
+* Device current replicas
+* ------------------------------------------------------------------------------
+
+* An extracted cell renames its devices, so the currents of the pull device,
+* a tail, the core and a pair device are read from bench copies held at the
+* cell's own node voltages. Each copy repeats its device's size in
+* netlist/ddcc.spice.
+Erep_pull_g  rep_pull_g  0  xdut.ngate    0  1
+Erep_pull_d  rep_pull_d  0  xdut.nsource  0  1
+Xrep_pull    rep_pull_d  rep_pull_g  0  0  sky130_fd_pr__nfet_01v8_lvt w=4 l=0.4 nf=4 ad=0.87 as=0.87 pd=7.74 ps=7.74
+Erep_tail_g  rep_tail_g  0  xdut.ntail    0  1
+Erep_tail_d  rep_tail_d  0  xdut.src1     0  1
+Xrep_tail    rep_tail_d  rep_tail_g  0  0  sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=1.74 as=1.74 pd=13.74 ps=13.74
+Erep_core_g  rep_core_g  0  xdut.cgm_n    0  1
+Erep_core_d  rep_core_d  0  xdut.cgm_p    0  1
+Erep_core_s  rep_core_s  0  xdut.cgm_rs   0  1
+Xrep_core    rep_core_d  rep_core_g  rep_core_s  0  sky130_fd_pr__nfet_03v3_nvt w=40 l=0.9 nf=8 ad=7.25 as=7.25 pd=52.9 ps=52.9
+Erep_pair_g  rep_pair_g  0  y1            0  1
+Erep_pair_d  rep_pair_d  0  xdut.fold_a   0  1
+Erep_pair_s  rep_pair_s  0  xdut.src1     0  1
+Xrep_pair    rep_pair_d  rep_pair_g  rep_pair_s  0  sky130_fd_pr__nfet_03v3_nvt w=20 l=0.9 nf=4 ad=4.35 as=4.35 pd=31.74 ps=31.74
+
+* ------------------------------------------------------------------------------
 * Loop probe copies
 * ------------------------------------------------------------------------------
 
@@ -299,17 +322,11 @@ end
 * Operating point of the output stage and the tails
 * ------------------------------------------------------------------------------
 
-* Device currents exist only in the schematic, where each device keeps its
-* name. An extracted cell leaves them at -1 and prints none of them.
 op
-let iq = -1
-let iq = @m.xdut.xout_n.msky130_fd_pr__nfet_01v8_lvt[id]
-let tail = -1
-let tail = @m.xdut.xtail1.msky130_fd_pr__nfet_01v8[id]
-let core = -1
-let core = @m.xdut.xcgm_wide.msky130_fd_pr__nfet_03v3_nvt[id]
-let gm_pair = -1
-let gm_pair = @m.xdut.xpair1_y1.msky130_fd_pr__nfet_03v3_nvt[gm]
+let iq = -i(erep_pull_d)
+let tail = -i(erep_tail_d)
+let core = -i(erep_core_d)
+let gm_pair = @m.xrep_pair.msky130_fd_pr__nfet_03v3_nvt[gm]
 if iq > 0
   let iq_ua = 1e6*iq
   echo "iq_out_ua = $&iq_ua"

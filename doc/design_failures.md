@@ -225,7 +225,7 @@ With the third DDCC in the filter at tt, the stb bench reads 62.5° of margin on
 
 ## 54. Steered input pairs leave x without control
 
-The limit cycle of note 53 is an astable multivibrator made of the first DDCC and the ladder around it. Its waveforms at tt show iin − m1 and n2 − x1 swinging ±1 V in opposite senses, about seven times the 0.15 V that steers an undegenerated pair fully. With pair 1 steered one way and pair 2 the other, the two tails cancel at the folded nodes, s1 receives no net current, and x1 runs to a rail. iin follows x1 through R1, since the input sees 20 kΩ of source, so pair 1 stays steered while m1 charges towards x1 through R2 and C1. When iin − m1 has decayed into the linear range, pair 2 is still steered, the balance tips and x1 crosses to the other rail in about 50 ns, which steers pair 1 the other way again. The cell's bias does not take part.
+The limit cycle of note 53 is an astable multivibrator made of the first DDCC and the ladder around it. Its waveforms at tt show iin − m1 and n2 − x1 swinging ±1 V in opposite senses, about seven times the 0.15 V that steers an undegenerated pair fully. With pair 1 steered one way and pair 2 the other, the two tails cancel at the folded nodes, s1 receives no net current, and x1 runs to a rail. iin follows x1 through R1, since the input sees 20 kΩ of source, so pair 1 stays steered while m1 charges towards x1 through R2 and C1. When iin − m1 has decayed into the linear range, pair 2 is still steered, the balance tips and x1 crosses to the other rail within about 0.1 µs, which steers pair 1 the other way again. The cell's bias does not take part.
 
 The cycle is a second stable state of the filter and not a fault of the power-up alone. The table below lists the runs that showed it, each on the schematic at tt unless stated.
 
@@ -250,7 +250,7 @@ The fix gives each main pair a range pair beside it, a degenerated native pair o
 | 5.3 µA and 7.1 µA a side, about 25 µS | quiet at all three corners, also with 1 mA for 2 µs, but 1 of 30 mismatch samples held a 2.6 MHz cycle of ±50 µA at iout after the power-up ramp |
 | 5.3 µA and 10.6 µA a side, about 25 µS | quiet in all 30 mismatch samples at tt after the power-up ramp |
 
-The last row is built. The range pairs draw their current from the folded sources, which grew from 53.6 µA to 70 µA, and the filter's power at tt rose from 1.64 mW to 1.75 mW. The two range pairs must add the same transconductance, or β1 moves off β3. At different currents their devices' 1/gm differ by about 6 kΩ, so range1_res is about 10 kΩ shorter than range2_res. That difference follows the devices and not the resistors over the corners, and β1 − β3 reads +0.006 % at tt, −0.22 % at slow_cold and +0.14 % at fast_hot, and moves from −0.03 % at 0 °C to +0.075 % at 85 °C at tt. With 3.6 µA and 7.1 µA the same spread was −0.28 % to +0.19 % over the corners.
+The last row is built. The range pairs draw their current from the folded sources, which grew from 53.6 µA to 70 µA, and the filter's power at tt rose from 1.64 mW to 1.75 mW. The two range pairs must add the same transconductance, or β1 moves off β3. At different currents their devices' 1/gm differ, and range1_res is about 9.5 kΩ shorter than range2_res to make up for it. That difference follows the devices and not the resistors over the corners, and β1 − β3 reads +0.006 % at tt, −0.22 % at slow_cold and +0.14 % at fast_hot, and moves from −0.03 % at 0 °C to +0.075 % at 85 °C at tt. With 3.6 µA and 7.1 µA the same spread was −0.28 % to +0.19 % over the corners.
 
 ## 55. Output offset against the output stage's poles
 
