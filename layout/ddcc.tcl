@@ -98,7 +98,7 @@ set devices {
     pmirror_out        pfet_01v8         30     0.5    8    4    pmid_out    pmirror     vdd
     pmirror_ocas       pfet_01v8_lvt     16     0.5    4    2    zn          zpcas       pmid_out
     comp_miller        cap_mim_m3_1      11     11     1    1    rzero       -           s1
-    comp_zero          res_high_po_0p35  0.35   5      1    1    rzero       -           ngate
+    comp_zero          res_high_po_0p35  0.35   8      1    1    rzero       -           ngate
 }
 foreach {name type w l nf split drain gate source} $devices {
     set size($name) [list $type $w $l $nf $split $drain $gate $source]
@@ -133,8 +133,8 @@ set group(n_zmirror) {{dummy nmirror_in nmirror_out dummy} {nmirror_icas} {nmirr
 set group(n_mirror)  {{dummy mirror_in mirror_out dummy} {mirror_in_cas} {mirror_out_cas} {mirror_out_cas} {mirror_in_cas}}
 set group(n_driver)  {{driver} {driver_cas} {nref_cas}}
 set group(n_pair)    {{dummy pair1_y1 pair2_y3 pair2_y3 pair1_y1 dummy} {dummy pair1_y2 pair2_xs pair2_xs pair1_y2 dummy}
-                      {dummy pair1_y2 pair2_xs pair2_xs pair1_y2 dummy} {dummy pair1_y1 pair2_y3 pair2_y3 pair1_y1 dummy}
-                      {dummy range1_y1 range2_y3 dummy} {dummy range1_y2 range2_xs dummy} {cgm_wide} {cgm_unit} {cgm_wide}}
+                      {dummy pair1_y2 pair2_xs pair2_xs pair1_y2 dummy} {dummy pair1_y1 pair2_y3 pair2_y3 pair1_y1 dummy}}
+set group(n_range)   {{dummy range1_y1 range2_y3 dummy} {dummy range1_y2 range2_xs dummy} {cgm_wide} {cgm_unit} {cgm_wide}}
 set group(n_tail)    {{dummy tail1 tail2 tail2 tail1 tail_ref_diode dummy} {fold_ref_sink fcas_sink}
                       {range1_tail_a range1_tail_b} {range2_tail_a range2_tail_b}}
 set group(n_bias)    {{nref_diode stackp_sink} {ncas_diode pcas_sink} {zpcas_sink zncas_diode} {start_pull}}
@@ -214,13 +214,16 @@ foreach name [array names placed] {
 # ------------------------------------------------------------------------------
 
 # x sits mid-channel with xs beside it, which the level above joins to x.
+# Bias nets lie between the tracks of the folded nodes, s1, x, ngate and
+# pgate, because coupling between them adds a Miller capacitance across the
+# driver and the output stage.
 set ports {y1 y2 y3 x xs zn ib vdd vss}
 set order {
     vss cgm_rs cgm_n cgm_p src1 src2 range1_a range1_b range2_a range2_b y1 y2 y3
-    ntail fold_ref nbias nref_low start ncas mirror_a mirror_b driver_low nmid_in
-    nmid_out nmirror zncas stackn nsource ncopy float_n fold_b fold_a xs x s1 ngate
-    rzero pgate mirror_in float_p zn pmirror zpcas pmid_in pmid_out pcopy psource
-    stackp fcas nref_mid ref_mid pcas ib vdd
+    start nref_low mirror_a mirror_b driver_low nmid_in nmid_out nmirror stackn
+    nsource ncopy ntail fold_b ncas fold_a nbias xs x zncas s1 fold_ref ngate
+    float_n rzero float_p pgate zpcas mirror_in fcas zn pmirror pmid_in pmid_out
+    pcopy psource stackp nref_mid ref_mid pcas ib vdd
 }
 
 # A net on a single rail stays there and gets no track.
@@ -256,15 +259,15 @@ set channel_y1 [channel $nets $channel_y0 0.8]
 
 # Rows of each region, nearest the channel first
 set p_rows {
-    {p_outsrc p_outcas p_cas}
-    {p_source}
+    {p_outsrc p_driver p_cas}
+    {p_outcas p_source}
+    {p_zmirror}
     {p_bias}
-    {p_driver p_zmirror}
 }
 set n_rows {
-    {n_outsrc n_outcas n_zmirror}
-    {n_mirror n_driver}
+    {n_outsrc n_driver n_outcas}
     {n_pair}
+    {n_mirror n_zmirror n_range}
     {n_tail n_bias}
 }
 set x_devices 15.0
