@@ -278,3 +278,70 @@ The shunt is gone. It was added for the second DDCC's loops when the old followe
 ## 66. The n3 shunt and the third DDCC
 
 In a scratch copy with the third DDCC of branch ddcc (commit 3214fc4) on the schematic, the second DDCC's X loop crosses near 100 MHz and read 63.3° and 56.1° at tt and fast_hot with the 2 pF shunt, but 56.0° and 48.3° without it. Its pm_ddcc still meets the locked row at slow_cold (65.4°). The third DDCC therefore wants a lower n3 impedance near 100 MHz, where the follower now crosses on the schematic, and a smaller shunt or a series resistor with it is to be chosen when that DDCC is merged.
+
+## 67. Miller capacitor into fold_b at ten times its size
+
+The third DDCC first kept the second DDCC's compensation form with a capacitor of 14 µm by 14 µm from ngate into fold_b. The ddcc bench read a loop gain flat at 2 dB to 3 dB from 50 MHz to 500 MHz, a crossing at 577 MHz and a margin of −75° at tt. The folded cascode carries only 16 µA, so fold_b sits at about 4.5 kΩ, which is not low against the capacitor above a few tens of megahertz, and the pair's current reached ngate through the capacitor directly. The capacitor (11 µm by 11 µm) now runs from s1 to ngate across the driver, with about 6 kΩ of res_high_po in series, whose left-half-plane zero sits above the crossing.
+
+## 68. Folded sources from ib starved by the constant-gm tails at fast_hot
+
+With the folded sources copied from ib and the tails from the constant-gm core, the tails drew 59.7 µA a pair at fast_hot against 40.7 µA at tt, as much as a folded source gave. The folded nodes fell to 0.3 V and the operating point settled with ngate and pgate at vdd. The folded sources now copy the core current through fold_ref, so they carry about 1.3 times the tail current at every corner. The same run showed each folded source at the edge of triode at tt (0.31 V across it against a Vdsat of 0.31 V), since its cascode shared pcas, so the folded cascodes have a gate of their own, fcas, from a regular-threshold diode.
+
+## 69. Cascoded stack sources at slow_cold
+
+The class-AB stacks of the first sizing kept their cascoded current sources. At slow_cold the two NMOS diodes took 1.43 V, and stackn_source_cas held −162 mV and stackp_sink_cas −94 mV. Both cascodes were removed and the floating NMOS and its replica lengthened to 0.5 µm, which leaves stackn_source 0.195 V at slow_cold.
+
+## 70. Start-up pull-down at full gate drive
+
+The start-up node's pull-down, 0.42 µm by 20 µm with its gate at vdd, drew 2.9 µA at tt, more than the rest of the start-up circuit needs. Its gate now sits on nbias at 0.42 µm by 8 µm, and it draws 0.15 µA.
+
+## 71. Longer folded-cascode mirror against the margin
+
+Lengthening the folded cascode's NMOS mirror from 1 µm to 2 µm for its flicker noise dropped pm_x at fast_hot from 47.2° to 40.3° in the ddcc bench, and lengthening the zn NMOS mirror to 1.2 µm at a Vdsat near 0.25 V moved γ at slow_cold from 0.9934 to 0.9908. The folded mirror stays at 1 µm and the zn NMOS mirror is 4 µm by 1 µm.
+
+## 72. The filter oscillates after its power-up ramp
+
+With the third DDCC in the filter at tt, the stb bench reads 62.5° of margin on both X loops, yet the power bench reads 2.16 mW and the tran bench a gain of +6.6 dB at 1 MHz. After the 2 µs supply ramp of the power bench, x1 swings 1.57 V peak to peak at about 0.8 MHz, with s1 and pgate of the first DDCC from rail to rail and its bias (cgm_n, ntail, start) steady. From a steady supply the same deck stays quiet and draws 0.911 mA (1.64 mW). The X loop therefore holds a large-signal limit cycle that the small-signal margins do not show. A degeneration of about 4 kΩ between split tails did not remove it. Note 54 gives the cause and the fix.
+
+## 73. Steered input pairs leave x without control
+
+The limit cycle of note 72 is an astable multivibrator made of the first DDCC and the ladder around it. Its waveforms at tt show iin − m1 and n2 − x1 swinging ±1 V in opposite senses, about seven times the 0.15 V that steers an undegenerated pair fully. With pair 1 steered one way and pair 2 the other, the two tails cancel at the folded nodes, s1 receives no net current, and x1 runs to a rail. iin follows x1 through R1, since the input sees 20 kΩ of source, so pair 1 stays steered while m1 charges towards x1 through R2 and C1. When iin − m1 has decayed into the linear range, pair 2 is still steered, the balance tips and x1 crosses to the other rail within about 0.1 µs, which steers pair 1 the other way again. The cell's bias does not take part.
+
+The cycle is a second stable state of the filter and not a fault of the power-up alone. The table below lists the runs that showed it, each on the schematic at tt unless stated.
+
+| Run | Result |
+|-----|--------|
+| Steady supply, 20 µA for 200 ns into iin | quiet |
+| Steady supply, 100 µA for 200 ns into iin | the same cycle |
+| Third DDCC as DDCC1, second DDCC as DDCC2, 2 µs ramp | the same cycle |
+| Second DDCC as DDCC1, third DDCC as DDCC2, 2 µs ramp | quiet |
+| Second DDCC in both places, 300 µA for 1 µs into iin and out of it, fast_hot | quiet |
+
+The fix gives each main pair a range pair beside it, a degenerated native pair on split tails with a res_high_po between its sources, which keeps its transconductance while the main pair is steered. The two rules that the trials below set are a transconductance of about 25 µS a range pair, so that the follower stays fast while the main pairs are steered, and more tail current in the feedback pair's one (y3 against xs) than in the input pair's one (y1 against y2), so that the steered pairs never cancel. The kick in this table is 300 µA for 1 µs into iin and then out of it, from a steady supply.
+
+| Range pairs | Result |
+|-------------|--------|
+| Equal, 5 µA a side, about 9 µS | cycle at tt |
+| 2.5 µA and 5 µA a side, about 9 µS | quiet at tt, cycle at fast_hot |
+| Equal, 3.6 µA a side, about 22 µS | cycle at tt, slow_cold and fast_hot |
+| Equal, 7.1 µA a side, about 25 µS | quiet at tt and fast_hot |
+| 3.6 µA and 7.1 µA a side, about 25 µS | quiet at all three corners |
+| Equal 3.6 µA pairs and a third pair on y3 and xs coupled by two low-Vt diodes | cycle at slow_cold |
+| 5.3 µA and 7.1 µA a side, about 25 µS | quiet at all three corners, also with 1 mA for 2 µs, but 1 of 30 mismatch samples held a 2.6 MHz cycle of ±50 µA at iout after the power-up ramp |
+| 5.3 µA and 10.6 µA a side, about 25 µS | quiet in all 30 mismatch samples at tt after the power-up ramp |
+
+The last row is built. The range pairs draw their current from the folded sources, which grew from 53.6 µA to 70 µA, and the filter's power at tt rose from 1.64 mW to 1.75 mW. The two range pairs must add the same transconductance, or β1 moves off β3. At different currents their devices' 1/gm differ, and range1_res is about 9.5 kΩ shorter than range2_res to make up for it. That difference follows the devices and not the resistors over the corners, and β1 − β3 reads +0.006 % at tt, −0.22 % at slow_cold and +0.14 % at fast_hot, and moves from −0.03 % at 0 °C to +0.075 % at 85 °C at tt. With 3.6 µA and 7.1 µA the same spread was −0.28 % to +0.19 % over the corners.
+
+## 74. Output offset against the output stage's poles
+
+The offset bench (bench/offset.sp) reads the output's DC current after the power-up ramp. Over 30 mismatch samples at tt it reads −8.76 µA to +7.10 µA (σ 3.62 µA) against ±5 µA. A change of 1 % in the width of one device at a time gave the output currents below, at tt.
+
+| Device | DDCC1 | DDCC2 | Current follower |
+|--------|-------|-------|------------------|
+| Pull device out_n | −0.245 µA | −0.282 µA | −0.286 µA |
+| Push device out_p | +0.176 µA | +0.205 µA | +0.164 µA |
+| zn NMOS mirror output | −0.216 µA | −0.251 µA | |
+| zn PMOS mirror output | +0.139 µA | +0.160 µA | |
+| Pair device y1 | −0.022 µA | −0.023 µA | |
+
+Each copy therefore reaches the output at about unity, and the pairs' offset hardly at all. Doubling the area of out_n, out_p and their replicas at the same W/L cut σ to 2.91 µA, but pm_x in the ddcc bench fell from 57° to 27° at tt, because the gate capacitance at pgate and ngate lowers the driver's pole. Four times the area with the zn mirrors enlarged as well gave σ 2.38 µA and pm_x of 11° to 16°. The cell keeps the devices of the first cut, and the offset row stays missed until the output stage is re-compensated for larger devices.
