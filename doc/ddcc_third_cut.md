@@ -80,49 +80,68 @@ The ddcc bench prints the gains, poles, Rx, capacitances, loop gain, crossing an
 
 ## 5. As built
 
-The schematic of netlist/ddcc.spice follows sections 2.1 to 2.3 with three departures. The folded sources copy the constant-gm core current instead of ib, because the tails rose 47 % from tt to fast_hot and starved sources that were fixed (Design failures, note 49). The Miller capacitor runs from s1 to ngate across the driver with a zero resistor in series, because a capacitor into fold_b large enough for the new crossing gave a feedforward path through the folded node (note 48). The class-AB stacks lost their cascoded sources for room at slow_cold (note 50). The layout was not redrawn, because the filter oscillates after its power-up ramp (note 53).
+The cell of netlist/ddcc.spice follows sections 2.1 to 2.3 with four departures. The folded sources copy the constant-gm core current instead of ib, because the tails rose 47 % from tt to fast_hot and starved sources that were fixed (Design failures, note 49). The Miller capacitor runs from s1 to ngate across the driver with a zero resistor in series, because a capacitor into fold_b large enough for the new crossing gave a feedforward path through the folded node (note 48). The class-AB stacks lost their cascoded sources for room at slow_cold (note 50). Each main pair has a degenerated range pair beside it, because two steered main pairs left x without control and made the first DDCC an astable multivibrator with the ladder after power-up (note 54).
 
-The sizes chosen are listed below, with the currents of the tt operating point.
+The range pairs follow two rules. Each adds about 25 µS to the 340 µS of its main pair, so that the follower stays fast while the main pairs are steered, and the feedback pair's one (y3 against xs) carries twice the tail current of the input pair's one (y1 against y2), so that the steered pairs never cancel. range1_res is shorter than range2_res to make up for the two devices' different 1/gm, and β1 − β3 reads +0.006 % at tt, −0.22 % at slow_cold and +0.14 % at fast_hot on the schematic, and −0.03 % at 0 °C to +0.075 % at 85 °C at tt. The compensation was set on the extracted cell (note 56).
+
+The sizes chosen are listed below, with the currents of the tt operating point on the schematic.
 
 | Device | Type | W / L (µm) | Current at tt |
 |--------|------|------------|---------------|
 | pair1_y1 to pair2_xs | nfet_03v3_nvt | 20 / 0.9, 4 fingers | 20.4 µA, gm/Id 16.6 |
 | tail1, tail2 | nfet_01v8 | 8 / 2, Vdsat 0.25 V | 40.7 µA |
+| range1_y1, range1_y2 | nfet_03v3_nvt | 2 / 0.9 | 5.3 µA |
+| range1_tail_a, range1_tail_b | nfet_01v8 | 1.05 / 2 | 5.3 µA |
+| range1_res | res_high_po | 0.35 / 64.4 | about 60 kΩ |
+| range2_y3, range2_xs | nfet_03v3_nvt | 2 / 0.9 | 10.6 µA |
+| range2_tail_a, range2_tail_b | nfet_01v8 | 2.1 / 2 | 10.6 µA |
+| range2_res | res_high_po | 0.35 / 74.6 | about 70 kΩ |
 | cgm_unit, cgm_wide | nfet_03v3_nvt | 10 / 0.9 and 40 / 0.9 | 10.3 µA |
 | cgm_res | res_high_po | 0.69 / 16 | gm·R of a pair device 2.72 |
-| fold_source_a, fold_source_b | pfet_01v8 | 13.2 / 1, Vdsat 0.33 V | 53.6 µA |
-| fold_cas_a, fold_cas_b | pfet_01v8_lvt | 12 / 0.5 | 12.9 µA |
-| mirror_in, mirror_out | nfet_01v8 | 4 / 1 | 12.9 µA |
+| fold_source_a, fold_source_b | pfet_01v8 | 16.8 / 1, 14 fingers | 70 µA |
+| fold_cas_a, fold_cas_b | pfet_01v8_lvt | 12 / 0.5 | 13 µA |
+| mirror_in, mirror_out | nfet_01v8 | 4 / 1 | 13 µA |
 | driver_source | pfet_01v8_lvt | 60 / 2 | 28 µA |
 | float_p, float_n | pfet_01v8_lvt, nfet_01v8_lvt | 8 / 0.35 and 6 / 0.5 | 15.1 µA and 12.9 µA |
-| out_p, copy_p | pfet_01v8_lvt | 8 / 0.35, 4 fingers | 23.7 µA, gm/Id 7.7 |
+| out_p, copy_p | pfet_01v8_lvt | 8 / 0.35, 4 fingers | 23.8 µA, gm/Id 7.7 |
 | out_n, copy_n | nfet_01v8_lvt | 4 / 0.4, 4 fingers | 23.8 µA, gm/Id 12.7 |
 | nmirror_in, nmirror_out | nfet_01v8 | 4 / 1 | 23.9 µA |
-| comp_miller | cap_mim_m3_1 | 11 / 11 | about 250 fF |
-| comp_zero | res_high_po | 0.35 / 5 | about 6 kΩ |
+| comp_miller | cap_mim_m3_1 | 15 / 15 | about 460 fF |
+| comp_zero | res_high_po | 0.35 / 8 | about 8 kΩ |
 
-The ddcc bench figures (signoff sim signoff/ddcc.toml ddcc --schematic) are listed below.
+The layout (layout/ddcc.tcl, doc/ddcc_layout.png) places the input pairs in common centroid with dummies, the range pairs and the constant-gm core in the same native row, and out_p with copy_p and out_n with copy_n in common centroid with a dummy at each end. Bias tracks lie between the tracks of the folded nodes, s1, x, ngate and pgate. `signoff run signoff/ddcc.toml` passes DRC, LVS and pm_x (80.4° at slow_cold on the extracted cell), and the cell measures 18,000 µm².
+
+The ddcc bench figures on the extracted cell (signoff sim signoff/ddcc.toml ddcc) are listed below.
 
 | Figure | tt | slow_cold | fast_hot | Budget |
 |--------|----|-----------|----------|--------|
-| Loop gain at 100 kHz | 1326 | 827 | 1727 | ≥ 1000 |
-| Loop crossing (MHz) | 130 | 87 | 161 | 100 to 150 at tt |
-| pm_x (°) | 59.2 | 73.5 | 47.2 | ≥ 50 at slow_cold |
-| β1, β2, β3 poles (MHz) | 274, 275, 261 | 152, 152, 138 | 328, 331, 321 | ≥ 300 tt, ≥ 200 slow_cold |
-| γ at DC | 0.99695 | 0.99342 | 1.00104 | 1 ± 0.005 |
-| γ pole (MHz) | 644 | 553 | 666 | ≥ 300 tt, ≥ 200 slow_cold |
-| Rx at 100 kHz (Ω) | 1.13 | 1.81 | 0.87 | ≤ 10 |
-| x capacitance (fF) | 41.8 | 37.3 | 49.8 | ≤ 100 |
-| zn resistance at 1 MHz (MΩ) | 4.24 | 6.23 | 2.73 | ≥ 1 |
-| Copy distortion, 16 µA peak (dBc) | −58.8 | −52.6 | −63.2 | ≤ −57 |
-| Supply current (µA) | 326 | 248 | 464 | 250 to 345 at tt |
-| iq_out_ua | 23.8 | 16.6 | 33.0 | tt ± 30 % |
+| Loop gain at 100 kHz | 701 | 421 | 929 | ≥ 1000 |
+| Loop crossing (MHz) | 103 | 63 | 122 | 100 to 150 at tt |
+| pm_x (°) | 58.9 | 80.4 | 49.6 | ≥ 50 at slow_cold |
+| β1, β3 poles (MHz) | 227, 229 | 171, 170 | 254, 258 | ≥ 300 tt, ≥ 200 slow_cold |
+| γ at DC | 0.99695 | 0.99374 | 1.00093 | 1 ± 0.005 |
+| γ pole (MHz) | 303 | 259 | 334 | ≥ 300 tt, ≥ 200 slow_cold |
+| Rx at 100 kHz (Ω) | 2.13 | 3.56 | 1.61 | ≤ 10 |
+| x capacitance (fF) | 101.6 | 99.1 | 106.6 | ≤ 100 |
+| zn resistance at 1 MHz (MΩ) | 4.23 | 6.66 | 2.57 | ≥ 1 |
+| Copy distortion, 16 µA peak (dBc) | −54.8 | −47.1 | −62.3 | ≤ −57 |
+| Supply current (µA) | 355 | 261 | 519 | 250 to 345 at tt |
+| iq_out_ua | 23.8 | 16.7 | 32.6 | tt ± 30 % |
 | classab_room_v | 0.633 | 0.335 | 0.973 | ≥ 0.15 at slow_cold |
-| tail_ua | 40.7 | 27.6 | 68.3 | |
-| gmr_core | 2.72 | 2.34 | 3.18 | |
+| tail_ua | 40.5 | 27.2 | 68.4 | |
 
-In the filter on the schematic, the stb bench reads pm_ddcc of 62.5° at tt, 70.7° at slow_cold and 56.8° at fast_hot, with the X loops crossing at 92 MHz to 111 MHz. The noise bench reads 49.3 nA at tt (code 12) and 46.8 nA at slow_cold (code 5) against the 30 nA stretch row. At tt the first DDCC gives 28.1 nA, the second 24.7 nA and the current follower 31.2 nA, so the follower alone stays above the row. The leading DDCC devices are the zn NMOS copy mirrors (13.5 nA each in the second DDCC, 10.7 nA in the first) and the first DDCC's folded mirror (9.7 nA each), then its four pair devices at 7.1 nA each.
+On the schematic the same bench reads a loop gain of 739, 467 and 956, pm_x of 78.2°, 98.7° and 76.4°, and γ of 0.99695, 0.99342 and 1.00103 at tt, slow_cold and fast_hot. Without the wiring the zero resistor sits below the crossing, and the β1 magnitude peaks so that the bench reads its pole at 435 MHz at tt and 47 MHz at slow_cold.
 
-The start-up bench (signoff sim signoff/garlowpass.toml ddcc_start --schematic --at ramp=10n,100u) reads start_settle_us of 0.052 at tt, 0.082 at slow_cold, 0.037 at fast_hot and 0.040 at fast_hot with 1.62 V for the 10 ns ramp, and 0 at every corner for the 100 µs ramp, where the core and x track within 1 mV by the end of the ramp. The start-up injector is off in the tt operating point, and its pull-down draws 0.15 µA.
+The filter's figures with the extracted DDCC and current follower, from a supply ramp, are listed below.
 
-The misses are the loop gain and β poles at slow_cold, γ at slow_cold, the copy distortion at slow_cold, the output quiescent current (−30 % at slow_cold and +39 % at fast_hot), the supply current at fast_hot and the output noise. The blocking fault is the large-signal oscillation of the filter after its power-up ramp (note 53), which the power bench (2.16 mW at tt) and the tran bench (pass_1m_db +6.6 dB at tt) show. The output offset was not measured, because that tran run oscillated.
+| Bench | tt | slow_cold | fast_hot | Limit |
+|-------|----|-----------|----------|-------|
+| stb pm_ddcc (°) | 68.9 | 76.3 | 62.4 | ≥ 50 at slow_cold, ≥ 45 |
+| tran pass_1m_db (dB) | −2.64 | −2.98 | −2.34 | −6 to +1 at tt |
+| tran selectivity_db (dB) | 49.5 | 54.6 | 42.8 | ≥ 30 |
+| power supply_mw (mW) | 1.743 | 1.207 | 2.643 | ≤ 2 at tt |
+| noise out_na_rms (nA) | 50.1 | 48.0 | not run | 30, stretch |
+
+On the schematic the filter reads pm_ddcc of 92.6°, 99.0° and 88.1°, pass_1m_db of −2.65 dB, −2.99 dB and −2.34 dB, selectivity of 48.3 dB, 51.9 dB and 42.7 dB, 1.746 mW at tt, and 49.8 nA at tt and 47.7 nA at slow_cold. The offset bench reads −0.31 µA at tt, and −8.76 µA to +7.10 µA (σ 3.62 µA) over 30 mismatch samples at tt against ±5 µA, none of them oscillating (note 55). The start-up bench reads start_settle_us of 0.069 at tt, 0.109 at slow_cold and 0.046 at fast_hot for the 10 ns ramp, and 0 for the 100 µs ramp, on the schematic.
+
+The misses are the loop gain at 100 kHz at every corner, the β poles, γ at slow_cold, the copy distortion at tt and slow_cold, the x capacitance on the extracted cell, the output quiescent current at fast_hot (+37 %), the supply current at tt, the output noise against the stretch row, and the output offset over mismatch.

@@ -265,3 +265,17 @@ The offset bench (bench/offset.sp) reads the output's DC current after the power
 | Pair device y1 | −0.022 µA | −0.023 µA | |
 
 Each copy therefore reaches the output at about unity, and the pairs' offset hardly at all. Doubling the area of out_n, out_p and their replicas at the same W/L cut σ to 2.91 µA, but pm_x in the ddcc bench fell from 57° to 27° at tt, because the gate capacitance at pgate and ngate lowers the driver's pole. Four times the area with the zn mirrors enlarged as well gave σ 2.38 µA and pm_x of 11° to 16°. The cell keeps the devices of the first cut, and the offset row stays missed until the output stage is re-compensated for larger devices.
+
+## 56. Margin of the drawn cell
+
+The first drawing of the third DDCC passed DRC and LVS, but the ddcc bench on the extracted cell read pm_x of 47.8° at slow_cold against 71.5° on the schematic, with the crossing down from 89 MHz to 64 MHz. Every net carries 50 fF to 100 fF of wiring, and s1, ngate and pgate hold 48 fF to 66 fF each, with 8 fF between s1 and ngate on neighbouring tracks. Removing the extracted capacitance of s1, ngate, pgate and rzero gave back 13° at slow_cold and 17° at fast_hot, and that of the folded nodes, the mirror and the tails 16° at slow_cold. Bias tracks between the signal tracks and a new row order moved the margin by less than 2°. The compensation was therefore set on the extracted cell. The steps are listed below, with the ddcc bench on the extracted cell and the filter's stb bench on it.
+
+| Zero resistor, Miller capacitor | pm_x tt, slow_cold, fast_hot | pm_ddcc tt, slow_cold, fast_hot | Result |
+|---------------------------------|------------------------------|---------------------------------|--------|
+| 0.35 µm by 5 µm, 11 µm by 11 µm | 29.9°, 46.5°, 16.6° | not run | pm_x row missed |
+| 0.35 µm by 8 µm, 11 µm by 11 µm | 33.3°, 53.2°, 21.5° | 44.3°, 55.1°, 39.0° | pm_ddcc under 45° at tt and fast_hot |
+| 0.35 µm by 8 µm, 13 µm by 13 µm | 47.6°, 68.1°, 36.8° | 58.6°, 67.1°, 52.7° | the second DDCC held a 20 MHz cycle after the power-up ramp at fast_hot (3.09 mW) |
+| 0.35 µm by 8 µm, 15 µm by 15 µm | 58.9°, 80.4°, 49.6° | 68.9°, 76.3°, 62.4° | built |
+
+With the 13 µm capacitor, the cycle at fast_hot stayed away from a steady start and from a 300 µA kick at iin, and it went away with the second DDCC as a schematic or with the 15 µm capacitor. The larger capacitor lowers the loop gain at 100 kHz to 701 at tt, 421 at slow_cold and 929 at fast_hot, and the copy distortion at 16 µA peak to −54.8 dBc at tt and −47.1 dBc at slow_cold. On the schematic, which has none of the wiring, the same compensation reads pm_x of 76° to 99°, and the β1 magnitude there peaks so that the bench reads its pole at 47 MHz at slow_cold.
+

@@ -48,19 +48,27 @@ The worst case of each device at slow_cold is listed below. Over the cases x ran
 | fold_ref_sink | 0.339 | 0.196 | 143 | every case |
 | fold_ref | 1.279 | 0.260 | 1019 | every case |
 | tail1 | 0.460 | 0.198 | 263 | y 0.61 V, zn 0.61 V, -40 µA |
-| tail2 | 0.460 | 0.198 | 263 | y 0.61 V, zn 0.61 V, +40 µA |
-| pair1_y1 | 0.373 | 0.078 | 295 | y 1.01 V, zn 0.61 V, +40 µA |
-| pair1_y2 | 0.375 | 0.078 | 297 | y 1.01 V, zn 0.61 V, -40 µA |
-| pair2_y3 | 0.373 | 0.078 | 295 | y 1.01 V, zn 0.61 V, -40 µA |
-| pair2_xs | 0.375 | 0.078 | 298 | y 1.01 V, zn 0.61 V, -40 µA |
-| fold_source_a | 0.448 | 0.261 | 187 | y 0.61 V, zn 0.61 V, -40 µA |
-| fold_source_b | 0.446 | 0.261 | 185 | y 0.61 V, zn 0.61 V, +40 µA |
-| fold_cas_a | 0.427 | 0.108 | 319 | y 0.61 V, zn 0.61 V, -40 µA |
-| fold_cas_b | 0.372 | 0.106 | 266 | y 1.01 V, zn 0.61 V, +40 µA |
-| mirror_in | 0.352 | 0.122 | 230 | y 0.61 V, zn 0.61 V, -40 µA |
-| mirror_in_cas | 0.382 | 0.089 | 292 | y 1.01 V, zn 0.61 V, +40 µA |
-| mirror_out | 0.352 | 0.122 | 231 | y 0.61 V, zn 0.61 V, -40 µA |
-| mirror_out_cas | 0.438 | 0.089 | 349 | y 1.01 V, zn 0.61 V, -40 µA |
+| tail2 | 0.460 | 0.198 | 262 | y 0.61 V, zn 0.61 V, +40 µA |
+| pair1_y1 | 0.368 | 0.078 | 290 | y 1.01 V, zn 0.61 V, +40 µA |
+| pair1_y2 | 0.371 | 0.078 | 293 | y 1.01 V, zn 0.61 V, -40 µA |
+| pair2_y3 | 0.368 | 0.078 | 290 | y 1.01 V, zn 0.61 V, +40 µA |
+| pair2_xs | 0.371 | 0.078 | 293 | y 1.01 V, zn 0.61 V, -40 µA |
+| range1_tail_a | 0.416 | 0.197 | 220 | y 0.61 V, zn 0.61 V, -40 µA |
+| range1_tail_b | 0.417 | 0.197 | 220 | y 0.61 V, zn 0.61 V, -40 µA |
+| range1_y1 | 0.413 | 0.104 | 309 | y 1.01 V, zn 0.61 V, +40 µA |
+| range1_y2 | 0.415 | 0.104 | 311 | y 1.01 V, zn 0.61 V, -40 µA |
+| range2_tail_a | 0.366 | 0.196 | 170 | y 0.61 V, zn 0.61 V, +40 µA |
+| range2_tail_b | 0.366 | 0.196 | 170 | y 0.61 V, zn 0.61 V, +40 µA |
+| range2_y3 | 0.465 | 0.145 | 319 | y 1.01 V, zn 0.61 V, +40 µA |
+| range2_xs | 0.467 | 0.145 | 322 | y 1.01 V, zn 0.61 V, -40 µA |
+| fold_source_a | 0.451 | 0.261 | 190 | y 0.61 V, zn 0.61 V, -40 µA |
+| fold_source_b | 0.449 | 0.261 | 188 | y 0.61 V, zn 0.61 V, +40 µA |
+| fold_cas_a | 0.427 | 0.106 | 322 | y 0.61 V, zn 0.61 V, -40 µA |
+| fold_cas_b | 0.368 | 0.103 | 265 | y 1.01 V, zn 0.61 V, +40 µA |
+| mirror_in | 0.354 | 0.119 | 235 | y 0.61 V, zn 0.61 V, -40 µA |
+| mirror_in_cas | 0.372 | 0.087 | 285 | y 1.01 V, zn 0.61 V, +40 µA |
+| mirror_out | 0.355 | 0.119 | 235 | y 0.61 V, zn 0.61 V, -40 µA |
+| mirror_out_cas | 0.434 | 0.087 | 347 | y 1.01 V, zn 0.61 V, -40 µA |
 | driver | 0.272 | 0.125 | 147 | y 1.01 V, zn 0.61 V, +40 µA |
 | driver_cas | 0.369 | 0.149 | 219 | y 1.01 V, zn 0.61 V, +40 µA |
 | driver_source | 0.539 | 0.166 | 373 | y 0.61 V, zn 0.61 V, -40 µA |
@@ -123,19 +131,27 @@ The worst case of each device at fast_hot is listed below. Over the cases x rang
 | fold_ref_sink | 0.651 | 0.362 | 290 | every case |
 | fold_ref | 1.324 | 0.447 | 877 | every case |
 | tail1 | 0.679 | 0.360 | 319 | y 0.79 V, zn 0.79 V, -40 µA |
-| tail2 | 0.680 | 0.360 | 319 | y 0.79 V, zn 0.79 V, +40 µA |
-| pair1_y1 | 0.424 | 0.134 | 290 | y 1.19 V, zn 0.79 V, +40 µA |
-| pair1_y2 | 0.422 | 0.134 | 288 | y 1.19 V, zn 0.79 V, -40 µA |
-| pair2_y3 | 0.424 | 0.134 | 290 | y 1.19 V, zn 0.79 V, +40 µA |
-| pair2_xs | 0.422 | 0.134 | 288 | y 1.19 V, zn 0.79 V, -40 µA |
-| fold_source_a | 0.536 | 0.446 | 89 | y 0.79 V, zn 0.79 V, -40 µA |
-| fold_source_b | 0.538 | 0.446 | 91 | y 0.79 V, zn 0.79 V, +40 µA |
-| fold_cas_a | 0.670 | 0.214 | 455 | y 0.79 V, zn 0.79 V, -40 µA |
-| fold_cas_b | 0.722 | 0.208 | 514 | y 1.19 V, zn 0.79 V, +40 µA |
-| mirror_in | 0.319 | 0.222 | 97 | y 0.79 V, zn 0.79 V, -40 µA |
-| mirror_in_cas | 0.441 | 0.160 | 281 | y 1.19 V, zn 0.79 V, +40 µA |
-| mirror_out | 0.318 | 0.222 | 96 | y 0.79 V, zn 0.79 V, -40 µA |
-| mirror_out_cas | 0.386 | 0.160 | 226 | y 1.19 V, zn 0.79 V, -40 µA |
+| tail2 | 0.679 | 0.360 | 319 | y 0.79 V, zn 0.79 V, +40 µA |
+| pair1_y1 | 0.413 | 0.134 | 279 | y 1.19 V, zn 0.79 V, +40 µA |
+| pair1_y2 | 0.412 | 0.134 | 277 | y 1.19 V, zn 0.79 V, -40 µA |
+| pair2_y3 | 0.413 | 0.134 | 279 | y 1.19 V, zn 0.79 V, +40 µA |
+| pair2_xs | 0.411 | 0.134 | 277 | y 1.19 V, zn 0.79 V, -40 µA |
+| range1_tail_a | 0.609 | 0.364 | 244 | y 0.79 V, zn 0.79 V, -40 µA |
+| range1_tail_b | 0.609 | 0.364 | 244 | y 0.79 V, zn 0.79 V, -40 µA |
+| range1_y1 | 0.486 | 0.195 | 290 | y 1.19 V, zn 0.79 V, +40 µA |
+| range1_y2 | 0.484 | 0.195 | 289 | y 1.19 V, zn 0.79 V, -40 µA |
+| range2_tail_a | 0.533 | 0.361 | 172 | y 0.79 V, zn 0.79 V, +40 µA |
+| range2_tail_b | 0.533 | 0.361 | 172 | y 0.79 V, zn 0.79 V, +40 µA |
+| range2_y3 | 0.565 | 0.262 | 303 | y 1.19 V, zn 0.79 V, +40 µA |
+| range2_xs | 0.564 | 0.262 | 302 | y 1.19 V, zn 0.79 V, -40 µA |
+| fold_source_a | 0.544 | 0.446 | 98 | y 0.79 V, zn 0.79 V, -40 µA |
+| fold_source_b | 0.546 | 0.446 | 100 | y 0.79 V, zn 0.79 V, +40 µA |
+| fold_cas_a | 0.672 | 0.206 | 466 | y 0.79 V, zn 0.79 V, -40 µA |
+| fold_cas_b | 0.711 | 0.198 | 513 | y 1.19 V, zn 0.79 V, +40 µA |
+| mirror_in | 0.326 | 0.214 | 112 | y 0.79 V, zn 0.79 V, -40 µA |
+| mirror_in_cas | 0.417 | 0.153 | 264 | y 1.19 V, zn 0.79 V, +40 µA |
+| mirror_out | 0.325 | 0.214 | 111 | y 0.79 V, zn 0.79 V, -40 µA |
+| mirror_out_cas | 0.377 | 0.153 | 224 | y 1.19 V, zn 0.79 V, -40 µA |
 | driver | 0.301 | 0.147 | 154 | y 1.19 V, zn 0.79 V, +40 µA |
 | driver_cas | 0.275 | 0.177 | 98 | y 1.19 V, zn 0.79 V, +40 µA |
 | driver_source | 0.332 | 0.215 | 117 | y 0.79 V, zn 0.79 V, -40 µA |
@@ -197,20 +213,28 @@ The worst case of each device at ff_85c_1v62 is listed below. Over the cases x r
 | tail_ref_diode | 0.887 | 0.332 | 555 | every case |
 | fold_ref_sink | 0.347 | 0.332 | 14 | every case |
 | fold_ref | 1.270 | 0.401 | 869 | every case |
-| tail1 | 0.526 | 0.331 | 195 | y 0.61 V, zn 0.61 V, -40 µA |
-| tail2 | 0.526 | 0.331 | 195 | y 0.61 V, zn 0.61 V, +40 µA |
-| pair1_y1 | 0.207 | 0.134 | 74 | y 1.01 V, zn 0.61 V, +40 µA |
-| pair1_y2 | 0.207 | 0.134 | 73 | y 1.01 V, zn 0.61 V, -40 µA |
-| pair2_y3 | 0.207 | 0.134 | 74 | y 1.01 V, zn 0.61 V, +40 µA |
-| pair2_xs | 0.206 | 0.134 | 72 | y 1.01 V, zn 0.61 V, -40 µA |
-| fold_source_a | 0.550 | 0.400 | 150 | y 0.61 V, zn 0.61 V, -40 µA |
-| fold_source_b | 0.551 | 0.400 | 151 | y 0.61 V, zn 0.61 V, +40 µA |
-| fold_cas_a | 0.336 | 0.200 | 136 | y 0.61 V, zn 0.61 V, -40 µA |
-| fold_cas_b | 0.347 | 0.193 | 154 | y 1.01 V, zn 0.61 V, +40 µA |
-| mirror_in | 0.330 | 0.193 | 137 | y 0.61 V, zn 0.61 V, -40 µA |
-| mirror_in_cas | 0.387 | 0.140 | 247 | y 1.01 V, zn 0.61 V, +40 µA |
-| mirror_out | 0.330 | 0.193 | 137 | y 0.61 V, zn 0.61 V, -40 µA |
-| mirror_out_cas | 0.373 | 0.140 | 233 | y 1.01 V, zn 0.61 V, -40 µA |
+| tail1 | 0.525 | 0.331 | 194 | y 0.61 V, zn 0.61 V, -40 µA |
+| tail2 | 0.525 | 0.331 | 194 | y 0.61 V, zn 0.61 V, +40 µA |
+| pair1_y1 | 0.191 | 0.135 | 56 | y 1.01 V, zn 0.61 V, +40 µA |
+| pair1_y2 | 0.192 | 0.135 | 57 | y 1.01 V, zn 0.61 V, -40 µA |
+| pair2_y3 | 0.191 | 0.135 | 56 | y 1.01 V, zn 0.61 V, +40 µA |
+| pair2_xs | 0.192 | 0.135 | 57 | y 1.01 V, zn 0.61 V, -40 µA |
+| range1_tail_a | 0.461 | 0.335 | 126 | y 0.61 V, zn 0.61 V, -40 µA |
+| range1_tail_b | 0.461 | 0.335 | 126 | y 0.61 V, zn 0.61 V, -40 µA |
+| range1_y1 | 0.259 | 0.192 | 67 | y 1.01 V, zn 0.61 V, +40 µA |
+| range1_y2 | 0.259 | 0.192 | 67 | y 1.01 V, zn 0.61 V, -40 µA |
+| range2_tail_a | 0.393 | 0.332 | 61 | y 0.61 V, zn 0.61 V, +40 µA |
+| range2_tail_b | 0.393 | 0.332 | 61 | y 0.61 V, zn 0.61 V, +40 µA |
+| range2_y3 | 0.333 | 0.254 | 79 | y 1.01 V, zn 0.61 V, +40 µA |
+| range2_xs | 0.333 | 0.254 | 79 | y 1.01 V, zn 0.61 V, -40 µA |
+| fold_source_a | 0.563 | 0.400 | 163 | y 0.61 V, zn 0.61 V, -40 µA |
+| fold_source_b | 0.563 | 0.400 | 163 | y 0.61 V, zn 0.61 V, +40 µA |
+| fold_cas_a | 0.338 | 0.189 | 149 | y 0.61 V, zn 0.61 V, -40 µA |
+| fold_cas_b | 0.330 | 0.179 | 152 | y 1.01 V, zn 0.61 V, +40 µA |
+| mirror_in | 0.339 | 0.183 | 156 | y 0.61 V, zn 0.61 V, -40 µA |
+| mirror_in_cas | 0.355 | 0.130 | 224 | y 1.01 V, zn 0.61 V, +40 µA |
+| mirror_out | 0.339 | 0.183 | 156 | y 0.61 V, zn 0.61 V, -40 µA |
+| mirror_out_cas | 0.361 | 0.130 | 230 | y 1.01 V, zn 0.61 V, -40 µA |
 | driver | 0.288 | 0.147 | 141 | y 1.01 V, zn 0.61 V, +40 µA |
 | driver_cas | 0.273 | 0.177 | 95 | y 1.01 V, zn 0.61 V, +40 µA |
 | driver_source | 0.305 | 0.216 | 89 | y 0.61 V, zn 0.61 V, -40 µA |
@@ -222,10 +246,10 @@ The worst case of each device at ff_85c_1v62 is listed below. Over the cases x r
 | stackn_bottom | 0.591 | 0.145 | 445 | every case |
 | float_p | 0.600 | 0.218 | 382 | y 0.61 V, zn 0.61 V, -40 µA |
 | float_n | 0.564 | 0.142 | 422 | y 1.01 V, zn 0.61 V, +40 µA |
-| out_p | 0.290 | 0.373 | -82 | y 1.01 V, zn 0.61 V, +40 µA |
+| out_p | 0.291 | 0.373 | -82 | y 1.01 V, zn 0.61 V, +40 µA |
 | out_pcas | 0.220 | 0.215 | 5 | y 1.01 V, zn 0.61 V, -40 µA |
 | out_ncas | 0.139 | 0.087 | 52 | y 0.61 V, zn 0.61 V, +40 µA |
-| out_n | 0.377 | 0.226 | 151 | y 0.61 V, zn 0.61 V, -40 µA |
+| out_n | 0.376 | 0.226 | 151 | y 0.61 V, zn 0.61 V, -40 µA |
 | copy_p | 0.301 | 0.373 | -72 | y 1.01 V, zn 0.61 V, +40 µA |
 | copy_pcas | 0.392 | 0.291 | 101 | y 1.01 V, zn 0.61 V, +40 µA |
 | copy_ncas | 0.216 | 0.134 | 82 | y 0.61 V, zn 0.61 V, -40 µA |
@@ -266,7 +290,7 @@ The target is not met. 30 rows fall below 50 mV, and each is listed below with i
 - start_sense holds -485.5 mV at ff_85c_1v62 in every case. The reason for this miss has not been analysed.
 - fold_ref_sink holds 14.3 mV at ff_85c_1v62 in every case. The reason for this miss has not been analysed.
 - out_p holds -82.2 mV at ff_85c_1v62 at y 1.01 V, zn 0.61 V, +40 µA. The reason for this miss has not been analysed.
-- out_pcas holds 5.1 mV at ff_85c_1v62 at y 1.01 V, zn 0.61 V, -40 µA. The reason for this miss has not been analysed.
+- out_pcas holds 5.4 mV at ff_85c_1v62 at y 1.01 V, zn 0.61 V, -40 µA. The reason for this miss has not been analysed.
 - copy_p holds -71.8 mV at ff_85c_1v62 at y 1.01 V, zn 0.61 V, +40 µA. The reason for this miss has not been analysed.
 - nmirror_in holds 16.2 mV at ff_85c_1v62 at y 1.01 V, zn 0.61 V, +40 µA. The reason for this miss has not been analysed.
 - nmirror_out holds 7.3 mV at ff_85c_1v62 at y 1.01 V, zn 0.61 V, +40 µA. The reason for this miss has not been analysed.
