@@ -144,4 +144,4 @@ The filter's figures with the extracted DDCC and current follower, from a supply
 
 On the schematic the filter reads pm_ddcc of 92.6°, 99.0° and 88.1°, pass_1m_db of −2.65 dB, −2.99 dB and −2.34 dB, selectivity of 48.3 dB, 51.9 dB and 42.7 dB, 1.746 mW at tt, and 49.8 nA at tt and 47.7 nA at slow_cold. The offset bench reads −0.31 µA at tt, and −8.76 µA to +7.10 µA (σ 3.62 µA) over 30 mismatch samples at tt against ±5 µA, none of them oscillating (note 55). The start-up bench reads start_settle_us of 0.069 at tt, 0.109 at slow_cold and 0.046 at fast_hot for the 10 ns ramp, and 0 for the 100 µs ramp, on the schematic.
 
-The misses are the loop gain at 100 kHz at every corner, the β poles, γ at slow_cold, the copy distortion at tt and slow_cold, the x capacitance on the extracted cell, the output quiescent current at fast_hot (+37 %), the supply current at tt, the output noise against the stretch row, and the output offset over mismatch.
+The misses are the loop gain at 100 kHz at every corner, the β poles, γ at slow_cold, the copy distortion at tt and slow_cold, the x capacitance on the extracted cell, the output quiescent current at fast_hot (+37 %), the supply current at tt, the output noise against the stretch row, and the output offset over mismatch. The extracted cell also holds a 20 MHz cycle at fast_hot after an overload of 300 µA for 1 µs at the input, which note 56 records and which is not analysed.

@@ -279,3 +279,5 @@ The first drawing of the third DDCC passed DRC and LVS, but the ddcc bench on th
 
 With the 13 µm capacitor, the cycle at fast_hot stayed away from a steady start and from a 300 µA kick at iin, and it went away with the second DDCC as a schematic or with the 15 µm capacitor. The larger capacitor lowers the loop gain at 100 kHz to 701 at tt, 421 at slow_cold and 929 at fast_hot, and the copy distortion at 16 µA peak to −54.8 dBc at tt and −47.1 dBc at slow_cold. On the schematic, which has none of the wiring, the same compensation reads pm_x of 76° to 99°, and the β1 magnitude there peaks so that the bench reads its pole at 47 MHz at slow_cold.
 
+The built cell still holds a second state on the extracted netlist at fast_hot. From a steady supply, 300 µA for 1 µs into iin and then out of it starts a 20 MHz cycle of the second DDCC, with x2 swinging 0.75 V to 1.28 V and 1.6 mA from the supply, which does not die away. A kick of 100 µA for 200 ns, the power-up ramp, and the same 300 µA kick at tt and slow_cold on the extracted cell, or at fast_hot on the schematic, leave the filter quiet. The cause has not been analysed. The cycle's frequency lies below the X loop's crossing in the filter, where the ladder turns the loop's phase, so a loop whose gain falls while its main pairs are steered is the first suspect.
+
