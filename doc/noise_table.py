@@ -3,7 +3,7 @@
 # noise_table.py   Per-device output noise against the noise budget
 # ------------------------------------------------------------------------------
 """Runs the noise bench's .noise on the schematic at tt and slow_cold, at the
-code of each corner's small-signal trim, and writes doc/noise.md.
+code of each corner's trim, and writes doc/noise.md.
 
 Run from the project root: python3 doc/noise_table.py [--corners tt slow_cold]
 """
@@ -88,7 +88,7 @@ def corner_noise(corner):
     circuit = tester.prepare(corner, "sky130A", folder, temp=corner["temp"], vdd=corner["vdd"],
                              purpose="noise table", extracted=False)
     environment = spice.own_environment(folder)
-    code = bench.small_signal_code(circuit, folder, environment).code
+    code = bench.bracketed_code(circuit, folder, environment)[0].code
     result = noise.output_noise(circuit, folder, code, environment)
 
     # shares by instance and by budget item, in A rms at the output
@@ -117,7 +117,7 @@ def record(results):
              "give, in nA rms from 1 kHz to 4 MHz. The figures come from `python3 doc/noise_table.py`, which "
              "runs the noise bench's .noise on the schematic (the DDCC and the current follower as drawn "
              "are their netlists, not their extractions) at each corner's own supply and temperature, at the "
-             "code of that corner's small-signal trim. A closed trim switch, whose channel noise ngspice "
+             "code of that corner's trim. A closed trim switch, whose channel noise ngspice "
              "returns as NaN, is counted from its conductance and the transfer of its segment or shunt.", ""]
     header = "| Item | Budget | Goal | " + " | ".join(names) + " |"
     lines += [header, "|" + "---|" * (3 + len(names))]

@@ -52,8 +52,8 @@ def model_side(circuit, folder, environment):
 
 def model_against_transistors(circuit, folder, environment):
 
-    # The model's characterisation and build run beside the transistors' code
-    # search, the tester's bisection on their small-signal ratio.
+    # The model's characterisation and build run beside the transistors' code,
+    # the tester's choice between the two codes of the small-signal bracket.
     with ThreadPoolExecutor(max_workers=2) as pool:
         model = pool.submit(model_side, circuit, folder, environment)
         transistors = pool.submit(bench.trim_and_measure, circuit, folder, environment, held=False,

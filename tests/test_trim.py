@@ -266,7 +266,7 @@ def test_rc_trim_through_ngspice(tmp_path):
     # code at 27 C and 1.8 V
     ratio = lambda code: first_order_level(4e6, rc_corner(code)) - first_order_level(200e3, rc_corner(code))
     assert figures["code"] == min(range(32), key=lambda code: abs(ratio(code) - TARGET)) == 16
-    assert figures["code_small_signal"] == 16 and figures["code_difference"] == 0
+    assert figures["code_small_signal"] == figures["code_bracketed"] == 16 and figures["code_difference"] == 0
 
     # f0 at 27 C, and at the header's 0 C with the code held
     assert figures["f0_trim_mhz"] == pytest.approx(first_order_f0(rc_corner(16)) / 1e6, rel=2e-3)
@@ -279,12 +279,12 @@ def test_rc_trim_through_ngspice(tmp_path):
     assert figures["f0_code13_mhz"] == pytest.approx(first_order_f0(rc_corner(13)) / 1e6, rel=2e-3)
 
 
-def test_small_signal_code_away_from_the_trim_condition(tmp_path):
-    # a run away from the trim condition runs no tone pair
+def test_bracketed_code_away_from_the_trim_condition(tmp_path):
+    # a run away from the trim condition runs the tone pair at the bracket only
     cold = tmp_path / "cold"
     circuit = rc_circuit(cold, (CASES / "rc_header.spice").read_text())
     figures = bench.trim_and_measure(circuit, cold, spice.own_environment(cold), tester=False)
-    assert not list(cold.glob("trim_code*.sp"))
+    assert sorted(step.name for step in cold.glob("trim_code*.sp")) == ["trim_code16.sp", "trim_code17.sp"]
     assert figures["code"] == figures["code_small_signal"] == 16
     assert "code_difference" not in figures
     assert figures["f0_run_mhz"] == pytest.approx(first_order_f0(rc_corner(16, temp=0)) / 1e6, rel=2e-3)
@@ -303,3 +303,25 @@ def test_trim_condition_unknown_fails(monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     with pytest.raises(TrimError, match="SIGNOFF_TEMP"):
         bench.at_trim_condition()
+
+
+@pytest.mark.parametrize("small_signal, tone, chosen, expected", [
+    # the tone pair tips a near tie the other way from the small-signal ratio
+    ({23: -2.793, 24: -3.239}, {23: -2.768, 24: -3.218}, 23, 24),
+    ({23: -2.793, 24: -3.239}, {23: -2.950, 24: -3.300}, 23, 23),
+    # the same with the small-signal choice on the upper code
+    ({9: -2.80, 10: -3.20}, {9: -2.90, 10: -3.30}, 10, 9),
+    ({9: -2.80, 10: -3.20}, {9: -2.78, 10: -3.18}, 10, 10),
+])
+def test_tone_pair_decides_the_bracket(monkeypatch, small_signal, tone, chosen, expected):
+    low, high = sorted(small_signal)
+
+    def ratio(code):
+        if code in small_signal:
+            return small_signal[code]
+        return 3.0 - 0.25 * code if code < low else -3.3 - 0.25 * (code - high)
+
+    monkeypatch.setattr(bench, "small_signal_ratio", lambda circuit, folder, code, environment: ratio(code))
+    trim, small = bench.bracketed_code(None, None, None, tone=lambda code: tone[code])
+    assert small == chosen and trim.code == expected
+    assert [code for code, _ in trim.steps] == [low, high]

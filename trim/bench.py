@@ -77,8 +77,27 @@ def small_signal_ratio(circuit, folder, code, environment):
 
 
 def small_signal_code(circuit, folder, environment):
-    """The tester's bisection run on the small-signal ratio, for runs away from the trim condition."""
+    """The tester's bisection run on the small-signal ratio at the trim condition."""
     return search.search(lambda code: small_signal_ratio(circuit, folder, code, environment))
+
+
+def bracketed_code(circuit, folder, environment, tone=None):
+    """The tester's choice between the two codes that bracket the target, for runs away from the trim condition.
+
+    The small-signal bisection finds the bracketing codes, and the tone pair
+    then measures both and keeps the nearer, as the tester does. The two
+    ratios differ by about 0.02 dB, so a target near the midpoint of two codes
+    must be decided by the tester's own measurement.
+    """
+    tone = tone or (lambda code: tone_ratio(circuit, folder, code, environment))
+    bisection = small_signal_code(circuit, folder, environment)
+    ratios = dict(bisection.steps)
+    chosen = bisection.code
+    low, high = (chosen, chosen + 1) if ratios[chosen] > search.TARGET_DB else (chosen - 1, chosen)
+    low, high = max(low, search.LOWEST_CODE), min(high, search.HIGHEST_CODE)
+    measured = {code: tone(code) for code in (low, high)}
+    code = min(measured, key=lambda code: (abs(measured[code] - search.TARGET_DB), code))
+    return search.Trim(code, measured[code], sorted(measured.items())), bisection.code
 
 
 def offset_current(circuit, folder, code, environment):
@@ -99,27 +118,36 @@ def cpu_seconds():
 def trim_and_measure(circuit, folder, environment, held=True, tester=True):
     folder = Path(folder)
 
-    # The tester's tone pair runs only where the run stands at the trim
-    # condition. A run at another condition takes its code from the same
-    # bisection on the small-signal ratio at the trim condition, and the
-    # trim-condition run prints both codes so that a row can hold them equal.
+    # The tester's whole search runs only where the run stands at the trim
+    # condition. A run at another condition brackets the target by the
+    # small-signal bisection and lets the tone pair choose between the two
+    # codes, and the trim-condition run does both so that a row can hold the
+    # two codes equal.
     start = cpu_seconds()
-    small_signal = small_signal_code(circuit, folder, environment)
-    figures = {"code_small_signal": small_signal.code}
+    measured = {}
+
+    def tone(code):
+        if code not in measured:
+            measured[code] = tone_ratio(circuit, folder, code, environment)
+        return measured[code]
+
     if tester:
-        trim = search.search(lambda code: tone_ratio(circuit, folder, code, environment))
+        trim = search.search(tone)
+        bracketed, small_signal = bracketed_code(circuit, folder, environment, tone)
         seconds = cpu_seconds() - start
         print(f"trim  chose code {trim.code} at {trim.ratio_db:+.3f} dB against {search.TARGET_DB} dB "
-              f"after {len(trim.steps)} transients, small-signal search code {small_signal.code}, "
-              f"in {seconds:.1f} s of one core", flush=True)
+              f"after {len(trim.steps)} transients, bracketed code {bracketed.code}, in {seconds:.1f} s of one core",
+              flush=True)
         code = trim.code
-        figures |= {"code": code, "code_difference": abs(code - small_signal.code)}
+        figures = {"code": code, "code_bracketed": bracketed.code, "code_small_signal": small_signal,
+                   "code_difference": abs(code - bracketed.code)}
     else:
+        bracketed, small_signal = bracketed_code(circuit, folder, environment, tone)
         seconds = cpu_seconds() - start
-        print(f"trim  code {small_signal.code} from the small-signal search at the trim condition "
+        print(f"trim  code {bracketed.code} by the tone pair between the small-signal bracket "
               f"in {seconds:.1f} s of one core", flush=True)
-        code = small_signal.code
-        figures |= {"code": code}
+        code = bracketed.code
+        figures = {"code": code, "code_small_signal": small_signal}
 
     # response at the trim condition, then at the run's own
     trimmed = response(circuit, folder, code, True, environment)

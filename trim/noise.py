@@ -8,7 +8,7 @@ import sys
 from dataclasses import dataclass
 
 from . import TrimError, measure, spice
-from .bench import cpu_seconds, run_under_signoff, small_signal_code
+from .bench import bracketed_code, cpu_seconds, run_under_signoff
 
 BAND_HZ           = (1e3, 4e6)
 POINTS_PER_DECADE = 50
@@ -205,10 +205,10 @@ def output_noise(circuit, folder, code, environment):
 # ------------------------------------------------------------------------------
 
 def trimmed_noise(circuit, folder, environment):
-    # The die's own code, from the tester's bisection on the small-signal
-    # ratio at the trim condition, sets the strings that add their noise.
+    # The die's own code, the tester's choice between the two codes that the
+    # small-signal bisection brackets, sets the strings that add their noise.
     start = cpu_seconds()
-    trim = small_signal_code(circuit, folder, environment)
+    trim, _ = bracketed_code(circuit, folder, environment)
     result = output_noise(circuit, folder, trim.code, environment)
     print(f"noise  code {trim.code}, {result['closed_switches']} closed switches counted from their "
           f"conductance, in {cpu_seconds() - start:.1f} s of one core", flush=True)

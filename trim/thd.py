@@ -6,7 +6,7 @@ import re
 import sys
 
 from . import TrimError, measure, spice
-from .bench import cpu_seconds, run_under_signoff, small_signal_code
+from .bench import bracketed_code, cpu_seconds, run_under_signoff
 
 THD_DECK      = spice.ROOT / "bench" / "thd.sp"
 CODE_LINE     = re.compile(r"^\.param code = \d+$", re.M)
@@ -53,11 +53,12 @@ def distortion(circuit, folder, code, environment):
 def trimmed_distortion(circuit, folder, environment):
     # A trimmed die ships at its own code, whose strings and switches set the
     # swing and the switch share, so the tone runs there and not at code 13.
-    # The code comes from the tester's bisection on the small-signal ratio at
-    # the trim condition, which the trim bench holds equal to the tester's.
+    # The code is the tester's choice between the two codes that the
+    # small-signal bisection brackets, which the trim bench holds equal to the
+    # tester's whole search.
     start = cpu_seconds()
-    trim = small_signal_code(circuit, folder, environment)
-    print(f"thd  code {trim.code} from the small-signal search at the trim condition "
+    trim, _ = bracketed_code(circuit, folder, environment)
+    print(f"thd  code {trim.code} by the tone pair between the small-signal bracket "
           f"in {cpu_seconds() - start:.1f} s of one core", flush=True)
     return {"code": trim.code, "thd_dbc": distortion(circuit, folder, trim.code, environment)}
 

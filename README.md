@@ -188,6 +188,6 @@ The block benches (ddcc, cf, midrail, bias, trimarray) and the review benches (s
 | doc/datasheet.md          | the datasheet, made by `make datasheet` from the latest sign-off runs |
 | doc/headroom_*.md         | every device's headroom at slow_cold, fast_hot and ff at 85 °C with 1.62 V, made by doc/headroom.py |
 
-Every bench simulates what it reports, and no bench reads another bench's runs. The tester's tone-pair trim runs only where a trim bench stands at the trim condition (27 °C and 1.8 V) of its process corner or mismatch sample. A trim bench at another condition, and the thd, noise and model benches, take their code from the tester's own bisection run on the small-signal ratio of the 4 MHz and 200 kHz levels at the trim condition. The trim bench at the trim condition runs both searches, and the rows trim_code_agreement and trim_code_agreement_crossing hold the two codes equal at every corner.
+Every bench simulates what it reports, and no bench reads another bench's runs. The tester's whole search runs where a trim bench stands at the trim condition (27 °C and 1.8 V) of its process corner or mismatch sample. A trim bench at another condition, and the thd, noise and model benches, bracket the target by the tester's own bisection on the small-signal ratio of the 4 MHz and 200 kHz levels at the trim condition, and then run the tone pair at the two bracketing codes and keep the nearer, as the tester does. The tone pair reads the ratio about 0.02 dB away from the small-signal response, so a target near the midpoint of two codes is decided by the tone pair itself. The trim bench at the trim condition runs both, and the rows trim_code_agreement and trim_code_agreement_crossing hold the two codes equal at every corner.
 
 Three clean clones beside the project's shared folder ran `.ci/run` with an empty HOME on 8 cores, in 23.4, 25.4 and 23.0 minutes. Every configuration ended SIGNOFF PASS in each, with the same figures. The figures above and doc/datasheet.md come from the last run, on the commit before doc/datasheet.md was renewed from it. Earlier clean-clone runs, on another machine and before the runs were shared, took 31.5 to 37.6 minutes. The model's records in doc/model.md come from `make model`.

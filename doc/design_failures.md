@@ -199,7 +199,7 @@ The trim, thd and model benches now share their ngspice runs within one sign-off
 
 The fit now starts at 2.5 µs instead of 3.5 µs. At every code of the ff_high trim and at the three corners' codes, fits from 1.5 µs on matched those from 3.5 µs within 0.0002 dB. The search also measures code 0 or 31 only when its bracket reaches it, so a trim inside the range takes five transients instead of seven. It then no longer sees a wrong-way reading between code 0 and the first middle code, which stands in signoff/pending as trim_search_first_step. The next clean-clone CI took 23.4 minutes, with every configuration SIGNOFF PASS and the same codes and figures as before.
 
-Sharing runs between benches was then taken out, because a bench's figures must come from simulations that the bench itself ran. The trim bench runs the tester's tone pair only at the trim condition of its process corner or sample. Everywhere else, and in the thd, noise and model benches, the code comes from the tester's bisection on the small-signal ratio at the trim condition, which takes about a second a code, and the trim bench at the trim condition prints both codes for the trim_code_agreement rows. A clean-clone CI of the old cells with this change took 18.1 minutes for make check (1083 s), with three designers' simulations beside it, and read code_difference 0 at every trim condition.
+Sharing runs between benches was then taken out, because a bench's figures must come from simulations that the bench itself ran. The trim bench runs the tester's whole search only at the trim condition of its process corner or sample. A clean-clone CI of the old cells in which every other run took the code of the tester's bisection on the small-signal ratio at the trim condition took 18.1 minutes for make check (1083 s) and read the same codes as the tester. With the third DDCC at fast_hot the two ratios put the target between codes 23 and 24 on opposite sides of the midpoint (0.012 dB nearer 23 on the small-signal ratio, 0.034 dB nearer 24 on the tone pair), so the tester chose 24 and the small-signal search 23, and trim_code_agreement failed. The runs away from the trim condition now use the small-signal bisection only to find the two bracketing codes, and run the tone pair at both to keep the nearer, which takes two transients.
 
 ## 48. Current-follower loop held back by the x node
 
