@@ -75,8 +75,8 @@ set devices {
     driver_source      pfet_01v8_lvt     60     2      12   1    pgate       ib          vdd
     stackp_top         pfet_01v8_lvt     2      0.35   1    1    stackp      stackp      vdd
     stackp_float       pfet_01v8_lvt     2      0.35   1    1    float_p     float_p     stackp
-    stackp_sink        nfet_01v8         4      2      1    1    float_p     nbias       vss
-    stackn_source      pfet_01v8_lvt     5      1      1    1    float_n     ib          vdd
+    stackp_sink        nfet_01v8         5.33   2      1    1    float_p     nbias       vss
+    stackn_source      pfet_01v8_lvt     6.67   1      1    1    float_n     ib          vdd
     stackn_float       nfet_01v8_lvt     2      0.5    1    1    float_n     float_n     stackn
     stackn_bottom      nfet_01v8_lvt     1      0.4    1    1    stackn      stackn      vss
     float_p            pfet_01v8_lvt     8      0.35   2    1    ngate       float_p     pgate
@@ -137,7 +137,7 @@ set group(n_pair)    {{dummy pair1_y1 pair2_y3 pair2_y3 pair1_y1 dummy} {dummy p
 set group(n_range)   {{dummy range1_y1 range2_y3 dummy} {dummy range1_y2 range2_xs dummy} {cgm_wide} {cgm_unit} {cgm_wide}}
 set group(n_tail)    {{dummy tail1 tail2 tail2 tail1 tail_ref_diode dummy} {fold_ref_sink fcas_sink}
                       {range1_tail_a range1_tail_b} {range2_tail_a range2_tail_b}}
-set group(n_bias)    {{nref_diode stackp_sink} {ncas_diode pcas_sink} {zpcas_sink zncas_diode} {start_pull}}
+set group(n_bias)    {{nref_diode} {stackp_sink} {ncas_diode pcas_sink} {zpcas_sink zncas_diode} {start_pull}}
 
 # Stripes and gates of units chained in one diffusion, the first unit
 # starting on its source or on its drain

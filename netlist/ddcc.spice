@@ -126,49 +126,49 @@ Xdriver_cas            ngate      ncas       driver_low vss  sky130_fd_pr__nfet_
 Xdriver_source         pgate      ib         vdd        vdd  sky130_fd_pr__pfet_01v8_lvt w=60     l=2     nf=12 ad=10.15 as=10.15 pd=74.06 ps=74.06          $ L = 2 and no cascode, pgate has no room for one at 85 C, 28.0 uA
 
 * Stack for the PMOS control gate
-Xstackp_top            stackp     stackp     vdd        vdd  sky130_fd_pr__pfet_01v8_lvt w=2      l=0.35        ad=0.58 as=0.58 pd=4.58 ps=4.58              $ quarter of the push device at its density, 5.3 uA
-Xstackp_float          float_p    float_p    stackp     vdd  sky130_fd_pr__pfet_01v8_lvt w=2      l=0.35        ad=0.58 as=0.58 pd=4.58 ps=4.58              $ replica of the floating PMOS, 5.3 uA
-Xstackp_sink           float_p    nbias      vss        vss  sky130_fd_pr__nfet_01v8     w=4      l=2           ad=1.16 as=1.16 pd=8.58 ps=8.58              $ copy of nbias, 5.3 uA
+Xstackp_top            stackp     stackp     vdd        vdd  sky130_fd_pr__pfet_01v8_lvt w=2      l=0.35        ad=0.58 as=0.58 pd=4.58 ps=4.58              $ quarter of the push device at its density, 7.3 uA
+Xstackp_float          float_p    float_p    stackp     vdd  sky130_fd_pr__pfet_01v8_lvt w=2      l=0.35        ad=0.58 as=0.58 pd=4.58 ps=4.58              $ replica of the floating PMOS, 7.3 uA
+Xstackp_sink           float_p    nbias      vss        vss  sky130_fd_pr__nfet_01v8     w=5.33   l=2           ad=1.55 as=1.55 pd=11.24 ps=11.24             $ copy of nbias, a third above the first cut for the quiescent current at slow_cold, 7.3 uA
 
 * Stack for the NMOS control gate
-Xstackn_source         float_n    ib         vdd        vdd  sky130_fd_pr__pfet_01v8_lvt w=5      l=1           ad=1.45 as=1.45 pd=10.58 ps=10.58            $ copy of ib, 5.3 uA
-Xstackn_float          float_n    float_n    stackn     vss  sky130_fd_pr__nfet_01v8_lvt w=2      l=0.5         ad=0.58 as=0.58 pd=4.58 ps=4.58              $ replica of the floating NMOS, 5.3 uA
-Xstackn_bottom         stackn     stackn     vss        vss  sky130_fd_pr__nfet_01v8_lvt w=1      l=0.4         ad=0.29 as=0.29 pd=2.58 ps=2.58              $ pull device at its density, 5.3 uA
+Xstackn_source         float_n    ib         vdd        vdd  sky130_fd_pr__pfet_01v8_lvt w=6.67   l=1           ad=1.93 as=1.93 pd=13.92 ps=13.92           $ copy of ib, a third above the first cut with stackp_sink, 6.6 uA
+Xstackn_float          float_n    float_n    stackn     vss  sky130_fd_pr__nfet_01v8_lvt w=2      l=0.5         ad=0.58 as=0.58 pd=4.58 ps=4.58              $ replica of the floating NMOS, 6.6 uA
+Xstackn_bottom         stackn     stackn     vss        vss  sky130_fd_pr__nfet_01v8_lvt w=1      l=0.4         ad=0.29 as=0.29 pd=2.58 ps=2.58              $ pull device at its density, 6.6 uA
 
 * Floating pair
-Xfloat_p               ngate      float_p    pgate      vdd  sky130_fd_pr__pfet_01v8_lvt w=8      l=0.35  nf=2  ad=2.32 as=2.32 pd=17.16 ps=17.16            $ translinear with the PMOS stack, 15.1 uA
-Xfloat_n               pgate      float_n    ngate      vss  sky130_fd_pr__nfet_01v8_lvt w=6      l=0.5   nf=2  ad=1.74 as=1.74 pd=13.16 ps=13.16            $ wide for a low Vgs at slow_cold, 12.9 uA
+Xfloat_p               ngate      float_p    pgate      vdd  sky130_fd_pr__pfet_01v8_lvt w=8      l=0.35  nf=2  ad=2.32 as=2.32 pd=17.16 ps=17.16            $ translinear with the PMOS stack, 16.3 uA
+Xfloat_n               pgate      float_n    ngate      vss  sky130_fd_pr__nfet_01v8_lvt w=6      l=0.5   nf=2  ad=1.74 as=1.74 pd=13.16 ps=13.16            $ wide for a low Vgs at slow_cold, 11.8 uA
 
 * ------------------------------------------------------------------------------
 * X output stage
 * ------------------------------------------------------------------------------
 
-Xout_p                 psource    pgate      vdd        vdd  sky130_fd_pr__pfet_01v8_lvt w=8      l=0.35  nf=4  ad=1.74 as=1.74 pd=13.74 ps=13.74            $ push, gm/Id near 12, 23.7 uA
-Xout_pcas              x          pcas       psource    vdd  sky130_fd_pr__pfet_01v8_lvt w=12     l=0.35  nf=8  ad=2.175 as=2.175 pd=17.9 ps=17.9            $ cascode holds the copy drain voltage, 23.7 uA
-Xout_ncas              x          ncas       nsource    vss  sky130_fd_pr__nfet_01v8_lvt w=4      l=0.15  nf=4  ad=0.87 as=0.87 pd=7.74 ps=7.74              $ cascode holds the copy drain voltage, 23.8 uA
-Xout_n                 nsource    ngate      vss        vss  sky130_fd_pr__nfet_01v8_lvt w=4      l=0.4   nf=4  ad=0.87 as=0.87 pd=7.74 ps=7.74              $ pull, gm/Id near 12, 23.8 uA
+Xout_p                 psource    pgate      vdd        vdd  sky130_fd_pr__pfet_01v8_lvt w=8      l=0.35  nf=4  ad=1.74 as=1.74 pd=13.74 ps=13.74            $ push, gm/Id near 12, 34.4 uA
+Xout_pcas              x          pcas       psource    vdd  sky130_fd_pr__pfet_01v8_lvt w=12     l=0.35  nf=8  ad=2.175 as=2.175 pd=17.9 ps=17.9            $ cascode holds the copy drain voltage, 34.4 uA
+Xout_ncas              x          ncas       nsource    vss  sky130_fd_pr__nfet_01v8_lvt w=4      l=0.15  nf=4  ad=0.87 as=0.87 pd=7.74 ps=7.74              $ cascode holds the copy drain voltage, 34.4 uA
+Xout_n                 nsource    ngate      vss        vss  sky130_fd_pr__nfet_01v8_lvt w=4      l=0.4   nf=4  ad=0.87 as=0.87 pd=7.74 ps=7.74              $ pull, gm/Id near 12, 34.4 uA
 
 * ------------------------------------------------------------------------------
 * Z copy
 * ------------------------------------------------------------------------------
 
 * Output replicas
-Xcopy_p                pcopy      pgate      vdd        vdd  sky130_fd_pr__pfet_01v8_lvt w=8      l=0.35  nf=4  ad=1.74 as=1.74 pd=13.74 ps=13.74            $ replica of the push device, 23.8 uA
-Xcopy_pcas             nmirror    pcas       pcopy      vdd  sky130_fd_pr__pfet_01v8_lvt w=12     l=0.35  nf=8  ad=2.175 as=2.175 pd=17.9 ps=17.9            $ replica of its cascode, 23.8 uA
-Xcopy_ncas             pmirror    ncas       ncopy      vss  sky130_fd_pr__nfet_01v8_lvt w=4      l=0.15  nf=4  ad=0.87 as=0.87 pd=7.74 ps=7.74              $ replica of its cascode, 23.7 uA
-Xcopy_n                ncopy      ngate      vss        vss  sky130_fd_pr__nfet_01v8_lvt w=4      l=0.4   nf=4  ad=0.87 as=0.87 pd=7.74 ps=7.74              $ replica of the pull device, 23.7 uA
+Xcopy_p                pcopy      pgate      vdd        vdd  sky130_fd_pr__pfet_01v8_lvt w=8      l=0.35  nf=4  ad=1.74 as=1.74 pd=13.74 ps=13.74            $ replica of the push device, 34.5 uA
+Xcopy_pcas             nmirror    pcas       pcopy      vdd  sky130_fd_pr__pfet_01v8_lvt w=12     l=0.35  nf=8  ad=2.175 as=2.175 pd=17.9 ps=17.9            $ replica of its cascode, 34.5 uA
+Xcopy_ncas             pmirror    ncas       ncopy      vss  sky130_fd_pr__nfet_01v8_lvt w=4      l=0.15  nf=4  ad=0.87 as=0.87 pd=7.74 ps=7.74              $ replica of its cascode, 34.4 uA
+Xcopy_n                ncopy      ngate      vss        vss  sky130_fd_pr__nfet_01v8_lvt w=4      l=0.4   nf=4  ad=0.87 as=0.87 pd=7.74 ps=7.74              $ replica of the pull device, 34.4 uA
 
 * NMOS mirror, push current turned round into zn
-Xnmirror_in            nmid_in    nmirror    vss        vss  sky130_fd_pr__nfet_01v8     w=4      l=1     nf=2  ad=1.16 as=1.16 pd=9.16 ps=9.16              $ regular threshold leaves room for the cascode, 23.8 uA
-Xnmirror_icas          nmirror    zncas      nmid_in    vss  sky130_fd_pr__nfet_01v8_lvt w=4      l=0.5   nf=2  ad=1.16 as=1.16 pd=9.16 ps=9.16              $ low-voltage cascode, 23.8 uA
-Xnmirror_out           nmid_out   nmirror    vss        vss  sky130_fd_pr__nfet_01v8     w=4      l=1     nf=2  ad=1.16 as=1.16 pd=9.16 ps=9.16              $ matched to nmirror_in, 23.9 uA
-Xnmirror_ocas          zn         zncas      nmid_out   vss  sky130_fd_pr__nfet_01v8_lvt w=4      l=0.5   nf=2  ad=1.16 as=1.16 pd=9.16 ps=9.16              $ cascode for the zn resistance, 23.9 uA
+Xnmirror_in            nmid_in    nmirror    vss        vss  sky130_fd_pr__nfet_01v8     w=4      l=1     nf=2  ad=1.16 as=1.16 pd=9.16 ps=9.16              $ regular threshold leaves room for the cascode, 34.5 uA
+Xnmirror_icas          nmirror    zncas      nmid_in    vss  sky130_fd_pr__nfet_01v8_lvt w=4      l=0.5   nf=2  ad=1.16 as=1.16 pd=9.16 ps=9.16              $ low-voltage cascode, 34.5 uA
+Xnmirror_out           nmid_out   nmirror    vss        vss  sky130_fd_pr__nfet_01v8     w=4      l=1     nf=2  ad=1.16 as=1.16 pd=9.16 ps=9.16              $ matched to nmirror_in, 34.5 uA
+Xnmirror_ocas          zn         zncas      nmid_out   vss  sky130_fd_pr__nfet_01v8_lvt w=4      l=0.5   nf=2  ad=1.16 as=1.16 pd=9.16 ps=9.16              $ cascode for the zn resistance, 34.5 uA
 
 * PMOS mirror, pull current turned round into zn
-Xpmirror_in            pmid_in    pmirror    vdd        vdd  sky130_fd_pr__pfet_01v8     w=30     l=0.5   nf=8  ad=5.4375 as=5.4375 pd=40.4 ps=40.4          $ regular threshold leaves room for the cascode, 23.7 uA
-Xpmirror_icas          pmirror    zpcas      pmid_in    vdd  sky130_fd_pr__pfet_01v8_lvt w=16     l=0.5   nf=4  ad=3.48 as=3.48 pd=25.74 ps=25.74            $ low-voltage cascode, 23.7 uA
-Xpmirror_out           pmid_out   pmirror    vdd        vdd  sky130_fd_pr__pfet_01v8     w=30     l=0.5   nf=8  ad=5.4375 as=5.4375 pd=40.4 ps=40.4          $ matched to pmirror_in, 23.7 uA
-Xpmirror_ocas          zn         zpcas      pmid_out   vdd  sky130_fd_pr__pfet_01v8_lvt w=16     l=0.5   nf=4  ad=3.48 as=3.48 pd=25.74 ps=25.74            $ cascode for the zn resistance, 23.7 uA
+Xpmirror_in            pmid_in    pmirror    vdd        vdd  sky130_fd_pr__pfet_01v8     w=30     l=0.5   nf=8  ad=5.4375 as=5.4375 pd=40.4 ps=40.4          $ regular threshold leaves room for the cascode, 34.4 uA
+Xpmirror_icas          pmirror    zpcas      pmid_in    vdd  sky130_fd_pr__pfet_01v8_lvt w=16     l=0.5   nf=4  ad=3.48 as=3.48 pd=25.74 ps=25.74            $ low-voltage cascode, 34.4 uA
+Xpmirror_out           pmid_out   pmirror    vdd        vdd  sky130_fd_pr__pfet_01v8     w=30     l=0.5   nf=8  ad=5.4375 as=5.4375 pd=40.4 ps=40.4          $ matched to pmirror_in, 34.3 uA
+Xpmirror_ocas          zn         zpcas      pmid_out   vdd  sky130_fd_pr__pfet_01v8_lvt w=16     l=0.5   nf=4  ad=3.48 as=3.48 pd=25.74 ps=25.74            $ cascode for the zn resistance, 34.3 uA
 
 * ------------------------------------------------------------------------------
 * Compensation
