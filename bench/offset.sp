@@ -1,6 +1,6 @@
-* offset bench: output DC current from power-up
+* offset bench: output current at rest after a power-up ramp
 * ------------------------------------------------------------------------------
-* offset.sp   Output offset current at the nominal code
+* offset.sp   Output offset current after a power-up ramp
 * ------------------------------------------------------------------------------
 
 .include netlist/garlowpass.spice
@@ -13,22 +13,25 @@
 
 Xdut     iin iout vmid iref rst_n sclk sdi le sdo stored4 stored3 stored2 stored1 stored0 vdd 0 garlowpass
 
+* No signal: the input rests at vmid through the source impedance
+
 .control
 set num_threads=1
 save v(iout) v(vmid)
-tran 5n 10u 0 5n
+tran 5n 20u 0 5n
 
-* Mean output current after power-up and reset, in two windows
-let current = v(iout) - v(vmid)
-let settled = -1e30
-let late = -1e30
-meas tran settled avg current from=6u to=8u
-meas tran late avg current from=8u to=10u
-if settled > -1e29 and late > -1e29
-  let iout_offset_ua = 1e6*late/1k
-  let offset_drift_na = 1e9*(late - settled)/1k
-  echo "iout_offset_ua = $&iout_offset_ua"
-  echo "offset_drift_na = $&offset_drift_na"
+* Output current into the load after the mid-rail reference has settled, and
+* its ripple as a check on a quiet filter
+let current = (v(iout) - v(vmid))/1k
+let offset = -1e30
+let ripple = -1
+meas tran offset avg current from=15u to=20u
+meas tran ripple pp current from=15u to=20u
+if offset > -1e29 and ripple >= 0
+  let offset_ua = offset*1e6
+  let ripple_ua = ripple*1e6
+  echo "iout_offset_ua = $&offset_ua"
+  echo "iout_ripple_ua = $&ripple_ua"
 else
   echo "offset bench: output current measurement failed"
 end
