@@ -72,6 +72,7 @@ def model_against_transistors(circuit, folder, environment):
                "model_code":         model_trim.code,
                "transistor_code":    code,
                "f0_model_mhz":       f0_model,
+               "f0_model_nominal_mhz": simulate.corner_mhz(binary, parameters, folder, search.RESET_CODE),
                "f0_transistors_mhz": f0_transistors}
     return figures | parameter_figures(parameters, code)
 
