@@ -373,3 +373,130 @@ below before the cell was built.
      - R sized from the simulated core, folded sources sized at ff and
        85 °C.
      - The ddcc bench's tail current at every corner.
+
+8. Review of the drawn core, the model and the register
+=======================================================
+
+The findings W1 to W10 of the review of the drawn core, the model and the
+register, and P1 to P5 of the review of the plan for the third DDCC and the
+drawn macro, are listed below with the repair made here and the run that
+covers each. W11 to W14 and P5 belong to the datasheet and the drawn macro,
+which are not built yet, and their rows say so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 9 30 29
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered here by
+   * - W1
+     - The pairs' 38 kΩ degeneration set the output noise at 281 nA to
+       385 nA.
+     - Serious
+     - Third DDCC with undegenerated pairs at 20 µA a device on a
+       constant-gm bias. The output noise is about 44 nA. The stretch row is
+       still missed and stands in signoff/pending.
+     - The noise row at every corner, at the trimmed code, and
+       doc/noise.md from doc/noise_table.py.
+   * - W2
+     - The output offset reached ±10 µA over the mismatch run.
+     - Serious
+     - A row of ±5 µA over 30 samples at tt on the offset bench. It is
+       missed (σ 3.6 µA) after three recorded attempts (design failures,
+       note 74) and stands in signoff/pending.
+     - output_offset in signoff/garlowpass.toml.
+   * - W3
+     - The class-AB loop ran out of headroom at slow_cold.
+     - Serious
+     - Low-Vt output devices at gm/I near 12 and stacks without cascoded
+       sources. The class-AB room is 0.26 V at slow_cold. The quiescent
+       current reaches +30.2 % at fast_hot, listed in pending.
+     - The ddcc bench's classab_room_v and iq_out_ua at every corner.
+   * - W4
+     - The follower's loop crossed at 4.2 MHz, so the ladder's second
+       inductor was mostly the follower.
+     - Serious
+     - The follower's second cut crosses at 56 MHz to 90 MHz in the filter.
+       Its input is 13.5 Ω to 35 Ω and 3.1 µH to 5.3 µH at 4 MHz, and the
+       ladder was refitted with C2 at 9.06 pF.
+     - The cf bench's cf_zin_4m_ohm, cf_lin_4m_uh and crossing, and the
+       attenuation_16m row.
+   * - W5
+     - Device comments disagreed with the operating point.
+     - Minor
+     - The third DDCC's and the follower's comments give the tt operating
+       point of the cell as drawn.
+     - doc/headroom_ddcc.md and doc/headroom_cf.md.
+   * - W6
+     - Benches copied each other's simulations.
+     - Serious
+     - The run store is removed. Runs away from the trim condition bracket
+       the target by the small-signal bisection and let the tone pair
+       choose between the two codes.
+     - trim_code_agreement and trim_code_agreement_crossing, and
+       tests/test_trim.py.
+   * - W7
+     - No planted fault moved a figure of the model.
+     - Serious
+     - trimarray_r2a_digit, a digit of the first R2 string typed wrong,
+       moves the model's corner at the nominal code from 4.03 MHz to
+       4.21 MHz. cf_copy_cascode_off's comment now says what it does.
+     - model_nominal_tt and the fault entry in signoff/garlowpass.toml.
+   * - W8
+     - THD, pass level, selectivity, phase margin and the sweep's steps had
+       no known-answer test.
+     - Serious
+     - Each measure moved into trim/measure.py, run by trim/post.py and
+       trim/thd.py.
+     - tests/test_figures.py, tests/test_sweep.py and tests/test_thd.py,
+       each seen to fail on the three named slips.
+   * - W9
+     - The flow's electrical violations were not counted.
+     - Moderate
+     - Max slew, capacitance and fanout counts added to route_violations,
+       a missing key fails.
+     - tests/test_flow.py with its two new cases.
+   * - W10
+     - The noise row ran at code 13 and lost the closed switches.
+     - Moderate
+     - The noise bench runs at the trimmed code and counts each closed
+       switch's channel noise from its conductance and its branch.
+     - tests/test_noise.py and the noise row.
+   * - P1
+     - The noise budget left out the current copies.
+     - Serious
+     - Each copy has its own line in doc/noise.md.
+     - doc/noise.md and the ddcc bench's γ pole.
+   * - P2
+     - Removing the degeneration moved the X loop's crossing tenfold.
+     - Serious
+     - Re-compensated on the extracted cell with a 15 µm Miller capacitor
+       and an 8 µm zero resistor.
+     - pm_ddcc, pm_ddcc_crossing and the ddcc bench's pm_x_deg.
+   * - P3
+     - Output devices sized for offset broke the loop.
+     - Serious
+     - The area is taken only as far as the margin allows, and the offset
+       row is listed as missed.
+     - output_offset and pm_ddcc.
+   * - P4
+     - A constant-gm bias is self-biased and had no start-up.
+     - Serious
+     - A start-up injector that turns off once the core runs.
+     - ddcc_startup and ddcc_startup_low_supply, with 10 ns and 100 µs
+       ramps at every corner.
+   * - P5
+     - The macro's area estimate left out the dummy rings.
+     - Moderate
+     - Not built here. The macro is not drawn yet.
+     - None yet.
+   * - W11 to W14
+     - The datasheet, rst_n at power-up, records against runs, and the
+       macro's layout.
+     - Moderate
+     - Not built here. The harness now holds rst_n low for 2 µs after a
+       supply ramp (W12).
+     - None yet for W11, W13 and W14.
