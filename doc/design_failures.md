@@ -361,3 +361,7 @@ With the 13 µm capacitor, the cycle at fast_hot stayed away from a steady start
 
 The built cell still holds a second state on the extracted netlist at fast_hot. From a steady supply, 300 µA for 1 µs into iin and then out of it starts a 20 MHz cycle of the second DDCC, with x2 swinging 0.75 V to 1.28 V and 1.6 mA from the supply, which does not die away. A kick of 100 µA for 200 ns, the power-up ramp, and the same 300 µA kick at tt and slow_cold on the extracted cell, or at fast_hot on the schematic, leave the filter quiet. The cause has not been analysed. The cycle's frequency lies below the X loop's crossing in the filter, where the ladder turns the loop's phase, so a loop whose gain falls while its main pairs are steered is the first suspect.
 
+
+## 76. THD at slow_cold with the drawn third DDCC
+
+With the drawn third DDCC in the filter, its Miller capacitor at 15 µm and the ladder refitted, the thd bench read −43.4 dBc at slow_cold against the −45 dBc limit (−52.5 dBc at tt and −64.0 dBc at fast_hot). The ddcc bench put the cause in the copy, at −48.0 dBc at slow_cold on the schematic, where the output stage's quiescent current had fallen to 16.6 µA against a 16 µA signal peak at x, close to class B. The class-AB stacks' currents were raised by a third (stackp_sink and stackn_source, 7.3 µA and 6.6 µA at tt), which lifts the quiescent current to 24.5 µA at slow_cold and 34.4 µA at tt. The copy then reads −52.7 dBc at slow_cold on the extracted cell and the filter −46.5 dBc. Half again on the stacks gave −55.1 dBc in the copy, at a lower margin and more current. The filter's power at tt rose from 1.75 mW to 1.91 mW, over the 1.8 mW budget and under the 2 mW limit.
