@@ -26,8 +26,8 @@ The cells are listed below. Each is a hand-written SPICE subcircuit in netlist/,
 
 | Cell       | Ports                                          | Function                                               |
 |------------|------------------------------------------------|--------------------------------------------------------|
-| ddcc       | y1 y2 y3 x xs zn ib vdd vss                    | minus-type DDCC, native input pairs, class-AB X follower |
-| cf         | x xs ref z ib vdd vss                          | current follower, x held at ref, cascoded z copy       |
+| ddcc       | y1 y2 y3 x xs zn ib vdd vss                    | minus-type DDCC, undegenerated native pairs on a constant-gm bias with range pairs, class-AB X follower |
+| cf         | x xs ref z ib vdd vss                          | current follower, x on regulated class-AB followers held at ref, cascoded z copy |
 | midrail    | vmid fb ib vdd vss                             | res_high_po divider and unity buffer                   |
 | bias       | iref ib_ddcc1 ib_ddcc2 ib_cf ib_mid vdd vss    | 10 µA mirrors from the reference current               |
 | trimarray  | n1 x1 m1 n2 x2 m2 t4 t3 t2 t1 t0 vdd vss        | four trimmed res_high_po strings and gate drivers      |
@@ -39,7 +39,7 @@ The macro's pins are listed below.
 | Pin          | Direction | Function                                                            |
 |--------------|-----------|---------------------------------------------------------------------|
 | iin          | input     | signal current from the previous stage's Norton output               |
-| iout         | output    | signal current into the next stage's input, returned to vmid         |
+| iout         | output    | signal current into the next stage's input, returned to vmid; inverting, so a current into iin draws a current into iout in the passband |
 | vmid         | output    | mid-rail reference, vdd/2, return of source and load                 |
 | iref         | input     | 10 µA bias reference current                                        |
 | rst_n        | input     | reset, active low; while low the strings take the stored code        |
@@ -173,15 +173,18 @@ The benches are plain ngspice decks in bench/ and commands in trim/, model/, rtl
 | signoff/cf.toml          | the drawn current follower: DRC, LVS, extraction, pm_follower, a planted layout fault |
 | signoff/ddcc.toml        | the drawn DDCC: DRC, LVS, extraction, pm_x                             |
 | signoff/crossings.toml   | the filter at the two passive crossings, on rows of the project's own  |
-| signoff/garlowpass.toml  | the filter at the three locked corners, the stretch rows, the model, the register's logic and flow, and three planted faults |
+| signoff/garlowpass.toml  | the filter at the three locked corners, the stretch rows, the output offset over the mismatch run, the DDCC's start-up, the model, the register's logic and flow, and four planted faults |
 
-The block benches (ddcc, cf, midrail, bias, trimarray) and the review benches (sweep, codestep) carry no locked row, and `make typ` and `make corners` run them. signoff/pending lists every row not met, every block budget missed and every part not built.
+The block benches (ddcc, cf, midrail, bias, trimarray) and the review bench codestep carry no row, and `make typ` and `make corners` run them with the rest. signoff/pending lists every row not met, every block budget missed and every part not built.
 
 | Document                  | Contents                                             |
 |---------------------------|------------------------------------------------------|
 | doc/design_review.rst     | review findings, their fixes and the runs covering them |
 | doc/design_failures.md    | each design failure met, its cause and its fix       |
-| doc/x_follower.md         | plan of the DDCC's three-stage X follower, and how it was built |
+| doc/x_follower.md         | plan of the second DDCC's three-stage X follower, and how it was built |
+| doc/ddcc_third_cut.md     | plan of the third DDCC, its review's fixes, and the cell as built and drawn |
+| doc/cf_second_cut.md      | the current follower's second cut as built and drawn |
+| doc/noise.md              | output noise by device and against each budget line at tt and slow_cold, made by doc/noise_table.py |
 | doc/crossings.md          | block bench figures at the corners and crossings, made by doc/crossings.py |
 | doc/mismatch.md           | every sample of the mismatch run, made by `make mc`  |
 | doc/model.md              | the model's corner against code and held corner over temperature and supply, made by `make model` |
