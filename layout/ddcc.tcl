@@ -98,7 +98,7 @@ set devices {
     pmirror_out        pfet_01v8         30     0.5    8    4    pmid_out    pmirror     vdd
     pmirror_ocas       pfet_01v8_lvt     16     0.5    4    2    zn          zpcas       pmid_out
     comp_miller        cap_mim_m3_1      15     15     1    1    rzero       -           s1
-    comp_zero          res_high_po_0p35  0.35   8      1    1    rzero       -           ngate
+    comp_zero          res_high_po_0p35  0.35   6.5    1    1    rzero       -           ngate
 }
 foreach {name type w l nf split drain gate source} $devices {
     set size($name) [list $type $w $l $nf $split $drain $gate $source]

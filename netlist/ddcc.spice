@@ -174,7 +174,7 @@ Xpmirror_ocas          zn         zpcas      pmid_out   vdd  sky130_fd_pr__pfet_
 * Compensation
 * ------------------------------------------------------------------------------
 
-Xcomp_zero             ngate      rzero      vss        sky130_fd_pr__res_high_po   w=0.35 l=8                                                       $ about 8 kOhm, its zero holds 53 deg at slow_cold on the extracted cell
+Xcomp_zero             ngate      rzero      vss        sky130_fd_pr__res_high_po   w=0.35 l=6.5                                                       $ about 6.6 kOhm, its zero holds the margin at both passive crossings on the extracted cell
 Xcomp_miller           rzero      s1         sky130_fd_pr__cap_mim_m3_1 w=15 l=15                                                                    $ Miller capacitor across the driver, sized for the extracted cell at fast_hot after power-up
 
 .ends ddcc

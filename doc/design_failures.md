@@ -365,3 +365,7 @@ The built cell still holds a second state on the extracted netlist at fast_hot. 
 ## 76. THD at slow_cold with the drawn third DDCC
 
 With the drawn third DDCC in the filter, its Miller capacitor at 15 µm and the ladder refitted, the thd bench read −43.4 dBc at slow_cold against the −45 dBc limit (−52.5 dBc at tt and −64.0 dBc at fast_hot). The ddcc bench put the cause in the copy, at −48.0 dBc at slow_cold on the schematic, where the output stage's quiescent current had fallen to 16.6 µA against a 16 µA signal peak at x, close to class B. The class-AB stacks' currents were raised by a third (stackp_sink and stackn_source, 7.3 µA and 6.6 µA at tt), which lifts the quiescent current to 24.5 µA at slow_cold and 34.4 µA at tt. The copy then reads −52.7 dBc at slow_cold on the extracted cell and the filter −46.5 dBc. Half again on the stacks gave −55.1 dBc in the copy, at a lower margin and more current. The filter's power at tt rose from 1.75 mW to 1.91 mW, over the 1.8 mW budget and under the 2 mW limit.
+
+## 77. First DDCC's margin at ff with high passives
+
+The first clean-clone CI with the drawn third DDCC failed pm_ddcc_crossing at ff_high with 38.0°, where tt read 65.8° and fast_hot 64.9°. Broken at xs1 inside the filter, the loop stays only 1 dB to 4 dB above unity from 1 MHz to 100 MHz, because the ladder's own loops close around the injection point. At ff and 27 °C with high passives that plateau sat a little higher, so its last fall through unity moved from 85 MHz to 147 MHz, where the phase had dropped. A longer zero resistor made it worse (11 µm: 2° at ff_high), and a larger Miller capacitor helped but cost the copy at slow_cold (18 µm with a 5 µm resistor: 78.6° at ff_high, thd_1m −44.7 dBc). The zero resistor was shortened from 8 µm to 6.5 µm at the 15 µm capacitor, which reads 61.4° at ff_high and 50.4° at ss_low on the extracted cell, with thd_1m unchanged at −46.5 dBc at slow_cold. 16 µm with 7 µm gave 58.3° and 55.8° but only −45.95 dBc, so the THD margin decided.
