@@ -63,32 +63,45 @@ The register is rtl/trim_register.sv. flow/ takes it through the stock OpenROAD 
 
 ## 2. Results
 
-The table below gives the worst figure of each row of the specification over the three sign-off corners (tt at 1.8 V and 27 °C, slow_cold at ss, 1.62 V and 0 °C, fast_hot at ff, 1.98 V and 85 °C). The figures come from one run of `signoff run signoff/garlowpass.toml`, the run that CI makes. The two DDCCs and the current follower are simulated from their extracted layouts (capacitance only), and the bias, mid-rail buffer, trim strings and ladder capacitors from their schematics with estimated wire loads. The model_agreement row compares the real-number model, characterised from block simulations in the same run, with the transistors, and the logic and flow rows judge the register's logic simulations and its routed block.
+The table below gives the worst figure of each row over the three sign-off corners (tt at 1.8 V and 27 °C, slow_cold at ss, 1.62 V and 0 °C, fast_hot at ff, 1.98 V and 85 °C). The figures come from the `signoff run signoff/garlowpass.toml` of the clean-clone CI of commit e39e36c. The two DDCCs and the current follower are simulated from their extracted layouts (capacitance only), and the bias, mid-rail buffer, trim strings and ladder capacitors from their schematics with estimated wire loads. The model rows compare the real-number model, characterised from block simulations in the same run, with the transistors, and the logic and flow rows judge the register's logic simulations and its routed block. The last column gives the margin to the limit, and the project's aims where it set one.
 
-| Row                | Limit                 | Worst     | Where                      | Status                 |
-|--------------------|-----------------------|-----------|----------------------------|------------------------|
-| function_tt        | −6 dB to +1 dB        | −2.61 dB  | tt                         | met                    |
-| function           | ≥ 30 dB               | 39.1 dB   | fast_hot                   | met                    |
-| f0_trimmed         | 3.88 MHz to 4.12 MHz  | 4.051 MHz | fast_hot                   | met                    |
-| f0_held            | 3.6 MHz to 4.4 MHz    | 3.732 MHz | slow_cold, 85 °C, 1.62 V   | met                    |
-| trim_range         | code 2 to 29          | 6 to 23   | slow_cold, fast_hot        | met                    |
-| ripple             | ≤ 0.5 dB              | 0.285 dB  | slow_cold                  | met                    |
-| attenuation_16m    | ≥ 40 dB               | 40.96 dB  | fast_hot                   | met                    |
-| thd_1m             | ≤ −45 dBc             | −46.4 dBc | slow_cold                  | met                    |
-| pm_ddcc            | ≥ 50°                 | 69.1°     | slow_cold                  | met                    |
-| pm_cf              | ≥ 45°                 | 65.6°     | slow_cold                  | met                    |
-| pm_midrail         | ≥ 45°                 | 58.7°     | slow_cold                  | met                    |
-| power              | ≤ 2 mW                | 1.47 mW   | tt                         | met                    |
-| noise (stretch)    | ≤ 30 nA               | 385 nA    | slow_cold                  | missed, pending        |
-| f0_trimmed_mismatch (stretch) | 3.88 MHz to 4.12 MHz | 3.951 MHz | tt, 10 samples | met                 |
-| model_agreement    | ≤ 2 %                 | 0.61 %    | slow_cold                  | met                    |
-| logic_bench        | 0 failures            | 0         | logic simulation           | met                    |
-| logic_reset        | 0 unknown outputs     | 0         | Icarus, 32 stored codes    | met                    |
-| flow_setup         | ≥ 0 ns                | 7.355 ns  | slow, 5 % derate           | met                    |
-| flow_hold          | ≥ 0 ns                | 0.231 ns  | fast, 5 % derate           | met                    |
-| flow_route         | 0                     | 0         | routed block               | met                    |
+| Row                | Limit                 | Worst      | Where                      | Status, margin                |
+|--------------------|-----------------------|------------|----------------------------|-------------------------------|
+| function_tt        | −6 dB to +1 dB        | −2.69 dB   | tt                         | met                           |
+| function           | ≥ 30 dB               | 42.9 dB    | fast_hot                   | met                           |
+| f0_trimmed         | 3.88 MHz to 4.12 MHz  | 3.959 MHz  | fast_hot                   | met                           |
+| f0_held            | 3.6 MHz to 4.4 MHz    | 3.736 MHz  | slow_cold, 85 °C, 1.62 V   | met                           |
+| trim_range         | code 2 to 29          | 6 to 24    | slow_cold, fast_hot        | met                           |
+| ripple             | ≤ 0.5 dB              | 0.111 dB   | slow_cold                  | met                           |
+| attenuation_16m    | ≥ 40 dB               | 49.5 dB    | fast_hot                   | met, 9.5 dB (aim 43 dB met)   |
+| thd_1m             | ≤ −45 dBc             | −46.5 dBc  | slow_cold                  | met, 1.5 dB (aim −50 dBc missed) |
+| pm_ddcc            | ≥ 50°                 | 70.7°      | slow_cold                  | met                           |
+| pm_cf              | ≥ 45°                 | 65.1°      | fast_hot                   | met                           |
+| pm_midrail         | ≥ 45°                 | 56.1°      | fast_hot                   | met                           |
+| power              | ≤ 2 mW                | 1.91 mW    | tt                         | met, 0.09 mW (budget 1.8 mW missed) |
+| noise (stretch)    | ≤ 30 nA               | 45.6 nA    | fast_hot                   | missed, pending               |
+| f0_trimmed_mismatch (stretch) | 3.88 MHz to 4.12 MHz | 3.925 MHz | tt, 10 samples | met                        |
+| model_agreement    | ≤ 2 %                 | 1.78 %     | fast_hot                   | met, 0.22 %                   |
+| logic_bench        | 0 failures            | 0          | logic simulation           | met                           |
+| logic_reset        | 0 unknown outputs     | 0          | Icarus, 32 stored codes    | met                           |
+| flow_setup         | ≥ 0 ns                | 7.355 ns   | slow, 5 % derate           | met                           |
+| flow_hold          | ≥ 0 ns                | 0.231 ns   | fast, 5 % derate           | met                           |
+| flow_route         | 0                     | 0          | routed block, electrical violations counted | met          |
 
-The trim chooses code 13 at tt, 6 at slow_cold and 23 at fast_hot. The held corner includes a trim residual of 2 % on the side the drift runs, so it judges the worst trimmed die and not the one simulated. In the same run the project's own rows read no step of the code sweep going the wrong way, and the smallest and largest step 0.65 and 1.42 of the mean. The plots below were made by doc/plots.py from runs at each corner's own supply and temperature, at the code that the tester's trim chose.
+The project's own rows of the same run are listed below.
+
+| Row                  | Limit                 | Worst       | Where                     | Status, margin          |
+|----------------------|-----------------------|-------------|---------------------------|-------------------------|
+| output_offset        | ±5 µA, 30 samples     | +10.07 µA   | tt, sample 17 (−5.04 µA to +10.07 µA, 7 outside) | missed, pending |
+| ddcc_startup         | ≤ 2 µs                | 0.136 µs    | slow_cold, 10 ns ramp     | met                     |
+| ddcc_startup_low_supply | ≤ 2 µs             | 0.136 µs    | slow_cold, 10 ns ramp     | met                     |
+| model_nominal_tt     | 3.88 MHz to 4.12 MHz  | 4.027 MHz   | tt                        | met                     |
+| trim_code_agreement  | 0                     | 0           | every corner              | met                     |
+| trim_monotonic       | 0 wrong-way steps     | 0           | every corner              | met                     |
+| trim_step_low        | ≥ 0.5 of the mean     | 0.602       | fast_hot                  | met                     |
+| trim_step_high       | ≤ 1.5 of the mean     | 1.499       | fast_hot                  | met, 0.001              |
+
+The trim chooses code 13 at tt, 6 at slow_cold and 24 at fast_hot. The held corner includes a trim residual of 2 % on the side the drift runs, so it judges the worst trimmed die and not the one simulated. The output noise reads 43.4 nA to 45.6 nA over the corners, against 281 nA to 385 nA with the second DDCC, and doc/noise.md sets it against each line of the noise budget. The plots below were made by doc/plots.py from runs at each corner's own supply and temperature, at the code that the tester's trim chose.
 
 ![Trimmed response at each corner](doc/response.png)
 
@@ -96,20 +109,21 @@ The trim chooses code 13 at tt, 6 at slow_cold and 23 at fast_hot. The held corn
 
 ### 2.1 Crossings
 
-The specification's passive crossings, ss with the low resistor and capacitor corners and ff with the high ones at 27 °C and 1.8 V, are the corners of signoff/crossings.toml. One run of `signoff run signoff/crossings.toml` passed its twelve rows, with the results below.
+The specification's passive crossings, ss with the low resistor and capacitor corners and ff with the high ones at 27 °C and 1.8 V, are the corners of signoff/crossings.toml. Its run in the same CI passed its thirteen rows, with the results below.
 
 | Row                        | Limit                 | Worst      | Where                    |
 |----------------------------|-----------------------|------------|--------------------------|
-| function_crossing          | ≥ 30 dB               | 40.2 dB    | ss_low                   |
-| f0_trimmed_crossing        | 3.88 MHz to 4.12 MHz  | 3.968 MHz  | ff_high                  |
+| function_crossing          | ≥ 30 dB               | 44.6 dB    | ss_low                   |
+| f0_trimmed_crossing        | 3.88 MHz to 4.12 MHz  | 3.957 MHz  | ss_low                   |
 | f0_held_crossing           | 3.6 MHz to 4.4 MHz    | 3.747 MHz  | ff_high, 85 °C, 1.62 V   |
 | trim_range_crossing        | code 2 to 29          | 6 to 24    | ff_high, ss_low          |
-| ripple_crossing            | ≤ 0.5 dB              | 0.168 dB   | ff_high                  |
-| attenuation_16m_crossing   | ≥ 40 dB               | 42.2 dB    | ss_low                   |
-| pm_ddcc_crossing           | ≥ 45°                 | 49.9°      | ss_low                   |
-| pm_cf_crossing             | ≥ 45°                 | 68.4°      | ff_high                  |
-| pm_midrail_crossing        | ≥ 45°                 | 60.8°      | ff_high                  |
-| trim steps                 | 0.5 to 1.5, none reversed | 0.65 to 1.40 | ff_high              |
+| ripple_crossing            | ≤ 0.5 dB              | 0.136 dB   | ss_low                   |
+| attenuation_16m_crossing   | ≥ 40 dB               | 51.2 dB    | ss_low                   |
+| pm_ddcc_crossing           | ≥ 45°                 | 50.4°      | ss_low (aim 55° missed)  |
+| pm_cf_crossing             | ≥ 45°                 | 61.6°      | ss_low                   |
+| pm_midrail_crossing        | ≥ 45°                 | 57.3°      | ff_high                  |
+| trim_code_agreement_crossing | 0                   | 0          | both                     |
+| trim steps                 | 0.5 to 1.5, none reversed | 0.61 to 1.48 | ss_low               |
 
 doc/crossings.md gives every block bench's figures at tt, slow_cold, ff at 85 °C with 1.62 V and both passive crossings, against the block budgets. The budgets that any of them misses stand in signoff/pending.
 
@@ -127,12 +141,12 @@ The record was made from the same `signoff sim` runs that `make mc` makes, start
 
 ### 2.3 Layout
 
-The DDCC and the current follower are drawn by short Magic Tcl scripts from the kit's device generators, with common-centroid input pairs and dummies, interdigitated mirrors and guard rings. Each passes Magic's full DRC, the kit's KLayout deck and netgen LVS in its own configuration, and the table below gives the figures of those runs.
+The DDCC and the current follower are drawn by short Magic Tcl scripts from the kit's device generators, with common-centroid input pairs and dummies, each DDCC output device common-centroid with its replica, interdigitated mirrors and guard rings. Each passes Magic's full DRC, the kit's KLayout deck and netgen LVS in its own configuration, and the table below gives the figures of those configurations in the clean-clone CI of commit e39e36c.
 
 | Cell | Configuration      | Area       | Loop margin, extracted           | Verdict      |
 |------|--------------------|------------|----------------------------------|--------------|
-| ddcc | signoff/ddcc.toml  | 12116 µm²  | pm_x 91.9° at slow_cold          | SIGNOFF PASS |
-| cf   | signoff/cf.toml    | 10209 µm²  | pm_follower 101.7° at fast_hot   | SIGNOFF PASS |
+| ddcc | signoff/ddcc.toml  | 18557 µm²  | pm_x 74.6° at slow_cold          | SIGNOFF PASS |
+| cf   | signoff/cf.toml    | 16164 µm²  | pm_follower 75.6° worst, at fast_hot | SIGNOFF PASS |
 
 ![Drawn DDCC](doc/ddcc_layout.png)
 
@@ -147,7 +161,7 @@ make typ      # the whole filter at typical: every bench at tt
 make check    # the pytest cases and every sign-off configuration
 ```
 
-`signoff` is a required tool, and its last line decides. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that fails stands in signoff/pending. All four configurations end SIGNOFF PASS today, and signoff/pending lists the missed stretch noise row, the missed block budgets, open findings and the check that the tester's search gave up to save time.
+`signoff` is a required tool, and its last line decides. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that fails stands in signoff/pending. Today signoff/ddcc.toml, signoff/cf.toml and signoff/crossings.toml end SIGNOFF PASS, and signoff/garlowpass.toml ends SIGNOFF OPEN on one row, the output offset over the mismatch run. signoff/pending lists that row, the missed stretch noise row, the DDCC's missed block budgets, open findings and the check that the tester's search gave up to save time.
 
 The other targets are listed below.
 
@@ -193,4 +207,4 @@ The block benches (ddcc, cf, midrail, bias, trimarray) and the review bench code
 
 Every bench simulates what it reports, and no bench reads another bench's runs. The tester's whole search runs where a trim bench stands at the trim condition (27 °C and 1.8 V) of its process corner or mismatch sample. A trim bench at another condition, and the thd, noise and model benches, bracket the target by the tester's own bisection on the small-signal ratio of the 4 MHz and 200 kHz levels at the trim condition, and then run the tone pair at the two bracketing codes and keep the nearer, as the tester does. The tone pair reads the ratio about 0.02 dB away from the small-signal response, so a target near the midpoint of two codes is decided by the tone pair itself. The trim bench at the trim condition runs both, and the rows trim_code_agreement and trim_code_agreement_crossing hold the two codes equal at every corner.
 
-Three clean clones beside the project's shared folder ran `.ci/run` with an empty HOME on 8 cores, in 23.4, 25.4 and 23.0 minutes. Every configuration ended SIGNOFF PASS in each, with the same figures. The figures above and doc/datasheet.md come from the last run, on the commit before doc/datasheet.md was renewed from it. Earlier clean-clone runs, on another machine and before the runs were shared, took 31.5 to 37.6 minutes. The model's records in doc/model.md come from `make model`.
+A clean clone of commit e39e36c beside the project's shared folder ran `.ci/run` with an empty HOME on 8 cores, with `make check` taking 1152 s (19.2 minutes): 177 pytest cases passed and 1 failed as expected, and the configurations ended as above. The figures in section 2 come from that run. Later commits change only documents, records and plots. The model's records in doc/model.md come from an earlier `make model`, on the second DDCC, and were not made again.
