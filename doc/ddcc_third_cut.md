@@ -145,3 +145,23 @@ The filter's figures with the extracted DDCC and current follower, from a supply
 On the schematic the filter reads pm_ddcc of 92.6°, 99.0° and 88.1°, pass_1m_db of −2.65 dB, −2.99 dB and −2.34 dB, selectivity of 48.3 dB, 51.9 dB and 42.7 dB, 1.746 mW at tt, and 49.8 nA at tt and 47.7 nA at slow_cold. The offset bench reads −0.31 µA at tt, and −8.76 µA to +7.10 µA (σ 3.62 µA) over 30 mismatch samples at tt against ±5 µA, none of them oscillating (note 74). The start-up bench reads start_settle_us of 0.069 at tt, 0.109 at slow_cold and 0.046 at fast_hot for the 10 ns ramp, and 0 for the 100 µs ramp, on the schematic.
 
 The misses are the loop gain at 100 kHz at every corner, the β poles, γ at slow_cold, the copy distortion at tt and slow_cold, the x capacitance on the extracted cell, the output quiescent current at fast_hot (+37 %), the supply current at tt, the output noise against the stretch row, and the output offset over mismatch. The extracted cell also holds a 20 MHz cycle at fast_hot after an overload of 300 µA for 1 µs at the input, which note 75 records and which is not analysed.
+
+## 6. Changes after integration
+
+Two changes followed once the cell ran in the filter with the follower's second cut, the new mid-rail buffer and the ladder refitted (C2 at 9.06 pF), and the figures of section 5 precede them. The class-AB stacks run a third stronger (stackp_sink 5.33 µm and stackn_source 6.67 µm, 7.3 µA and 6.6 µA at tt), because the filter's THD at slow_cold read −43.4 dBc with the output stage near class B (Design failures, note 76). The zero resistor is 6.5 µm instead of 8 µm, because the first DDCC's loop read 38.0° at ff with high passives (note 77). The figures of the cell as it stands are listed below, from the ddcc bench on the extracted cell before the zero resistor was shortened, and from the clean-clone CI of commit e39e36c for the filter.
+
+| Figure | tt | slow_cold | fast_hot |
+|--------|----|-----------|----------|
+| Loop gain at 100 kHz | 817 | 504 | 1060 |
+| β1 pole (MHz) | 250 | 201 | 275 |
+| γ at DC | 0.9929 | 0.9898 | 0.9980 |
+| Copy distortion, 16 µA peak (dBc) | −57.9 | −52.7 | −63.4 |
+| Output quiescent current (µA) | 34.4 | 24.5 | 44.8 |
+| Supply current (µA) | 401 | 294 | 573 |
+| x capacitance (fF) | 106 | 101 | 117 |
+| Filter thd_1m (dBc), CI | −54.3 | −46.5 | −62.1 |
+| Filter pm_ddcc (°), CI | | 70.7 | |
+| Filter output noise (nA), CI | 44.4 | 43.4 | 45.6 |
+| Filter power (mW), CI | 1.91 | | |
+
+The misses stand in signoff/pending with these figures.
