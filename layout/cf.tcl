@@ -83,66 +83,6 @@ set group(n_follow)  {{dummy fol_n dummy} {dummy chain_n dummy}}
 set group(w_fol)     {{dummy fol_p dummy}}
 set group(w_chain)   {{dummy chain_p dummy}}
 
-# Stripes and gates of units chained in one diffusion, the first unit
-# starting on its source or on its drain
-proc chain {units first} {
-    global size
-    set stripes {}
-    set gates {}
-    foreach unit $units {
-        lassign $size($unit) type w l nf split drain gate source
-        if {$stripes eq ""} {
-            set start [expr {$first eq "source" ? $source : $drain}]
-            lappend stripes $start
-        } elseif {[lindex $stripes end] eq $source} {
-            set start $source
-        } elseif {[lindex $stripes end] eq $drain} {
-            set start $drain
-        } else {
-            return ""
-        }
-        set other [expr {$start eq $source ? $drain : $source}]
-        for {set f 1} {$f <= $nf / $split} {incr f} {
-            lappend stripes [expr {$f % 2 ? $other : $start}]
-            lappend gates $gate
-        }
-    }
-    return [list $stripes $gates]
-}
-
-# Cells of a group in the form row draws
-proc cells {name} {
-    global group size placed
-    set out {}
-    foreach cell $group($name) {
-        set units [lsearch -all -inline -not -exact $cell dummy]
-        lassign $size([lindex $units 0]) type w l nf split
-        set finger [expr {double($w) / $nf}]
-        foreach unit $units {
-            lassign $size($unit) utype uw ul unf usplit
-            if {$unf % $usplit} { error "$unit: nf $unf is not a multiple of split $usplit" }
-            if {$utype ne $type || abs(double($uw) / $unf - $finger) > 1e-9 || $ul != $l} {
-                error "cell $cell of $name mixes sizes"
-            }
-            incr placed($unit)
-        }
-        set result [chain $units source]
-        if {$result eq ""} { set result [chain $units drain] }
-        if {$result eq ""} { error "units $units of $name share no diffusion net" }
-        lassign $result stripes gates
-        if {[lindex $cell 0] eq "dummy"} {
-            set stripes [linsert $stripes 0 [lindex $stripes 0]]
-            set gates [linsert $gates 0 ""]
-        }
-        if {[lindex $cell end] eq "dummy"} {
-            lappend stripes [lindex $stripes end]
-            lappend gates ""
-        }
-        lappend out [list $type $finger $l $stripes $gates]
-    }
-    return $out
-}
-
 foreach name [array names group] {
     set spec($name) [cells $name]
 }
@@ -200,25 +140,9 @@ set n_rows {
 }
 set x_devices 12.0
 
-# Each row spreads over the width of the widest, which leaves every stub a
-# column of its own.
-proc row_width {row} {
-    global spec
-    set total 0.0
-    foreach name $row {
-        set total [expr {$total + [lindex [row_plan $spec($name)] 0]}]
-    }
-    return $total
-}
 set span 0.0
 foreach row [concat $p_rows $n_rows] {
     set span [expr {max($span, [row_width $row] + 2.0 * ([llength $row] - 1))}]
-}
-proc row_start {row} {
-    global span x_devices
-    set spare [expr {$span - [row_width $row]}]
-    if {[llength $row] == 1} { return [list [expr {$x_devices + $spare / 2.0}] 0.0] }
-    return [list $x_devices [expr {$spare / ([llength $row] - 1)}]]
 }
 
 # PMOS rows upwards from the channel, NMOS rows downwards, a tap strip
