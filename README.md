@@ -129,7 +129,7 @@ doc/crossings.md gives every block bench's figures at tt, slow_cold, ff at 85 °
 
 ### 2.2 Mismatch
 
-`make mc` runs the tester's trim on fixed-seed mismatch samples, 30 at tt and 10 each at slow_cold and fast_hot, reads the trimmed corner and the output's DC offset current at 27 °C and 1.8 V, and holds each sample's code at 85 °C with 1.62 V and at 0 °C with 1.98 V. doc/mismatch.md lists every sample, and the table below sums it up. The drawn cells come from their extracted layouts.
+`make mc` runs the tester's trim on fixed-seed mismatch samples, 30 at tt and 10 each at slow_cold and fast_hot, reads the trimmed corner and the output's DC offset current at 27 °C and 1.8 V, and holds each sample's code at 85 °C with 1.62 V and at 0 °C with 1.98 V. doc/mismatch.md lists every sample. It is still the record of the second DDCC and the follower's first cut, made in an earlier session, and the table below sums it up.
 
 | Corner    | Samples | Misses | Trimmed corner        | Held corner           | Output offset         |
 |-----------|---------|--------|-----------------------|-----------------------|-----------------------|
@@ -137,7 +137,7 @@ doc/crossings.md gives every block bench's figures at tt, slow_cold, ff at 85 °
 | slow_cold | 10      | 0      | 3.930 MHz to 4.070 MHz | 3.705 MHz to 4.191 MHz | −9.89 µA to +5.30 µA  |
 | fast_hot  | 10      | 0      | 3.968 MHz to 4.049 MHz | 3.804 MHz to 4.128 MHz | −9.82 µA to +5.22 µA  |
 
-The record was made from the same `signoff sim` runs that `make mc` makes, started by hand in parallel to fit the session, and written with `python3 -m trim.mismatch --record-only`. At tt the run at 85 °C with 1.62 V was stopped after 26 of its 30 samples, and the 0 °C run kept 25 of 30 samples from an earlier start of `make mc`, so 9 tt samples are held at one end only, as the record marks. Every sample that ran meets the trimmed and the held limits. The offset current reaches about 10 µA against a 20 µA peak signal. The specification sets no limit on it, and it is not analysed yet.
+`make mc` was started on the final cells and stopped before its end, and signoff/pending (mc_tt_held) says what of it ran. On the final cells the CI's rows give the mismatch figures of section 2: the trimmed corner over 10 samples at tt (3.925 MHz to 4.050 MHz) and the output offset over 30 samples at tt (−5.04 µA to +10.07 µA).
 
 ### 2.3 Layout
 
