@@ -104,17 +104,7 @@ set order {
 }
 
 # A net on a single rail stays there and gets no track.
-set used {vdd vss}
-foreach {name type w l nf split drain gate source} $devices {
-    foreach net [list $drain $gate $source] {
-        if {$net ne "-" && $net ni $used} { lappend used $net }
-    }
-}
-if {[lsort $used] ne [lsort $order]} { error "the track order does not match the nets of the table" }
-foreach net $used { set count($net) 0 }
-foreach name [array names spec] {
-    foreach net [concat {*}[row_nets $spec($name)]] { incr count($net) }
-}
+table_nets $devices $order used count
 set local {}
 foreach net $used {
     if {$count($net) == 1 && $net ni $ports} { lappend local $net }

@@ -466,3 +466,21 @@ proc row_start {row} {
     if {[llength $row] == 1} { return [list [expr {$x_devices + $spare / 2.0}] 0.0] }
     return [list $x_devices [expr {$spare / ([llength $row] - 1)}]]
 }
+
+# Nets of the device table, checked against the track order, and how many
+# rows each reaches
+proc table_nets {devices order used_name count_name} {
+    global spec
+    upvar $used_name used $count_name count
+    set used {vdd vss}
+    foreach {name type w l nf split drain gate source} $devices {
+        foreach net [list $drain $gate $source] {
+            if {$net ne "-" && $net ni $used} { lappend used $net }
+        }
+    }
+    if {[lsort $used] ne [lsort $order]} { error "the track order does not match the nets of the table" }
+    foreach net $used { set count($net) 0 }
+    foreach name [array names spec] {
+        foreach net [concat {*}[row_nets $spec($name)]] { incr count($net) }
+    }
+}
