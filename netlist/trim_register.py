@@ -256,18 +256,76 @@ def subcircuit(netlist, pins, liberty):
     return lines
 
 
+# ------------------------------------------------------------------------------
+# Routed block as kit cells
+# ------------------------------------------------------------------------------
+
+SUPPLY_NETS = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
+
+
+def kit_ports(pdk_root):
+    ports = {}
+    for line in kit_path(pdk_root, KIT_CELLS).read_text().split("\n"):
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            ports[words[1]] = words[2:]
+    return ports
+
+
+def routed_subcircuit(netlist, ports):
+    """The routed register as instances of the kit's cells, for the macro's LVS."""
+    module = netlist["modules"].get(TOP)
+    if module is None:
+        raise NetlistError(f"the routed netlist has no module {TOP}")
+    names = {bit: name[2:] for bit, name in net_names(module).items()}
+    analog = " ".join(PORT_NAMES.get(port, port) for port in PORT_ORDER)
+    lines = [f".subckt {TOP} {analog} vdd vss", ""]
+    for name, entry in sorted(module["cells"].items()):
+        kind = entry["type"]
+        if kind not in ports:
+            raise NetlistError(f"the cell {kind} is not in the kit's netlist")
+        nets = []
+        for pin in ports[kind]:
+            bits = entry["connections"].get(pin)
+            if pin in SUPPLY_NETS and not bits:
+                nets.append(SUPPLY_NETS[pin])
+            elif not bits:
+                nets.append(f"open_{spice_name(name)}_{pin}")
+            elif len(bits) != 1 or isinstance(bits[0], str):
+                raise NetlistError(f"pin {pin} of instance {name} is not connected to one net")
+            else:
+                nets.append(names[bits[0]])
+        lines.append(f"X{spice_name(name).replace('net_', 'cell_', 1)} {' '.join(nets)} {kind}")
+    lines.append(f".ends {TOP}")
+    return lines
+
+
 def main(arguments):
+    routed = arguments[:1] == ["--routed"]
+    if routed:
+        arguments = arguments[1:]
     if len(arguments) != 1:
-        print("usage: python3 netlist/trim_register.py SYNTHESISED.v", file=sys.stderr)
+        print("usage: python3 netlist/trim_register.py [--routed] NETLIST.v", file=sys.stderr)
         return 2
     try:
         pdk_root = os.environ.get("PDK_ROOT", "")
-        pins = kit_pins(pdk_root)
-        liberty = kit_path(pdk_root, LIBERTY).read_text()
-        lines = subcircuit(read_json(arguments[0]), pins, liberty)
+        if routed:
+            lines = routed_subcircuit(read_json(arguments[0]), kit_ports(pdk_root))
+        else:
+            pins = kit_pins(pdk_root)
+            liberty = kit_path(pdk_root, LIBERTY).read_text()
+            lines = subcircuit(read_json(arguments[0]), pins, liberty)
     except NetlistError as error:
         print(f"Error: trim_register.py: {error}", file=sys.stderr)
         return 1
+
+    if routed:
+        print("\n".join(["* " + "-" * 78,
+                         "* trim_register   Routed trim register as the kit's cells",
+                         "* " + "-" * 78,
+                         "* Typed out by netlist/trim_register.py --routed from the flow's final",
+                         "* netlist, for the macro's LVS alone.", ""] + lines))
+        return 0
 
     banner = ["* " + "-" * 78,
               "* trim_register.spice   Trim register as the flow's gates in XSPICE",
