@@ -48,6 +48,12 @@ proc via3 {x y} {
     square via3 $x $y 0.16
 }
 
+proc via4 {x y} {
+    square m4 $x $y 0.6
+    square m5 $x $y 0.8
+    square via4 $x $y 0.6
+}
+
 # ------------------------------------------------------------------------------
 # Devices and taps
 # ------------------------------------------------------------------------------
@@ -168,10 +174,12 @@ proc ring_stubs {net y x1 x2} {
     if {$count < 2} { error "no room for the ring stubs of $net" }
 }
 
-# Each track spans its stubs. A net with a single stub gets a short track
-# to its left, long enough for a label.
+# Each track spans its stubs. A port's track runs on to the cell's left edge,
+# where the macro joins it and its label sits.
 proc tracks {nets ports} {
     global track stubs
+    select top cell
+    set edge [expr {[lindex [box values] 0] / 200.0}]
     foreach net $nets {
         set xs [lmap one $stubs { if {[lindex $one 0] eq $net} { lindex $one 1 } else continue }]
         if {[llength $xs] == 0 || ([llength $xs] == 1 && $net ni $ports)} {
@@ -179,7 +187,7 @@ proc tracks {nets ports} {
         }
         set x1 [tcl::mathfunc::min {*}$xs]
         set x2 [tcl::mathfunc::max {*}$xs]
-        if {[llength $xs] == 1} { set x1 [expr {$x1 - 1.0}] }
+        if {$net in $ports} { set x1 [expr {$edge + 0.2}] }
         rect m4 [expr {$x1 - 0.2}] [expr {$track($net) - 0.2}] [expr {$x2 + 0.2}] [expr {$track($net) + 0.2}]
         if {$net in $ports} {
             box values [um $x1] [um [expr {$track($net) - 0.2}]] [um [expr {$x1 + 0.4}]] [um [expr {$track($net) + 0.2}]]
