@@ -14,6 +14,8 @@ BENCHES  := $(BLOCKS) $(FILTER) $(REVIEW)
 
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS  := $(patsubst layout/%.tcl,build/layout/%.gds,$(filter-out layout/draw.tcl,$(wildcard layout/*.tcl)))
+LEAVES   := $(filter-out build/layout/garlowpass.gds,$(LAYOUTS))
+REGISTER := build/flow/results/sky130hd/trim_register/base
 
 .PHONY: typ corners trim check test signoff netlist register-netlist mc layout pex model datasheet
 
@@ -54,6 +56,15 @@ register-netlist: build/netlist/trim_register.spice
 
 netlist: netlist/trimarray.spice build/netlist/trim_register.spice
 
+# The macro's LVS netlist: the filter without its wire-load estimates, whose
+# wires the macro draws, with every leaf cell and the routed register.
+build/netlist/garlowpass_macro.spice: netlist/garlowpass.spice $(wildcard netlist/*.spice) $(REGISTER)/6_final.v netlist/trim_register.py
+	@mkdir -p $(@D)
+	{ grep -v '^Cw_' netlist/garlowpass.spice; \
+	  cat $(filter-out netlist/garlowpass.spice netlist/trim_register.spice,$(wildcard netlist/*.spice)); \
+	  $(PYTHON) netlist/trim_register.py --routed $(REGISTER)/6_final.v; } > $@.new
+	@mv $@.new $@
+
 # ------------------------------------------------------------------------------
 # Layout
 # ------------------------------------------------------------------------------
@@ -63,12 +74,20 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
 	@test -s $@ || { echo "make layout: $< wrote no $@" >&2; exit 1; }
 
-layout: $(LAYOUTS)
+# Register routed by the stock flow, which the macro places whole
+$(REGISTER)/6_final.gds $(REGISTER)/6_final.v: rtl/trim_register.sv flow/config.mk flow/constraint.sdc flow/io.tcl
+	$(PYTHON) flow/bench.py
+
+build/layout/garlowpass.gds: $(LEAVES) $(REGISTER)/6_final.gds
+
+layout: $(LAYOUTS) build/netlist/garlowpass_macro.spice
 
 # Capacitance only, as signoff extracts for its own runs
 pex: layout
-	signoff extract signoff/cf.toml cf
-	signoff extract signoff/ddcc.toml ddcc
+	@for cell in $(patsubst build/layout/%.gds,%,$(LEAVES)); do \
+	  signoff extract signoff/$$cell.toml $$cell || exit 1; \
+	done
+	signoff extract signoff/macro.toml garlowpass
 
 # ------------------------------------------------------------------------------
 # Checks
