@@ -63,9 +63,12 @@ proc label_at {cell port} {
     return [list [expr {($x1 + $x2) / 400.0 - $x0 / 200.0}] [expr {($y1 + $y2) / 400.0 - $y0 / 200.0}]]
 }
 
+# The cell's lower-left corner at x, y. getcell alone aligns a box that, for
+# the routed block read as it was written, is not the one that select gives,
+# so the cell's origin is placed explicitly.
 proc place {name cell x y} {
-    box values [um $x] [um $y] [um $x] [um $y]
-    getcell $cell
+    lassign [extent $cell] x1 y1
+    getcell $cell child 0 0 parent [um [expr {$x - $x1}]] [um [expr {$y - $y1}]]
     identify $name
     select clear
 }
@@ -134,7 +137,7 @@ place xregister trim_register $register_x $register_y
 # edge climbs straight to the channel. A port on the bottom edge drops below
 # the cell and runs left under it to its column, the ports nearest the left
 # edge turning first, so that no two cross. A port with two nets (output and
-# sense) takes two columns.
+# sense) leaves the cell once and takes two columns outside it.
 foreach {name cell ports} [concat $row $under] {
     lassign $origin($name) ox oy
     set top [expr {$oy + $height($name)}]
@@ -154,15 +157,16 @@ foreach {name cell ports} [concat $row $under] {
                 stub $net $column $y m4
             } elseif {$ly > $height($name) - 1.0} {
                 set edge [expr {$top + 1.0}]
-                rect m4 [expr {$x + $offset - 0.2}] [expr {$y - 0.2}] [expr {$x + $offset + 0.2}] [expr {$edge + 0.2}]
+                rect m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$edge + 0.2}]
+                rect m4 [expr {$x - 0.2}] [expr {$edge - 0.2}] [expr {$x + $offset + 0.2}] [expr {$edge + 0.2}]
                 if {![free [expr {$x + $offset}] $edge $track($net)]} { error "no column for port $port of $name" }
                 stub $net [expr {$x + $offset}] $edge m4
             } elseif {$ly < 1.0} {
-                lappend far [list [expr {$x + $offset}] $y $net]
+                lappend far [list [expr {$x + $offset}] $x $y $net]
             } else {
                 error "port $port of $cell is on no edge that the macro reaches"
             }
-            set offset [expr {$offset + 0.8}]
+            set offset [expr {$offset + 1.0}]
         }
     }
 
@@ -170,8 +174,11 @@ foreach {name cell ports} [concat $row $under] {
     set depth [expr {$oy - 3.0}]
     set column [expr {$ox - 1.6}]
     foreach one [lsort -real -index 0 $far] {
-        lassign $one x y net
-        rect m4 [expr {$x - 0.2}] [expr {$depth - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+        lassign $one x port_x y net
+        set below [expr {$oy - 1.0}]
+        rect m4 [expr {$port_x - 0.2}] [expr {$below - 0.2}] [expr {$port_x + 0.2}] [expr {$y + 0.2}]
+        rect m4 [expr {$port_x - 0.2}] [expr {$below - 0.2}] [expr {$x + 0.2}] [expr {$below + 0.2}]
+        rect m4 [expr {$x - 0.2}] [expr {$depth - 0.2}] [expr {$x + 0.2}] [expr {$below + 0.2}]
         while {![free $column $depth $track($net)]} {
             set column [expr {$column - 0.8}]
         }

@@ -155,6 +155,25 @@ def test_bad_waveform_fails(name, message):
         measure.read_waveform(CASES / name, spice.TRAN_COLUMNS)
 
 
+def waveform(tmp_path, heading):
+    rows = [" ".join(f"{step * 1e-9 + column:.3e}" for column in range(len(heading))) for step in range(4)]
+    path = tmp_path / "waveform.txt"
+    path.write_text(" ".join(heading) + "\n" + "\n".join(rows) + "\n")
+    return path
+
+
+def test_flat_probe_names_of_an_extracted_macro_are_read(tmp_path):
+    names = ("time", "v(iout)", "v(xdut.xcore.t4)")
+    data = measure.read_waveform(waveform(tmp_path, ["time", "v(iout)", "v(xdut.xcore_t4)"]), names)
+    assert data.shape == (4, 3)
+
+
+def test_half_flattened_heading_fails(tmp_path):
+    names = ("time", "v(xdut.xcore.t4)", "v(xdut.xcore.t3)")
+    with pytest.raises(TrimError, match="heads its columns"):
+        measure.read_waveform(waveform(tmp_path, ["time", "v(xdut.xcore_t4)", "v(xdut.xcore.t3)"]), names)
+
+
 # ------------------------------------------------------------------------------
 # Output offset
 # ------------------------------------------------------------------------------

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -26,6 +27,13 @@ LOOPS          = ("ddcc1", "ddcc2", "cf", "midrail")
 # Waveform files
 # ------------------------------------------------------------------------------
 
+# An extracted block is one flat netlist, where signoff renames the probe
+# v(xdut.xcore.t4) to v(xdut.xcore_t4).
+def flattened(name):
+    match = re.fullmatch(r"(\w+\(\w+\.)(.+)", name)
+    return match[1] + match[2].replace(".", "_") if match else name
+
+
 def read_waveform(path, names):
     path = Path(path)
     if not path.is_file():
@@ -37,7 +45,7 @@ def read_waveform(path, names):
     # column names
     lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), start=1) if line.strip()]
     number, heading = lines[0]
-    if heading != list(names):
+    if heading != list(names) and heading != [flattened(name) for name in names]:
         raise TrimError(f"waveform file {path} heads its columns '{' '.join(heading)[:80]}', "
                         f"not '{' '.join(names)}'")
     if len(lines) < 3:
