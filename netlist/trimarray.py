@@ -40,7 +40,6 @@ BODY_DL       = 0.247     # um, body length offset
 WIDE          = 5.73      # um, widest res_high_po
 NARROW        = 1.41      # um
 L_MIN         = 1.0       # um, shortest body drawn
-WIRE_FF       = 2.0       # fF a string node, wire-load estimate
 SWITCH_FF     = 2.45      # fF per um of closed switch, both ends, slow_cold
 R1_INNER_FF   = 300.0     # fF of switches allowed inside an R1 string
 
@@ -139,7 +138,6 @@ def string_lines(name, start, end, r13):
     # move the switch capacitance least.
     lines = []
     nodes = [start] + [f"{name}_{i + 1}" for i in range(BITS)]
-    inner = nodes[1:]
     switch_width = 0.0
     for i in range(BITS):
         a, b = nodes[i], nodes[i + 1]
@@ -148,7 +146,6 @@ def string_lines(name, start, end, r13):
         if series >= 1.0:
             middle = f"{name}_m{i}"
             lines += resistor_lines(f"{name}_r{i}", a, middle, series, f"shunt {i}, {series:.1f} ohm")
-            inner.append(middle)
             a = middle
         switch, width = switch_lines(name, i, a, b, ron)
         lines += switch
@@ -162,8 +159,6 @@ def string_lines(name, start, end, r13):
                          f"above {R1_INNER_FF:.0f} fF")
     lines.insert(0, f"* {name}: R_nom {r_nom:.1f} ohm, step {step:.2f} ohm, fixed part {fixed:.1f} ohm, "
                     f"switches {switch_width:.1f} um, about {switch_ff:.0f} fF closed")
-    for node in inner:
-        lines.append(f"C{node} {node} vss {WIRE_FF}f   $ wire-load estimate")
     return lines
 
 
