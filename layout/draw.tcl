@@ -484,3 +484,31 @@ proc table_nets {devices order used_name count_name} {
         foreach net [concat {*}[row_nets $spec($name)]] { incr count($net) }
     }
 }
+
+# ------------------------------------------------------------------------------
+# Edge tracks of the mid-rail and bias cells
+# ------------------------------------------------------------------------------
+
+# As tracks, but every port's track runs on to the cell's left edge and is
+# labelled there, so a metal5 wire of the level above can land on it from
+# outside the cell. A port with no stub gets a short track at the edge.
+proc edge_tracks {nets ports x_edge} {
+    global track stubs
+    foreach net $nets {
+        set xs [lmap one $stubs { if {[lindex $one 0] eq $net} { lindex $one 1 } else continue }]
+        if {$net in $ports} {
+            lappend xs [expr {$x_edge + 0.2}]
+        } elseif {[llength $xs] < 2} {
+            error "net $net has [llength $xs] stubs"
+        }
+        set x1 [tcl::mathfunc::min {*}$xs]
+        set x2 [tcl::mathfunc::max {*}$xs]
+        if {$x2 - $x1 < 1.6} { set x2 [expr {$x1 + 1.6}] }
+        rect m4 [expr {$x1 - 0.2}] [expr {$track($net) - 0.2}] [expr {$x2 + 0.2}] [expr {$track($net) + 0.2}]
+        if {$net in $ports} {
+            box values [um $x_edge] [um [expr {$track($net) - 0.2}]] [um [expr {$x_edge + 0.4}]] [um [expr {$track($net) + 0.2}]]
+            label $net c metal4
+            port make
+        }
+    }
+}

@@ -43,8 +43,12 @@ Xdivider_14     t13   vss   vss  sky130_fd_pr__res_high_po w=0.35 l=43
 * The filtered noise is kT/C whatever the resistance, so the capacitor is
 * sized first (5 pF gives about 14 nV/rtHz averaged over the 4 MHz band) and
 * the resistor only sets the time constant. With the tap's 139 kOhm the pole is
-* near 100 kHz and ref settles within 10 us of a supply ramp.
-Xfilter_r       tap   ref   vss  sky130_fd_pr__res_high_po w=0.35 l=170        $ 160 kOhm in series with the tap
+* near 100 kHz and ref settles within 10 us of a supply ramp. The resistor is
+* four strips of the divider's size, drawn at the end of its array.
+Xfilter_r_1     tap        filter_1   vss  sky130_fd_pr__res_high_po w=0.35 l=43     $ 162 kOhm in four, in series with the tap
+Xfilter_r_2     filter_1   filter_2   vss  sky130_fd_pr__res_high_po w=0.35 l=43
+Xfilter_r_3     filter_2   filter_3   vss  sky130_fd_pr__res_high_po w=0.35 l=43
+Xfilter_r_4     filter_3   ref        vss  sky130_fd_pr__res_high_po w=0.35 l=43
 Xfilter_c_1     ref   vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87         $ top plate on ref
 Xfilter_c_2     ref   vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
 Xfilter_c_3     ref   vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
@@ -66,11 +70,16 @@ Xcascode_b      b     casg  sb   vdd sky130_fd_pr__pfet_01v8_lvt w=12   l=0.5  a
 
 * Each load is a current source gated from the midpoint of a strip pair between
 * the two nodes, so the nodes are diode-like for common mode and see about
-* 70 kOhm each for difference. Each node drives one gate of under 3 fF.
+* 70 kOhm each for difference. Each node drives one gate of under 3 fF. Each
+* strip is split in three, so that the pair interleaves in one short array.
 Xload_a         a     cm    vss  vss sky130_fd_pr__nfet_01v8_lvt w=4    l=0.3  ad=1.16  as=1.16  pd=8.58  ps=8.58   $ 17.2 uA
 Xload_b         b     cm    vss  vss sky130_fd_pr__nfet_01v8_lvt w=4    l=0.3  ad=1.16  as=1.16  pd=8.58  ps=8.58   $ 17.5 uA
-Xsense_a        a     cm    vss  sky130_fd_pr__res_high_po w=0.35 l=120       $ sets the gain, 112 kOhm
-Xsense_b        b     cm    vss  sky130_fd_pr__res_high_po w=0.35 l=120
+Xsense_a_1      a          sense_a1   vss  sky130_fd_pr__res_high_po w=0.35 l=40     $ sets the gain, 113 kOhm in three
+Xsense_a_2      sense_a1   sense_a2   vss  sky130_fd_pr__res_high_po w=0.35 l=40
+Xsense_a_3      sense_a2   cm         vss  sky130_fd_pr__res_high_po w=0.35 l=40
+Xsense_b_1      b          sense_b1   vss  sky130_fd_pr__res_high_po w=0.35 l=40     $ interleaved with side a
+Xsense_b_2      sense_b1   sense_b2   vss  sky130_fd_pr__res_high_po w=0.35 l=40
+Xsense_b_3      sense_b2   cm         vss  sky130_fd_pr__res_high_po w=0.35 l=40
 
 * ------------------------------------------------------------------------------
 * Sink path
@@ -132,21 +141,5 @@ Xdecouple_27    vmid  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
 Xdecouple_28    vmid  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
 Xdecouple_29    vmid  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
 Xdecouple_30    vmid  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
-
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-
-Cwire_a         a     vss   5f
-Cwire_b         b     vss   5f
-Cwire_cm        cm    vss   3f
-Cwire_sa        sa    vss   5f
-Cwire_sb        sb    vss   5f
-Cwire_pd2       pd2   vss   5f
-Cwire_ngate     ngate vss   5f
-Cwire_pgate     pgate vss   5f
-Cwire_tail      tail  vss   5f
-Cwire_ref       ref   vss   3f
-Cwire_casg      casg  vss   3f
 
 .ends midrail

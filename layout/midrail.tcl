@@ -1,0 +1,317 @@
+# ------------------------------------------------------------------------------
+# midrail.tcl   Mid-rail buffer hard macro with divider and decoupling
+# ------------------------------------------------------------------------------
+
+drc off
+snap internal
+cellname create midrail
+load midrail
+
+source [file join [file dirname [info script]] draw.tcl]
+
+# ------------------------------------------------------------------------------
+# Sizes
+# ------------------------------------------------------------------------------
+
+# w is the total width and nf the finger count, as in netlist/midrail.spice.
+# Each device is drawn as split units of nf/split fingers, and the groups
+# below place the units. The strips and capacitors are drawn apart.
+set devices {
+    bias_diode         pfet_01v8_lvt     20     1      4    1    ib          ib          vdd
+    tail               pfet_01v8_lvt     72     1      16   2    tail        ib          vdd
+    pair_ref           pfet_01v8_lvt     60     0.5    8    4    sa          ref         tail
+    pair_fb            pfet_01v8_lvt     60     0.5    8    4    sb          fb          tail
+    cascode_a          pfet_01v8_lvt     12     0.5    2    2    a           casg        sa
+    cascode_b          pfet_01v8_lvt     12     0.5    2    2    b           casg        sb
+    sink_pmir_in       pfet_01v8         2      0.5    1    1    pd2         pd2         vdd
+    sink_pmir_out      pfet_01v8         2      0.5    1    1    ngate       pd2         vdd
+    drive_p            pfet_01v8         1.5    0.15   1    1    pgate       pgate       vdd
+    out_p              pfet_01v8         12     0.15   8    2    vmid        pgate       vdd
+    load_a             nfet_01v8_lvt     4      0.3    2    2    a           cm          vss
+    load_b             nfet_01v8_lvt     4      0.3    2    2    b           cm          vss
+    sink_drive         nfet_01v8_lvt     2      0.3    1    1    pd2         a           vss
+    sink_diode         nfet_01v8_lvt     1.5    0.3    1    1    ngate       ngate       vss
+    out_n              nfet_01v8_lvt     12     0.3    8    2    vmid        ngate       vss
+    drive_n            nfet_01v8_lvt     1.2    0.3    1    1    pgate       b           vss
+}
+foreach {name type w l nf split drain gate source} $devices {
+    set size($name) [list $type $w $l $nf $split $drain $gate $source]
+    set placed($name) 0
+}
+
+# ------------------------------------------------------------------------------
+# Groups
+# ------------------------------------------------------------------------------
+
+# The pair shares its tail in one diffusion, interdigitated with a dummy
+# finger at each end. The cascodes, loads and mirrors sit ABBA, and each
+# output device is split about its reference diode.
+set group(p_pair)   {{dummy pair_ref pair_fb pair_fb pair_ref pair_ref pair_fb pair_fb pair_ref dummy}}
+set group(p_cas)    {{cascode_a} {cascode_b} {cascode_b} {cascode_a}}
+set group(p_out)    {{dummy sink_pmir_in sink_pmir_out dummy} {out_p} {drive_p} {out_p}}
+set group(p_bias)   {{dummy tail dummy} {dummy bias_diode dummy} {dummy tail dummy}}
+
+set group(n_load)   {{dummy load_a load_b load_b load_a dummy} {sink_drive} {drive_n}}
+set group(n_out)    {{dummy out_n} {sink_diode} {out_n dummy}}
+
+foreach name [array names group] {
+    set spec($name) [cells $name]
+}
+foreach name [array names placed] {
+    lassign $size($name) type w l nf split
+    if {$placed($name) != $split} {
+        error "$name is placed as $placed($name) units, not $split"
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Channel tracks
+# ------------------------------------------------------------------------------
+
+# fb sits beside vmid, which the level above joins to it, and ref beside fb.
+# The gain nodes a and b keep vss between them, because coupling between
+# them cost the loop 8 degrees of margin when their tracks lay side by side.
+set ports {vmid fb ib vdd vss}
+set order {
+    a vss b cm pd2 ngate pgate vmid fb ref casg sa sb tail ib vdd
+}
+
+# casg, ref and cm also reach the strips or the filter capacitor.
+table_nets $devices $order used count
+foreach net {casg ref cm} { incr count($net) }
+set local {}
+foreach net $used {
+    if {$count($net) == 1 && $net ni $ports} { lappend local $net }
+}
+set nets [lmap net $order { if {$net in $local} continue; set net }]
+set channel_y0 0.0
+set channel_y1 [channel $nets $channel_y0 0.8]
+set middle [expr {($channel_y0 + $channel_y1) / 2.0}]
+
+# ------------------------------------------------------------------------------
+# Placement
+# ------------------------------------------------------------------------------
+
+# Rows of each region, nearest the channel first
+set p_rows {
+    {p_out p_cas}
+    {p_pair}
+    {p_bias}
+}
+set n_rows {
+    {n_load n_out}
+}
+set x_devices 2.0
+
+set span 0.0
+foreach row [concat $p_rows $n_rows] {
+    set span [expr {max($span, [row_width $row] + 2.0 * ([llength $row] - 1))}]
+}
+
+# PMOS rows upwards from the channel, NMOS rows downwards, a tap strip
+# between every two rows
+set x_right [expr {$x_devices + $span}]
+set p_ring_y [expr {$channel_y1 + 1.2}]
+set p_taps {}
+set y [expr {$p_ring_y + 1.5}]
+foreach row $p_rows {
+    lassign [row_size $row] below above
+    lassign [row_start $row] x gap
+    foreach name $row {
+        row $name $spec($name) $x [expr {$y + $below}]
+        set x [expr {$x + $width($name) + $gap}]
+    }
+    set y [expr {$y + $below + $above + 2.4}]
+    lappend p_taps [expr {$y - 1.2}]
+}
+set p_top [expr {$y - 2.4 + 1.5}]
+
+set n_ring_y [expr {$channel_y0 - 1.2}]
+set n_taps {}
+set y [expr {$n_ring_y - 1.5}]
+foreach row $n_rows {
+    lassign [row_size $row] below above
+    lassign [row_start $row] x gap
+    foreach name $row {
+        row $name $spec($name) $x [expr {$y - $above}]
+        set x [expr {$x + $width($name) + $gap}]
+    }
+    set y [expr {$y - $above - $below - 2.4}]
+    lappend n_taps [expr {$y + 1.2}]
+}
+set n_bottom [expr {$y + 2.4 - 1.5}]
+
+# ------------------------------------------------------------------------------
+# Guard rings
+# ------------------------------------------------------------------------------
+
+set ring_x1 [expr {$x_devices - 1.5}]
+set ring_x2 [expr {$x_right + 1.5}]
+rect nwell [expr {$ring_x1 - 0.4}] [expr {$p_ring_y - 0.4}] [expr {$ring_x2 + 0.4}] [expr {$p_top + 0.4}]
+ring nsc nsd $ring_x1 $p_ring_y $ring_x2 $p_top
+ring psc psd $ring_x1 $n_bottom $ring_x2 $n_ring_y
+foreach y [lrange $p_taps 0 end-1] {
+    tap nsc nsd $ring_x1 $y $ring_x2 $y 0.5
+}
+foreach y [lrange $n_taps 0 end-1] {
+    tap psc psd $ring_x1 $y $ring_x2 $y 0.5
+}
+
+# ------------------------------------------------------------------------------
+# Strip arrays
+# ------------------------------------------------------------------------------
+
+set strip_pitch 0.83
+
+# An array of vertical strips centred on the channel. Returns the x of each
+# strip and the y of its top and bottom heads.
+proc strips {name l count x_left} {
+    global middle strip_pitch
+    set x0 [expr {$x_left + ($count - 1) * $strip_pitch / 2.0}]
+    device $name sky130_fd_pr__res_high_po_0p35 $x0 $middle l $l nx $count guard 0
+    set xs {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend xs [expr {$x_left + $k * $strip_pitch}]
+    }
+    return [list $xs [expr {$middle + $l / 2.0 + 1.0}] [expr {$middle - $l / 2.0 - 1.0}]]
+}
+
+# Heads of neighbouring strips joined in metal1
+proc link {x1 x2 y} {
+    rect m1 [expr {$x1 - 0.125}] [expr {$y - 0.5}] [expr {$x2 + 0.125}] [expr {$y + 0.5}]
+}
+
+# Heads further apart joined in metal2, at a height offset within the head
+proc jump {x1 x2 y} {
+    via1 $x1 $y
+    via1 $x2 $y
+    rect m2 [expr {$x1 - 0.16}] [expr {$y - 0.16}] [expr {$x2 + 0.16}] [expr {$y + 0.16}]
+}
+
+proc head_stub {net x y} {
+    via1 $x $y
+    stub $net $x $y
+}
+
+# Sense pair, three strips of 40 um a side interleaved a b a b a b, next to
+# the devices so that the tracks of a and b stay short. Each side's strips
+# join over the other side's in metal2, a level apart.
+set sense_x [expr {$ring_x2 + 3.0}]
+lassign [strips sense 40 8 $sense_x] xs top bottom
+jump [lindex $xs 1] [lindex $xs 3] [expr {$top + 0.5}]
+jump [lindex $xs 2] [lindex $xs 4] [expr {$top - 0.5}]
+jump [lindex $xs 3] [lindex $xs 5] [expr {$bottom + 0.5}]
+jump [lindex $xs 4] [lindex $xs 6] [expr {$bottom - 0.5}]
+link [lindex $xs 5] [lindex $xs 6] $top
+foreach k {0 7} {
+    head_stub vss [lindex $xs $k] $top
+    head_stub vss [lindex $xs $k] $bottom
+}
+head_stub cm [lindex $xs 5] $top
+head_stub a [lindex $xs 1] $bottom
+head_stub b [lindex $xs 2] $bottom
+
+# Divider and filter resistor, twenty strips of 43 um. Strip k of the divider
+# runs from node k - 1 to node k, odd strips downwards, so node k sits at the
+# bottom for odd k and at the top for even k. The filter's four strips start
+# at the bottom of strip 15 and end at ref on the bottom of strip 18.
+set divider_x [expr {[lindex $xs end] + 2.0}]
+lassign [strips divider 43 20 $divider_x] xs top bottom
+for {set k 1} {$k < 14} {incr k} {
+    link [lindex $xs $k] [lindex $xs [expr {$k + 1}]] [expr {$k % 2 ? $bottom : $top}]
+}
+link [lindex $xs 15] [lindex $xs 16] $top
+link [lindex $xs 16] [lindex $xs 17] $bottom
+link [lindex $xs 17] [lindex $xs 18] $top
+jump [lindex $xs 8] [lindex $xs 15] $bottom
+foreach k {0 19} {
+    head_stub vss [lindex $xs $k] $top
+    head_stub vss [lindex $xs $k] $bottom
+}
+head_stub vdd [lindex $xs 1] $top
+head_stub casg [lindex $xs 10] $top
+head_stub vss [lindex $xs 14] $top
+head_stub ref [lindex $xs 18] $bottom
+set strips_right [lindex $xs end]
+
+# ------------------------------------------------------------------------------
+# Capacitors
+# ------------------------------------------------------------------------------
+
+# Arrays of 28.87 um units, the filter's three in a column and the
+# decoupling's thirty to its right, at the right edge of the cell. The
+# generator joins each column's plates in metal4, top plates by a strip down
+# the middle and bottom plates by a strip at the right edge. Bars above and
+# below join the columns, and metal3 drops meet the tracks 3 um left of the
+# arrays, clear of the 1.34 um that unrelated metal3 keeps from a MIM.
+set unit       28.87
+set pitch_x    [expr {$unit + 3.06}]
+set pitch_y    [expr {$unit + 1.6}]
+set cap_rows   3
+set cap_height [expr {$cap_rows * $pitch_y - 1.2}]
+set cap_top    [expr {$middle + $cap_height / 2.0}]
+set cap_bottom [expr {$middle - $cap_height / 2.0}]
+
+proc capacitors {name columns x_left} {
+    global unit pitch_x cap_rows middle
+    set width [expr {$columns * $pitch_x - 1.2}]
+    device $name sky130_fd_pr__cap_mim_m3_1 [expr {$x_left + $width / 2.0}] $middle \
+        w $unit l $unit nx $columns ny $cap_rows
+    set tops {}
+    set bottoms {}
+    for {set c 0} {$c < $columns} {incr c} {
+        set left [expr {$x_left + $c * $pitch_x}]
+        lappend tops [expr {$left + 0.2 + $unit / 2.0}]
+        lappend bottoms [expr {$left + $unit + 1.6}]
+    }
+    return [list $tops $bottoms]
+}
+
+set drop_vmid [expr {$strips_right + 2.0}]
+set drop_ref  [expr {$drop_vmid + 1.0}]
+set drop_vss  [expr {$drop_vmid + 1.0}]
+set filter_x  [expr {$drop_ref + 3.0}]
+lassign [capacitors filter_c 1 $filter_x] filter_tops filter_bottoms
+set decouple_x [expr {$filter_x + $pitch_x + 4.0}]
+lassign [capacitors decouple 10 $decouple_x] decouple_tops decouple_bottoms
+
+# ref bar just above the arrays, vmid bar above it, vss bar below
+set ref_y  [expr {$cap_top + 1.2}]
+set vmid_y [expr {$cap_top + 2.2}]
+set vss_y  [expr {$cap_bottom - 1.2}]
+foreach x $filter_tops {
+    rect m4 [expr {$x - 0.26}] $cap_top [expr {$x + 0.26}] [expr {$ref_y + 0.2}]
+}
+rect m4 [expr {$drop_ref - 0.2}] [expr {$ref_y - 0.2}] [expr {[lindex $filter_tops end] + 0.26}] [expr {$ref_y + 0.2}]
+stub ref $drop_ref $ref_y m4
+
+foreach x $decouple_tops {
+    rect m4 [expr {$x - 0.26}] $cap_top [expr {$x + 0.26}] [expr {$vmid_y + 0.2}]
+}
+rect m4 [expr {$drop_vmid - 0.2}] [expr {$vmid_y - 0.2}] [expr {[lindex $decouple_tops end] + 0.26}] [expr {$vmid_y + 0.2}]
+stub vmid $drop_vmid $vmid_y m4
+
+foreach x [concat $filter_bottoms $decouple_bottoms] {
+    rect m4 [expr {$x - 0.52}] [expr {$vss_y - 0.2}] $x $cap_bottom
+}
+rect m4 [expr {$drop_vss - 0.2}] [expr {$vss_y - 0.2}] [lindex $decouple_bottoms end] [expr {$vss_y + 0.2}]
+stub vss $drop_vss $vss_y m4
+
+# ------------------------------------------------------------------------------
+# Stubs, tracks and port labels
+# ------------------------------------------------------------------------------
+
+rail_stubs $local
+ring_stubs vdd $p_ring_y $ring_x1 $ring_x2
+ring_stubs vss $n_ring_y $ring_x1 $ring_x2
+edge_tracks $nets $ports [expr {$ring_x1 - 0.6}]
+
+# ------------------------------------------------------------------------------
+# Output
+# ------------------------------------------------------------------------------
+
+select top cell
+puts "midrail: [box values] internal units"
+file mkdir build/layout
+gds write build/layout/midrail.gds
+quit -noprompt
