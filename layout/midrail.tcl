@@ -48,7 +48,8 @@ foreach {name type w l nf split drain gate source} $devices {
 # output device is split about its reference diode.
 set group(p_pair)   {{dummy pair_ref pair_fb pair_fb pair_ref pair_ref pair_fb pair_fb pair_ref dummy}}
 set group(p_cas)    {{cascode_a} {cascode_b} {cascode_b} {cascode_a}}
-set group(p_out)    {{dummy sink_pmir_in sink_pmir_out dummy} {out_p} {drive_p} {out_p}}
+set group(p_mirror) {{dummy sink_pmir_in sink_pmir_out dummy}}
+set group(p_out)    {{out_p} {drive_p} {out_p}}
 set group(p_bias)   {{dummy tail dummy} {dummy bias_diode dummy} {dummy tail dummy}}
 
 set group(n_load)   {{dummy load_a load_b load_b load_a dummy} {sink_drive} {drive_n}}
@@ -68,12 +69,14 @@ foreach name [array names placed] {
 # Channel tracks
 # ------------------------------------------------------------------------------
 
-# fb sits beside vmid, which the level above joins to it, and ref beside fb.
-# The gain nodes a and b keep vss between them, because coupling between
-# them cost the loop 8 degrees of margin when their tracks lay side by side.
+# fb sits beside vmid, which the level above joins to it. The gain nodes a
+# and b keep vmid and fb between them, because coupling between them cost
+# the loop 8 degrees of margin when their tracks lay side by side. The tracks
+# that only the loads reach lie below a, so loads and cascodes share stub
+# columns under each other, and the ports keep the heights of the first cut.
 set ports {vmid fb ib vdd vss}
 set order {
-    a vss b cm pd2 ngate pgate vmid fb ref casg sa sb tail ib vdd
+    cm vss pd2 ngate pgate ref a vmid fb b sa sb casg tail ib vdd
 }
 
 # casg, ref and cm also reach the strips or the filter capacitor.
@@ -92,14 +95,16 @@ set middle [expr {($channel_y0 + $channel_y1) / 2.0}]
 # Placement
 # ------------------------------------------------------------------------------
 
-# Rows of each region, nearest the channel first
+# Rows of each region, nearest the channel first. Loads and cascodes stand at
+# the right end beside the sense strips, and the sink mirror beside them, so
+# that a, b and pd2 stay short.
 set p_rows {
-    {p_out p_cas}
+    {p_out p_mirror p_cas}
     {p_pair}
     {p_bias}
 }
 set n_rows {
-    {n_load n_out}
+    {n_out n_load}
 }
 set x_devices 2.0
 
@@ -163,17 +168,17 @@ foreach y [lrange $n_taps 0 end-1] {
 
 set strip_pitch 0.83
 
-# An array of vertical strips centred on the channel. Returns the x of each
+# An array of vertical strips centred on y_centre. Returns the x of each
 # strip and the y of its top and bottom heads.
-proc strips {name l count x_left} {
-    global middle strip_pitch
+proc strips {name l count x_left y_centre} {
+    global strip_pitch
     set x0 [expr {$x_left + ($count - 1) * $strip_pitch / 2.0}]
-    device $name sky130_fd_pr__res_high_po_0p35 $x0 $middle l $l nx $count guard 0
+    device $name sky130_fd_pr__res_high_po_0p35 $x0 $y_centre l $l nx $count guard 0
     set xs {}
     for {set k 0} {$k < $count} {incr k} {
         lappend xs [expr {$x_left + $k * $strip_pitch}]
     }
-    return [list $xs [expr {$middle + $l / 2.0 + 1.0}] [expr {$middle - $l / 2.0 - 1.0}]]
+    return [list $xs [expr {$y_centre + $l / 2.0 + 1.0}] [expr {$y_centre - $l / 2.0 - 1.0}]]
 }
 
 # Heads of neighbouring strips joined in metal1
@@ -195,9 +200,11 @@ proc head_stub {net x y} {
 
 # Sense pair, three strips of 40 um a side interleaved a b a b a b, next to
 # the devices so that the tracks of a and b stay short. Each side's strips
-# join over the other side's in metal2, a level apart.
+# join over the other side's in metal2, a level apart. The lower heads sit
+# just under the a track, so a and b drop to their tracks in about 2 um.
 set sense_x [expr {$ring_x2 + 3.0}]
-lassign [strips sense 40 8 $sense_x] xs top bottom
+set sense_y [expr {$track(a) - 1.0 + 21.0}]
+lassign [strips sense 40 8 $sense_x $sense_y] xs top bottom
 jump [lindex $xs 1] [lindex $xs 3] [expr {$top + 0.5}]
 jump [lindex $xs 2] [lindex $xs 4] [expr {$top - 0.5}]
 jump [lindex $xs 3] [lindex $xs 5] [expr {$bottom + 0.5}]
@@ -216,7 +223,7 @@ head_stub b [lindex $xs 2] $bottom
 # bottom for odd k and at the top for even k. The filter's four strips start
 # at the bottom of strip 15 and end at ref on the bottom of strip 18.
 set divider_x [expr {[lindex $xs end] + 2.0}]
-lassign [strips divider 43 20 $divider_x] xs top bottom
+lassign [strips divider 43 20 $divider_x $middle] xs top bottom
 for {set k 1} {$k < 14} {incr k} {
     link [lindex $xs $k] [lindex $xs [expr {$k + 1}]] [expr {$k % 2 ? $bottom : $top}]
 }
@@ -243,7 +250,8 @@ set strips_right [lindex $xs end]
 # generator joins each column's plates in metal4, top plates by a strip down
 # the middle and bottom plates by a strip at the right edge. Bars above and
 # below join the columns, and metal3 drops meet the tracks 3 um left of the
-# arrays, clear of the 1.34 um that unrelated metal3 keeps from a MIM.
+# arrays, clear of the 1.34 um that unrelated metal3 keeps from a MIM. The
+# decoupling's top plates meet vmid only through the series resistor.
 set unit       28.87
 set pitch_x    [expr {$unit + 3.06}]
 set pitch_y    [expr {$unit + 1.6}]
@@ -267,17 +275,16 @@ proc capacitors {name columns x_left} {
     return [list $tops $bottoms]
 }
 
-set drop_vmid [expr {$strips_right + 2.0}]
-set drop_ref  [expr {$drop_vmid + 1.0}]
-set drop_vss  [expr {$drop_vmid + 1.0}]
+set drop_ref  [expr {$strips_right + 3.0}]
+set drop_vss  $drop_ref
 set filter_x  [expr {$drop_ref + 3.0}]
 lassign [capacitors filter_c 1 $filter_x] filter_tops filter_bottoms
 set decouple_x [expr {$filter_x + $pitch_x + 4.0}]
 lassign [capacitors decouple 10 $decouple_x] decouple_tops decouple_bottoms
 
-# ref bar just above the arrays, vmid bar above it, vss bar below
+# ref bar just above the arrays, decoupling bar above it, vss bar below
 set ref_y  [expr {$cap_top + 1.2}]
-set vmid_y [expr {$cap_top + 2.2}]
+set decouple_y [expr {$cap_top + 2.2}]
 set vss_y  [expr {$cap_bottom - 1.2}]
 foreach x $filter_tops {
     rect m4 [expr {$x - 0.26}] $cap_top [expr {$x + 0.26}] [expr {$ref_y + 0.2}]
@@ -286,10 +293,29 @@ rect m4 [expr {$drop_ref - 0.2}] [expr {$ref_y - 0.2}] [expr {[lindex $filter_to
 stub ref $drop_ref $ref_y m4
 
 foreach x $decouple_tops {
-    rect m4 [expr {$x - 0.26}] $cap_top [expr {$x + 0.26}] [expr {$vmid_y + 0.2}]
+    rect m4 [expr {$x - 0.26}] $cap_top [expr {$x + 0.26}] [expr {$decouple_y + 0.2}]
 }
-rect m4 [expr {$drop_vmid - 0.2}] [expr {$vmid_y - 0.2}] [expr {[lindex $decouple_tops end] + 0.26}] [expr {$vmid_y + 0.2}]
-stub vmid $drop_vmid $vmid_y m4
+
+# Series resistor above the divider, its lower head on the vmid track and its
+# upper head on the decoupling bar, which runs left to meet it. Nine cuts a
+# head keep the contacts well under the resistor's 24 Ohm.
+set series_x    [expr {$divider_x + 7.3}]
+set series_y    [expr {$middle + 33.4}]
+set series_head 3.6
+device decouple_r sky130_fd_pr__res_generic_po $series_x $series_y w 10 l 5 guard 0
+foreach side {-1 1} {
+    set y [expr {$series_y + $side * $series_head}]
+    for {set k -4} {$k <= 4} {incr k} {
+        via1 [expr {$series_x + $k}] $y
+    }
+    rect m2 [expr {$series_x - 4.16}] [expr {$y - 0.16}] [expr {$series_x + 4.16}] [expr {$y + 0.16}]
+}
+stub vmid [expr {$series_x - 2.0}] [expr {$series_y - $series_head}]
+set drop_decouple [expr {$series_x + 2.0}]
+via2 $drop_decouple [expr {$series_y + $series_head}]
+via3 $drop_decouple $decouple_y
+rect m3 [expr {$drop_decouple - 0.2}] [expr {$series_y + $series_head - 0.2}] [expr {$drop_decouple + 0.2}] [expr {$decouple_y + 0.2}]
+rect m4 [expr {$drop_decouple - 0.2}] [expr {$decouple_y - 0.2}] [expr {[lindex $decouple_tops end] + 0.26}] [expr {$decouple_y + 0.2}]
 
 foreach x [concat $filter_bottoms $decouple_bottoms] {
     rect m4 [expr {$x - 0.52}] [expr {$vss_y - 0.2}] $x $cap_bottom

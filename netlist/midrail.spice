@@ -111,35 +111,42 @@ Xout_p          vmid  pgate vdd  vdd sky130_fd_pr__pfet_01v8     w=12   l=0.15 a
 * and whose z copy returns to vmid, and each loop lost margin to the other.
 * 50 pF puts it at 38 MHz to 47 MHz. Units of at most 30 um, the kit
 * generator's limit.
-Xdecouple_1     vmid  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
-Xdecouple_2     vmid  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
-Xdecouple_3     vmid  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
-Xdecouple_4     vmid  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
-Xdecouple_5     vmid  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
-Xdecouple_6     vmid  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
-Xdecouple_7     vmid  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
-Xdecouple_8     vmid  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
-Xdecouple_9     vmid  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
-Xdecouple_10    vmid  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
-Xdecouple_11    vmid  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
-Xdecouple_12    vmid  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
-Xdecouple_13    vmid  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
-Xdecouple_14    vmid  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
-Xdecouple_15    vmid  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
-Xdecouple_16    vmid  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
-Xdecouple_17    vmid  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
-Xdecouple_18    vmid  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
-Xdecouple_19    vmid  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
-Xdecouple_20    vmid  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
-Xdecouple_21    vmid  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
-Xdecouple_22    vmid  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
-Xdecouple_23    vmid  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
-Xdecouple_24    vmid  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
-Xdecouple_25    vmid  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
-Xdecouple_26    vmid  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
-Xdecouple_27    vmid  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
-Xdecouple_28    vmid  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
-Xdecouple_29    vmid  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
-Xdecouple_30    vmid  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
+*
+* The drawn cell's wiring on a, b, pd2 and pgate left 36 deg at fast_hot in
+* the filter, and the outline has no room for more capacitance. The bank
+* therefore meets vmid through 24 Ohm, whose zero near 130 MHz returns about
+* 14 deg at the crossing. It also lowers zout at 20 MHz, because the loop
+* peaks less there.
+Xdecouple_r     vmid  vdec  sky130_fd_pr__res_generic_po w=10 l=5             $ 24 Ohm at tt, 0.5 square
+Xdecouple_1     vdec  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
+Xdecouple_2     vdec  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
+Xdecouple_3     vdec  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
+Xdecouple_4     vdec  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
+Xdecouple_5     vdec  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
+Xdecouple_6     vdec  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
+Xdecouple_7     vdec  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
+Xdecouple_8     vdec  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
+Xdecouple_9     vdec  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
+Xdecouple_10    vdec  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
+Xdecouple_11    vdec  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
+Xdecouple_12    vdec  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
+Xdecouple_13    vdec  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
+Xdecouple_14    vdec  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
+Xdecouple_15    vdec  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
+Xdecouple_16    vdec  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
+Xdecouple_17    vdec  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
+Xdecouple_18    vdec  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
+Xdecouple_19    vdec  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
+Xdecouple_20    vdec  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
+Xdecouple_21    vdec  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
+Xdecouple_22    vdec  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
+Xdecouple_23    vdec  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
+Xdecouple_24    vdec  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
+Xdecouple_25    vdec  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
+Xdecouple_26    vdec  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
+Xdecouple_27    vdec  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
+Xdecouple_28    vdec  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
+Xdecouple_29    vdec  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
+Xdecouple_30    vdec  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
 
 .ends midrail
