@@ -43,8 +43,12 @@ Xdivider_14     t13   vss   vss  sky130_fd_pr__res_high_po w=0.35 l=43
 * The filtered noise is kT/C whatever the resistance, so the capacitor is
 * sized first (5 pF gives about 14 nV/rtHz averaged over the 4 MHz band) and
 * the resistor only sets the time constant. With the tap's 139 kOhm the pole is
-* near 100 kHz and ref settles within 10 us of a supply ramp.
-Xfilter_r       tap   ref   vss  sky130_fd_pr__res_high_po w=0.35 l=170        $ 160 kOhm in series with the tap
+* near 100 kHz and ref settles within 10 us of a supply ramp. The resistor is
+* four strips of the divider's size, drawn at the end of its array.
+Xfilter_r_1     tap        filter_1   vss  sky130_fd_pr__res_high_po w=0.35 l=43     $ 162 kOhm in four, in series with the tap
+Xfilter_r_2     filter_1   filter_2   vss  sky130_fd_pr__res_high_po w=0.35 l=43
+Xfilter_r_3     filter_2   filter_3   vss  sky130_fd_pr__res_high_po w=0.35 l=43
+Xfilter_r_4     filter_3   ref        vss  sky130_fd_pr__res_high_po w=0.35 l=43
 Xfilter_c_1     ref   vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87         $ top plate on ref
 Xfilter_c_2     ref   vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
 Xfilter_c_3     ref   vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
@@ -66,11 +70,16 @@ Xcascode_b      b     casg  sb   vdd sky130_fd_pr__pfet_01v8_lvt w=12   l=0.5  a
 
 * Each load is a current source gated from the midpoint of a strip pair between
 * the two nodes, so the nodes are diode-like for common mode and see about
-* 70 kOhm each for difference. Each node drives one gate of under 3 fF.
+* 70 kOhm each for difference. Each node drives one gate of under 3 fF. Each
+* strip is split in three, so that the pair interleaves in one short array.
 Xload_a         a     cm    vss  vss sky130_fd_pr__nfet_01v8_lvt w=4    l=0.3  ad=1.16  as=1.16  pd=8.58  ps=8.58   $ 17.2 uA
 Xload_b         b     cm    vss  vss sky130_fd_pr__nfet_01v8_lvt w=4    l=0.3  ad=1.16  as=1.16  pd=8.58  ps=8.58   $ 17.5 uA
-Xsense_a        a     cm    vss  sky130_fd_pr__res_high_po w=0.35 l=120       $ sets the gain, 112 kOhm
-Xsense_b        b     cm    vss  sky130_fd_pr__res_high_po w=0.35 l=120
+Xsense_a_1      a          sense_a1   vss  sky130_fd_pr__res_high_po w=0.35 l=40     $ sets the gain, 113 kOhm in three
+Xsense_a_2      sense_a1   sense_a2   vss  sky130_fd_pr__res_high_po w=0.35 l=40
+Xsense_a_3      sense_a2   cm         vss  sky130_fd_pr__res_high_po w=0.35 l=40
+Xsense_b_1      b          sense_b1   vss  sky130_fd_pr__res_high_po w=0.35 l=40     $ interleaved with side a
+Xsense_b_2      sense_b1   sense_b2   vss  sky130_fd_pr__res_high_po w=0.35 l=40
+Xsense_b_3      sense_b2   cm         vss  sky130_fd_pr__res_high_po w=0.35 l=40
 
 * ------------------------------------------------------------------------------
 * Sink path
@@ -102,51 +111,42 @@ Xout_p          vmid  pgate vdd  vdd sky130_fd_pr__pfet_01v8     w=12   l=0.15 a
 * and whose z copy returns to vmid, and each loop lost margin to the other.
 * 50 pF puts it at 38 MHz to 47 MHz. Units of at most 30 um, the kit
 * generator's limit.
-Xdecouple_1     vmid  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
-Xdecouple_2     vmid  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
-Xdecouple_3     vmid  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
-Xdecouple_4     vmid  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
-Xdecouple_5     vmid  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
-Xdecouple_6     vmid  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
-Xdecouple_7     vmid  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
-Xdecouple_8     vmid  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
-Xdecouple_9     vmid  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
-Xdecouple_10    vmid  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
-Xdecouple_11    vmid  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
-Xdecouple_12    vmid  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
-Xdecouple_13    vmid  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
-Xdecouple_14    vmid  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
-Xdecouple_15    vmid  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
-Xdecouple_16    vmid  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
-Xdecouple_17    vmid  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
-Xdecouple_18    vmid  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
-Xdecouple_19    vmid  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
-Xdecouple_20    vmid  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
-Xdecouple_21    vmid  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
-Xdecouple_22    vmid  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
-Xdecouple_23    vmid  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
-Xdecouple_24    vmid  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
-Xdecouple_25    vmid  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
-Xdecouple_26    vmid  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
-Xdecouple_27    vmid  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
-Xdecouple_28    vmid  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
-Xdecouple_29    vmid  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
-Xdecouple_30    vmid  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
-
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-
-Cwire_a         a     vss   5f
-Cwire_b         b     vss   5f
-Cwire_cm        cm    vss   3f
-Cwire_sa        sa    vss   5f
-Cwire_sb        sb    vss   5f
-Cwire_pd2       pd2   vss   5f
-Cwire_ngate     ngate vss   5f
-Cwire_pgate     pgate vss   5f
-Cwire_tail      tail  vss   5f
-Cwire_ref       ref   vss   3f
-Cwire_casg      casg  vss   3f
+*
+* The drawn cell's wiring on a, b, pd2 and pgate left 36 deg at fast_hot in
+* the filter, and the outline has no room for more capacitance. The bank
+* therefore meets vmid through 24 Ohm, whose zero near 130 MHz returns about
+* 14 deg at the crossing. It also lowers zout at 20 MHz, because the loop
+* peaks less there.
+Xdecouple_r     vmid  vdec  sky130_fd_pr__res_generic_po w=10 l=5             $ 24 Ohm at tt, 0.5 square
+Xdecouple_1     vdec  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
+Xdecouple_2     vdec  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
+Xdecouple_3     vdec  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
+Xdecouple_4     vdec  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
+Xdecouple_5     vdec  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
+Xdecouple_6     vdec  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
+Xdecouple_7     vdec  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
+Xdecouple_8     vdec  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
+Xdecouple_9     vdec  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
+Xdecouple_10    vdec  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
+Xdecouple_11    vdec  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
+Xdecouple_12    vdec  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
+Xdecouple_13    vdec  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
+Xdecouple_14    vdec  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
+Xdecouple_15    vdec  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
+Xdecouple_16    vdec  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
+Xdecouple_17    vdec  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
+Xdecouple_18    vdec  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
+Xdecouple_19    vdec  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
+Xdecouple_20    vdec  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
+Xdecouple_21    vdec  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
+Xdecouple_22    vdec  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
+Xdecouple_23    vdec  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
+Xdecouple_24    vdec  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
+Xdecouple_25    vdec  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
+Xdecouple_26    vdec  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
+Xdecouple_27    vdec  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
+Xdecouple_28    vdec  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
+Xdecouple_29    vdec  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
+Xdecouple_30    vdec  vss   sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
 
 .ends midrail
