@@ -80,6 +80,9 @@ $(REGISTER)/6_final.gds $(REGISTER)/6_final.v: rtl/trim_register.sv flow/config.
 
 build/layout/garlowpass.gds: $(LEAVES) $(REGISTER)/6_final.gds
 
+# The trim array's script takes its sizes from the generated netlist.
+build/layout/trimarray.gds: netlist/trimarray.spice
+
 layout: $(LAYOUTS) build/netlist/garlowpass_macro.spice
 
 # Capacitance only, as signoff extracts for its own runs
@@ -99,7 +102,7 @@ test: netlist
 # Every configuration runs at once, each into its own log, since one alone
 # leaves cores idle between its waves of trims. The logs are printed after
 # all have ended, the filter's last so that its verdict is the last line.
-SIGNOFF_RUNS := cf ddcc crossings garlowpass
+SIGNOFF_RUNS := cf ddcc trimarray capacitors midrail bias macro crossings garlowpass
 
 signoff: netlist layout
 	@mkdir -p build/logs
