@@ -27,7 +27,8 @@ WIRES = {(68, 20): ("metal1", "#7f7f7f"), (69, 20): ("metal2", "#9467bd"), (70, 
 LABELS = [(68, 5), (69, 5), (70, 5), (71, 5), (72, 5)]
 NAMES  = {"ddcc": "DDCC", "cf": "current follower", "trimarray": "trim array", "capacitors": "ladder capacitors",
           "midrail": "mid-rail buffer", "bias": "bias", "trim_register": "register"}
-SCALE_UM = 50.0
+SCALE_UM    = 50.0
+PIN_SPACING = 9.0
 
 
 def main():
@@ -41,11 +42,11 @@ def main():
         print("Error: floorplan.py: the GDS has no cell garlowpass", file=sys.stderr)
         return 1
     box = top.dbbox()
-    figure, axes = plt.subplots(figsize=(9, 9 * box.height() / box.width() + 0.6))
+    figure, axes = plt.subplots(figsize=(11, 11 * (box.height() + 70.0) / (box.width() + 120.0) + 0.4))
 
     # Leaf cells
     counts = {}
-    for instance in top.each_inst():
+    for instance in sorted(top.each_inst(), key=lambda one: one.dbbox().left):
         cell = layout.cell(instance.cell_index).name
         outline = instance.dbbox()
         counts[cell] = counts.get(cell, 0) + 1
@@ -67,26 +68,34 @@ def main():
                 axes.add_patch(Rectangle((outline.left, outline.bottom), outline.width(), outline.height(),
                                          facecolor=colour, edgecolor="none", alpha=0.6))
 
-    # Pins
+    # Pins, their names spread apart with a leader to each
+    left, bottom = [], []
     for number, datatype in LABELS:
         index = layout.find_layer(number, datatype)
         if index is None:
             continue
         for shape in top.shapes(index).each():
             if shape.is_text():
-                x, y = shape.text.x * layout.dbu, shape.text.y * layout.dbu
-                on_top = y > box.top - 2.0
-                axes.annotate(shape.text.string, (x, y), fontsize=7, rotation=90 if on_top else 0,
-                              ha="center" if on_top else "right", va="bottom" if on_top else "center",
-                              xytext=(0, 3) if on_top else (-3, 0), textcoords="offset points")
+                pin = (shape.text.x * layout.dbu, shape.text.y * layout.dbu, shape.text.string)
+                (bottom if pin[1] < box.bottom + 2.0 else left).append(pin)
+    text_y = box.top + 10.0
+    for x, y, name in sorted(left, key=lambda pin: -pin[1]):
+        text_y = min(y, text_y - PIN_SPACING)
+        axes.plot([x, x - 12.0], [y, text_y], color="black", linewidth=0.4)
+        axes.text(x - 13.0, text_y, name, ha="right", va="center", fontsize=7)
+    text_x = box.left - 10.0
+    for x, y, name in sorted(bottom):
+        text_x = max(x, text_x + PIN_SPACING)
+        axes.plot([x, text_x], [y, y - 12.0], color="black", linewidth=0.4)
+        axes.text(text_x, y - 13.0, name, ha="center", va="top", rotation=90, fontsize=7)
 
     # Scale bar
-    x0, y0 = box.right - SCALE_UM - 5.0, box.bottom - 12.0
+    x0, y0 = box.left, box.bottom - 12.0
     axes.plot([x0, x0 + SCALE_UM], [y0, y0], color="black", linewidth=2)
     axes.text(x0 + SCALE_UM / 2, y0 - 3.0, f"{SCALE_UM:.0f} um", ha="center", va="top", fontsize=8)
 
-    axes.set_xlim(box.left - 25.0, box.right + 5.0)
-    axes.set_ylim(box.bottom - 22.0, box.top + 25.0)
+    axes.set_xlim(box.left - 60.0, box.right + 60.0)
+    axes.set_ylim(box.bottom - 60.0, box.top + 8.0)
     axes.set_aspect("equal")
     axes.axis("off")
     axes.set_title(f"garlowpass macro, {box.width():.1f} um x {box.height():.1f} um", fontsize=10)

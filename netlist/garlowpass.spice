@@ -34,16 +34,19 @@ Xcapacitors iin m1 n2 m2 n3 vmid vss                      capacitors
 * Current follower closing the ladder
 Xcf      n3 xs3 vmid iout ib_cf vdd vss                   cf
 
-* Wire-load estimates of the top-level routes, which are not drawn yet. The
-* bottom plates' load on n2, n3 and vmid is in the extracted array.
-Cw_iin   iin  vss 50f
-Cw_n2    n2   vss 50f
-Cw_n3    n3   vss 30f
-Cw_m1    m1   vss 20f
-Cw_m2    m2   vss 20f
-Cw_x1    x1   vss 20f
-Cw_x2    x2   vss 20f
-Cw_iout  iout vss 30f
+* Wire loads of the macro's top-level routes. The filter's benches take the
+* leaf cells extracted and these routes as estimates, 0.1 fF a micron of the
+* metal4 channel tracks that layout/garlowpass.tcl draws, sense lines counted
+* with their nets. signoff/macro.toml runs the macro extracted whole.
+Cw_iin   iin  vss 45f                                   $ 437 um
+Cw_n2    n2   vss 56f                                   $ 564 um
+Cw_n3    n3   vss 140f                                  $ 699 um and xs3's 699 um
+Cw_m1    m1   vss 55f                                   $ 550 um
+Cw_m2    m2   vss 56f                                   $ 564 um
+Cw_x1    x1   vss 51f                                   $ 255 um and xs1's 257 um
+Cw_x2    x2   vss 36f                                   $ 179 um and xs2's 179 um
+Cw_iout  iout vss 70f                                   $ 699 um
+Cw_vmid  vmid vss 70f                                   $ 700 um
 
 .ends garlowpass_filter
 
@@ -57,12 +60,13 @@ Xfilter   iin iout vmid iref t4 t3 t2 t1 t0 vdd vss x1 xs1 x2 xs2 n3 xs3 fb garl
 Xregister rst_n sclk sdi le sdo stored4 stored3 stored2 stored1 stored0
 +         t4 t3 t2 t1 t0 vdd vss trim_register
 
-* Code lines from the register to the string drivers
-Cw_t4    t4   vss 10f
-Cw_t3    t3   vss 10f
-Cw_t2    t2   vss 10f
-Cw_t1    t1   vss 10f
-Cw_t0    t0   vss 10f
+* Code lines from the register to the string drivers, about 450 um of channel
+* track and 200 um of riser each
+Cw_t4    t4   vss 65f
+Cw_t3    t3   vss 65f
+Cw_t2    t2   vss 65f
+Cw_t1    t1   vss 65f
+Cw_t0    t0   vss 65f
 .ends garlowpass_core
 
 * ------------------------------------------------------------------------------
