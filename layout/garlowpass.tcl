@@ -231,8 +231,9 @@ foreach {pin net} {VDD vdd VSS vss} {
 # ------------------------------------------------------------------------------
 
 tracks [concat $analog $code] {iin iout vmid iref}
-foreach net {iin iout vmid iref} {
-    port class [expr {$net eq "iout" ? "output" : "input"}]
+foreach net {iin iout vmid iref} direction {input output output input} {
+    findlabel $net
+    port class $direction
 }
 
 # Power rails span the channel on metal4 with a metal5 strap over each,
@@ -258,6 +259,11 @@ foreach net {vss vdd} use {ground power} {
 # Output
 # ------------------------------------------------------------------------------
 
+# The macro's lower-left corner to the origin
+select top cell
+select area
+move to 0 0
+select clear
 select top cell
 lassign [lmap value [box values] { expr {$value / 200.0} }] left bottom right top
 puts [format "garlowpass: %.2f x %.2f um, %.0f um2" [expr {$right - $left}] [expr {$top - $bottom}] \

@@ -1,6 +1,6 @@
 # Design failures of garlowpass
 
-Each note below records a failure met while building the filter, its cause and its fix. The figures are from schematic simulations with the benches named in each note, unless a note names an extracted layout. Notes 1 to 11 were met on the blocks and the benches of the first cut, notes 12 to 20 on its whole filter, notes 21 to 23 on the trim strings again, notes 24 to 27 on the DDCC's second X follower, notes 28 to 30 on the drawn current follower, notes 31 to 34 on the drawn DDCC, and notes 35 to 38 on the whole filter with both cells drawn. Note 38 is still open.
+Each note below records a failure met while building the filter, its cause and its fix. The figures are from schematic simulations with the benches named in each note, unless a note names an extracted layout. Notes 1 to 11 were met on the blocks and the benches of the first cut, notes 12 to 20 on its whole filter, notes 21 to 23 on the trim strings again, notes 24 to 27 on the DDCC's second X follower, notes 28 to 30 on the drawn current follower, notes 31 to 34 on the drawn DDCC, notes 35 to 38 on the whole filter with both cells drawn, notes 39 to 44 on the register and its simulation, notes 45 to 47 on the model and the CI, notes 48 to 66 on the current follower's second cut and the mid-rail buffer, notes 67 to 77 on the third DDCC, and notes 78 to 85 on the leaf cells and the macro drawn whole. Note 38 is closed by the third DDCC, whose noise stands in signoff/pending, and notes 74 and 75 are still open.
 
 ## 1. Low-threshold PMOS below 0.35 µm
 
@@ -369,3 +369,35 @@ With the drawn third DDCC in the filter, its Miller capacitor at 15 µm and the 
 ## 77. First DDCC's margin at ff with high passives
 
 The first clean-clone CI with the drawn third DDCC failed pm_ddcc_crossing at ff_high with 38.0°, where tt read 65.8° and fast_hot 64.9°. Broken at xs1 inside the filter, the loop stays only 1 dB to 4 dB above unity from 1 MHz to 100 MHz, because the ladder's own loops close around the injection point. At ff and 27 °C with high passives that plateau sat a little higher, so its last fall through unity moved from 85 MHz to 147 MHz, where the phase had dropped. A longer zero resistor made it worse (11 µm: 2° at ff_high), and a larger Miller capacitor helped but cost the copy at slow_cold (18 µm with a 5 µm resistor: 78.6° at ff_high, thd_1m −44.7 dBc). The zero resistor was shortened from 8 µm to 6.5 µm at the 15 µm capacitor, which reads 61.4° at ff_high and 50.4° at ss_low on the extracted cell, with thd_1m unchanged at −46.5 dBc at slow_cold. 16 µm with 7 µm gave 58.3° and 55.8° but only −45.95 dBc, so the THD margin decided.
+
+## 78. A kit delay buffer that Magic's rules refuse
+
+The macro's DRC runs Magic's full rules over the routed register too. The flow had placed 14 sky130_fd_sc_hd__clkdlybuf4s15_1 cells as input and hold buffers, and Magic reported each one's poly contacts as licon.8a errors, two a cell, where the register alone had passed the kit's KLayout deck. The flow now leaves the cell out (DONT_USE_CELLS in flow/config.mk) and repairs hold with others, and the routed block passes both decks, with a hold slack of 0.10 ns at the fast corner.
+
+## 79. Implants of the register rewritten by Magic
+
+Read into the macro and written back by Magic, the routed register failed the kit's KLayout deck with three hvtp.2 spacings, which the flow's own GDS does not have: Magic regenerates the implant layers of the kit's cells from its own types. The macro's script reads the routed block with `gds readonly true`, so that Magic writes it back as the flow wrote it.
+
+## 80. Register pins off by the block's margin
+
+The first LVS of the whole macro found all fifteen signal pins of the register open. `getcell` aligned the block's die outline, 0 to 60 µm, with the placement point, while the script took its pin places from the box that `select top cell` gives, which starts at the first row, 5.33 µm in. Every top-level wire landed 5.33 µm beside its pin. The script now places each cell by its origin, from the same box that it reads the labels against.
+
+## 81. A sense line that missed its port
+
+The next LVS found x1 and x2 split from xs1 and xs2. The trim array's x1 and x2 ports are wide metal4 straps whose outline is not a rectangle, and the second stub, 0.8 µm beside the label, landed outside the metal. Each port with two nets now leaves its cell once, at the label, and the two stubs part outside the cell, so x meets xs at the trim array's port as the plan asks.
+
+## 82. The mid-rail buffer's margin with its gain nodes drawn
+
+With the drawn mid-rail buffer in the filter, pm_midrail read 38.3° at tt against at least 45°. The buffer's gain nodes a and b carried about 25 fF each of drawn wiring against the 5 fF of the schematic's estimate, and their pole, about 70 kΩ against 35 fF, sat near 65 MHz. A shorter layout with the loads and cascodes beside the sense strips gained 1.4° at tt, and 10 pF or 20 pF more decoupling only 3.5° or 6.4°. A 24 Ω res_generic_po in series with the decoupling adds a zero near 130 MHz, and pm_midrail now reads 58.1°, 63.7° and 54.0° at tt, slow_cold and fast_hot in the filter, with zout at 20 MHz 72 Ω to 85 Ω. pm_ddcc2 gives up 1.6° to 2.4°.
+
+## 83. Resistors drawn in strips
+
+LVS refused the mid-rail buffer's 170 µm filter resistor, drawn as four 43 µm strips, as 172 µm: each bend of a drawn string adds its head. The schematic now lists the four strips in series (162 kΩ against 158.5 kΩ), and the sense resistors as three 40 µm strips each, which also lets the two sides interleave in one array.
+
+## 84. The ladder capacitor array as extracted
+
+The first extraction of the shared capacitor array read every capacitor 4 % to 5 % above the kit's value, because Magic counts about 22 fF a unit between the metal4 top plate and the metal3 beneath its edge. The unit was shrunk from 15.77 µm to 15.41 µm so that the extracted values meet the fitted ones within 0.7 %. Three slips of the drawing were found on the way: via3 cuts centred between grid points were rounded away, mirrored units moved by the width of their strip, and the substrate under the array was left floating until a p-tap tied it to vss.
+
+## 85. The corner moved down by the drawn array
+
+With the array drawn, the filter at tt trimmed to code 12 and its corner at code 13 read 3.847 MHz, 4 % low. The drawn array adds shunt loads (n2 379 fF, m1 and n3 about 108 fF each) and couplings between ladder nodes (n2 to n3 119 fF, m2 to n2 87 fF, m1 to m2 49 fF) that the removed estimates did not hold.
