@@ -22,7 +22,12 @@ CROSSINGS = ROOT / "signoff" / "crossings.toml"
 PENDING   = ROOT / "signoff" / "pending"
 MODEL     = ROOT / "doc" / "model.md"
 CORNERS   = ["tt", "slow_cold", "fast_hot"]
-PLOTS     = ["response.png", "f0_code.png", "model_code.png", "model_held.png", "ddcc_layout.png", "cf_layout.png"]
+PLOTS     = ["response.png", "f0_code.png", "model_code.png", "model_held.png", "floorplan.png", "ddcc_layout.png",
+             "cf_layout.png"]
+
+# Drawn blocks by configuration, the macro last
+DRAWN = {"ddcc": "ddcc", "cf": "cf", "trimarray": "trimarray", "capacitors": "capacitors", "midrail": "midrail",
+         "bias": "bias", "macro": "garlowpass (macro)"}
 
 # Rows whose figure is not a transistor simulation of the filter
 SOURCES = {
@@ -219,7 +224,7 @@ def datasheet():
     limits = read_limits(LIMITS)
     filter_run = read_run("garlowpass")
     crossings_run = read_run("crossings")
-    cells = {name: read_run(name) for name in ("ddcc", "cf")}
+    cells = {name: read_run(name) for name in DRAWN}
     codes = read_model_codes()
     for plot in PLOTS:
         if not (ROOT / "doc" / plot).is_file():
@@ -240,9 +245,9 @@ def datasheet():
     lines += ["## 5. Electrical characteristics", "",
               f"The table below gives the worst figure of each row at each corner, from `signoff run "
               f"signoff/garlowpass.toml` ({filter_run['made']}). Where a row is taken over supply and "
-              "temperature or over mismatch samples, the corner's column holds the worst of them. The DDCCs "
-              "and the current follower are simulated from their extracted layouts and the other cells from "
-              "their schematics with estimated wire loads.", "", *table, ""]
+              "temperature or over mismatch samples, the corner's column holds the worst of them. Every leaf "
+              "cell is simulated from its extracted layout, with the macro's top-level routes as wire-load "
+              "estimates and the register as XSPICE gates.", "", *table, ""]
     if missing:
         lines += [f"No figure was printed for {', '.join(missing)} in that run.", ""]
 
@@ -273,25 +278,32 @@ def datasheet():
               "![Held corner against temperature, model](model_held.png)", ""]
 
     # layout
-    areas = {name: run["report"]["figures"].get(f"{name}.area_um2") for name, run in cells.items()}
+    areas = {name: run["report"]["figures"].get(f"{'garlowpass' if name == 'macro' else name}.area_um2")
+             for name, run in cells.items()}
     if None in areas.values():
         raise DatasheetError("a drawn cell's report gives no area")
     register_area = command_figure(filter_run, "flow", "area_um2")
     register_cells = command_figure(filter_run, "flow", "cell_count")
     lines += ["## 8. Layout", "",
-              "The drawn core and the register's routed block are listed below.", "",
-              "| Block | Drawn by | Area (µm²) | Run |", "|-------|----------|------------|-----|",
-              f"| ddcc | layout/ddcc.tcl, Magic | {areas['ddcc']:.0f} | signoff/ddcc.toml, {cells['ddcc']['report']['verdict']} |",
-              f"| cf | layout/cf.tcl, Magic | {areas['cf']:.0f} | signoff/cf.toml, {cells['cf']['report']['verdict']} |",
-              f"| trim_register | flow/, stock OpenROAD flow, {register_cells} cells | {number(register_area)} "
+              "Each leaf cell is drawn by a short Magic Tcl script and signed off in its own configuration, "
+              "and layout/garlowpass.tcl assembles them with the register's routed block into the macro, "
+              "which is signed off whole with its LEF. They are listed below.", "",
+              "| Block | Drawn by | Area (µm²) | Run |", "|-------|----------|------------|-----|"]
+    for name in DRAWN:
+        script = "layout/garlowpass.tcl, Magic" if name == "macro" else f"layout/{name}.tcl, Magic"
+        area = areas[name]
+        lines.append(f"| {DRAWN[name]} | {script} | {area:.0f} | signoff/{name}.toml, "
+                     f"{cells[name]['report']['verdict']} |")
+    lines += [f"| trim_register | flow/, stock OpenROAD flow, {register_cells} cells | {number(register_area)} "
               "| flow bench of signoff/garlowpass.toml |", "",
-              "![Drawn DDCC](ddcc_layout.png)", "", "![Drawn current follower](cf_layout.png)", ""]
+              "![Macro floorplan](floorplan.png)", "", "![Drawn DDCC](ddcc_layout.png)", "",
+              "![Drawn current follower](cf_layout.png)", ""]
 
     # status
     lines += ["## 9. Verification status", "",
               "Each sign-off configuration's verdict in its latest run is listed below.", "",
               "| Configuration | Verdict | Faults planted and caught |", "|---------------|---------|---------------------------|"]
-    for run in (cells["ddcc"], cells["cf"], crossings_run, filter_run):
+    for run in (*cells.values(), crossings_run, filter_run):
         faults = run["report"]["checks"].get("faults", {}).get("items", [])
         caught = ", ".join(f"{item['name']} ({item['status']})" for item in faults) or "none"
         lines.append(f"| signoff/{run['name']}.toml | {run['report']['verdict']} | {caught} |")

@@ -380,8 +380,8 @@ below before the cell was built.
 The findings W1 to W10 of the review of the drawn core, the model and the
 register, and P1 to P5 of the review of the plan for the third DDCC and the
 drawn macro, are listed below with the repair made here and the run that
-covers each. W11 to W14 and P5 belong to the datasheet and the drawn macro,
-which are not built yet, and their rows say so.
+covers each. W11 to W13 belong to the datasheet, which is not built yet,
+and their row says so.
 
 .. list-table::
    :header-rows: 1
@@ -491,12 +491,26 @@ which are not built yet, and their rows say so.
    * - P5
      - The macro's area estimate left out the dummy rings.
      - Moderate
-     - Not built here. The macro is not drawn yet.
-     - None yet.
-   * - W11 to W14
-     - The datasheet, rst_n at power-up, records against runs, and the
-       macro's layout.
+     - The four ladder capacitors share one array of 126 positions of one
+       MIM unit, common centroid, with one ring of narrow dummies, in
+       62,876 µm². The macro measures 905 µm by 295 µm, 0.267 mm², over
+       the plan's estimate, because the leaf cells' outlines alone take
+       0.177 mm²; signoff/pending keeps the estimate open.
+     - garlowpass.area_um2 of signoff/macro.toml and capacitors.area_um2
+       of signoff/capacitors.toml.
+   * - W14
+     - The hard macro had no layout.
+     - Moderate
+     - Every leaf is drawn and signed off in its own configuration, and
+       layout/garlowpass.tcl assembles them with the routed register,
+       routes the top-level nets, writes the LEF and is signed off whole
+       in signoff/macro.toml.
+     - DRC, LVS, LEF and the rows macro_function_tt and
+       macro_selectivity_tt of signoff/macro.toml on the extracted macro,
+       and its faults macro_pin_swapped and macro_plate_swapped.
+   * - W11 to W13
+     - The datasheet, rst_n at power-up, and records against runs.
      - Moderate
      - Not built here. The harness now holds rst_n low for 2 µs after a
        supply ramp (W12).
-     - None yet for W11, W13 and W14.
+     - None yet for W11 and W13.

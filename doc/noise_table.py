@@ -115,8 +115,8 @@ def record(results):
              "## 1. Budget", "",
              "The table below gives each item of the noise budget against the output noise that its devices "
              "give, in nA rms from 1 kHz to 4 MHz. The figures come from `python3 doc/noise_table.py`, which "
-             "runs the noise bench's .noise on the schematic (the DDCC and the current follower as drawn "
-             "are their netlists, not their extractions) at each corner's own supply and temperature, at the "
+             "runs the noise bench's .noise on the schematic (the drawn cells as their netlists, not their "
+             "extractions) at each corner's own supply and temperature, at the "
              "code of that corner's trim. A closed trim switch, whose channel noise ngspice "
              "returns as NaN, is counted from its conductance and the transfer of its segment or shunt.", ""]
     header = "| Item | Budget | Goal | " + " | ".join(names) + " |"

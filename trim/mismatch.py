@@ -117,8 +117,8 @@ def corner_rows(corner, trims, helds):
 def write_record(tables, command):
     lines = ["# Mismatch run of the tester trim", "",
              f"This record is written by trim/mismatch.py (`{command}`) from runs of the trim bench under "
-             "`signoff sim` with fixed seeds, with the DDCC and the current follower taken from their extracted "
-             "layouts and the other cells from their schematics. Each sample is trimmed by the tester's search at 27 °C and 1.8 V with "
+             "`signoff sim` with fixed seeds, with every drawn leaf cell taken from its extracted layout, the "
+             "top-level routes as wire-load estimates and the register as XSPICE gates. Each sample is trimmed by the tester's search at 27 °C and 1.8 V with "
              "the corner's process and passives. The trimmed corner and the output offset current (iout into the "
              "1 kΩ load with no input) are read at the trim condition. The held corner is read with the worst 2 % trim "
              "residual on the side the drift runs, at 85 °C with 1.62 V and at 0 °C with 1.98 V, the two ends where "
