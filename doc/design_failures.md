@@ -346,6 +346,8 @@ The offset bench (bench/offset.sp) reads the output's DC current after the power
 
 Each copy therefore reaches the output at about unity, and the pairs' offset hardly at all. Doubling the area of out_n, out_p and their replicas at the same W/L cut σ to 2.91 µA, but pm_x in the ddcc bench fell from 57° to 27° at tt, because the gate capacitance at pgate and ngate lowers the driver's pole. Four times the area with the zn mirrors enlarged as well gave σ 2.38 µA and pm_x of 11° to 16°. The cell keeps the devices of the first cut, and the offset row stays missed until the output stage is re-compensated for larger devices.
 
+A fourth attempt ran the pull devices out_n and copy_n, their stack device and the zn mirrors at a lower gm/Id at the same gate area (out_n 4 µm by 0.4 µm to 2.68 µm by 0.6 µm, gm/Id 10.9 to 7.2 at tt), with float_n and the stack sources widened so that the class-AB stack keeps its quiescent current at slow_cold (25.0 µA against 34.5 µA at tt). The push devices stayed, because a longer low-Vt PMOS cut its error by only a fifth for 0.15 V more of the 0.26 V that the stack has to spare at slow_cold. On schematics the filter's offset over the 30 samples at tt fell from −4.76 µA to +6.82 µA (σ 2.80 µA) to −4.10 µA to +4.89 µA (σ 2.32 µA), and with the Miller capacitor at 12.6 µm to −4.19 µA to +4.27 µA (σ 2.22 µA). The output devices' transconductance sits inside the X loop, so the loop gain and the copy's linearity fell with it, and thd_1m at slow_cold read −43.2 dBc and −40.5 dBc against the −45 dBc limit (−47.3 dBc before). The extracted cells read the offset about 1.35 times the schematic's σ, so even the best variant would probably still miss ±5 µA drawn. Nothing of the attempt was kept. Both the offset and the X loop's gain scale with the output devices' transconductance, so a next attempt has to win loop gain back ahead of the output stage, or take the area with the output stage re-compensated.
+
 ## 75. Margin of the drawn cell
 
 The first drawing of the third DDCC passed DRC and LVS, but the ddcc bench on the extracted cell read pm_x of 47.8° at slow_cold against 71.5° on the schematic, with the crossing down from 89 MHz to 64 MHz. Every net carries 50 fF to 100 fF of wiring, and s1, ngate and pgate hold 48 fF to 66 fF each, with 8 fF between s1 and ngate on neighbouring tracks. Removing the extracted capacitance of s1, ngate, pgate and rzero gave back 13° at slow_cold and 17° at fast_hot, and that of the folded nodes, the mirror and the tails 16° at slow_cold. Bias tracks between the signal tracks and a new row order moved the margin by less than 2°. The compensation was therefore set on the extracted cell. The steps are listed below, with the ddcc bench on the extracted cell and the filter's stb bench on it.
