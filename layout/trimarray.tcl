@@ -48,28 +48,56 @@ close $handle
 # Resistor arrays
 # ------------------------------------------------------------------------------
 
-# Every resistor stands vertical in one row a ladder section. The R1 string
-# runs from its ladder node at the left end to the x node in the middle, and
-# the R2 string from the x node out to its own ladder node at the right end,
-# each in netlist order, so the two strings share one neighbourhood. A dummy
-# of the end device's size closes each end, both its heads on the ladder node
-# beside it, which LVS drops as a shorted device.
+# Every resistor stands vertical in one row a ladder section. Both strings run
+# from their ladder nodes at the left end to the x node at the right end, one
+# bit after the other, so that each bit's R1 and R2 resistors lie side by side.
+# Within a bit the R1 and R2 pairs nest, and the nesting turns round from one
+# bit to the next, so that a gradient along the row leaves each R1/R2 ratio
+# nearly unmoved at every code. A dummy of the end device's size closes each
+# end, both its heads on the net beside it, which LVS drops as a shorted device.
 set gap      2.2
 set x_array  40.0
 
+# Devices of one string's segment, shunt or fixed part
+proc element {string role} {
+    global resistors
+    return [lsearch -all -inline -glob $resistors R${string}_${role}_*]
+}
+
+# The second list split round the first, the first half of it on the left
+proc straddle {outer inner} {
+    set half [expr {[llength $outer] / 2}]
+    return [concat [lrange $outer 0 [expr {$half - 1}]] $inner [lrange $outer $half end]]
+}
+
 proc array_plan {section first second} {
-    global device resistors gap x_array placement array_end
+    global device gap x_array placement array_end
     set names {}
-    set nodes {}
-    foreach string [list $first $second] {
-        set string_names [lsearch -all -inline -glob $resistors R${string}_*]
-        lappend nodes [lindex $device([lindex $string_names 0]) 3]
-        if {$string eq $second} { set string_names [lreverse $string_names] }
-        lappend names {*}$string_names
+    for {set bit 0} {$bit <= 5} {incr bit} {
+        if {$bit == 5} {
+            set pairs [list [list [element $first tail] [element $second tail]]]
+        } else {
+            set pairs [list [list [element $first s$bit] [element $second s$bit]] \
+                            [list [element $first r$bit] [element $second r$bit]]]
+        }
+        set turn [expr {$bit % 2}]
+        foreach pair $pairs {
+            lassign $pair one two
+            if {[llength $one] == [llength $two]} {
+                set group [expr {$turn ? [concat $two $one] : [concat $one $two]}]
+            } elseif {[llength $one] > [llength $two]} {
+                set group [straddle $one $two]
+            } else {
+                set group [straddle $two $one]
+            }
+            lappend names {*}$group
+            set turn [expr {!$turn}]
+        }
     }
-    foreach side {left right} name [list [lindex $names 0] [lindex $names end]] node $nodes {
-        set device(${section}_dummy_$side) [lreplace $device($name) 3 4 $node $node]
-    }
+    set left [lindex $names 0]
+    set right [lindex $names end]
+    set device(${section}_dummy_left) [lreplace $device($left) 3 4 {*}[lrepeat 2 [lindex $device($left) 3]]]
+    set device(${section}_dummy_right) [lreplace $device($right) 3 4 {*}[lrepeat 2 [lindex $device($right) 4]]]
     set names [list ${section}_dummy_left {*}$names ${section}_dummy_right]
 
     set x $x_array
@@ -130,11 +158,12 @@ proc switch_plan {section strings} {
     }
 
     # Each switch's rails run on to halfway to its neighbours, which leaves
-    # its stubs room between the resistors' own.
+    # its stubs room between the resistors' own. The ends keep to the 5 nm
+    # grid, since Magic wrote no cut for a via2 centred between grid points.
     foreach name $names previous [list {} {*}[lrange $names 0 end-1]] next [list {*}[lrange $names 1 end] {}] {
         set left [expr {$previous eq "" ? $switch_x($name) - 3.0 : ($switch_end($previous) + $switch_x($name)) / 2.0 + 0.25}]
         set right [expr {$next eq "" ? $switch_end($name) + 3.0 : ($switch_end($name) + $switch_x($next)) / 2.0 - 0.25}]
-        set territory($name) [list $left $right]
+        set territory($name) [list [expr {round($left * 200.0) / 200.0}] [expr {round($right * 200.0) / 200.0}]]
     }
     return $names
 }
@@ -315,19 +344,26 @@ ring psc psd $ring_x1 $n_ring_y1 $ring_x2 $n_ring_y2
 # ------------------------------------------------------------------------------
 
 # A switch's stubs search its whole territory on a fine step, since the
-# resistors' stubs above leave only narrow columns free.
+# resistors' stubs above leave only narrow columns free. Each takes the free
+# column nearest its own rail, and the rail runs on only that far, because
+# every micron of rail inside an R1 string loads the string.
 proc territory_stubs {names} {
     global rails origin territory track
     foreach name $names {
-        lassign $territory($name) left right
         foreach rail $rails {
             lassign $rail net x1 x2 y
             lassign $territory($name) left right low high
             if {abs($x1 - $origin($name)) > 1e-6 || $y < $low || $y > $high} continue
-            rect m2 $left [expr {$y - 0.2}] $right [expr {$y + 0.2}]
-            set placed 0
+            set columns {}
             for {set x [expr {$left + 0.4}]} {$x <= $right - 0.4 + 1e-6} {set x [expr {$x + 0.05}]} {
+                set reach [expr {$x < $x1 ? $x1 - $x : ($x > $x2 ? $x - $x2 : 0.0)}]
+                lappend columns [list $reach $x]
+            }
+            set placed 0
+            foreach column [lsort -real -index 0 $columns] {
+                set x [lindex $column 1]
                 if {[free $x [expr {min($y, $track($net))}] [expr {max($y, $track($net))}]]} {
+                    rect m2 [expr {min($x, $x1) - 0.2}] [expr {$y - 0.2}] [expr {max($x, $x2) + 0.2}] [expr {$y + 0.2}]
                     stub $net $x $y
                     set placed 1
                     break
@@ -357,12 +393,51 @@ foreach net {t4 t3 t2 t1 t0 vdd vss} {
 }
 
 # Each ladder node rises in metal4 over its array to the top or bottom edge,
-# from the end of its track that lies outside the array's middle.
+# from the end of its track that lies outside the array's middle. A strap may
+# not cross the track of a level nearer the array, so where one lies in its
+# way the strap moves out along its own level and its track runs on to it.
+proc stub_span {net} {
+    global stubs
+    set xs [lmap one $stubs { if {[lindex $one 0] eq $net} { lindex $one 1 } else continue }]
+    return [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+}
+
+proc strap_x {section net preferred} {
+    global section_nets level
+    set own {}
+    set below {}
+    foreach other $section_nets($section) {
+        if {$other eq $net} continue
+        lassign [stub_span $other] x1 x2
+        if {$level($other) < $level($net)} { lappend below [list [expr {$x1 - 1.0}] [expr {$x2 + 1.0}]] }
+        if {$level($other) == $level($net)} { lappend own [list [expr {$x1 - 1.0}] [expr {$x2 + 1.0}]] }
+    }
+    lassign [stub_span $net] x1 x2
+    for {set step 0} {$step < 400} {incr step} {
+        foreach x [list [expr {$preferred + 0.1 * $step}] [expr {$preferred - 0.1 * $step}]] {
+            set reach [list [expr {min($x, $x1)}] [expr {max($x, $x2)}]]
+            set clear 1
+            foreach span $below {
+                if {$x > [lindex $span 0] && $x < [lindex $span 1]} { set clear 0 }
+            }
+            foreach span $own {
+                if {[lindex $reach 0] < [lindex $span 1] && [lindex $span 0] < [lindex $reach 1]} { set clear 0 }
+            }
+            if {$clear} { return $x }
+        }
+    }
+    error "no room for the strap of $net"
+}
+
 foreach {section edge} [list a $top b 0.0] {
     foreach net $section_ports($section) {
-        set xs [lmap one $stubs { if {[lindex $one 0] eq $net} { lindex $one 1 } else continue }]
-        set x [expr {[string match x* $net] ? ([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0 : [tcl::mathfunc::min {*}$xs]}]
-        if {[string match m* $net]} { set x [tcl::mathfunc::max {*}$xs] }
+        lassign [stub_span $net] x1 x2
+        set preferred [expr {[string match x* $net] ? ($x1 + $x2) / 2.0 : $x1}]
+        if {[string match m* $net]} { set preferred $x2 }
+        set x [strap_x $section $net $preferred]
+        if {$x < $x1 || $x > $x2} {
+            rect m4 [expr {min($x, $x1) - 0.2}] [expr {$track($net) - 0.2}] [expr {max($x, $x2) + 0.2}] [expr {$track($net) + 0.2}]
+        }
         set y1 [expr {min($edge, $track($net))}]
         set y2 [expr {max($edge, $track($net))}]
         rect m4 [expr {$x - 0.3}] [expr {$y1 - ($edge == 0.0 ? 0.0 : 0.2)}] [expr {$x + 0.3}] [expr {$y2 + ($edge == 0.0 ? 0.2 : 0.0)}]
