@@ -175,10 +175,10 @@ set row(b) [switch_plan b {r1b r2b}]
 # Section tracks
 # ------------------------------------------------------------------------------
 
-# The tracks of a section pack into as few levels as their spans allow. The
-# ladder-node tracks take the level next to the resistors, so that their
-# metal4 straps rise to the cell's edge over the array and cross no track.
-proc section_levels {section ports} {
+# The tracks of a section pack into as few levels as their spans allow, in
+# the order in which they start. The ladder nodes take no level of their own,
+# since their straps find a way past the levels below them.
+proc section_levels {section} {
     global array row device placement territory level levels
     foreach name $array($section) {
         lassign $device($name) kind width l upper lower
@@ -192,12 +192,11 @@ proc section_levels {section ports} {
     }
     set spans {}
     foreach net [array names reach] {
-        set first [expr {$net in $ports ? 0 : 1}]
-        lappend spans [list $first [tcl::mathfunc::min {*}$reach($net)] [tcl::mathfunc::max {*}$reach($net)] $net]
+        lappend spans [list [tcl::mathfunc::min {*}$reach($net)] [tcl::mathfunc::max {*}$reach($net)] $net]
     }
     set ends {}
-    foreach span [lsort -integer -index 0 [lsort -real -index 1 $spans]] {
-        lassign $span first x1 x2 net
+    foreach span [lsort -real -index 0 $spans] {
+        lassign $span x1 x2 net
         set chosen -1
         for {set k 0} {$k < [llength $ends]} {incr k} {
             if {$x1 > [lindex $ends $k] + 1.0} { set chosen $k; break }
@@ -211,13 +210,13 @@ proc section_levels {section ports} {
         set level($net) $chosen
     }
     set levels($section) [llength $ends]
-    return [lmap span $spans { lindex $span 3 }]
+    return [lmap span $spans { lindex $span 2 }]
 }
 
 set section_ports(a) {n1 x1 m1}
 set section_ports(b) {n2 x2 m2}
-set section_nets(a) [section_levels a $section_ports(a)]
-set section_nets(b) [section_levels b $section_ports(b)]
+set section_nets(a) [section_levels a]
+set section_nets(b) [section_levels b]
 
 # ------------------------------------------------------------------------------
 # Gate drivers
@@ -396,6 +395,7 @@ foreach net {t4 t3 t2 t1 t0 vdd vss} {
 # from the end of its track that lies outside the array's middle. A strap may
 # not cross the track of a level nearer the array, so where one lies in its
 # way the strap moves out along its own level and its track runs on to it.
+# Straps keep 4 um apart, room for the macro's metal5 wire to each.
 proc stub_span {net} {
     global stubs
     set xs [lmap one $stubs { if {[lindex $one 0] eq $net} { lindex $one 1 } else continue }]
@@ -403,7 +403,7 @@ proc stub_span {net} {
 }
 
 proc strap_x {section net preferred} {
-    global section_nets level
+    global section_nets level straps
     set own {}
     set below {}
     foreach other $section_nets($section) {
@@ -423,13 +423,20 @@ proc strap_x {section net preferred} {
             foreach span $own {
                 if {[lindex $reach 0] < [lindex $span 1] && [lindex $span 0] < [lindex $reach 1]} { set clear 0 }
             }
-            if {$clear} { return $x }
+            foreach other $straps($section) {
+                if {abs($x - $other) < 4.0} { set clear 0 }
+            }
+            if {$clear} {
+                lappend straps($section) $x
+                return $x
+            }
         }
     }
     error "no room for the strap of $net"
 }
 
 foreach {section edge} [list a $top b 0.0] {
+    set straps($section) {}
     foreach net $section_ports($section) {
         lassign [stub_span $net] x1 x2
         set preferred [expr {[string match x* $net] ? ($x1 + $x2) / 2.0 : $x1}]
