@@ -22,7 +22,7 @@ The ladder runs from the Norton input through the two simulated inductors into a
             midrail buffer ---> vmid o
 ```
 
-The cells are listed below. Each is a hand-written SPICE subcircuit in netlist/, except trimarray.spice, which netlist/trimarray.py types out, and trim_register.spice, which netlist/trim_register.py types out from the stock flow's synthesis of rtl/trim_register.sv, each standard cell as an XSPICE gate of its Liberty function. The DDCC and the current follower are drawn in layout/ and simulated in the filter from their extracted layouts.
+The cells are listed below. Each is a hand-written SPICE subcircuit in netlist/, except trimarray.spice, which netlist/trimarray.py types out, and trim_register.spice, which netlist/trim_register.py types out from the stock flow's synthesis of rtl/trim_register.sv, each standard cell as an XSPICE gate of its Liberty function. Every analog cell is drawn in layout/ and simulated in the filter from its extracted layout, and the register is the stock flow's routed block.
 
 | Cell       | Ports                                          | Function                                               |
 |------------|------------------------------------------------|--------------------------------------------------------|
@@ -31,8 +31,9 @@ The cells are listed below. Each is a hand-written SPICE subcircuit in netlist/,
 | midrail    | vmid fb ib vdd vss                             | res_high_po divider and unity buffer                   |
 | bias       | iref ib_ddcc1 ib_ddcc2 ib_cf ib_mid vdd vss    | 10 µA mirrors from the reference current               |
 | trimarray  | n1 x1 m1 n2 x2 m2 t4 t3 t2 t1 t0 vdd vss        | four trimmed res_high_po strings and gate drivers      |
+| capacitors | iin m1 n2 m2 n3 vmid vss                       | C_A, C_B, C1 and C2 in one common-centroid array of one MIM unit |
 | trim_register | rst_n sclk sdi le sdo stored4 … stored0 t4 … t0 vdd vss | trim register, the flow's gates as XSPICE gates, with the kit's output buffers |
-| garlowpass | iin iout vmid iref rst_n sclk sdi le sdo stored4 … stored0 vdd vss | top cell: filter, register and ladder capacitors |
+| garlowpass | iin iout vmid iref rst_n sclk sdi le sdo stored4 … stored0 vdd vss | the macro: every cell above, joined by the top-level routes |
 
 The macro's pins are listed below.
 
@@ -170,8 +171,8 @@ The other targets are listed below.
 | make corners           | every bench at tt, slow_cold and fast_hot                              |
 | make trim CORNER=ss    | the tester's trim on transistors at 27 °C and 1.8 V, with ss and its passive corner, printing the code (tt, ss, ff, or the corner names) |
 | make mc                | the mismatch run of the tester's trim, written to doc/mismatch.md      |
-| make layout            | draws the DDCC and the current follower with Magic into build/layout  |
-| make pex               | extracts both drawn cells, capacitance only, into build/extracted      |
+| make layout            | routes the register with the stock flow, draws every leaf cell and the macro with Magic into build/layout, with the macro's LEF |
+| make pex               | extracts every drawn leaf and the whole macro, capacitance only, into build/extracted |
 | make model             | the model bench at every corner, then the model's records in doc/model.md |
 | make datasheet         | doc/datasheet.md from the latest sign-off runs in build/signoff        |
 | make register-netlist  | renews netlist/trim_register.spice from the flow's synthesis          |
