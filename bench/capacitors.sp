@@ -49,24 +49,24 @@ X2         c2_iin c2_m1 c2_n2 c2_m2 c2_n3 c2_vmid 0 capacitors
 * Fitted rows
 * ------------------------------------------------------------------------------
 
-* The rows of unequal units that netlist/ladder_fit.py fitted at tt and code
-* 13, as the filter held them before the array. Simulated at the same corner,
+* The four values that netlist/ladder_fit.py fitted at tt and code 13 on the
+* drawn array, each as rows of equal kit units. Simulated at the same corner,
 * they give each capacitor's fitted value with the corner's own density.
 Vfit_a     fa_top  0   dc {vmid} ac 1
 Vfit_a_bot fa_bot  0   dc {vmid}
-XCa_fit    fa_top fa_bot sky130_fd_pr__cap_mim_m3_1 w=26.44 l=26.44 m=5
+XCa_fit    fa_top fa_bot sky130_fd_pr__cap_mim_m3_1 w=28.88 l=28.88 m=4
 
 Vfit_b     fb_top  0   dc {vmid} ac 1
 Vfit_b_bot fb_bot  0   dc {vmid}
-XCb_fit    fb_top fb_bot sky130_fd_pr__cap_mim_m3_1 w=28.98 l=28.98 m=9
+XCb_fit    fb_top fb_bot sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73 m=8
 
 Vfit_1     f1_top  0   dc {vmid} ac 1
 Vfit_1_bot f1_bot  0   dc {vmid}
-XC1_fit    f1_top f1_bot sky130_fd_pr__cap_mim_m3_1 w=28.42 l=28.42 m=19
+XC1_fit    f1_top f1_bot sky130_fd_pr__cap_mim_m3_1 w=29.64 l=29.64 m=17
 
 Vfit_2     f2_top  0   dc {vmid} ac 1
 Vfit_2_bot f2_bot  0   dc {vmid}
-XC2_fit    f2_top f2_bot sky130_fd_pr__cap_mim_m3_1 w=27.48 l=27.48 m=6
+XC2_fit    f2_top f2_bot sky130_fd_pr__cap_mim_m3_1 w=28.03 l=28.03 m=6
 
 .control
 set num_threads=1

@@ -15,8 +15,8 @@ source [file join [file dirname [info script]] draw.tcl]
 
 # One unit size for all four capacitors, as in netlist/capacitors.spice. Each
 # letter of the pattern is a unit: its top plate (metal4) and its bottom plate
-# (metal3). A spare unit fills the rectangle and has both plates on vmid.
-set side           15.41
+# (metal3).
+set side           16.24
 set narrow         2.0
 set column_gap     9.0
 set row_gap        1.7
@@ -26,7 +26,6 @@ set plates {
     B  n2    vmid
     1  m1    n2
     2  m2    n3
-    d  vmid  vmid
 }
 foreach {letter top bottom} $plates {
     set top_net($letter) $top
@@ -34,29 +33,27 @@ foreach {letter top bottom} $plates {
 }
 
 # Top row first. The lower half is the upper half turned about the centre,
-# so every capacitor's centroid is the array's centre. C1's odd unit and the
-# spare beside it share the centre pair.
+# so every capacitor's centroid is the array's centre. The odd units of C_B
+# and C2 share the centre pair.
 set pattern {
-    {1 B 1 A d 2 1 B 1}
-    {1 2 B 1 A 1 B 1 2}
-    {1 2 1 B 1 A 1 B 1}
-    {B 1 A 1 B 1 2 1 B}
-    {1 B 1 A 1 B 1 2 1}
-    {2 1 B 1 A 1 B 2 1}
-    {1 B 1 2 d A 1 B 1}
-    {1 B 1 A 1 2 1 B 1}
-    {1 2 B 1 A 1 B 1 2}
-    {1 2 1 B 1 A 1 B 1}
-    {B 1 2 1 B 1 A 1 B}
-    {1 B 1 A 1 B 1 2 1}
-    {2 1 B 1 A 1 B 2 1}
-    {1 B 1 2 d A 1 B 1}
+    {1 2 1 B 1 2 A 1 B}
+    {1 1 B 2 A 1 B 1 1}
+    {B 1 1 A 1 B 1 2 1}
+    {1 B A 1 1 1 2 B 2}
+    {B 1 2 1 B 1 1 A 1}
+    {A B 1 1 B 1 B 1 2}
+    {2 1 B 1 2 1 1 B A}
+    {1 A 1 1 B 1 2 1 B}
+    {2 B 2 1 1 1 A B 1}
+    {1 2 1 B 1 A 1 1 B}
+    {1 1 B 1 A 2 B 1 1}
+    {B 1 A 2 1 B 1 2 1}
 }
 set rows    [llength $pattern]
 set columns [llength [lindex $pattern 0]]
 
 # Unit counts and centroids, checked before anything is drawn
-set expected {A 14 B 30 1 61 2 18 d 3}
+set expected {A 12 B 25 1 54 2 17}
 foreach {letter count} $expected {
     set found 0
     set sum_r 0.0
@@ -115,17 +112,22 @@ proc tie {x y w l mirror} {
 # channels bottom-plate nets, each net on a fixed metal3 slot. Slots keep the
 # 1.34 um that unrelated metal3 needs from a MIM, and the row gap keeps it
 # from the next row's bottom plate too.
+#
+# The input's coupling to m2 passes the ladder and sets the 16 MHz
+# attenuation: 44 fF of it cost 12 dB. So iin keeps a middle slot, away from
+# the plates' edges, with m2 at the far end, and its bus lies between vss and
+# vmid.
 set pitch_x        [expr {$side + $column_gap}]
 set pitch_y        [expr {$side + $row_gap}]
 set line_width     0.8
 set line_pitch     1.8
-set top_slots      {m1 n2 m2 iin}
+set top_slots      {n2 iin m1 m2}
 set bottom_slots   {n3 vmid n2}
 
 set link_width     1.0
 set bus_width      1.0
 set bus_pitch      2.4
-set buses          {vss vmid n3 n2 m2 m1 iin}
+set buses          {vss iin vmid n3 n2 m1 m2}
 
 # x: vss link, side dummy with its strip outside, channel 0, columns
 set dummy_left     [expr {$link_width + 2.0}]
@@ -194,12 +196,11 @@ for {set r 0} {$r < $rows} {incr r} {
         mim unit_${r}_$c $side $side $x $y $mirror
         set low  [expr {round(($y + $side / 4.0) * 100.0) / 100.0}]
         set high [expr {round(($y + 3.0 * $side / 4.0) * 100.0) / 100.0}]
-        if {$letter eq "d"} { tie $x $y $side $side $mirror }
         if {$mirror} {
-            if {$letter ne "d"} { tab [expr {$c + 1}] $top_net($letter) $low [expr {$x + $side - 1.0}] }
+            tab [expr {$c + 1}] $top_net($letter) $low [expr {$x + $side - 1.0}]
             tab $c $bottom_net($letter) $high [expr {$x - 1.4}]
         } else {
-            if {$letter ne "d"} { tab $c $top_net($letter) $high [expr {$x + 1.0}] }
+            tab $c $top_net($letter) $high [expr {$x + 1.0}]
             tab [expr {$c + 1}] $bottom_net($letter) $low [expr {$x + $side + 1.4}]
         }
     }
