@@ -16,6 +16,7 @@ SCALES = {
     "rx": 1, "lx": 1e6, "gx": 1e6, "cx": 1e15, "cy1": 1e15, "cy2": 1e15, "cy3": 1e15, "czn": 1e15, "rzn": 1e-6,
     "cf_gain": 1, "cf_pole_hz": 1e-6, "cf_rin": 1, "cf_lin": 1e6, "cf_rpar": 1e-3, "cf_rout": 1e-6,
     "ca": 1e12, "cb": 1e12, "c1": 1e12, "c2": 1e12, "cn3": 1e12,
+    **{name: 1e15 for name in characterise.COUPLINGS.values()},
     **{f"{prefix}_{pair}": 1e15 for prefix in ("sa", "sb") for pair in ("nn", "nx", "nm", "xx", "xm", "mm")},
 }
 UNITS = {1e-6: "mhz", 1e6: "u", 1e15: "ff", 1e12: "pf", 1e-3: "kohm"}

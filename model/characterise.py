@@ -5,6 +5,7 @@
 import cmath
 import math
 import re
+from pathlib import Path
 
 import numpy as np
 
@@ -28,15 +29,16 @@ CAP_HZ       = 10e6       # parasitic capacitances
 STRING_HZ    = 4e6        # string end capacitances
 NOMINAL_CODE = 13
 
-# Ladder capacitors of the top cell by the nodes they join; vmid and vss are
-# both the model's reference.
+# Ladder capacitors by the nodes they join; vmid and vss are both the
+# model's reference.
 LADDER = {
     ("iin", "vmid"): "ca",
     ("n2", "vmid"):  "cb",
     ("m1", "n2"):    "c1",
     ("m2", "n3"):    "c2",
-    ("n3", "vss"):   "cn3",
 }
+SHUNTS = {("n3", "vss"): "cn3"}        # a MIM capacitor of the top cell on n3
+REFERENCES = ("vss", "vmid", "0")
 WIRING = {
     "iin":  "cw_n1",
     "n2":   "cw_n2",
@@ -46,8 +48,19 @@ WIRING = {
     "x1":   "cw_x1",
     "x2":   "cw_x2",
     "iout": "cload",
-    "vmid": None,
 }
+
+# Couplings between two ladder nodes, named by the model's nodes
+MODEL_NODES = {"iin": "n1", "m1": "m1", "n2": "n2", "m2": "m2", "n3": "n3"}
+COUPLINGS = {
+    frozenset((a, b)): f"cc_{MODEL_NODES[a]}_{MODEL_NODES[b]}"
+    for k, a in enumerate(MODEL_NODES) for b in list(MODEL_NODES)[k + 1:]
+    if (a, b) not in LADDER and (b, a) not in LADDER
+}
+
+# The drawn capacitor array, as the sign-off run supplies it
+ARRAY_CELL   = "capacitors"
+ZERO_FARADS  = 1e-18      # a matrix entry below this is no capacitance
 
 # Harness elements that the model takes as they are
 HARNESS = {"rsource": 20e3, "csource": 1e-12, "rload": 1e3, "cload": 2e-12}
@@ -208,17 +221,9 @@ def ddcc_parameters(path):
 CF_VECTORS = ("cfgain", "zin", "yout")
 
 
-def second_inductor(parameters, capacitors, code=NOMINAL_CODE):
-    """The second SFI's string ends and capacitors as the follower sees them on n3, from the netlist."""
-    elements = {"r1b": parameters["r1b"][code], "r2b": parameters["r2b"][code], "c2": [], "cn3": []}
-    for name, a, b, element in capacitors:
-        if MIM_MODEL in element and {a, b} == {"m2", "n3"}:
-            elements["c2"].append((name, "n3" if a == "n3" else "m2", element))
-        elif MIM_MODEL in element and {a, b} == {"n3", "vss"}:
-            elements["cn3"].append((name, element))
-    if not elements["c2"]:
-        raise ModelError("the top cell holds no capacitor between m2 and n3")
-    return elements
+def second_inductor(parameters, code=NOMINAL_CODE):
+    """The second SFI's string ends at the nominal code, as the follower sees them on n3."""
+    return {"r1b": parameters["r1b"][code], "r2b": parameters["r2b"][code]}
 
 
 def cf_deck(circuit, condition, waveform, second):
@@ -226,20 +231,18 @@ def cf_deck(circuit, condition, waveform, second):
     lines += ["Vsupply  vdd  0    {vdd}", "Vhalf    half 0    {vdd/2}", ""]
 
     # The x input sits on n3 with the second SFI's own string ends at the
-    # nominal code and its capacitors from the top cell. The zn output of the
-    # DDCC stays a 1 Mohm estimate.
+    # nominal code and the drawn capacitor array, whose other nodes rest on
+    # AC ground. The zn output of the DDCC stays a 1 Mohm estimate.
+    ports = array_ports(circuit.netlist)
     for name in ("s", "o"):
+        nodes = {"n3": f"n3_{name}", "m2": f"m2_{name}", "vss": "0"}
         lines += [f"Ib_{name}     ib_{name}  0      10u",
                   f"Xcf_{name}    x_{name} x_{name} half z_{name} ib_{name} vdd 0 cf",
                   f"Vx_{name}     n3_{name}  x_{name}  0",
                   f"Rzn_{name}    n3_{name}  half   1meg",
                   f"Rr1b_{name}   n3_{name}  half   {second['r1b']:.6g}",
-                  f"Rr2b_{name}   m2_{name}  half   {second['r2b']:.6g}"]
-        for element, top, text in second["c2"]:
-            first, other = ("n3", "m2") if top == "n3" else ("m2", "n3")
-            lines.append(f"{element}_{name}  {first}_{name}  {other}_{name}  {text}")
-        for element, text in second["cn3"]:
-            lines.append(f"{element}_{name}  n3_{name}  0  {text}")
+                  f"Rr2b_{name}   m2_{name}  half   {second['r2b']:.6g}",
+                  f"Xarray_{name} {' '.join(nodes.get(port, 'half') for port in ports)} {ARRAY_CELL}"]
     lines += ["Isig     half   n3_s   dc 0 ac 1",
               "Vz_s     z_s    out_s  0",
               "Rload    out_s  half   1k",
@@ -359,33 +362,58 @@ def string_capacitance_parameters(path):
 # Ladder capacitors
 # ------------------------------------------------------------------------------
 
+def place(a, b, mim=False):
+    """The model's term for a capacitance between nodes a and b, or None where it joins two references."""
+    if (a, b) in LADDER or (b, a) in LADDER:
+        return LADDER.get((a, b)) or LADDER[(b, a)]
+    if mim and ((a, b) in SHUNTS or (b, a) in SHUNTS):
+        return SHUNTS.get((a, b)) or SHUNTS[(b, a)]
+    if a in REFERENCES and b in REFERENCES:
+        return None
+    if b in REFERENCES and a in WIRING:
+        return WIRING[a]
+    if a in REFERENCES and b in WIRING:
+        return WIRING[b]
+    if frozenset((a, b)) in COUPLINGS:
+        return COUPLINGS[frozenset((a, b))]
+    raise ModelError(f"the model has no place for a capacitance between {a} and {b}")
+
+
+def model_terms():
+    """Every capacitance term of the model at zero, the harness load at its own value."""
+    names = [*LADDER.values(), *SHUNTS.values(), *WIRING.values(), *COUPLINGS.values()]
+    return {name: 0.0 for name in names} | {"cload": HARNESS["cload"]}
+
+
 def top_capacitors(path=spice.TOP_CELL):
     """(name, node a, node b, element text) of every capacitor of the ladder's subcircuit.
 
-    The ladder's subcircuit is the one that holds the MIM capacitors, whatever
-    wraps it for the register and the sense pins.
+    The ladder's subcircuit is the one that places the capacitor array or holds
+    MIM capacitors, whatever wraps it for the register and the sense pins.
     """
     text = path.read_text()
     holders = []
     for found in re.finditer(r"^\.subckt (\S+).*?$(.*?)^\.ends", text, re.S | re.M):
-        capacitors = []
+        capacitors, array = [], False
         for line in found[2].split("\n"):
             words = line.split("$")[0].split()
             if not words or line.startswith(("*", "+")):
                 continue
             if words[0][0] in "Xx" and MIM_MODEL in words:
                 capacitors.append((words[0], words[1], words[2], " ".join(words[3:])))
+            elif words[0][0] in "Xx" and words[-1] == ARRAY_CELL:
+                array = True
             elif words[0][0] in "Cc":
                 capacitors.append((words[0], words[1], words[2], " ".join(words[3:])))
-        if any(MIM_MODEL in element for _, _, _, element in capacitors):
+        if array or any(MIM_MODEL in element for _, _, _, element in capacitors):
             holders.append((found[1], capacitors))
     if len(holders) != 1:
-        raise ModelError(f"{path} holds {len(holders)} subcircuits with MIM capacitors, not the ladder's one")
+        raise ModelError(f"{path} holds {len(holders)} subcircuits with the ladder's capacitors, not one")
     return holders[0][1]
 
 
 def capacitor_deck(circuit, condition, capacitors, waveform):
-    lines = head("ladder capacitors for the model", circuit, condition)
+    lines = head("ladder capacitors of the top cell for the model", circuit, condition)
     for k, (name, _, _, element) in enumerate(capacitors):
         lines += [f"Vc{k}  p{k}  0  dc 0 ac 1", f"{name}  p{k}  0  {element}"]
     analysis = [f"ac dec 10 {CAP_HZ / 10:g} {CAP_HZ:g}"] + [f"let c{k} = -i(vc{k})" for k in range(len(capacitors))]
@@ -394,21 +422,71 @@ def capacitor_deck(circuit, condition, capacitors, waveform):
 
 def capacitor_parameters(path, capacitors):
     frequency, column = read_complex(path, [f"c{k}" for k in range(len(capacitors))])
-    parameters = {name: 0.0 for name in set(LADDER.values()) | {value for value in WIRING.values() if value}}
-    parameters["cload"] = HARNESS["cload"]
+    parameters = model_terms()
     for k, (name, a, b, element) in enumerate(capacitors):
         value = capacitance(frequency, column[f"c{k}"], CAP_HZ, f"capacitor {name}")
         if not value > 0:
             raise ModelError(f"{path} gives {name} as {value * 1e15:.4g} fF")
-        mim = MIM_MODEL in element
-        if mim and ((a, b) in LADDER or (b, a) in LADDER):
-            parameters[LADDER.get((a, b)) or LADDER[(b, a)]] += value
-        elif not mim and b in ("vss", "0") and a in WIRING:
-            if WIRING[a]:
-                parameters[WIRING[a]] += value
-        else:
-            raise ModelError(f"the model has no place for capacitor {name} between {a} and {b}")
+        term = place(a, b, MIM_MODEL in element)
+        if term:
+            parameters[term] += value
     return parameters
+
+
+# ------------------------------------------------------------------------------
+# Capacitor array
+# ------------------------------------------------------------------------------
+
+def array_ports(netlist):
+    found = re.search(rf"^\.subckt\s+{ARRAY_CELL}\s+(.*)$", Path(netlist).read_text(), re.M | re.I)
+    if not found:
+        raise ModelError(f"{netlist} holds no {ARRAY_CELL} subcircuit")
+    return found[1].split()
+
+
+def matrix_vector(port, driven):
+    return f"y_{port}_{driven}"
+
+
+def array_deck(circuit, condition, ports, waveform):
+    """One copy of the array for each port, that port driven and every other at AC ground."""
+    lines = head("capacitor array matrix for the model", circuit, condition)
+    for driven in ports:
+        for port in ports:
+            lines.append(f"V{port}_{driven}  {port}_{driven}  0  dc 0 ac {1 if port == driven else 0}")
+        lines += [f"X{driven}  {' '.join(f'{port}_{driven}' for port in ports)}  {ARRAY_CELL}", ""]
+    vectors = [(matrix_vector(port, driven), f"-i(v{port}_{driven})") for driven in ports for port in ports]
+    analysis = [f"ac dec 10 {CAP_HZ / 10:g} {CAP_HZ:g}"] + [f"let {name} = {value}" for name, value in vectors]
+    return "\n".join(lines + control(analysis, [name for name, _ in vectors], waveform)) + "\n"
+
+
+def array_parameters(path, ports):
+    """Model terms from the array's capacitance matrix at CAP_HZ.
+
+    Entry (i, j) is the current into port i per volt at port j, over s. The
+    capacitance between two ports is minus their entry, read both ways and
+    averaged, and a row's sum is its port's capacitance to the deck's ground,
+    which the model takes as vss.
+    """
+    frequency, column = read_complex(path, [matrix_vector(port, driven) for driven in ports for port in ports])
+    size = len(ports)
+    matrix = np.empty((size, size))
+    for i, port in enumerate(ports):
+        for j, driven in enumerate(ports):
+            matrix[i, j] = at(frequency, column[matrix_vector(port, driven)], CAP_HZ).imag / (2 * math.pi * CAP_HZ)
+
+    between = [(ports[i], ports[j], -(matrix[i, j] + matrix[j, i]) / 2) for i in range(size) for j in range(i + 1, size)]
+    between += [(port, "0", matrix[i].sum()) for i, port in enumerate(ports)]
+    terms = {}
+    for a, b, value in between:
+        if not -ZERO_FARADS < value < 100e-12:
+            raise ModelError(f"{path} gives the array's capacitance between {a} and {b} as {value * 1e15:.4g} fF")
+        if value < ZERO_FARADS:
+            continue
+        term = place(a, b)
+        if term:
+            terms[term] = terms.get(term, 0.0) + value
+    return terms
 
 
 # ------------------------------------------------------------------------------
@@ -419,15 +497,18 @@ def characterise(circuit, folder, environment, condition=(spice.TRIM_TEMP, spice
     """Model parameters from block simulations in folder; condition None keeps the header's."""
     parameters = dict(HARNESS)
     capacitors = top_capacitors()
+    ports = array_ports(circuit.netlist)
 
     # The strings run first, since the follower's deck takes the second
-    # SFI's string ends from them.
+    # SFI's string ends from them. The array's terms add to the top cell's.
     runs = (("strings", strings_deck, string_parameters),
             ("ddcc", ddcc_deck, ddcc_parameters),
-            ("cf", lambda c, k, w: cf_deck(c, k, w, second_inductor(parameters, capacitors)), cf_parameters),
+            ("cf", lambda c, k, w: cf_deck(c, k, w, second_inductor(parameters)), cf_parameters),
             ("string_capacitance", string_capacitance_deck, string_capacitance_parameters),
             ("capacitors", lambda c, k, w: capacitor_deck(c, k, capacitors, w),
-             lambda path: capacitor_parameters(path, capacitors)))
+             lambda path: capacitor_parameters(path, capacitors)),
+            ("array", lambda c, k, w: array_deck(c, k, ports, w),
+             lambda path: {term: parameters[term] + value for term, value in array_parameters(path, ports).items()}))
     for name, deck, fit in runs:
         waveform = folder / f"model_{name}.txt"
         spice.run(deck(circuit, condition, waveform), folder / f"model_{name}.sp", [waveform], environment)

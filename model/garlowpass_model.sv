@@ -100,6 +100,16 @@ module garlowpass_model #(
     real cw_x1         = 0.0;
     real cw_x2         = 0.0;
 
+    // Couplings between two ladder nodes, from the drawn capacitor array
+    real cc_n1_m1      = 0.0;
+    real cc_n1_n2      = 0.0;
+    real cc_n1_m2      = 0.0;
+    real cc_n1_n3      = 0.0;
+    real cc_m1_m2      = 0.0;
+    real cc_m1_n3      = 0.0;
+    real cc_n2_m2      = 0.0;
+    real cc_n2_n3      = 0.0;
+
     // Capacitance matrix of each SFI's strings on its nodes n, x and m, at
     // the nominal code; an off-diagonal entry is the current into one node
     // per volt of the other, over s.
@@ -182,6 +192,10 @@ module garlowpass_model #(
         read_real("cw_n3", cw_n3);       read_real("cw_m1", cw_m1);
         read_real("cw_m2", cw_m2);       read_real("cw_x1", cw_x1);
         read_real("cw_x2", cw_x2);
+        read_real("cc_n1_m1", cc_n1_m1); read_real("cc_n1_n2", cc_n1_n2);
+        read_real("cc_n1_m2", cc_n1_m2); read_real("cc_n1_n3", cc_n1_n3);
+        read_real("cc_m1_m2", cc_m1_m2); read_real("cc_m1_n3", cc_m1_n3);
+        read_real("cc_n2_m2", cc_n2_m2); read_real("cc_n2_n3", cc_n2_n3);
         read_real("sa_nn", sa_nn);       read_real("sa_nx", sa_nx);
         read_real("sa_nm", sa_nm);       read_real("sa_xx", sa_xx);
         read_real("sa_xm", sa_xm);       read_real("sa_mm", sa_mm);
@@ -290,6 +304,16 @@ module garlowpass_model #(
         capacitance(M2, GROUND, cw_m2);
         capacitance(X1, GROUND, cw_x1);
         capacitance(X2, GROUND, cw_x2);
+
+        // couplings of the capacitor array
+        capacitance(N1, M1, cc_n1_m1);
+        capacitance(N1, N2, cc_n1_n2);
+        capacitance(N1, M2, cc_n1_m2);
+        capacitance(N1, N3, cc_n1_n3);
+        capacitance(M1, M2, cc_m1_m2);
+        capacitance(M1, N3, cc_m1_n3);
+        capacitance(N2, M2, cc_n2_m2);
+        capacitance(N2, N3, cc_n2_n3);
 
         // simulated floating inductors
         sfi(N1, X1, M1, N2, IX1, B1_1, B2_1, B3_1, G_1, r1a[index], r2a[index], c1);

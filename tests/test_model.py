@@ -112,6 +112,55 @@ def test_netlist_without_a_ladder_fails():
 
 
 # ------------------------------------------------------------------------------
+# Capacitor array
+# ------------------------------------------------------------------------------
+
+ARRAY_PORTS = ("iin", "m1", "n2", "m2", "n3", "vmid", "vss")
+
+
+def test_array_matrix_is_read_into_the_model_terms():
+    # The case holds the array's matrix with iin-m1 read as 56 fF one way and
+    # 58 fF the other, and 3 fF from n3 to the deck's ground.
+    terms = characterise.array_parameters(CASES / "model_array.txt", ARRAY_PORTS)
+    expected = {"ca": 6750, "cb": 14200, "c1": 30400, "c2": 9550,
+                "cw_n1": 48, "cw_m1": 91, "cw_n2": 369, "cw_m2": 78, "cw_n3": 219,
+                "cc_n1_m1": 57, "cc_n1_n2": 52, "cc_n1_m2": 8, "cc_n1_n3": 1.4,
+                "cc_m1_m2": 88, "cc_m1_n3": 2.3, "cc_n2_m2": 30, "cc_n2_n3": 87}
+    assert set(terms) == set(expected)
+    for name, femtofarads in expected.items():
+        assert terms[name] == pytest.approx(femtofarads * 1e-15, rel=1e-6, abs=1e-20), name
+
+
+def test_array_port_without_a_place_fails(tmp_path):
+    ports = ("iin", "m1", "aux", "vss")
+    matrix = np.array([[1.0, -0.5, -0.2, -0.3], [-0.5, 0.5, 0.0, 0.0], [-0.2, 0.0, 0.2, 0.0], [-0.3, 0.0, 0.0, 0.3]])
+    path = write_array(tmp_path, ports, matrix * 1e-12)
+    with pytest.raises(ModelError, match="no place for a capacitance between iin and aux"):
+        characterise.array_parameters(path, ports)
+
+
+def test_negative_array_coupling_fails(tmp_path):
+    ports = ("iin", "m1", "vss")
+    matrix = np.array([[1.0, 0.2, -1.2], [0.2, 0.3, -0.5], [-1.2, -0.5, 1.7]])
+    path = write_array(tmp_path, ports, matrix * 1e-12)
+    with pytest.raises(ModelError, match="between iin and m1 as -200 fF"):
+        characterise.array_parameters(path, ports)
+
+
+def write_array(folder, ports, matrix):
+    path = folder / "model_array.txt"
+    frequency = np.logspace(6, 7, 11)
+    columns, names = [frequency], []
+    for j, driven in enumerate(ports):
+        for i, port in enumerate(ports):
+            admittance = 2j * math.pi * frequency * matrix[i, j]
+            columns += [admittance.real, admittance.imag]
+            names += [characterise.matrix_vector(port, driven)] * 2
+    np.savetxt(path, np.column_stack(columns), header="frequency " + " ".join(names), comments="")
+    return path
+
+
+# ------------------------------------------------------------------------------
 # Impulse response
 # ------------------------------------------------------------------------------
 
