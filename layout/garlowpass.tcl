@@ -96,7 +96,11 @@ foreach {name cell ports} [concat $row $under] {
 }
 set count(xddcc1) [expr {$count(xddcc1) + $count(xmidrail)}]
 set count(xcf) [expr {$count(xcf) + $count(xbias)}]
-set row_top [tcl::mathfunc::max {*}[lmap {name cell ports} $row { set height($name) }]]
+# The row must clear the mid-rail buffer under the DDCCs and the trim array,
+# and the bias under the follower, by 6 um.
+set row_top [tcl::mathfunc::max {*}[lmap {name cell ports} $row { set height($name) }] \
+    [expr {$height(xmidrail) + 6.0 + max($height(xddcc1), $height(xtrim), $height(xddcc2))}] \
+    [expr {20.0 + $height(xbias) + 6.0 + $height(xcf)}]]
 
 set x 0.0
 foreach {name cell ports} $row {
