@@ -38,15 +38,15 @@ Xcf      n3 xs3 vmid iout ib_cf vdd vss                   cf
 * leaf cells extracted and these routes as estimates, 0.1 fF a micron of the
 * metal4 channel tracks that layout/garlowpass.tcl draws, sense lines counted
 * with their nets. signoff/macro.toml runs the macro extracted whole.
-Cw_iin   iin  vss 45f                                   $ 437 um
-Cw_n2    n2   vss 56f                                   $ 564 um
-Cw_n3    n3   vss 140f                                  $ 699 um and xs3's 699 um
-Cw_m1    m1   vss 55f                                   $ 550 um
-Cw_m2    m2   vss 56f                                   $ 564 um
-Cw_x1    x1   vss 51f                                   $ 255 um and xs1's 257 um
-Cw_x2    x2   vss 36f                                   $ 179 um and xs2's 179 um
-Cw_iout  iout vss 70f                                   $ 699 um
-Cw_vmid  vmid vss 70f                                   $ 700 um
+Cw_iin   iin  vss 44f                                   $ 444 um
+Cw_n2    n2   vss 57f                                   $ 572 um
+Cw_n3    n3   vss 141f                                  $ 706 um and xs3's 706 um
+Cw_m1    m1   vss 44f                                   $ 435 um
+Cw_m2    m2   vss 57f                                   $ 572 um
+Cw_x1    x1   vss 59f                                   $ 292 um and xs1's 293 um
+Cw_x2    x2   vss 36f                                   $ 180 um and xs2's 180 um
+Cw_iout  iout vss 71f                                   $ 706 um
+Cw_vmid  vmid vss 71f                                   $ 707 um
 
 .ends garlowpass_filter
 

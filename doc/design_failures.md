@@ -1,6 +1,6 @@
 # Design failures of garlowpass
 
-Each note below records a failure met while building the filter, its cause and its fix. The figures are from schematic simulations with the benches named in each note, unless a note names an extracted layout. Notes 1 to 11 were met on the blocks and the benches of the first cut, notes 12 to 20 on its whole filter, notes 21 to 23 on the trim strings again, notes 24 to 27 on the DDCC's second X follower, notes 28 to 30 on the drawn current follower, notes 31 to 34 on the drawn DDCC, notes 35 to 38 on the whole filter with both cells drawn, notes 39 to 44 on the register and its simulation, notes 45 to 47 on the model and the CI, notes 48 to 66 on the current follower's second cut and the mid-rail buffer, notes 67 to 77 on the third DDCC, and notes 78 to 85 on the leaf cells and the macro drawn whole. Note 38 is closed by the third DDCC, whose noise stands in signoff/pending, and notes 74 and 75 are still open.
+Each note below records a failure met while building the filter, its cause and its fix. The figures are from schematic simulations with the benches named in each note, unless a note names an extracted layout. Notes 1 to 11 were met on the blocks and the benches of the first cut, notes 12 to 20 on its whole filter, notes 21 to 23 on the trim strings again, notes 24 to 27 on the DDCC's second X follower, notes 28 to 30 on the drawn current follower, notes 31 to 34 on the drawn DDCC, notes 35 to 38 on the whole filter with both cells drawn, notes 39 to 44 on the register and its simulation, notes 45 to 47 on the model and the CI, notes 48 to 66 on the current follower's second cut and the mid-rail buffer, notes 67 to 77 on the third DDCC, and notes 78 to 86 on the leaf cells and the macro drawn whole. Note 38 is closed by the third DDCC, whose noise stands in signoff/pending, and notes 74 and 75 are still open.
 
 ## 1. Low-threshold PMOS below 0.35 µm
 
@@ -402,4 +402,8 @@ The first extraction of the shared capacitor array read every capacitor 4 % to 5
 
 ## 85. The corner moved down by the drawn array
 
-With the array drawn, the filter at tt trimmed to code 12 and its corner at code 13 read 3.847 MHz, 4 % low. The drawn array adds shunt loads (n2 379 fF, m1 and n3 about 108 fF each) and couplings between ladder nodes (n2 to n3 119 fF, m2 to n2 87 fF, m1 to m2 49 fF) that the removed estimates did not hold.
+With the array drawn, the filter at tt trimmed to code 12 and its corner at code 13 read 3.847 MHz, 4 % low. The drawn array adds shunt loads (n2 379 fF, m1 and n3 about 108 fF each) and couplings between ladder nodes (n2 to n3 119 fF, m2 to n2 87 fF, m1 to m2 49 fF) that the removed estimates did not hold. netlist/ladder_fit.py now fits the four capacitors on transistors with the array extracted, fitting the Butterworth shape up to 5 MHz only, and chooses the array's unit counts and its one unit side: 12, 25, 54 and 17 units of 16.24 µm in a 12 by 9 array with no spare. The first redraw of that fit read 38.6 dB at 16 MHz, below the 40 dB limit, because adjacent metal3 slots coupled iin to m2 by 44 fF, a path around the whole ladder. With iin in a middle slot and m2 at the far end the coupling is 8 fF. The tt die then trims to code 13, with its corner at 3.996 MHz, ripple 0.010 dB and 49.4 dB at 16 MHz, and the model reads the array's couplings as terms of its own.
+
+## 86. The row over the mid-rail buffer
+
+After the refit the capacitor array was 24 µm lower, and the macro's row, which the script hung from the tallest cell, came down onto the mid-rail buffer beneath the DDCCs. The first macro run read the overlap as 67 DRC rules and vdd shorted to vss. The row's top is now set to clear the buffer beneath the DDCCs and the trim array, and the bias beneath the follower, by 6 µm, whatever the cells' heights.
