@@ -7,6 +7,7 @@
 Run from the project root after make layout: python3 doc/floorplan.py
 """
 
+import re
 import sys
 from pathlib import Path
 
@@ -19,6 +20,7 @@ from matplotlib.patches import Rectangle
 
 ROOT    = Path(__file__).resolve().parent.parent
 GDS     = ROOT / "build" / "layout" / "garlowpass.gds"
+LEF     = ROOT / "build" / "layout" / "garlowpass.lef"
 PICTURE = ROOT / "doc" / "floorplan.png"
 
 # Top-level wiring layers and their colours
@@ -98,7 +100,11 @@ def main():
     axes.set_ylim(box.bottom - 60.0, box.top + 8.0)
     axes.set_aspect("equal")
     axes.axis("off")
-    axes.set_title(f"garlowpass macro, {box.width():.1f} um x {box.height():.1f} um", fontsize=10)
+    size = re.search(r"SIZE (\S+) BY (\S+) ;", LEF.read_text()) if LEF.is_file() else None
+    if size is None:
+        print(f"Error: floorplan.py: {LEF} gives no SIZE", file=sys.stderr)
+        return 1
+    axes.set_title(f"garlowpass macro, {float(size[1]):.1f} um x {float(size[2]):.1f} um (LEF)", fontsize=10)
     figure.tight_layout()
     figure.savefig(PICTURE, dpi=110)
     print(f"floorplan.py: wrote {PICTURE.relative_to(ROOT)}")
