@@ -491,11 +491,11 @@ and their row says so.
    * - P5
      - The macro's area estimate left out the dummy rings.
      - Moderate
-     - The four ladder capacitors share one array of 126 positions of one
-       MIM unit, common centroid, with one ring of narrow dummies, in
-       62,876 µm². The macro measures 905 µm by 295 µm, 0.267 mm², over
-       the plan's estimate, because the leaf cells' outlines alone take
-       0.177 mm²; signoff/pending keeps the estimate open.
+     - The four ladder capacitors share one array of 108 units of one
+       MIM size, common centroid, with one ring of narrow dummies, in
+       58,878 µm². The macro measures 912.7 µm by 287.9 µm, 0.263 mm²,
+       over the plan's estimate, because the leaf cells' outlines alone
+       take 0.173 mm²; signoff/pending keeps the estimate open.
      - garlowpass.area_um2 of signoff/macro.toml and capacitors.area_um2
        of signoff/capacitors.toml.
    * - W14
