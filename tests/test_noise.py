@@ -64,6 +64,21 @@ def test_strings_are_read():
     assert set(strings.resistors) == {"xrr1a_s0_0", "xrr1a_r0_0", "xrr1a_s1_0"}
 
 
+def test_extracted_strings_are_read_a_level_deeper():
+    extracted = """
+.subckt trimarray n1 x1 m1 vdd vss
+X0 n1 r1a_1 vss sky130_fd_pr__res_high_po_5p73 l=2.20
+X1 r1a_m0 gate0 r1a_1 vss sky130_fd_pr__nfet_03v3_nvt ad=3.6 pd=25.96 as=3.6 ps=25.96 w=12.4 l=0.5
+X2 n1 r1a_m0 vss sky130_fd_pr__res_high_po_1p41 l=1.16
+X3 vss t0 gate0 vss sky130_fd_pr__nfet_01v8 ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=0.15
+.ends
+"""
+    strings = noise.read_strings(extracted)
+    assert strings.switches == {"x1": ("r1a_m0", "r1a_1")}
+    assert strings.resistors == {"x0.x0": ("n1", "r1a_1"), "x2.x0": ("n1", "r1a_m0")}
+    assert noise.resistor_vectors("x0.x0")[0] == f"@r.{PATH}.x0.x0.rhead[resistance]"
+
+
 def test_closed_switches_take_their_branch_shares(tmp_path):
     # In series with 600 ohm at 100 ohm, the switch adds 100/600 of the
     # shunt's power. Across 750 ohm at 150 ohm, it adds 750/150 of the
@@ -75,6 +90,21 @@ def test_closed_switches_take_their_branch_shares(tmp_path):
     assert estimates[first] == pytest.approx(1e-6 * math.sqrt(100 / 600), rel=1e-6)
     assert estimates[second] == pytest.approx(2e-6 * math.sqrt(750 / 150), rel=1e-6)
     assert totals[first] == estimates[first]
+
+
+def test_series_switch_of_two_fingers_shares_one_switch_noise(tmp_path):
+    # Two extracted fingers of 1/200 S each stand for the 100 ohm switch.
+    fingers = STRINGS.replace(
+        "XMr1a_b0 r1a_m0 gate0 r1a_1 vss sky130_fd_pr__nfet_03v3_nvt w=12.40 l=0.5 nf=2 ad=3.60 as=3.60 pd=25.96 ps=25.96",
+        "XMr1a_b0 r1a_m0 gate0 r1a_1 vss sky130_fd_pr__nfet_03v3_nvt w=6.20 l=0.5 ad=1.80 as=1.80 pd=12.98 ps=12.98\n"
+        "XMr1a_b2 r1a_1 gate0 r1a_m0 vss sky130_fd_pr__nfet_03v3_nvt w=6.20 l=0.5 ad=1.80 as=1.80 pd=12.98 ps=12.98")
+    text = summary(1e-6, 2e-6, 1 / 200, 1 / 150)
+    text += (f"@m.{PATH}.xmr1a_b2.msky130_fd_pr__nfet_03v3_nvt[gds] = {1 / 200}\n"
+             f"onoise_total.m.{PATH}.xmr1a_b2.msky130_fd_pr__nfet_03v3_nvt = -nan\n")
+    _, estimates = noise.counted(values_of(tmp_path, text), noise.read_strings(fingers))
+    first = f"m.{PATH}.xmr1a_b0.msky130_fd_pr__nfet_03v3_nvt"
+    other = f"m.{PATH}.xmr1a_b2.msky130_fd_pr__nfet_03v3_nvt"
+    assert math.hypot(estimates[first], estimates[other]) == pytest.approx(1e-6 * math.sqrt(100 / 600), rel=1e-6)
 
 
 def test_switch_conductances_in_both_orders(tmp_path):

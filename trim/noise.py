@@ -16,9 +16,10 @@ STRINGS_PATH      = "xdut.xcore.xfilter.xtrim"
 STRINGS_CELL      = "trimarray"
 
 # Noise sources that ngspice lists under each device, besides its total
-PART     = re.compile(r"[._](1overf|id|igb|igd|igs|rbdb|rbpb|rbpd|rbps|rbsb|rd|rg|rs|thermal)$")
-FIGURE   = re.compile(r"^(\S+) = (\S+)$")
-SUBCKT   = re.compile(rf"^\.subckt\s+{STRINGS_CELL}\b(.*?)^\.ends", re.S | re.M | re.I)
+PART        = re.compile(r"[._](1overf|id|igb|igd|igs|rbdb|rbpb|rbpd|rbps|rbsb|rd|rg|rs|thermal)$")
+FIGURE      = re.compile(r"^(\S+) = (\S+)$")
+SUBCKT      = re.compile(rf"^\.subckt\s+{STRINGS_CELL}\b(.*?)^\.ends", re.S | re.M | re.I)
+WIDTH_MODEL = re.compile(r"sky130_fd_pr__res_high_po_\dp\d\d")
 
 
 @dataclass
@@ -43,8 +44,13 @@ def read_strings(netlist_text):
         name = words[0].lower()
         if words[5:6] and words[5].endswith("nfet_03v3_nvt"):
             switches[name] = (words[1].lower(), words[3].lower())
-        elif words[4].startswith("sky130_fd_pr__res_high_po"):
+        elif words[4] == "sky130_fd_pr__res_high_po":
             resistors[name] = (words[1].lower(), words[2].lower())
+
+        # An extracted string names each width's own model, which wraps the
+        # plain one as its instance x0, so the elements lie a level deeper.
+        elif WIDTH_MODEL.fullmatch(words[4]):
+            resistors[f"{name}.x0"] = (words[1].lower(), words[2].lower())
     if not switches or not resistors:
         raise TrimError(f"the subcircuit {STRINGS_CELL} gives {len(switches)} switches and {len(resistors)} resistors")
     return Strings(switches, resistors)
@@ -157,14 +163,26 @@ def switch_shares(values, strings, totals, parts):
             raise TrimError(f"the operating point gives no conductance of the closed switch {name}")
 
         # across its segment, or in series with its shunt
-        across = [resistor for resistor, ends in strings.resistors.items() if set(ends) == {drain, source}]
-        series = [usage[node] for node in (drain, source) if len(usage[node]) == 2]
+        ends = {drain, source}
+        fingers = [other for other, pins in strings.switches.items() if set(pins) == ends]
+        across = [resistor for resistor, pins in strings.resistors.items() if set(pins) == ends]
+        shunt = []
+        for node in (drain, source):
+            others = [member for member in usage[node] if member not in fingers]
+            far = {pin for member in others if member in strings.resistors
+                   for pin in strings.resistors[member] if pin != node}
+            if others and all(member in strings.resistors for member in others) and len(far) == 1:
+                shunt = others
+                break
         if across:
             share = sum(squared_share(resistor) for resistor in across)
             share *= conductance / sum(1 / resistance(resistor) for resistor in across)
-        elif series:
-            shunt, = [member for member in series[0] if member != name]
-            share = squared_share(shunt) / (conductance * resistance(shunt))
+        elif shunt:
+            # An extracted switch of several fingers is several devices in
+            # parallel, and each takes its part of the group's noise voltage.
+            group = sum(values.get(switch_vector(finger).lower(), 0.0) for finger in fingers)
+            shunt_ohms = 1 / sum(1 / resistance(resistor) for resistor in shunt)
+            share = sum(squared_share(resistor) for resistor in shunt) * conductance / (group ** 2 * shunt_ohms)
         else:
             raise TrimError(f"the closed switch {name} is neither across a segment nor in series with a shunt")
 
