@@ -60,6 +60,13 @@ R1_INNER_FF   = 300.0     # fF of switches allowed inside an R1 string
 STEP_SHARE    = [0.213, 0.268, 0.426, 0.677, 0.900]
 SWITCH_STEPS  = [4.40,  2.78,  2.20,  1.75,  1.975]   # bit 4: its switch is the whole shunt
 
+# Each bit's step in least significant steps is 2**i times its weight. The
+# filter's corner moves by a larger share at a carry than between carries,
+# with every cell drawn, and the weights even the steps out against the
+# sweep's largest step at fast_hot and the passive crossings (Design
+# failures, note 87).
+STEP_WEIGHT   = [1.01,  1.00,  0.99,  0.9925, 1.00]
+
 
 def device_resistance(w, l):
     """Typical resistance of one res_high_po device."""
@@ -122,7 +129,7 @@ def string_lines(name, start, end, r13):
     # segment, switch and series resistor of each bit
     bits = []
     for i in range(BITS):
-        segment = step * 2**i / STEP_SHARE[i]
+        segment = step * 2**i * STEP_WEIGHT[i] / STEP_SHARE[i]
         shunt = segment * (1 - STEP_SHARE[i]) / STEP_SHARE[i]
         ron = SWITCH_STEPS[i] * step
         if ron > shunt + 1.0:

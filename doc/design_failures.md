@@ -1,6 +1,6 @@
 # Design failures of garlowpass
 
-Each note below records a failure met while building the filter, its cause and its fix. The figures are from schematic simulations with the benches named in each note, unless a note names an extracted layout. Notes 1 to 11 were met on the blocks and the benches of the first cut, notes 12 to 20 on its whole filter, notes 21 to 23 on the trim strings again, notes 24 to 27 on the DDCC's second X follower, notes 28 to 30 on the drawn current follower, notes 31 to 34 on the drawn DDCC, notes 35 to 38 on the whole filter with both cells drawn, notes 39 to 44 on the register and its simulation, notes 45 to 47 on the model and the CI, notes 48 to 66 on the current follower's second cut and the mid-rail buffer, notes 67 to 77 on the third DDCC, and notes 78 to 86 on the leaf cells and the macro drawn whole. Note 38 is closed by the third DDCC, whose noise stands in signoff/pending, and notes 74 and 75 are still open.
+Each note below records a failure met while building the filter, its cause and its fix. The figures are from schematic simulations with the benches named in each note, unless a note names an extracted layout. Notes 1 to 11 were met on the blocks and the benches of the first cut, notes 12 to 20 on its whole filter, notes 21 to 23 on the trim strings again, notes 24 to 27 on the DDCC's second X follower, notes 28 to 30 on the drawn current follower, notes 31 to 34 on the drawn DDCC, notes 35 to 38 on the whole filter with both cells drawn, notes 39 to 44 on the register and its simulation, notes 45 to 47 on the model and the CI, notes 48 to 66 on the current follower's second cut and the mid-rail buffer, notes 67 to 77 on the third DDCC, and notes 78 to 87 on the leaf cells and the macro drawn whole. Note 38 is closed by the third DDCC, whose noise stands in signoff/pending, and notes 74 and 75 are still open.
 
 ## 1. Low-threshold PMOS below 0.35 µm
 
@@ -407,3 +407,7 @@ With the array drawn, the filter at tt trimmed to code 12 and its corner at code
 ## 86. The row over the mid-rail buffer
 
 After the refit the capacitor array was 24 µm lower, and the macro's row, which the script hung from the tallest cell, came down onto the mid-rail buffer beneath the DDCCs. The first macro run read the overlap as 67 DRC rules and vdd shorted to vss. The row's top is now set to clear the buffer beneath the DDCCs and the trim array, and the bias beneath the follower, by 6 µm, whatever the cells' heights.
+
+## 87. The largest trim step over its limit
+
+The first clean-clone CI with every cell drawn read trim_step_high at 1.520 of the mean step at fast_hot, against at most 1.5, where it had read 1.499 before the ladder's refit. The sweep at every corner showed each step at a carry larger than its neighbours, by about 0.09, 0.15, 0.29 and 0.47 of the least step for the carries into bits 1 to 4 at tt, and the steps at the low codes are large in any case, since the law's step is a fixed share of R_nom and the source resistance does not scale. Bit weights were fitted to the five sweeps of that run and applied in netlist/trimarray.py (STEP_WEIGHT: bit 0 one percent heavier, bits 2 and 3 one and three quarters of a percent lighter). The sweeps on the redrawn strings read 1.466, 1.434 and 1.483 at tt, slow_cold and fast_hot, and 1.478 and 1.479 at ff_high and ss_low, a margin of under 0.02 that the law itself leaves.
