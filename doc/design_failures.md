@@ -410,4 +410,4 @@ After the refit the capacitor array was 24 µm lower, and the macro's row, which
 
 ## 87. The largest trim step over its limit
 
-The first clean-clone CI with every cell drawn read trim_step_high at 1.520 of the mean step at fast_hot, against at most 1.5, where it had read 1.499 before the ladder's refit. The sweep at every corner showed each step at a carry larger than its neighbours, by about 0.09, 0.15, 0.29 and 0.47 of the least step for the carries into bits 1 to 4 at tt, and the steps at the low codes are large in any case, since the law's step is a fixed share of R_nom and the source resistance does not scale. Bit weights were fitted to the five sweeps of that run and applied in netlist/trimarray.py (STEP_WEIGHT: bit 0 one percent heavier, bits 2 and 3 one and three quarters of a percent lighter). The sweeps on the redrawn strings read 1.466, 1.434 and 1.483 at tt, slow_cold and fast_hot, and 1.478 and 1.479 at ff_high and ss_low, a margin of under 0.02 that the law itself leaves.
+The first clean-clone CI with every cell drawn read trim_step_high at 1.520 of the mean step at fast_hot, against at most 1.5, where it had read 1.499 before the ladder's refit. The sweep at every corner showed each step at a carry larger than its neighbours, by about 0.09, 0.15, 0.29 and 0.47 of the least step for the carries into bits 1 to 4 at tt, and the steps at the low codes are large in any case, since the law's step is a fixed share of R_nom and the source resistance does not scale. Bit weights were fitted to the five sweeps of that run and applied in netlist/trimarray.py (STEP_WEIGHT: bit 0 one percent heavier, bit 2 one percent and bit 3 three quarters of a percent lighter). The sweeps on the redrawn strings read 1.466, 1.434 and 1.483 at tt, slow_cold and fast_hot, and 1.478 and 1.479 at ff_high and ss_low, a margin of under 0.02 that the law itself leaves.
