@@ -38,8 +38,8 @@ SOURCES = {
     "flow_hold":       "routed standard cells",
     "flow_route":      "routed standard cells",
 }
-NETLISTS = {"schematic": "schematic, DDCC and CF extracted", "extracted": "extracted layout",
-            "configured": "schematic, DDCC and CF extracted"}
+NETLISTS = {"schematic": "leaf cells extracted, routes estimated", "extracted": "extracted layout",
+            "configured": "leaf cells extracted, routes estimated"}
 
 
 class DatasheetError(Exception):
