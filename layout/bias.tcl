@@ -91,19 +91,7 @@ foreach row $n_rows {
 set x_right [expr {$x_devices + $span}]
 
 set n_ring_y [expr {$channel_y0 - 1.2}]
-set n_taps {}
-set y [expr {$n_ring_y - 1.5}]
-foreach row $n_rows {
-    lassign [row_size $row] below above
-    lassign [row_start $row] x gap
-    foreach name $row {
-        row $name $spec($name) $x [expr {$y - $above}]
-        set x [expr {$x + $width($name) + $gap}]
-    }
-    set y [expr {$y - $above - $below - 2.4}]
-    lappend n_taps [expr {$y + 1.2}]
-}
-set n_bottom [expr {$y + 2.4 - 1.5}]
+lassign [stack $n_rows [expr {$n_ring_y - 1.5}] -1] n_bottom n_taps
 
 # ------------------------------------------------------------------------------
 # Guard ring
@@ -111,10 +99,7 @@ set n_bottom [expr {$y + 2.4 - 1.5}]
 
 set ring_x1 [expr {$x_devices - 1.5}]
 set ring_x2 [expr {$x_right + 1.5}]
-ring psc psd $ring_x1 $n_bottom $ring_x2 $n_ring_y
-foreach y [lrange $n_taps 0 end-1] {
-    tap psc psd $ring_x1 $y $ring_x2 $y 0.5
-}
+guard n $ring_x1 $n_bottom $ring_x2 $n_ring_y $n_taps
 
 # ------------------------------------------------------------------------------
 # Stubs, tracks and port labels

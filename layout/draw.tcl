@@ -475,6 +475,42 @@ proc row_start {row} {
     return [list $x_devices [expr {$spare / ([llength $row] - 1)}]]
 }
 
+# Rows stacked from y, upwards (direction 1) or downwards (-1), with a tap
+# strip between every two rows. Returns the region's far edge and the
+# strips' centre lines.
+proc stack {rows y direction} {
+    global spec width
+    set taps {}
+    foreach row $rows {
+        lassign [row_size $row] below above
+        lassign [row_start $row] x gap
+        set base [expr {$direction > 0 ? $y + $below : $y - $above}]
+        foreach name $row {
+            row $name $spec($name) $x $base
+            set x [expr {$x + $width($name) + $gap}]
+        }
+        set y [expr {$y + $direction * ($below + $above + 2.4)}]
+        lappend taps [expr {$y - $direction * 1.2}]
+    }
+    return [list [expr {$y - $direction * 0.9}] $taps]
+}
+
+# Guard ring of a PMOS (p) or NMOS (n) region and its tap strips, whose
+# contacts stop short of the ring's. The strips keep every diffusion within
+# 15 um of a tap of the other kind (LU.3 on the PMOS side).
+proc guard {kind x1 y1 x2 y2 taps} {
+    if {$kind eq "p"} {
+        rect nwell [expr {$x1 - 0.4}] [expr {$y1 - 0.4}] [expr {$x2 + 0.4}] [expr {$y2 + 0.4}]
+        lassign {nsc nsd} contact diffusion
+    } else {
+        lassign {psc psd} contact diffusion
+    }
+    ring $contact $diffusion $x1 $y1 $x2 $y2
+    foreach y [lrange $taps 0 end-1] {
+        tap $contact $diffusion $x1 $y $x2 $y 0.5
+    }
+}
+
 # Nets of the device table, checked against the track order, and how many
 # rows each reaches
 proc table_nets {devices order used_name count_name} {

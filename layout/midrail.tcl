@@ -117,34 +117,10 @@ foreach row [concat $p_rows $n_rows] {
 # between every two rows
 set x_right [expr {$x_devices + $span}]
 set p_ring_y [expr {$channel_y1 + 1.2}]
-set p_taps {}
-set y [expr {$p_ring_y + 1.5}]
-foreach row $p_rows {
-    lassign [row_size $row] below above
-    lassign [row_start $row] x gap
-    foreach name $row {
-        row $name $spec($name) $x [expr {$y + $below}]
-        set x [expr {$x + $width($name) + $gap}]
-    }
-    set y [expr {$y + $below + $above + 2.4}]
-    lappend p_taps [expr {$y - 1.2}]
-}
-set p_top [expr {$y - 2.4 + 1.5}]
+lassign [stack $p_rows [expr {$p_ring_y + 1.5}] 1] p_top p_taps
 
 set n_ring_y [expr {$channel_y0 - 1.2}]
-set n_taps {}
-set y [expr {$n_ring_y - 1.5}]
-foreach row $n_rows {
-    lassign [row_size $row] below above
-    lassign [row_start $row] x gap
-    foreach name $row {
-        row $name $spec($name) $x [expr {$y - $above}]
-        set x [expr {$x + $width($name) + $gap}]
-    }
-    set y [expr {$y - $above - $below - 2.4}]
-    lappend n_taps [expr {$y + 1.2}]
-}
-set n_bottom [expr {$y + 2.4 - 1.5}]
+lassign [stack $n_rows [expr {$n_ring_y - 1.5}] -1] n_bottom n_taps
 
 # ------------------------------------------------------------------------------
 # Guard rings
@@ -152,15 +128,8 @@ set n_bottom [expr {$y + 2.4 - 1.5}]
 
 set ring_x1 [expr {$x_devices - 1.5}]
 set ring_x2 [expr {$x_right + 1.5}]
-rect nwell [expr {$ring_x1 - 0.4}] [expr {$p_ring_y - 0.4}] [expr {$ring_x2 + 0.4}] [expr {$p_top + 0.4}]
-ring nsc nsd $ring_x1 $p_ring_y $ring_x2 $p_top
-ring psc psd $ring_x1 $n_bottom $ring_x2 $n_ring_y
-foreach y [lrange $p_taps 0 end-1] {
-    tap nsc nsd $ring_x1 $y $ring_x2 $y 0.5
-}
-foreach y [lrange $n_taps 0 end-1] {
-    tap psc psd $ring_x1 $y $ring_x2 $y 0.5
-}
+guard p $ring_x1 $p_ring_y $ring_x2 $p_top $p_taps
+guard n $ring_x1 $n_bottom $ring_x2 $n_ring_y $n_taps
 
 # ------------------------------------------------------------------------------
 # Strip arrays
