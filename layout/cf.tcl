@@ -130,28 +130,8 @@ set n_rows {
 }
 set x_devices 12.0
 
-set span 0.0
-foreach row [concat $p_rows $n_rows] {
-    set span [expr {max($span, [row_width $row] + 2.0 * ([llength $row] - 1))}]
-}
-
-# PMOS rows upwards from the channel, NMOS rows downwards, a tap strip
-# between every two rows
-set x_right [expr {$x_devices + $span}]
-set p_ring_y [expr {$channel_y1 + 1.2}]
-lassign [stack $p_rows [expr {$p_ring_y + 1.5}] 1] p_top p_taps
-
-set n_ring_y [expr {$channel_y0 - 1.2}]
-lassign [stack $n_rows [expr {$n_ring_y - 1.5}] -1] n_bottom n_taps
-
-# ------------------------------------------------------------------------------
-# Guard rings
-# ------------------------------------------------------------------------------
-
-set ring_x1 [expr {$x_devices - 1.5}]
-set ring_x2 [expr {$x_right + 1.5}]
-guard p $ring_x1 $p_ring_y $ring_x2 $p_top $p_taps
-guard n $ring_x1 $n_bottom $ring_x2 $n_ring_y $n_taps
+# Rows and guard rings
+regions $p_rows $n_rows
 
 # ------------------------------------------------------------------------------
 # PMOS in wells of their own

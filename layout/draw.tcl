@@ -511,6 +511,26 @@ proc guard {kind x1 y1 x2 y2 taps} {
     }
 }
 
+# PMOS rows upwards from the channel and NMOS rows downwards, each region in
+# its guard ring, the rows as wide as the widest and x_devices their left
+# edge. Sets the regions' edges for the script's later steps.
+proc regions {p_rows n_rows} {
+    global span x_devices x_right channel_y0 channel_y1 p_ring_y n_ring_y p_top n_bottom ring_x1 ring_x2
+    set span 0.0
+    foreach row [concat $p_rows $n_rows] {
+        set span [expr {max($span, [row_width $row] + 2.0 * ([llength $row] - 1))}]
+    }
+    set x_right [expr {$x_devices + $span}]
+    set p_ring_y [expr {$channel_y1 + 1.2}]
+    lassign [stack $p_rows [expr {$p_ring_y + 1.5}] 1] p_top p_taps
+    set n_ring_y [expr {$channel_y0 - 1.2}]
+    lassign [stack $n_rows [expr {$n_ring_y - 1.5}] -1] n_bottom n_taps
+    set ring_x1 [expr {$x_devices - 1.5}]
+    set ring_x2 [expr {$x_right + 1.5}]
+    guard p $ring_x1 $p_ring_y $ring_x2 $p_top $p_taps
+    guard n $ring_x1 $n_bottom $ring_x2 $n_ring_y $n_taps
+}
+
 # Nets of the device table, checked against the track order, and how many
 # rows each reaches
 proc table_nets {devices order used_name count_name} {
