@@ -219,11 +219,12 @@ schematic, at the locked corners and at the specification's crossings.
      - Ladder and decoupling capacitors of up to 128.8 µm could not be
        drawn by the kit's generator.
      - Moderate
-     - Every capacitor is a row of equal units of at most 30 µm, with its
-       bottom plate on the low-impedance side and the plate's substrate
-       capacitance in the wire loads. netlist/ladder_fit.py keeps the unit
-       counts and refits the unit sides.
-     - Every whole-filter row.
+     - The four ladder capacitors share one drawn array of one 16.24 µm
+       unit, every bottom plate on the low-impedance side, and the mid-rail
+       decoupling is 30 units of its own. netlist/ladder_fit.py fits the
+       ladder on transistors with the array extracted and chooses the unit
+       counts and the one unit side.
+     - Every whole-filter row, and ratio_error of signoff/capacitors.toml.
    * - V5
      - The specification's crossings had not been run.
      - Serious
