@@ -130,15 +130,15 @@ doc/crossings.md gives every block bench's figures at tt, slow_cold, ff at 85 °
 
 ### 2.2 Mismatch
 
-`make mc` runs the tester's trim on fixed-seed mismatch samples, 30 at tt and 10 each at slow_cold and fast_hot, reads the trimmed corner and the output's DC offset current at 27 °C and 1.8 V, and holds each sample's code at 85 °C with 1.62 V and at 0 °C with 1.98 V. doc/mismatch.md lists every sample. It is still the record of the second DDCC and the follower's first cut, made in an earlier session, and the table below sums it up.
+`make mc` runs the tester's trim on fixed-seed mismatch samples, 30 at tt and 10 each at slow_cold and fast_hot, reads the trimmed corner and the output's DC offset current at 27 °C and 1.8 V, and holds each sample's code at 85 °C with 1.62 V and at 0 °C with 1.98 V. It ran to its end on the cells of this README, every leaf cell extracted, and doc/mismatch.md lists every sample. The table below sums it up.
 
-| Corner    | Samples | Misses | Trimmed corner        | Held corner           | Output offset         |
-|-----------|---------|--------|-----------------------|-----------------------|-----------------------|
-| tt        | 30      | 0      | 3.939 MHz to 4.062 MHz | 3.759 MHz to 4.155 MHz | −9.80 µA to +10.47 µA |
-| slow_cold | 10      | 0      | 3.930 MHz to 4.070 MHz | 3.705 MHz to 4.191 MHz | −9.89 µA to +5.30 µA  |
-| fast_hot  | 10      | 0      | 3.968 MHz to 4.049 MHz | 3.804 MHz to 4.128 MHz | −9.82 µA to +5.22 µA  |
+| Corner    | Samples | Misses | Trimmed corner         | Held corner            | Output offset         |
+|-----------|---------|--------|------------------------|------------------------|-----------------------|
+| tt        | 30      | 0      | 3.923 MHz to 4.085 MHz | 3.749 MHz to 4.166 MHz | −7.06 µA to +10.16 µA |
+| slow_cold | 10      | 0      | 3.925 MHz to 4.046 MHz | 3.728 MHz to 4.188 MHz | −3.96 µA to +7.42 µA  |
+| fast_hot  | 10      | 0      | 3.947 MHz to 4.051 MHz | 3.795 MHz to 4.140 MHz | −4.38 µA to +8.47 µA  |
 
-`make mc` on the final cells ran its tt part to its end and was then stopped: its 30 tt samples all trim within 3.925 MHz to 4.061 MHz (codes 11 to 15) and hold within 3.748 MHz to 4.169 MHz at both held ends, with no miss. The slow_cold and fast_hot samples did not run, and signoff/pending (mc_tt_held) keeps that open. On the final cells the CI's rows give the mismatch figures of section 2: the trimmed corner over 10 samples at tt (3.925 MHz to 4.050 MHz) and the output offset over 30 samples at tt (−5.04 µA to +10.07 µA).
+Every sample trims and holds its corner. The output offset misses ±5 µA at 5 of the 30 tt samples, as the output_offset row of section 2 does on the same seeds.
 
 ### 2.3 Layout
 

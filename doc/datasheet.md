@@ -210,7 +210,6 @@ Every row not met and every part of the specification still open stands in signo
 | overload_fast_hot | with the extracted third DDCC at fast_hot, a 300 uA, 1 us current pulse into iin and then out of it started a 20 MHz cycle in the second DDCC that did not die away (Design failures, note 75). The power-up ramp, a 100 uA pulse, and the same pulse at tt and slow_cold stayed quiet. It was found before the n3 shunt was removed and the class-AB stacks were strengthened, was not run again, and its cause is not analysed |
 | headroom_cf | the redrawn current follower holds less than 50 mV in 11 rows over slow_cold, fast_hot and ff, 85 C, 1.62 V with +-40 uA at x (doc/headroom_cf.md, schematic): the PMOS z mirror's rail devices and input cascode, fol_n at slow_cold (-72 mV with 40 uA leaving x, about 1 mV at the 16 uA signal peak), and the native battery diode chain_n, which cannot leave saturation; each row gives its reason. At the 16 uA peak every copy device but pmir_in_cas at fast_hot (-26 mV) keeps its margin, and the cf bench reads copy THD -67.6 to -76.9 dBc on the extracted cell |
 | headroom_bias | 5 bias devices hold less than 50 mV at each of the three headroom corners, all triode rail devices of self-cascode mirrors; doc/headroom_bias.md lists each |
-| mc_tt_held | make mc on the final cells ran its tt part to its end and was stopped at the start of slow_cold to fit the session: 30 tt samples, every one trimmed (3.925 MHz to 4.061 MHz, codes 11 to 15) and held at both ends (3.748 MHz to 4.169 MHz), no miss, with the trim bench's output offset at the held ends from -5.33 uA to +11.22 uA. The slow_cold and fast_hot samples did not run, so doc/mismatch.md, which its record step writes only from every corner, is still the record of the second DDCC |
 | budget_ddcc_x_band | the DDCC's X terminal is inductive in the band: the ddcc bench on the extracted third DDCC (before its stacks were strengthened) reads 64 ohm at 4 MHz at tt, 107 ohm at slow_cold and 48 ohm at fast_hot, where Rx meets 10 ohm at 100 kHz; the model carries it as an inductance and agrees with the transistors within 0.56 % at tt. Not analysed or attempted |
 | ddcc_bench_beta_phase | bench/ddcc.sp reads each beta through 2 kohm at every y input with x loaded, so its beta phases mix in the X impedance and the coupling between inputs; the model bench's unloaded gains lead in the band (+0.5 to +1.1 deg at 4 MHz) where bench/ddcc.sp shows a lag. The ddcc bench's pole figures are not yet measured the model's way |
 | model_midrail | the model holds vmid ideal; the mid-rail buffer's output impedance is not modelled. With the second mid-rail buffer, an ideal vmid moved the transistors' corner by +0.13 % and their 16 MHz attenuation by 1.2 dB at tt |

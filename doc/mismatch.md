@@ -1,6 +1,6 @@
 # Mismatch run of the tester trim
 
-This record is written by trim/mismatch.py (`make mc`) from runs of the trim bench under `signoff sim` with fixed seeds, with the DDCC and the current follower taken from their extracted layouts and the other cells from their schematics. Each sample is trimmed by the tester's search at 27 °C and 1.8 V with the corner's process and passives. The trimmed corner and the output offset current (iout into the 1 kΩ load with no input) are read at the trim condition. The held corner is read with the worst 2 % trim residual on the side the drift runs, at 85 °C with 1.62 V and at 0 °C with 1.98 V, the two ends where the nominal runs put the lowest and highest held corner. The table gives the lowest and highest held reading and how many of the two ends ran. A failed run is listed as failed, and a held run that had not ended when the run was stopped is left out and counted as not run.
+This record is written by trim/mismatch.py (`make mc`) from runs of the trim bench under `signoff sim` with fixed seeds, with every drawn leaf cell taken from its extracted layout, the top-level routes as wire-load estimates and the register as XSPICE gates. Each sample is trimmed by the tester's search at 27 °C and 1.8 V with the corner's process and passives. The trimmed corner and the output offset current (iout into the 1 kΩ load with no input) are read at the trim condition. The held corner is read with the worst 2 % trim residual on the side the drift runs, at 85 °C with 1.62 V and at 0 °C with 1.98 V, the two ends where the nominal runs put the lowest and highest held corner. The table gives the lowest and highest held reading and how many of the two ends ran. A failed run is listed as failed, and a held run that had not ended when the run was stopped is left out and counted as not run.
 
 ## 1. Summary
 
@@ -8,9 +8,9 @@ The table below counts the samples of each corner and those that miss 3.88 MHz t
 
 | Corner | Samples | Misses | Held ends not run | Trimmed corner, MHz | Held corner, MHz | Offset, nA |
 |--------|---------|--------|--------------|---------------------|------------------|------------|
-| tt | 30 | 0 | 9 | 3.9392 to 4.0620 | 3.7594 to 4.1553 | -9804.7 to 10465.5 |
-| slow_cold | 10 | 0 | 0 | 3.9295 to 4.0702 | 3.7050 to 4.1911 | -9893.8 to 5298.1 |
-| fast_hot | 10 | 0 | 0 | 3.9680 to 4.0485 | 3.8042 to 4.1283 | -9820.6 to 5224.4 |
+| tt | 30 | 0 | 0 | 3.9226 to 4.0851 | 3.7486 to 4.1664 | -7064.1 to 10162.0 |
+| slow_cold | 10 | 0 | 0 | 3.9245 to 4.0457 | 3.7280 to 4.1884 | -3963.5 to 7418.4 |
+| fast_hot | 10 | 0 | 0 | 3.9468 to 4.0507 | 3.7950 to 4.1401 | -4379.0 to 8473.2 |
 
 ## 2. Samples
 
@@ -18,53 +18,53 @@ Every sample is listed below.
 
 | Corner | Sample | Code | Trimmed, MHz | Offset, nA | Held lowest, MHz | Held highest, MHz | Held ends |
 |--------|--------|------|--------------|------------|------------------|-------------------|-----------|
-| tt | 1 | 12 | 3.9672 | -30.2 | 3.7809 | 4.1470 | 2 of 2 |
-| tt | 2 | 14 | 4.0374 | 5256.6 | 3.7679 | 4.1508 | 2 of 2 |
-| tt | 3 | 12 | 4.0312 | 883.0 | 3.7752 | 4.1497 | 2 of 2 |
-| tt | 4 | 13 | 3.9879 | 548.9 | 4.1442 | 4.1442 | 1 of 2 |
-| tt | 5 | 13 | 3.9839 | -9804.7 | 4.1525 | 4.1525 | 1 of 2 |
-| tt | 6 | 12 | 3.9711 | -9097.2 | 4.1499 | 4.1499 | 1 of 2 |
-| tt | 7 | 14 | 4.0154 | 3548.5 | 4.1482 | 4.1482 | 1 of 2 |
-| tt | 8 | 13 | 3.9828 | -8804.8 | 3.7725 | 4.1482 | 2 of 2 |
-| tt | 9 | 13 | 3.9825 | -7599.6 | 3.7780 | 4.1446 | 2 of 2 |
-| tt | 10 | 13 | 3.9506 | 1185.0 | 3.7853 | 4.1448 | 2 of 2 |
-| tt | 11 | 12 | 3.9640 | -1570.0 | 3.7729 | 4.1509 | 2 of 2 |
-| tt | 12 | 12 | 3.9923 | 7145.7 | 3.7694 | 4.1512 | 2 of 2 |
-| tt | 13 | 12 | 4.0469 | -3261.8 | 3.7726 | 4.1518 | 2 of 2 |
-| tt | 14 | 13 | 4.0258 | -5707.0 | 3.7657 | 4.1507 | 2 of 2 |
-| tt | 15 | 12 | 3.9679 | -5825.2 | 3.7721 | 4.1507 | 2 of 2 |
-| tt | 16 | 15 | 4.0080 | 5643.4 | 3.7865 | 4.1425 | 2 of 2 |
-| tt | 17 | 11 | 4.0001 | -4801.8 | 3.7742 | 4.1495 | 2 of 2 |
-| tt | 18 | 11 | 4.0518 | -4411.6 | 3.7792 | 3.7792 | 1 of 2 |
-| tt | 19 | 12 | 3.9743 | 6391.2 | 3.7720 | 3.7720 | 1 of 2 |
-| tt | 20 | 14 | 4.0020 | -2240.4 | 3.7753 | 3.7753 | 1 of 2 |
-| tt | 21 | 13 | 4.0182 | 1144.9 | 3.7796 | 3.7796 | 1 of 2 |
-| tt | 22 | 13 | 3.9717 | -4994.5 | 3.7673 | 3.7673 | 1 of 2 |
-| tt | 23 | 13 | 4.0466 | -1323.0 | 3.7731 | 4.1478 | 2 of 2 |
-| tt | 24 | 13 | 3.9994 | 2195.5 | 3.7594 | 4.1553 | 2 of 2 |
-| tt | 25 | 13 | 3.9986 | -4680.9 | 3.7810 | 4.1456 | 2 of 2 |
-| tt | 26 | 13 | 4.0620 | 3775.8 | 3.7831 | 4.1456 | 2 of 2 |
-| tt | 27 | 13 | 3.9594 | -4093.8 | 3.7831 | 4.1441 | 2 of 2 |
-| tt | 28 | 11 | 4.0190 | -5022.2 | 3.7688 | 4.1544 | 2 of 2 |
-| tt | 29 | 14 | 4.0287 | 10465.5 | 3.7830 | 4.1455 | 2 of 2 |
-| tt | 30 | 12 | 3.9392 | 54.8 | 3.7762 | 4.1491 | 2 of 2 |
-| slow_cold | 1 | 5 | 3.9447 | 446.9 | 3.7461 | 4.1722 | 2 of 2 |
-| slow_cold | 2 | 7 | 3.9810 | 5298.1 | 3.7362 | 4.1715 | 2 of 2 |
-| slow_cold | 3 | 5 | 4.0388 | 814.2 | 3.7386 | 4.1737 | 2 of 2 |
-| slow_cold | 4 | 5 | 4.0525 | -1199.8 | 3.7509 | 4.1764 | 2 of 2 |
-| slow_cold | 5 | 5 | 4.0702 | -9893.8 | 3.7050 | 4.1911 | 2 of 2 |
-| slow_cold | 6 | 5 | 3.9645 | -8576.1 | 3.7314 | 4.1772 | 2 of 2 |
-| slow_cold | 7 | 7 | 3.9579 | 3138.2 | 3.7507 | 4.1688 | 2 of 2 |
-| slow_cold | 8 | 6 | 3.9295 | -7968.3 | 3.7213 | 4.1813 | 2 of 2 |
-| slow_cold | 9 | 6 | 3.9323 | -6306.3 | 3.7320 | 4.1733 | 2 of 2 |
-| slow_cold | 10 | 5 | 4.0511 | 1612.6 | 3.7387 | 4.1746 | 2 of 2 |
-| fast_hot | 1 | 22 | 3.9697 | -681.4 | 3.8217 | 4.1219 | 2 of 2 |
-| fast_hot | 2 | 24 | 4.0452 | 5224.4 | 3.8042 | 4.1283 | 2 of 2 |
-| fast_hot | 3 | 23 | 3.9680 | 922.5 | 3.8186 | 4.1217 | 2 of 2 |
-| fast_hot | 4 | 23 | 4.0485 | 2463.2 | 3.8281 | 4.1203 | 2 of 2 |
-| fast_hot | 5 | 23 | 4.0042 | -9787.6 | 3.8085 | 4.1264 | 2 of 2 |
-| fast_hot | 6 | 22 | 3.9875 | -9690.3 | 3.8134 | 4.1240 | 2 of 2 |
-| fast_hot | 7 | 24 | 4.0485 | 4026.1 | 3.8181 | 4.1252 | 2 of 2 |
-| fast_hot | 8 | 23 | 4.0335 | -9820.6 | 3.8165 | 4.1245 | 2 of 2 |
-| fast_hot | 9 | 23 | 4.0184 | -9049.6 | 3.8183 | 4.1227 | 2 of 2 |
-| fast_hot | 10 | 23 | 3.9907 | 738.5 | 3.8221 | 4.1209 | 2 of 2 |
+| tt | 1 | 12 | 4.0341 | 2224.0 | 3.7848 | 4.1530 | 2 of 2 |
+| tt | 2 | 14 | 3.9405 | 1947.1 | 3.7723 | 4.1587 | 2 of 2 |
+| tt | 3 | 12 | 3.9844 | -89.6 | 3.7896 | 4.1513 | 2 of 2 |
+| tt | 4 | 13 | 3.9858 | -3913.8 | 3.7778 | 4.1528 | 2 of 2 |
+| tt | 5 | 11 | 4.0560 | 7926.7 | 3.8032 | 4.1434 | 2 of 2 |
+| tt | 6 | 13 | 4.0040 | 3097.4 | 3.7712 | 4.1570 | 2 of 2 |
+| tt | 7 | 14 | 3.9482 | -3042.3 | 3.7755 | 4.1550 | 2 of 2 |
+| tt | 8 | 15 | 3.9767 | -3250.9 | 3.7630 | 4.1616 | 2 of 2 |
+| tt | 9 | 13 | 4.0048 | -4200.6 | 3.7836 | 4.1522 | 2 of 2 |
+| tt | 10 | 13 | 4.0176 | 392.9 | 3.7791 | 4.1564 | 2 of 2 |
+| tt | 11 | 13 | 3.9955 | -1284.7 | 3.7813 | 4.1515 | 2 of 2 |
+| tt | 12 | 13 | 4.0146 | 10162.0 | 3.7571 | 4.1624 | 2 of 2 |
+| tt | 13 | 13 | 3.9546 | -213.3 | 3.7888 | 4.1517 | 2 of 2 |
+| tt | 14 | 13 | 4.0098 | 6883.2 | 3.7693 | 4.1589 | 2 of 2 |
+| tt | 15 | 15 | 3.9898 | -1666.8 | 3.7491 | 4.1664 | 2 of 2 |
+| tt | 16 | 13 | 3.9970 | -6198.7 | 3.7838 | 4.1526 | 2 of 2 |
+| tt | 17 | 15 | 3.9226 | 3235.0 | 3.7486 | 4.1663 | 2 of 2 |
+| tt | 18 | 13 | 4.0323 | 12.0 | 3.7795 | 4.1552 | 2 of 2 |
+| tt | 19 | 10 | 4.0738 | 1399.3 | 3.8157 | 4.1410 | 2 of 2 |
+| tt | 20 | 14 | 3.9406 | 638.9 | 3.7768 | 4.1552 | 2 of 2 |
+| tt | 21 | 13 | 4.0157 | -460.4 | 3.7721 | 4.1566 | 2 of 2 |
+| tt | 22 | 14 | 3.9523 | 2197.8 | 3.7734 | 4.1573 | 2 of 2 |
+| tt | 23 | 13 | 3.9519 | 3614.3 | 3.7850 | 4.1518 | 2 of 2 |
+| tt | 24 | 14 | 3.9711 | -7064.1 | 3.7709 | 4.1574 | 2 of 2 |
+| tt | 25 | 14 | 3.9881 | -2377.0 | 3.7642 | 4.1616 | 2 of 2 |
+| tt | 26 | 13 | 3.9474 | -108.3 | 3.7890 | 4.1493 | 2 of 2 |
+| tt | 27 | 13 | 3.9965 | 1842.0 | 3.7787 | 4.1538 | 2 of 2 |
+| tt | 28 | 13 | 4.0321 | -37.6 | 3.7739 | 4.1563 | 2 of 2 |
+| tt | 29 | 10 | 4.0851 | -1339.9 | 3.8261 | 4.1364 | 2 of 2 |
+| tt | 30 | 13 | 3.9638 | 2560.0 | 3.7823 | 4.1533 | 2 of 2 |
+| slow_cold | 1 | 5 | 4.0457 | 2056.4 | 3.7482 | 4.1782 | 2 of 2 |
+| slow_cold | 2 | 6 | 4.0241 | 1400.9 | 3.7348 | 4.1850 | 2 of 2 |
+| slow_cold | 3 | 5 | 3.9885 | -325.3 | 3.7560 | 4.1754 | 2 of 2 |
+| slow_cold | 4 | 6 | 3.9727 | -3649.1 | 3.7389 | 4.1809 | 2 of 2 |
+| slow_cold | 5 | 5 | 3.9596 | 7418.4 | 3.7720 | 4.1683 | 2 of 2 |
+| slow_cold | 6 | 6 | 3.9793 | 2945.1 | 3.7341 | 4.1843 | 2 of 2 |
+| slow_cold | 7 | 7 | 3.9245 | -2808.0 | 3.7444 | 4.1777 | 2 of 2 |
+| slow_cold | 8 | 7 | 4.0387 | -2950.2 | 3.7280 | 4.1884 | 2 of 2 |
+| slow_cold | 9 | 6 | 3.9816 | -3963.5 | 3.7466 | 4.1802 | 2 of 2 |
+| slow_cold | 10 | 6 | 4.0064 | 155.6 | 3.7395 | 4.1839 | 2 of 2 |
+| fast_hot | 1 | 22 | 4.0061 | 2407.4 | 3.8208 | 4.1274 | 2 of 2 |
+| fast_hot | 2 | 24 | 3.9638 | 2577.3 | 3.8061 | 4.1370 | 2 of 2 |
+| fast_hot | 3 | 21 | 4.0490 | 219.0 | 3.8256 | 4.1278 | 2 of 2 |
+| fast_hot | 4 | 22 | 4.0357 | -4176.8 | 3.8092 | 4.1339 | 2 of 2 |
+| fast_hot | 5 | 21 | 4.0204 | 8473.2 | 3.8341 | 4.1197 | 2 of 2 |
+| fast_hot | 6 | 23 | 4.0253 | 3315.1 | 3.8055 | 4.1357 | 2 of 2 |
+| fast_hot | 7 | 24 | 3.9468 | -3261.3 | 3.8092 | 4.1333 | 2 of 2 |
+| fast_hot | 8 | 25 | 3.9974 | -3536.0 | 3.7950 | 4.1401 | 2 of 2 |
+| fast_hot | 9 | 23 | 4.0138 | -4379.0 | 3.8172 | 4.1302 | 2 of 2 |
+| fast_hot | 10 | 23 | 4.0507 | 713.7 | 3.8139 | 4.1339 | 2 of 2 |
