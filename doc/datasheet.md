@@ -197,7 +197,7 @@ Every row not met and every part of the specification still open stands in signo
 
 | Key | Reason |
 |-----|--------|
-| stretch_noise | the stretch row noise is printed by signoff and gates nothing. With the third DDCC, undegenerated native pairs on a constant-gm bias beside degenerated range pairs, it reads 43.1 nA to 45.6 nA over the three corners in the clean-clone CI of commit 4cff288 (noise bench, every leaf cell extracted, at the trimmed code, every closed switch counted), down from 281 nA to 385 nA with the second DDCC, against at most 30 nA (goal 20 nA). Before the class-AB stacks were strengthened for THD at slow_cold it read 40.4 nA to 42.9 nA over the three corners. doc/noise.md gives each budget line at tt and slow_cold (schematic, 44.3 nA and 43.3 nA): both DDCCs' input stages (22.7 nA and 13.9 nA at tt) and zn copies (19.9 nA and 25.6 nA) exceed their lines, the strings sit at 6.1 nA against 6 nA, and the follower, mid-rail and bias lines are met. Attempts are recorded in Design failures, notes 67 to 74 and 48 to 59: pairs undegenerated at 20 uA a device (49 nA), longer zn copy mirrors (reverted for the gamma pole), range pairs for the limit cycle. The next step, quieter copies at lower quiescent current or with mirror degeneration, trades against the THD at slow_cold that the last change bought |
+| stretch_noise | the stretch row noise is printed by signoff and gates nothing. With the third DDCC, undegenerated native pairs on a constant-gm bias beside degenerated range pairs, it reads 43.1 nA to 45.6 nA over the three corners in the clean-clone CI of commit 4cff288 (noise bench, every leaf cell extracted, at the trimmed code, every closed switch counted), down from 281 nA to 385 nA with the second DDCC, against at most 30 nA (goal 20 nA). Before the class-AB stacks were strengthened for THD at slow_cold it read 40.4 nA to 42.9 nA over the three corners. doc/noise.md gives each budget line at tt and slow_cold (schematics of the drawn cells, 43.2 nA and 41.9 nA): both DDCCs' input stages (21.3 nA and 13.3 nA at tt) and zn copies (19.8 nA and 25.6 nA) exceed their lines, and the strings (5.9 nA against 6 nA), follower, mid-rail and bias lines are met. Attempts are recorded in Design failures, notes 67 to 74 and 48 to 59: pairs undegenerated at 20 uA a device (49 nA), longer zn copy mirrors (reverted for the gamma pole), range pairs for the limit cycle. The next step, quieter copies at lower quiescent current or with mirror degeneration, trades against the THD at slow_cold that the last change bought |
 | garlowpass:spec:output_offset | the output's DC current over the 30 mismatch samples at tt reads -7.07 uA to +10.16 uA, 5 samples outside +-5 uA, in the clean-clone CI of commit 4cff288 (offset bench, every leaf cell extracted); the CI of commit e39e36c, with only the DDCC and the follower drawn, read -5.04 uA to +10.07 uA. The schematic read -8.76 uA to +7.10 uA (sigma 3.62 uA) before the DDCC's stacks were strengthened. Each current copy reaches the output at about unity. Four attempts (Design failures, note 74): the first cut's output devices at gm/Id near 12; output devices and replicas at twice the area, sigma 2.91 uA but pm_x 27 deg; four times the area with larger zn mirrors, sigma 2.38 uA and pm_x 11 to 16 deg; the pull devices and zn mirrors at a lower gm/Id at the same area, -4.19 uA to +4.27 uA on schematics but thd_1m -40.5 dBc to -43.2 dBc at slow_cold against -45 dBc, not kept. The offset and the X loop's gain both scale with the output devices' transconductance, so the loop gain must be won back ahead of the output stage, or the output stage re-compensated for larger devices, before the offset can be cut |
 | budget_ddcc_loop_gain | the X loop gain at 100 kHz is 817 at tt, 504 at slow_cold, 816 at ff, 85 C, 1.62 V, 930 at ss_low and 725 at ff_high in the ddcc bench on the extracted third DDCC (doc/crossings.md), against at least 1000. Rx at 100 kHz meets its 10 ohm (1.6 to 3.0 ohm). Attempts: the second DDCC's three recorded ones, and the third DDCC's crossing set by its margin on the extracted cell (Design failures, notes 75 and 77) |
 | budget_ddcc_beta_pole | the beta1 pole is 220 MHz at tt and 165 MHz at slow_cold in the ddcc bench on the extracted third DDCC (doc/crossings.md), against at least 300 MHz and 200 MHz; it moves from 178 MHz to 252 MHz over the crossings. A loop crossing near 190 MHz would be needed (design review, D3), and the margin at ff with high passives set the compensation (note 77) |
