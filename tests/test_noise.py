@@ -107,6 +107,14 @@ def test_series_switch_of_two_fingers_shares_one_switch_noise(tmp_path):
     assert math.hypot(estimates[first], estimates[other]) == pytest.approx(1e-6 * math.sqrt(100 / 600), rel=1e-6)
 
 
+def test_finger_without_conductance_fails(tmp_path):
+    fingers = STRINGS.replace("XMr1a_b1 r1a_1 gate1 x1", "XMr1a_b2 r1a_1 gate0 r1a_m0 vss sky130_fd_pr__nfet_03v3_nvt "
+                              "w=6.20 l=0.5 ad=1.80 as=1.80 pd=12.98 ps=12.98\nXMr1a_b1 r1a_1 gate1 x1")
+    text = summary(1e-6, 2e-6, 1 / 200, 1 / 150) + f"onoise_total.m.{PATH}.xmr1a_b2.msky130_fd_pr__nfet_03v3_nvt = -nan\n"
+    with pytest.raises(TrimError, match="no conductance of the .*xmr1a_b2"):
+        noise.counted(values_of(tmp_path, text), noise.read_strings(fingers))
+
+
 def test_switch_conductances_in_both_orders(tmp_path):
     # a series switch's share rises with its resistance, a parallel one's falls
     strings = noise.read_strings(STRINGS)

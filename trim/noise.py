@@ -180,7 +180,10 @@ def switch_shares(values, strings, totals, parts):
         elif shunt:
             # An extracted switch of several fingers is several devices in
             # parallel, and each takes its part of the group's noise voltage.
-            group = sum(values.get(switch_vector(finger).lower(), 0.0) for finger in fingers)
+            missing = [finger for finger in fingers if switch_vector(finger).lower() not in values]
+            if missing:
+                raise TrimError(f"the operating point gives no conductance of the switch {missing[0]}")
+            group = sum(values[switch_vector(finger).lower()] for finger in fingers)
             shunt_ohms = 1 / sum(1 / resistance(resistor) for resistor in shunt)
             share = sum(squared_share(resistor) for resistor in shunt) * conductance / (group ** 2 * shunt_ohms)
         else:

@@ -102,7 +102,7 @@ The project's own rows of the same run are listed below.
 | trim_step_low        | ≥ 0.5 of the mean     | 0.613       | fast_hot                  | met                     |
 | trim_step_high       | ≤ 1.5 of the mean     | 1.483       | fast_hot                  | met, 0.017              |
 
-The trim chooses code 13 at tt, 6 at slow_cold and 23 at fast_hot. The held corner includes a trim residual of 2 % on the side the drift runs, so it judges the worst trimmed die and not the one simulated. The output noise reads 43.1 nA to 45.6 nA over the corners, and doc/noise.md sets it against each line of the noise budget. The plots below were made by doc/plots.py from runs at each corner's own supply and temperature, at the code that the tester's trim chose.
+The trim chooses code 13 at tt, 6 at slow_cold and 23 at fast_hot. The held corner includes a trim residual of 2 % on the side the drift runs, so it judges the worst trimmed die and not the one simulated. The output noise reads 43.1 nA to 45.6 nA over the corners, and doc/noise.md sets it against each line of the noise budget. The plots below were made by doc/plots.py on the cells of commit 4cff288, every leaf cell extracted by make pex, from runs at each corner's own supply and temperature, at the code that the tester's trim chose.
 
 ![Trimmed response at each corner](doc/response.png)
 
@@ -130,7 +130,7 @@ doc/crossings.md gives every block bench's figures at tt, slow_cold, ff at 85 °
 
 ### 2.2 Mismatch
 
-`make mc` runs the tester's trim on fixed-seed mismatch samples, 30 at tt and 10 each at slow_cold and fast_hot, reads the trimmed corner and the output's DC offset current at 27 °C and 1.8 V, and holds each sample's code at 85 °C with 1.62 V and at 0 °C with 1.98 V. It ran to its end on the cells of this README, every leaf cell extracted, and doc/mismatch.md lists every sample. The table below sums it up.
+`make mc` runs the tester's trim on fixed-seed mismatch samples, 30 at tt and 10 each at slow_cold and fast_hot, reads the trimmed corner and the output's DC offset current at 27 °C and 1.8 V, and holds each sample's code at 85 °C with 1.62 V and at 0 °C with 1.98 V. It ran to its end on the tree of commit 4cff288, every leaf cell extracted, and doc/mismatch.md lists every sample. The table below sums it up.
 
 | Corner    | Samples | Misses | Trimmed corner         | Held corner            | Output offset         |
 |-----------|---------|--------|------------------------|------------------------|-----------------------|
@@ -164,6 +164,12 @@ signoff/macro.toml judges the macro whole. It passed DRC in both decks, LVS with
 ![Drawn DDCC](doc/ddcc_layout.png)
 
 ![Drawn capacitor array](doc/capacitors_layout.png)
+
+![Drawn trim array](doc/trimarray_layout.png)
+
+![Drawn mid-rail buffer](doc/midrail_layout.png)
+
+![Drawn bias](doc/bias_layout.png)
 
 ## 3. Getting started
 

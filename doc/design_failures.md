@@ -1,6 +1,6 @@
 # Design failures of garlowpass
 
-Each note below records a failure met while building the filter, its cause and its fix. The figures are from schematic simulations with the benches named in each note, unless a note names an extracted layout. Notes 1 to 11 were met on the blocks and the benches of the first cut, notes 12 to 20 on its whole filter, notes 21 to 23 on the trim strings again, notes 24 to 27 on the DDCC's second X follower, notes 28 to 30 on the drawn current follower, notes 31 to 34 on the drawn DDCC, notes 35 to 38 on the whole filter with both cells drawn, notes 39 to 44 on the register and its simulation, notes 45 to 47 on the model and the CI, notes 48 to 66 on the current follower's second cut and the mid-rail buffer, notes 67 to 77 on the third DDCC, and notes 78 to 87 on the leaf cells and the macro drawn whole. Note 38 is closed by the third DDCC, whose noise stands in signoff/pending, and notes 74 and 75 are still open.
+Each note below records a failure met while building the filter, its cause and its fix. The figures are from schematic simulations with the benches named in each note, unless a note names an extracted layout. Notes 1 to 11 were met on the blocks and the benches of the first cut, notes 12 to 20 on its whole filter, notes 21 to 23 on the trim strings again, notes 24 to 27 on the DDCC's second X follower, notes 28 to 30 on the drawn current follower, notes 31 to 34 on the drawn DDCC, notes 35 to 38 on the whole filter with both cells drawn, notes 39 to 44 on the register and its simulation, notes 45 to 47 on the model and the CI, notes 48 to 66 on the current follower's second cut and the mid-rail buffer, notes 67 to 77 on the third DDCC, and notes 78 to 88 on the leaf cells and the macro drawn whole. Note 38 is closed by the third DDCC, whose noise stands in signoff/pending, and notes 74 and 75 are still open.
 
 ## 1. Low-threshold PMOS below 0.35 µm
 
@@ -411,3 +411,8 @@ After the refit the capacitor array was 24 µm lower, and the macro's row, which
 ## 87. The largest trim step over its limit
 
 The first clean-clone CI with every cell drawn read trim_step_high at 1.520 of the mean step at fast_hot, against at most 1.5, where it had read 1.499 before the ladder's refit. The sweep at every corner showed each step at a carry larger than its neighbours, by about 0.09, 0.15, 0.29 and 0.47 of the least step for the carries into bits 1 to 4 at tt, and the steps at the low codes are large in any case, since the law's step is a fixed share of R_nom and the source resistance does not scale. Bit weights were fitted to the five sweeps of that run and applied in netlist/trimarray.py (STEP_WEIGHT: bit 0 one percent heavier, bit 2 one percent and bit 3 three quarters of a percent lighter). The sweeps on the redrawn strings read 1.466, 1.434 and 1.483 at tt, slow_cold and fast_hot, and 1.478 and 1.479 at ff_high and ss_low, a margin of under 0.02 that the law itself leaves.
+
+## 88. Slips of the drawn trim array
+
+Three slips of the trim array's first drawings were found by its own LVS and DRC. The parse of the generated netlist set a global width that the row procedure of layout/draw.tcl keeps as an array, and the script stopped; the variable was renamed. With R1 and R2 interleaved, a ladder node's metal4 strap crossed the other node's track and shorted n1 to m1 and n2 to m2; each strap now moves along its own track level to a clear place. A switch rail ended between 5 nm grid points, Magic wrote no via2 cut there, and the gate of r1b's bit 4 switch was left open; the rail ends are now rounded to the grid.
+
