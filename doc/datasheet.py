@@ -173,7 +173,7 @@ def characteristics(run, limits, corners):
 # Document
 # ------------------------------------------------------------------------------
 
-DESCRIPTION = """garlowpass is a trimmed fourth-order current-mode Butterworth low-pass filter with a 4.0 MHz corner, a SKY130 hard macro (sky130A) on one 1.8 V supply, for the anti-alias stage of a wearable ultrasound receive channel. Its two inductors are series lossy simulated floating inductors, each one minus-type DDCC with two resistors and a capacitor, coupled in one RLC ladder that a cascoded current follower closes at vmid. A 5-bit code scales every ladder resistor by the same factor, so the corner moves while Q holds. The tester chooses the code per die at 27 °C and 1.8 V from the AC response, and the die's fuses hold it. The trim register takes the stored code at every reset and power-up."""
+DESCRIPTION = """garlowpass is a trimmed fourth-order current-mode Butterworth low-pass filter with a 4.0 MHz corner, a SKY130 hard macro (sky130A) on one 1.8 V supply, for the anti-alias stage of a wearable ultrasound receive channel. Its two inductors are series lossy simulated floating inductors, each one minus-type DDCC with two resistors and a capacitor, coupled in one RLC ladder that a cascoded current follower closes at vmid. A 5-bit code scales every ladder resistor by the same factor, so the corner moves while Q holds. The tester chooses the code per die at 27 °C and 1.8 V from the AC response, and the die's fuses hold it. The trim register takes the stored code at every reset."""
 
 DIAGRAM = """```
                      vmid                vmid
@@ -197,7 +197,7 @@ PINS = """| Pin | Direction | Function |
 | iout | output | signal current into the next stage's input, returned to vmid |
 | vmid | output | mid-rail reference, vdd/2, return of source and load |
 | iref | input | 10 µA bias reference current |
-| rst_n | input | reset, active low; while low the strings take the stored code |
+| rst_n | input | reset, active low, asserted after every power-up; while low the strings take the stored code |
 | sclk | input | serial clock of the trim port, up to 20 MHz |
 | sdi | input | serial data in, taken on the rising edge of sclk |
 | le | input | load enable, high for one rising edge of sclk |
@@ -213,9 +213,12 @@ CONDITIONS = """| Condition | Value |
 | Load | next stage's input, 1 kΩ in parallel with 2 pF to vmid |
 | Reference current iref | 10 µA |
 | Trim condition | 27 °C, 1.8 V |
-| Serial clock sclk | at most 20 MHz |"""
+| Serial clock sclk | at most 20 MHz |
+| Reset rst_n | low after every power-up until vdd is within its range (the testbenches release it 2 µs after the supply ramp) |"""
 
-TRIM = """The tester applies a 4.0 MHz and a 200 kHz tone of 10 µA each with the die at 27 °C and 1.8 V, writes each code through the serial port, reads it back on sdo, and fits both output amplitudes over one period of the 200 kHz tone from 2.5 µs after the start, about 2 µs after the code is loaded. A ratio above −3.01 dB means the corner is high, so the code goes up. The search bisects over codes 0 to 31, measures code 0 or 31 only when its bracket reaches it, and keeps the nearer of the two codes that bracket the target, after five transients at a code inside the range. The chosen code is then stored in the die's fuses, and the register restores it at every reset and power-up.
+RESET = """The register has no power-on reset, and its flops come up in any state with the supply. A power-up with rst_n held high can therefore leave the trim strings at any code until the next reset."""
+
+TRIM = """The tester applies a 4.0 MHz and a 200 kHz tone of 10 µA each with the die at 27 °C and 1.8 V, writes each code through the serial port, reads it back on sdo, and fits both output amplitudes over one period of the 200 kHz tone from 2.5 µs after the start, about 2 µs after the code is loaded. A ratio above −3.01 dB means the corner is high, so the code goes up. The search bisects over codes 0 to 31, measures code 0 or 31 only when its bracket reaches it, and keeps the nearer of the two codes that bracket the target, after five transients at a code inside the range. The chosen code is then stored in the die's fuses, and the register restores it at every reset.
 
 Every string follows R = R_nom·(0.63 + 0.0275·code), so a higher code lowers the corner and code 13 is nominal. The table below gives the law's factor and the model's corner at each code at 27 °C and 1.8 V, from the model's record in doc/model.md (made by `make model`)."""
 
@@ -238,7 +241,7 @@ def datasheet():
              "## 2. Block diagram", "", DIAGRAM, "",
              "## 3. Pins", "", "The macro's pins are listed below.", "", PINS, "",
              "## 4. Operating conditions", "", "The filter is specified under the conditions below.", "",
-             CONDITIONS, ""]
+             CONDITIONS, "", RESET, ""]
 
     # electrical characteristics
     table, missing = characteristics(filter_run, limits, CORNERS)

@@ -141,8 +141,8 @@ with the shortest run that shows it.
        loses its corner at every power-up.
      - Serious
      - The register (rtl/trim_register.sv) takes the code on five
-       stored-code inputs, tied to the die's fuses, at every reset and
-       power-up, and the strings follow them for as long as rst_n is low.
+       stored-code inputs, tied to the die's fuses, at every reset, and
+       the strings follow them for as long as rst_n is low.
        A code written through the serial port holds until the next reset.
      - The logic_bench row, whose bench resets with stored codes 0, 6, 13,
        25 and 31 and compares the model's tone ratio with the same code
@@ -512,6 +512,8 @@ and their row says so.
    * - W11 to W13
      - The datasheet, rst_n at power-up, and records against runs.
      - Moderate
-     - Not built here. The harness now holds rst_n low for 2 µs after a
-       supply ramp (W12).
+     - W11 and W13 are not built. For W12 the README and the datasheet
+       require rst_n low after every power-up until vdd is valid, as the
+       harness holds it for 2 µs after a supply ramp. The internal
+       power-on reset is not built.
      - None yet for W11 and W13.

@@ -26,8 +26,8 @@ module reset_test;
     // Registers
     // -------------------------------------------------------------------------
 
-    // rst_n is left undriven until the power-on reset, so it rises from x like
-    // every flop of the registers.
+    // rst_n is left undriven until the reset after power-up, so it rises from x
+    // like every flop of the registers.
     logic             rst_n;
     logic [CASES-1:0] sclk, sdi, le, sdo;
     logic [4:0]       code [CASES];
@@ -184,7 +184,7 @@ module reset_test;
         drive_idle(IDLE);
         drive_unknown_cases(1'bx, 1'bx, 1'bx);
         #(SETTLE_NS);
-        reset_and_check("the power-on reset");
+        reset_and_check("the reset after power-up");
 
         // reset after a write
         write_inverted();

@@ -21,7 +21,8 @@ module trim_register (
 
     // Until the tester writes a code, and for as long as rst_n is low, the
     // stored code drives the strings directly. No clock is needed after a
-    // reset or a power-up, and the code holds while the supply ramps.
+    // reset. The flops have no power-on state, so rst_n must be asserted
+    // after every power-up.
     assign code = (rst_n && written) ? written_code : stored;
     assign sdo  = rst_n && frame[5];
 

@@ -43,7 +43,7 @@ The macro's pins are listed below.
 | iout         | output    | signal current into the next stage's input, returned to vmid; inverting, so a current into iin draws a current into iout in the passband |
 | vmid         | output    | mid-rail reference, vdd/2, return of source and load                 |
 | iref         | input     | 10 µA bias reference current                                        |
-| rst_n        | input     | reset, active low; while low the strings take the stored code        |
+| rst_n        | input     | reset, active low, asserted after every power-up; while low the strings take the stored code |
 | sclk         | input     | serial clock of the trim port, up to 20 MHz                          |
 | sdi          | input     | serial data in, taken on the rising edge of sclk                     |
 | le           | input     | load enable, high for one rising edge of sclk                        |
@@ -53,7 +53,7 @@ The macro's pins are listed below.
 
 ### 1.1 Trim register
 
-After a reset or a power-up, and for as long as rst_n is low, the trim strings take the code on stored4 to stored0, so a trimmed die comes back at its own code with no host action. The tester writes a code through the serial port, and that code holds until the next reset. A frame is six bits shifted in on sdi at rising sclk edges while le is low, most significant bit first. A rising edge with le high then acts on the frame as in the table below, and the next six shifts bring the loaded frame out on sdo.
+The register has no power-on reset, so rst_n must be held low after every power-up until vdd is within its range (the testbenches hold it low for 2 µs after the supply ramp). While rst_n is low, and after its release until the tester writes a code, the trim strings take the code on stored4 to stored0. A power-up with rst_n held high can leave the strings at any code until the next reset. The tester writes a code through the serial port, and that code holds until the next reset. A frame is six bits shifted in on sdi at rising sclk edges while le is low, most significant bit first. A rising edge with le high then acts on the frame as in the table below, and the next six shifts bring the loaded frame out on sdo.
 
 | Frame bit 5 | Frame bits 4 to 0 | Action at the edge with le high                       | Frame loaded for readback |
 |-------------|-------------------|-------------------------------------------------------|---------------------------|

@@ -1,6 +1,6 @@
 # Design failures of garlowpass
 
-Each note below records a failure met while building the filter, its cause and its fix. The figures are from schematic simulations with the benches named in each note, unless a note names an extracted layout. Notes 1 to 11 were met on the blocks and the benches of the first cut, notes 12 to 20 on its whole filter, notes 21 to 23 on the trim strings again, notes 24 to 27 on the DDCC's second X follower, notes 28 to 30 on the drawn current follower, notes 31 to 34 on the drawn DDCC, notes 35 to 38 on the whole filter with both cells drawn, notes 39 to 44 on the register and its simulation, notes 45 to 47 on the model and the CI, notes 48 to 66 on the current follower's second cut and the mid-rail buffer, notes 67 to 77 on the third DDCC, and notes 78 to 88 on the leaf cells and the macro drawn whole. Note 38 is closed by the third DDCC, whose noise stands in signoff/pending, and notes 74 and 75 are still open.
+Each note below records a failure met while building the filter, its cause and its fix. The figures are from schematic simulations with the benches named in each note, unless a note names an extracted layout. Notes 1 to 11 were met on the blocks and the benches of the first cut, notes 12 to 20 on its whole filter, notes 21 to 23 on the trim strings again, notes 24 to 27 on the DDCC's second X follower, notes 28 to 30 on the drawn current follower, notes 31 to 34 on the drawn DDCC, notes 35 to 38 on the whole filter with both cells drawn, notes 39 to 44 on the register and its simulation, notes 45 to 47 on the model and the CI, notes 48 to 66 on the current follower's second cut and the mid-rail buffer, notes 67 to 77 on the third DDCC, notes 78 to 88 on the leaf cells and the macro drawn whole, and note 89 on the reset that a power-up needs. Note 38 is closed by the third DDCC, whose noise stands in signoff/pending, and notes 74 and 75 are still open.
 
 ## 1. Low-threshold PMOS below 0.35 µm
 
@@ -416,3 +416,6 @@ The first clean-clone CI with every cell drawn read trim_step_high at 1.520 of t
 
 Three slips of the trim array's first drawings were found by its own LVS and DRC. The parse of the generated netlist set a global width that the row procedure of layout/draw.tcl keeps as an array, and the script stopped; the variable was renamed. With R1 and R2 interleaved, a ladder node's metal4 strap crossed the other node's track and shorted n1 to m1 and n2 to m2; each strap now moves along its own track level to a clear place. A switch rail ended between 5 nm grid points, Magic wrote no via2 cut there, and the gate of r1b's bit 4 switch was left open; the rail ends are now rounded to the grid.
 
+## 89. The stored code after a power-up without a reset
+
+The README, the datasheet and the register's comment said that the strings take the stored code after a power-up with no host action. The register has no power-on state, and its flops written and written_code are cleared only by rst_n, so with rst_n high from the start of the supply the strings can take any code until the next reset. Here the shipped RTL in Icarus, with stored code 13 and rst_n high from time zero, gave code xxxxx until a reset pulse and 01101 after it (a short bench outside the repository). The extracted macro with the same sequence powered up at code 4 in one of three mismatch samples when the fault was filed; that run was not repeated here. The benches never met the case because the harness always pulses rst_n low after the supply ramp. The README and the datasheet now require rst_n low after every power-up until vdd is valid, and no circuit or logic changed.
