@@ -37,11 +37,11 @@ Cload    iout     vmid   2p
 * Reset
 * ------------------------------------------------------------------------------
 
-* rst_n rises with the supply and a supervisor then pulses it low, as the
-* datasheet asks after every power-up. After a supply ramp the pulse lasts
-* 2 us from a valid supply; with a steady supply it lasts 100 ns. A reset
-* held low from time zero gives the co-simulated register no falling edge,
-* so its flops would stay unknown after the release.
+* rst_n rises with the supply and a supervisor then pulses it low. After a
+* supply ramp the pulse lasts 2 us from a valid supply, and with a steady
+* supply 100 ns. The datasheet asks for rst_n low while vdd rises, but a
+* reset held low from time zero gives the co-simulated register no falling
+* edge, so its flops would stay unknown after the release.
 .param reset_at    = {ramp + 20n}
 .param reset_width = {ramp > 0 ? 2u : 100n}
 Vreset   reset_drive 0   pwl(0 {ramp > 0 || hold_reset ? 0 : vdd} {max(ramp, 1n)} {hold_reset ? 0 : vdd}

@@ -513,7 +513,7 @@ and their row says so.
      - The datasheet, rst_n at power-up, and records against runs.
      - Moderate
      - W11 and W13 are not built. For W12 the README and the datasheet
-       require rst_n low after every power-up until vdd is valid, as the
-       harness holds it for 2 µs after a supply ramp. The internal
-       power-on reset is not built.
+       require rst_n low after every power-up until vdd is valid, and the
+       harness holds it low for 2 µs after a supply ramp. The rest of W12
+       and the internal power-on reset are not built.
      - None yet for W11 and W13.

@@ -220,3 +220,7 @@ Every row not met and every part of the specification still open stands in signo
 | cf_copy_ss_low | the cf bench reads the follower's copy distortion as -31.8 dBc at ss_low (ss, 27 C, 1.8 V, low passives) with 173 uA of supply, where every other condition of doc/crossings.md reads -69 dBc or better and tt 144 uA. The cf bench carries the second DDCC at n3. The filter's own thd bench at ss_low, run once in a copy of signoff/crossings.toml with the thd bench added, reads -53.8 dBc at code 24, so the filter is not affected; the bench's cause is not analysed |
 | budget_macro_area | the macro drawn whole measures 912.7 um by 287.9 um, 0.263 mm2 in its LEF (make layout, build/layout/garlowpass.lef), against the plan's estimate of 0.12 mm2 to 0.15 mm2. The leaf cells' outlines alone take 0.173 mm2: the capacitor array 58,878 um2 (108 units of 16.24 um with their routing slots and dummy ring, against 28,600 um2 of MIM in the estimate), the mid-rail buffer with its 50 pF decoupling 40,107 um2, two DDCCs 37,114 um2, the current follower 16,164 um2, the trim array 14,493 um2, the register 3,600 um2 and the bias 2,244 um2. The floorplan's one row under the routing channel leaves space under the trim array and the follower. Not yet attempted: the decoupling stacked as cap_mim_m3_2 over cap_mim_m3_1, and a floorplan that fills those spaces |
 | budget_trim_string_capacitance | the drawn R1 strings carry 283 fF (r1a) and 254 fF (r1b) of switches and 134 fF and 100 fF of extracted wiring on their inner nodes in all (signoff extract of the trim array), where the plan allows at most 0.3 pF beyond the first tenth of a string from its ladder node, since current drawn inside the string is copied to zn like current drawn at x. Layout alone moved the wiring by 3 fF; smaller switches in netlist/trimarray.py are needed and were not tried. The switches follow the netlist's bit order, bit 0 nearest the ladder node, where the plan puts the widest switch there and bit 0's is not the widest |
+| datasheet_form | the datasheet is not yet in the form that the design review's W11 asks for, an electrical table with minimum, typical and maximum under stated conditions and the sections it lists; doc/datasheet.md gives the sign-off rows' worst figures by corner. Not built |
+| power_up_timing | the datasheet states that rst_n must be low after every power-up until vdd is valid, but not the time from a valid supply to a settled response or the recovery after a code change, which the plan's section on power-up and reset asks for (design review, W12). Neither was measured |
+| power_on_reset | the internal power-on reset, a later addition of the plan (design review, W12), is not built, so rst_n must come from the system's supply supervisor. A power-up with rst_n held high can leave the strings at any code until the next reset (Design failures, note 89) |
+| records_against_runs | the design review's W13 (every figure from one named run) stands as not built in the project's design review, row W11 to W13; the README and the datasheet name the runs of their figures, and the documents were not re-read as a whole against one run here |
