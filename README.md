@@ -232,4 +232,4 @@ In signoff/garlowpass.toml the block benches (ddcc, cf, midrail, bias, trimarray
 
 Every bench simulates what it reports, and no bench reads another bench's runs. The tester's whole search runs where a trim bench stands at the trim condition (27 °C and 1.8 V) of its process corner or mismatch sample. A trim bench at another condition, and the thd, noise and model benches, bracket the target by the tester's own bisection on the small-signal ratio of the 4 MHz and 200 kHz levels at the trim condition, and then run the tone pair at the two bracketing codes and keep the nearer, as the tester does. The tone pair reads the ratio about 0.02 dB away from the small-signal response, so a target near the midpoint of two codes is decided by the tone pair itself. The trim bench at the trim condition runs both, and the rows trim_code_agreement and trim_code_agreement_crossing hold the two codes equal at every corner.
 
-A clean clone of commit 4cff288 beside the project's shared folder ran `.ci/run` with an empty HOME on 8 cores, with `make check` taking 1563 s (26.1 minutes): 189 pytest cases passed and 1 failed as expected, and the configurations ended as above. The figures in sections 2 and 2.1 to 2.3 come from that run. A second clean clone, of commit f331c8a, which adds the capacitor array's block bench to signoff/garlowpass.toml and moves shared drawing steps of four cells into layout/draw.tcl (their GDS compared identical), ran `.ci/run` the same way with `make check` taking 1766 s (29.4 minutes), with the same verdicts and the same worst figure in every row of signoff/garlowpass.toml. Later commits change only documents. The model's records in doc/model.md come from an earlier `make model`, on the second DDCC, and were not made again.
+A clean clone of commit 4cff288 beside the project's shared folder ran `.ci/run` with an empty HOME on 8 cores, with `make check` taking 1563 s (26.1 minutes): 189 pytest cases passed and 1 failed as expected, and the configurations ended as above. The figures in sections 2 and 2.1 to 2.3 come from that run. A second clean clone, of commit f331c8a, which adds the capacitor array's block bench to signoff/garlowpass.toml and moves shared drawing steps of four cells into layout/draw.tcl (their GDS compared identical), ran `.ci/run` the same way with `make check` taking 1766 s (29.4 minutes), with the same verdicts and the same worst figure in every row of signoff/garlowpass.toml. A third clean clone, of commit 0ad2a27, which adds comments, documents and rows of signoff/pending on the reset that a power-up needs, ran `.ci/run` the same way with `make check` taking 1973 s (32.9 minutes), 190 pytest cases passing and 1 failing as expected, the same verdicts and the same output offset. Later commits change only documents. The model's records in doc/model.md come from an earlier `make model`, on the second DDCC, and were not made again.
